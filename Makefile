@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CORNER ?= tt
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist channel lane test signoff clean
+
+all: netlist channel
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@
+
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: channel/backplane.toml romux/channel.py
+	$(PYTHON) -m romux.channel --spice $@
+
+lane: all
+	$(PYTHON) -m romux.lane --corner $(CORNER)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
