@@ -6,9 +6,12 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist channel lane test signoff clean
+.PHONY: all setup netlist channel lane test clean
 
 all: netlist channel
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlist: $(NETLISTS)
 
@@ -22,8 +25,10 @@ channel: build/channel/channel.spice
 build/channel/channel.spice: channel/backplane.toml romux/channel.py
 	$(PYTHON) -m romux.channel --spice $@
 
-lane: all
-	$(PYTHON) -m romux.lane --corner $(CORNER)
+lane:
+	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
+	@$(MAKE) --no-print-directory all
+	$(PYTHON) -m romux.lane --corner $(CORNER) --eye build/lane/$(CORNER)/eye.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,247 @@
+fullrate stage alone, PRBS7 at 2.488 Gb/s and at 110 percent
+
+.include spice/fullrate_stage.spice
+
+.param ui=401.93p tedge=40p tdata={0.3*ui}
+
+* supplies
+vbench vdd 0 {vdd}
+vstage stage_vdd 0 {vdd}
+
+* clock, edge k of ck rises at k*ui
+vclock clock_in 0 pulse({vdd} 0 {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
+vclockb clockb_in 0 pulse(0 {vdd} {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
+xck_drive clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
+xckb_drive clockb_in 0 0 vdd vdd ckb sky130_fd_sc_hd__clkinv_16
+
+* data words change one ui plus tdata after each rising edge of ck4
+vsource_d3 source_d3 0 pwl(
++ 0 0 {9*ui+tdata-tedge/2} 0 {9*ui+tdata+tedge/2} {vdd} {21*ui+tdata-tedge/2} {vdd}
++ {21*ui+tdata+tedge/2} 0 {25*ui+tdata-tedge/2} 0 {25*ui+tdata+tedge/2} {vdd} {33*ui+tdata-tedge/2} {vdd}
++ {33*ui+tdata+tedge/2} 0 {37*ui+tdata-tedge/2} 0 {37*ui+tdata+tedge/2} {vdd} {45*ui+tdata-tedge/2} {vdd}
++ {45*ui+tdata+tedge/2} 0 {53*ui+tdata-tedge/2} 0 {53*ui+tdata+tedge/2} {vdd} {57*ui+tdata-tedge/2} {vdd}
++ {57*ui+tdata+tedge/2} 0
++ )
+vsource_d2 source_d2 0 pwl(
++ 0 0 {9*ui+tdata-tedge/2} 0 {9*ui+tdata+tedge/2} {vdd} {13*ui+tdata-tedge/2} {vdd}
++ {13*ui+tdata+tedge/2} 0 {17*ui+tdata-tedge/2} 0 {17*ui+tdata+tedge/2} {vdd} {25*ui+tdata-tedge/2} {vdd}
++ {25*ui+tdata+tedge/2} 0 {29*ui+tdata-tedge/2} 0 {29*ui+tdata+tedge/2} {vdd} {33*ui+tdata-tedge/2} {vdd}
++ {33*ui+tdata+tedge/2} 0 {45*ui+tdata-tedge/2} 0 {45*ui+tdata+tedge/2} {vdd} {49*ui+tdata-tedge/2} {vdd}
++ {49*ui+tdata+tedge/2} 0
++ )
+vsource_d1 source_d1 0 pwl(
++ 0 0 {9*ui+tdata-tedge/2} 0 {9*ui+tdata+tedge/2} {vdd} {33*ui+tdata-tedge/2} {vdd}
++ {33*ui+tdata+tedge/2} 0 {37*ui+tdata-tedge/2} 0 {37*ui+tdata+tedge/2} {vdd} {57*ui+tdata-tedge/2} {vdd}
++ {57*ui+tdata+tedge/2} 0
++ )
+vsource_d0 source_d0 0 pwl(
++ 0 0 {5*ui+tdata-tedge/2} 0 {5*ui+tdata+tedge/2} {vdd} {17*ui+tdata-tedge/2} {vdd}
++ {17*ui+tdata+tedge/2} 0 {21*ui+tdata-tedge/2} 0 {21*ui+tdata+tedge/2} {vdd} {25*ui+tdata-tedge/2} {vdd}
++ {25*ui+tdata+tedge/2} 0 {33*ui+tdata-tedge/2} 0 {33*ui+tdata+tedge/2} {vdd} {41*ui+tdata-tedge/2} {vdd}
++ {41*ui+tdata+tedge/2} 0 {53*ui+tdata-tedge/2} 0 {53*ui+tdata+tedge/2} {vdd} {57*ui+tdata-tedge/2} {vdd}
++ {57*ui+tdata+tedge/2} 0
++ )
+xd3_drive source_d3 0 0 vdd vdd d3 sky130_fd_sc_hd__inv_4
+xd2_drive source_d2 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_4
+xd1_drive source_d1 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_4
+xd0_drive source_d0 0 0 vdd vdd d0 sky130_fd_sc_hd__inv_4
+cwire_d3 d3 0 5f
+cwire_d2 d2 0 5f
+cwire_d1 d1 0 5f
+cwire_d0 d0 0 5f
+
+xdut ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb stage_vdd 0 fullrate_stage
+
+* driver inputs and the clock pins of mux16to4
+cload_main main 0 30f
+cload_mainb mainb 0 30f
+cload_post post 0 30f
+cload_postb postb 0 30f
+cload_ck4 ck4 0 30f
+cload_ck4b ck4b 0 30f
+
+* divider start state, ck4 high
+.ic v(xdut.xcount_a.slave)=0 v(xdut.xcount_b.slave)={vdd}
+
+* lone second-rank flops behind a nor, with setup falling from half a ui at successive edges
+vsetup_a setup_a_in 0 pwl(
++ 0 0 {2.5000*ui-tedge/2} 0 {2.5000*ui+tedge/2} {vdd} {4.5167*ui-tedge/2} {vdd}
++ {4.5167*ui+tedge/2} 0 {6.5333*ui-tedge/2} 0 {6.5333*ui+tedge/2} {vdd} {8.5500*ui-tedge/2} {vdd}
++ {8.5500*ui+tedge/2} 0 {10.5667*ui-tedge/2} 0 {10.5667*ui+tedge/2} {vdd} {12.5833*ui-tedge/2} {vdd}
++ {12.5833*ui+tedge/2} 0 {14.6000*ui-tedge/2} 0 {14.6000*ui+tedge/2} {vdd} {16.6167*ui-tedge/2} {vdd}
++ {16.6167*ui+tedge/2} 0 {18.6333*ui-tedge/2} 0 {18.6333*ui+tedge/2} {vdd} {20.6500*ui-tedge/2} {vdd}
++ {20.6500*ui+tedge/2} 0 {22.6667*ui-tedge/2} 0 {22.6667*ui+tedge/2} {vdd} {24.6833*ui-tedge/2} {vdd}
++ {24.6833*ui+tedge/2} 0 {26.7000*ui-tedge/2} 0 {26.7000*ui+tedge/2} {vdd} {28.7167*ui-tedge/2} {vdd}
++ {28.7167*ui+tedge/2} 0 {30.7333*ui-tedge/2} 0 {30.7333*ui+tedge/2} {vdd} {32.7500*ui-tedge/2} {vdd}
++ {32.7500*ui+tedge/2} 0 {34.7667*ui-tedge/2} 0 {34.7667*ui+tedge/2} {vdd} {36.7833*ui-tedge/2} {vdd}
++ {36.7833*ui+tedge/2} 0 {38.8000*ui-tedge/2} 0 {38.8000*ui+tedge/2} {vdd} {40.8167*ui-tedge/2} {vdd}
++ {40.8167*ui+tedge/2} 0 {42.8333*ui-tedge/2} 0 {42.8333*ui+tedge/2} {vdd} {44.8500*ui-tedge/2} {vdd}
++ {44.8500*ui+tedge/2} 0 {46.8667*ui-tedge/2} 0 {46.8667*ui+tedge/2} {vdd} {48.8833*ui-tedge/2} {vdd}
++ {48.8833*ui+tedge/2} 0 {50.9000*ui-tedge/2} 0 {50.9000*ui+tedge/2} {vdd} {52.9167*ui-tedge/2} {vdd}
++ {52.9167*ui+tedge/2} 0 {54.9333*ui-tedge/2} 0 {54.9333*ui+tedge/2} {vdd} {56.9500*ui-tedge/2} {vdd}
++ {56.9500*ui+tedge/2} 0 {58.9667*ui-tedge/2} 0 {58.9667*ui+tedge/2} {vdd} {60.9833*ui-tedge/2} {vdd}
++ {60.9833*ui+tedge/2} 0
++ )
+vsetup_b setup_b_in 0 pwl(
++ 0 0 {3.5083*ui-tedge/2} 0 {3.5083*ui+tedge/2} {vdd} {5.5250*ui-tedge/2} {vdd}
++ {5.5250*ui+tedge/2} 0 {7.5417*ui-tedge/2} 0 {7.5417*ui+tedge/2} {vdd} {9.5583*ui-tedge/2} {vdd}
++ {9.5583*ui+tedge/2} 0 {11.5750*ui-tedge/2} 0 {11.5750*ui+tedge/2} {vdd} {13.5917*ui-tedge/2} {vdd}
++ {13.5917*ui+tedge/2} 0 {15.6083*ui-tedge/2} 0 {15.6083*ui+tedge/2} {vdd} {17.6250*ui-tedge/2} {vdd}
++ {17.6250*ui+tedge/2} 0 {19.6417*ui-tedge/2} 0 {19.6417*ui+tedge/2} {vdd} {21.6583*ui-tedge/2} {vdd}
++ {21.6583*ui+tedge/2} 0 {23.6750*ui-tedge/2} 0 {23.6750*ui+tedge/2} {vdd} {25.6917*ui-tedge/2} {vdd}
++ {25.6917*ui+tedge/2} 0 {27.7083*ui-tedge/2} 0 {27.7083*ui+tedge/2} {vdd} {29.7250*ui-tedge/2} {vdd}
++ {29.7250*ui+tedge/2} 0 {31.7417*ui-tedge/2} 0 {31.7417*ui+tedge/2} {vdd} {33.7583*ui-tedge/2} {vdd}
++ {33.7583*ui+tedge/2} 0 {35.7750*ui-tedge/2} 0 {35.7750*ui+tedge/2} {vdd} {37.7917*ui-tedge/2} {vdd}
++ {37.7917*ui+tedge/2} 0 {39.8083*ui-tedge/2} 0 {39.8083*ui+tedge/2} {vdd} {41.8250*ui-tedge/2} {vdd}
++ {41.8250*ui+tedge/2} 0 {43.8417*ui-tedge/2} 0 {43.8417*ui+tedge/2} {vdd} {45.8583*ui-tedge/2} {vdd}
++ {45.8583*ui+tedge/2} 0 {47.8750*ui-tedge/2} 0 {47.8750*ui+tedge/2} {vdd} {49.8917*ui-tedge/2} {vdd}
++ {49.8917*ui+tedge/2} 0 {51.9083*ui-tedge/2} 0 {51.9083*ui+tedge/2} {vdd} {53.9250*ui-tedge/2} {vdd}
++ {53.9250*ui+tedge/2} 0 {55.9417*ui-tedge/2} 0 {55.9417*ui+tedge/2} {vdd} {57.9583*ui-tedge/2} {vdd}
++ {57.9583*ui+tedge/2} 0 {59.9750*ui-tedge/2} 0 {59.9750*ui+tedge/2} {vdd}
++ )
+xsetup_a_drive setup_a_in 0 0 vdd vdd setup_a_nor sky130_fd_sc_hd__inv_4
+xsetup_b_drive setup_b_in 0 0 vdd vdd setup_b_nor sky130_fd_sc_hd__inv_4
+xsetup_a_gate setup_a_nor 0 setup_a_d vdd 0 nor2
+xsetup_b_gate setup_b_nor 0 setup_b_d vdd 0 nor2
+xsetup_a_flop setup_a_d ck ckb setup_a_q setup_a_qb vdd 0 dff
+xsetup_b_flop setup_b_d ck ckb setup_b_q setup_b_qb vdd 0 dff
+cwire_setup_a_d setup_a_d 0 1f
+cwire_setup_b_d setup_b_d 0 1f
+cload_setup_a_q setup_a_q 0 4f
+cload_setup_b_q setup_b_q 0 4f
+
+.control
+save v(vdd) v(ck) v(main) v(post) v(xdut.timing_1a) v(xdut.timing_1b) v(xdut.decode_1)
++ v(setup_a_d) v(setup_b_d) v(setup_a_q) v(setup_b_q) i(vstage)
+
+* plain variables carry values across the plots of successive runs
+set first_bit = 8
+set last_bit = 56
+foreach ui_now 401.93e-12 365.39e-12
+  destroy all
+  alterparam ui = $ui_now
+  reset
+  let tstop = ($last_bit + 6) * $ui_now
+  tran 1p $&tstop 0 20p
+  linearize
+  let half = 0.5 * v(vdd)[0]
+  let samples = length(v(ck))
+  compose expected values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
+
+  * main carries bit n between edges n+5 and n+6, post one ui later
+  let errors = 0
+  let n = $first_bit
+  while n lt $last_bit
+    let index = floor((n + 5.75) * $ui_now / 1e-12)
+    let bit_main = v(main)[index] gt half
+    let index = floor((n + 6.75) * $ui_now / 1e-12)
+    let bit_post = v(post)[index] gt half
+    if bit_main ne expected[n]
+      let errors = errors + 1
+    end
+    if bit_post ne expected[n]
+      let errors = errors + 1
+    end
+    let n = n + 1
+  end
+
+  if $ui_now gt 400e-12
+    set errors_line = "$&errors"
+
+    * crossing times from the count of samples on one side of half supply
+    let i0 = floor(20.6 * $ui_now / 1e-12)
+    let i1 = floor(21.4 * $ui_now / 1e-12)
+    let t_edge = (i0 + mean(v(ck)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
+    let i0 = floor(21 * $ui_now / 1e-12)
+    let i1 = floor(21.9 * $ui_now / 1e-12)
+    let t_q = (i0 + mean(v(xdut.timing_1a)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
+    let tcq_rise = t_q - t_edge
+    let i0 = floor(22.6 * $ui_now / 1e-12)
+    let i1 = floor(23.4 * $ui_now / 1e-12)
+    let t_edge = (i0 + mean(v(ck)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
+    let i0 = floor(23 * $ui_now / 1e-12)
+    let i1 = floor(23.9 * $ui_now / 1e-12)
+    let t_q = (i0 + mean(v(xdut.timing_1a)[i0,i1] gt half) * (i1 - i0 + 1)) * 1e-12
+    let tcq_fall = t_q - t_edge
+    let t_nor = (i0 + mean(v(xdut.decode_1)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
+    let nor_rise = t_nor - t_q
+    let i0 = floor(24 * $ui_now / 1e-12)
+    let i1 = floor(24.9 * $ui_now / 1e-12)
+    let t_q = (i0 + mean(v(xdut.timing_1b)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
+    let t_nor = (i0 + mean(v(xdut.decode_1)[i0,i1] gt half) * (i1 - i0 + 1)) * 1e-12
+    let nor_fall = t_nor - t_q
+    let value = 1e12 * max(tcq_rise, tcq_fall)
+    set tcq_first = "$&value"
+    let value = 1e12 * max(nor_rise, nor_fall)
+    set nor_delay = "$&value"
+    let value = -1e3 * mean(i(vstage)) * v(vdd)[0]
+    set power = "$&value"
+
+    * setup of the lone flops, edges 3 to 61, a rise and a fall every four edges
+    * a pass is a clock-to-q within 10 percent of the one with the largest setup
+    let setup_rise = 0
+    let setup_fall = 0
+    let limit_rise = 0
+    let limit_fall = 0
+    let passing_rise = 1
+    let passing_fall = 1
+    let e = 3
+    while e lt 62
+      let i0 = floor((e - 0.4) * $ui_now / 1e-12)
+      let i1 = floor((e + 0.4) * $ui_now / 1e-12)
+      let t_edge = (i0 + mean(v(ck)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
+      let j0 = floor((e - 1) * $ui_now / 1e-12)
+      let j1 = floor((e + 0.3) * $ui_now / 1e-12)
+      let k0 = floor(e * $ui_now / 1e-12)
+      let k1 = floor((e + 1.9) * $ui_now / 1e-12)
+      if e - 2 * floor(e / 2) eq 1
+        let d_window = v(setup_a_d)[j0,j1]
+        let q_window = v(setup_a_q)[k0,k1]
+      else
+        let d_window = v(setup_b_d)[j0,j1]
+        let q_window = v(setup_b_q)[k0,k1]
+      end
+      let phase = e - 3 - 4 * floor((e - 3) / 4)
+      if phase lt 2
+        let offset = t_edge - (j0 + mean(d_window lt half) * (j1 - j0 + 1)) * 1e-12
+        let tcq = (k0 + mean(q_window lt half) * (k1 - k0 + 1)) * 1e-12 - t_edge
+        if e lt 5
+          let limit_rise = 1.1 * tcq
+        end
+        if tcq gt limit_rise
+          let passing_rise = 0
+        end
+        if passing_rise eq 1
+          let setup_rise = offset
+        end
+      else
+        let offset = t_edge - (j0 + mean(d_window gt half) * (j1 - j0 + 1)) * 1e-12
+        let tcq = (k0 + mean(q_window gt half) * (k1 - k0 + 1)) * 1e-12 - t_edge
+        if e lt 7
+          let limit_fall = 1.1 * tcq
+        end
+        if tcq gt limit_fall
+          let passing_fall = 0
+        end
+        if passing_fall eq 1
+          let setup_fall = offset
+        end
+      end
+      let e = e + 1
+    end
+    let value = 1e12 * max(setup_rise, setup_fall)
+    set setup = "$&value"
+  else
+    set errors_over = "$&errors"
+  end
+end
+
+echo "errors = $errors_line"
+echo "errors_overspeed = $errors_over"
+echo "tcq_first_ps = $tcq_first"
+echo "nor_ps = $nor_delay"
+echo "setup_ps = $setup"
+echo "stage power $power mW"
+.endc
+
+.end

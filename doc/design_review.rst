@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and working concrete
+cases through it. Each fault below was shown by a failing case, and the plan was changed to remove it. No
+limit was eased. The last column names the run or test that covers the case. A run marked "not yet run"
+belongs to a part that is not built yet, and its case stands in ``signoff/pending`` until then.
+
+Serious
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Pull-down calibration against rext never converges. With the pull-up replica trimmed to 500 ohm, rext
+       still loads the node in the pull-down step, which then sits at 0.60 to 0.65 V against a 0.9 V
+       threshold at every code, so the loop rails and bring-up fails.
+     - A second pull-up replica on the same code is stacked on the pull-down replica on a node of its own,
+       and a 2:1 select feeds the comparator. rext stays on the first replica. Comparator offset and divider
+       error cancel in the pull-down step.
+     - zcal bench rows z_cal_up and z_cal_down at every corner, and the normal calibration case of the
+       logic bench (not yet run)
+   * - R2
+     - The full-rate critical path did not fit one UI at ss. With an FO1 of about 45 ps at 1.71 V the
+       reference's flop, NOR and setup path grows to 390 to 407 ps, plus 40 ps of skew, against 401.9 ps.
+     - Delays are budgeted in FO1. Every first-rank flop drives one NOR input, the NOR may merge into its
+       capture flop, speed paths use nfet_01v8_lvt with pfet_01v8 at 0.15 um, and ss_cold is a locked
+       corner because cold is slower on PMOS-limited edges.
+     - fullrate bench (row fullrate) at every corner, with clock-to-Q, NOR and setup printed, stretch row
+       fullrate_overspeed, and prbs_corners
+   * - R3
+     - The decode phase of the final stage was left open, and the obvious choice fails. D1 and D2 settle
+       0.65 to 0.9 UI after their latching edge at ss, so a select one UI after that edge sees negative
+       setup. The path from mux16to4 to the D1 and D2 flops had no budget.
+     - Each pair is selected two and three UI after its own latching edge (about 350 ps of setup at ss), and
+       the mux16to4 path gets 640 ps within 2 UI, with full-rate-class flops in mux16to4.
+     - fullrate bench at ss and ss_cold, and prbs_corners
+   * - R4
+     - Calibration at bring-up alone cannot hold 50 ohm within 10% from -40 to 85 C. res_high_po moves 6.4%
+       over that range (res_generic_po 11.7%), so a part trimmed cold at +7.5% reads 57.2 ohm hot. A bench
+       that calibrates and measures at one temperature cannot show it.
+     - Calibration continues in the background in data mode on the replicas, at most one code step per
+       update at a word boundary, stopped from idle entry until wake completes, with 1% of drift budgeted.
+     - drift case of the logic bench with replica curves moving from -40 to 85 C, the drift figure of the
+       zcal bench, and row wake_codes (not yet run)
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - m1
+     - The impedance budget counted half a code step, but a successive approximation truncates to a whole
+       step, and a divider ratio error doubles through the bridge. The pull-up reached 9.1 to 9.6% at ss.
+     - 6-bit codes with steps of at most 1% and a final comparison. The budget is 8.6% for the pull-up and
+       6.1% for the pull-down.
+     - zcal rows at every corner (not yet run)
+   * - m2
+     - Treating a code at a rail as failure flags good parts whose target falls in the end step.
+     - Failure is flagged only when one more comparison at the code limit still asks to go further, and the
+       range is 30% plus one step of guard each way.
+     - logic bench cases with rext open, rext shorted, and a target in the end step (not yet run)
+   * - m3
+     - The energy budget assumed no de-emphasis. At the expected codes (26 to 31) repeated bits draw 17 mA
+       against 9 mA on transitions, and the pull-up predrivers and a replica left powered were missing.
+     - SST line at code 28 with PRBS bit density, predrivers sized for 0.15 um pull-ups and replicas
+       powered only during a comparison: 59.5 mW, 23.9 pJ/bit.
+     - row energy at tt, from the lane
+   * - m4
+     - A ladder of tenth-wavelength sections at 5 GHz reads about 5% more loss than the line it models, and
+       a second package had crept into the channel.
+     - One package, and sections short enough to hold the ladder within 0.3 dB of the scikit-rf line to
+       2.5 GHz and within 1 dB to 5 GHz.
+     - the channel tests: ladder S21 from ngspice against scikit-rf, the trace's 14.0 dB at 1.244 GHz, and
+       the ladder's pulse against an FFT of its S21
+   * - m5
+     - A lane started from a static de-emphasised level lets the far-end baseline drift 7 to 10 mV over the
+       compared bits, and needed about 235 UI instead of 200.
+     - The driver is held at high impedance until the preamble, the model starts the same way, and a run is
+       240 UI.
+     - the lane bench, and row model_agreement (model not yet built)
+   * - m6
+     - A FIFO from clk_word to clk_par that starts reading with one word in hand slips a word when a
+       synchroniser resolves late at an exact 2:1 clock ratio.
+     - Reading starts at two words.
+     - logic bench over a sweep of clk_word to clk_par phase (not yet run)
+   * - m7
+     - At wake, a synchronous FIFO reset cannot reach a read side whose clock is stopped, a "clk_par
+       running" flag goes stale, and a toggle detector on an exact 2:1 clock reads constant.
+     - The read side is reset asynchronously at idle entry and released through two clk_par flops, writes
+       wait for that release, and a two-cycle count cleared at idle entry shows that clk_par runs.
+     - logic bench idle and wake cases at several phases, and row wake (not yet run)
+   * - m8
+     - De-emphasis and code writes in data mode reach the full-rate path asynchronously, so a code can be
+       applied for part of a UI.
+     - Writes are retimed into clk_par and applied at a word boundary.
+     - logic bench case writing de-emphasis in data mode with the model's checker running (not yet run)
+   * - m9
+     - Dynamic flops left floating while the clock is gated drift to mid-rail and draw short-circuit
+       current far over the idle budget.
+     - Static flops throughout, and the idle deck measures after at least 100 us gated.
+     - row idle_current (not yet run)
+
+Second review
+-------------
+
+A second reading of the plan against the specification found three more cases. Nothing was simulated in
+that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - s1
+     - Idle entry resets the FIFO's read pointer but not its write pointer. Entered with the write pointer
+       at 6, wake finds six words in a four-word FIFO, and reader and writer then share one slot, so a word
+       can be sent half old and half new until the next idle. Write pointers of 4 or 5 recover, so a bench
+       with one idle entry can pass.
+     - Idle entry resets the write pointer as well, and holds it at zero until the read side is released.
+     - logic bench entering idle at each of the eight write-pointer values and checking the data after
+       every wake (not yet run)
+   * - s2
+     - The transmission order of word[31:0], data[15:0] and d[3:0] was never stated. A framer sends the
+       most significant bit first while a serialiser naturally sends data[0] first, so each half-word goes
+       out reversed, and every row can still pass because no bench runs the logic and the serialiser on
+       the same word.
+     - word[31] is sent first, data[15] is sent first, and d[3] carries the first bit of every group of
+       four (the order table in the README). The lane feeds mux16to4 in that order and compares the pads
+       with the serial PRBS.
+     - the lane bench for the serialiser's order. The run that feeds the lane with data[15:0] recorded
+       from the logic and compares the pads with the original words is not yet run.
+   * - s3
+     - The flow is constrained by clock period alone, yet mux16to4 latches data[15:0] half a clk_par
+       period (3.2 ns) after the launching edge. Data arriving 4.0 ns after the edge at the slow corner
+       still shows positive slack, and the latch takes the previous half-word or a mixture.
+     - data[15:0] is constrained in the flow against the opposite clk_par edge at mux16to4, counting clock
+       insertion delay, wire delay and the latch's simulated setup and hold, and the flow bench fails on
+       any unconstrained output.
+     - flow bench (not yet run)
