@@ -1,17 +1,18 @@
-clock input buffer, converter and gate at 2.488 ghz
+clock input, cml buffer to gated cmos clock at 2.488 ghz
 .include spice/clock_input.spice
 
 .param period=401.9p
 .param enable_off=6.05n
 .param enable_on=10.13n
 
-* bench clock, 400 mvppd differential emf, 1.2 v common mode
+* bench clock
+* the 400 mvppd is the source emf, so the terminated pads see about half of it
 vclk_p source_p 0 pulse(1.1 1.3 0 40p 40p {period/2-40p} {period})
 vclk_n source_n 0 pulse(1.3 1.1 0 40p 40p {period/2-40p} {period})
 rsource_p source_p clk_p 50
 rsource_n source_n clk_n 50
 
-* enable from a kit buffer on the bench supply
+* enable from a kit buffer, asynchronous to the clock
 vbench bench 0 {vdd}
 venable enable_source 0 pwl(0 {vdd} {enable_off} {vdd} {enable_off+100p} 0 {enable_on} 0 {enable_on+100p} {vdd})
 renable enable_source enable_in 1k
@@ -28,6 +29,7 @@ cload_ckb ckb 0 60f
 set num_threads=1
 tran 2p 14n 0 2p
 
+* checks start after the coupling capacitors settle from the operating point
 let period = 401.9e-12
 let enable_off = 6.05e-9
 let enable_on = 10.13e-9
@@ -37,7 +39,8 @@ let vsup = mean(v(supply))
 let half = vsup/2
 let points = length(time)
 let position = vector(points)
-let inside = (time ge start) and (time le stop)
+let after = time[1,points-1]
+let next = position[1,points-1]
 
 * swing at the second stage, worst of seven cycles
 let stage2 = v(xdut.stage2_p) - v(xdut.stage2_n)
@@ -52,19 +55,17 @@ while k < 7
   let k = k + 1
 end
 
-* supply current over the seven cycles
+* supply current over the same cycles
 let charge = integ(i(vblock))
 let first = points - vecmax((time ge start)*(points - position))
 let last = points - vecmax((time ge stop)*(points - position))
 let supply_current = (charge[last] - charge[first])/(time[last] - time[first])
 
-* first 20-80 rise and fall of ck after start
+* first 20-80 rise and fall of ck
 let wave = v(ck)
-let after = time[1,points-1]
-let next = position[1,points-1]
 let rising = 0
 while rising < 2
-  let t0 = start
+  let mark = start
   let k = 0
   while k < 2
     if rising = 1
@@ -79,17 +80,17 @@ while rising < 2
     else
       let found = change lt 0
     end
-    let i = points - vecmax(found*(after ge t0)*(points - next))
-    let t0 = time[i-1] + (time[i] - time[i-1])*(wave[i-1] - level)/(wave[i-1] - wave[i])
+    let i = points - vecmax(found*(after ge mark)*(points - next))
+    let mark = time[i-1] + (time[i] - time[i-1])*(wave[i-1] - level)/(wave[i-1] - wave[i])
     if k = 0
-      let edge_start = t0
+      let edge_start = mark
     end
     let k = k + 1
   end
   if rising = 1
-    let rise_time = t0 - edge_start
+    let rise_time = mark - edge_start
   else
-    let fall_time = t0 - edge_start
+    let fall_time = mark - edge_start
   end
   let rising = rising + 1
 end
@@ -111,7 +112,7 @@ while pass < 2
   end
   let above = wave gt 0
   let change = above[1,points-1] - above[0,points-2]
-  let edges = (change ne 0)*(position[1,points-1] + 1)
+  let edges = (change ne 0)*(next + 1)
   let later_edge = 0
   let later_rise = 0
   while vecmax(edges) > 0
@@ -136,7 +137,7 @@ while pass < 2
       if edge > enable_off and edge < enable_on
         let stopped_edges = stopped_edges + 1
       end
-      if edge > enable_on and edge < enable_on + 6*period
+      if edge > enable_on and edge < enable_on + 8*period
         let restart_edges = restart_edges + 1
       end
     end
@@ -145,7 +146,7 @@ while pass < 2
   let pass = pass + 1
 end
 
-* gated state halfway through idle
+* gated state halfway through idle, stop and restart counts
 let idle = points - vecmax((time ge (enable_off + enable_on)/2)*(points - position))
 if v(ck)[idle] > 0.1*vsup
   let errors = errors + 1
@@ -156,7 +157,7 @@ end
 if stopped_edges > 4
   let errors = errors + 1
 end
-if restart_edges < 3
+if restart_edges < 4
   let errors = errors + 1
 end
 
@@ -172,7 +173,6 @@ echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"
 echo "power_mw = $&power_mw"
 echo "gate_errors = $&gate_errors"
-echo "stopped_edges $&stopped_edges restart_edges $&restart_edges"
 .endc
 
 .end

@@ -3,28 +3,27 @@ driver de-emphasis over every code, far-end termination at the pads
 .include spice/driver.spice
 
 .param ui=401.93p tedge=40p
-.param d4=0 d3=0 d2=0 d1=0 d0=0
 
 * supplies
 vbench vdd 0 {vdd}
 vdriver driver_vdd 0 {vdd}
 
 * main and post from kit inverters, post one ui behind main
-vsource_main source_main 0 pwl(0 {vdd} {3*ui-tedge/2} {vdd} {3*ui+tedge/2} 0 {6*ui-tedge/2} 0 {6*ui+tedge/2} {vdd})
-vsource_mainb source_mainb 0 pwl(0 0 {3*ui-tedge/2} 0 {3*ui+tedge/2} {vdd} {6*ui-tedge/2} {vdd} {6*ui+tedge/2} 0)
-vsource_post source_post 0 pwl(0 {vdd} {4*ui-tedge/2} {vdd} {4*ui+tedge/2} 0 {7*ui-tedge/2} 0 {7*ui+tedge/2} {vdd})
-vsource_postb source_postb 0 pwl(0 0 {4*ui-tedge/2} 0 {4*ui+tedge/2} {vdd} {7*ui-tedge/2} {vdd} {7*ui+tedge/2} 0)
+vsource_main source_main 0 pwl(0 {vdd} {1*ui-tedge/2} {vdd} {1*ui+tedge/2} 0 {3*ui-tedge/2} 0 {3*ui+tedge/2} {vdd})
+vsource_mainb source_mainb 0 pwl(0 0 {1*ui-tedge/2} 0 {1*ui+tedge/2} {vdd} {3*ui-tedge/2} {vdd} {3*ui+tedge/2} 0)
+vsource_post source_post 0 pwl(0 {vdd} {2*ui-tedge/2} {vdd} {2*ui+tedge/2} 0 {4*ui-tedge/2} 0 {4*ui+tedge/2} {vdd})
+vsource_postb source_postb 0 pwl(0 0 {2*ui-tedge/2} 0 {2*ui+tedge/2} {vdd} {4*ui-tedge/2} {vdd} {4*ui+tedge/2} 0)
 xmain_drive source_main 0 0 vdd vdd main sky130_fd_sc_hd__inv_4
 xmainb_drive source_mainb 0 0 vdd vdd mainb sky130_fd_sc_hd__inv_4
 xpost_drive source_post 0 0 vdd vdd post sky130_fd_sc_hd__inv_4
 xpostb_drive source_postb 0 0 vdd vdd postb sky130_fd_sc_hd__inv_4
 
-* static codes, impedance trim at mid code
-vdem4 dem4 0 {vdd*d4}
-vdem3 dem3 0 {vdd*d3}
-vdem2 dem2 0 {vdd*d2}
-vdem1 dem1 0 {vdd*d1}
-vdem0 dem0 0 {vdd*d0}
+* static codes, set in the loop below; impedance trim at mid code
+vdem4 dem4 0 0
+vdem3 dem3 0 0
+vdem2 dem2 0 0
+vdem1 dem1 0 0
+vdem0 dem0 0 0
 vpu5 pu5 0 {vdd}
 vpu4 pu4 0 0
 vpu3 pu3 0 0
@@ -49,6 +48,11 @@ cterm_n txn 0 200f
 
 .control
 set num_threads=1
+op
+let supply = v(vdd)
+set supply_text = "$&supply"
+setplot const
+destroy all
 let deemph = vector(32)
 let failed = 0
 let code = 0
@@ -58,43 +62,45 @@ while code < 32
   let b2 = floor(code/4) - 2*floor(code/8)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b0 = code - 2*floor(code/2)
-  alterparam d4 = $&b4
-  alterparam d3 = $&b3
-  alterparam d2 = $&b2
-  alterparam d1 = $&b1
-  alterparam d0 = $&b0
-  reset
-  tran 5p 4.2n
+  let level = b4*$supply_text
+  alter vdem4 dc = $&level
+  let level = b3*$supply_text
+  alter vdem3 dc = $&level
+  let level = b2*$supply_text
+  alter vdem2 dc = $&level
+  let level = b1*$supply_text
+  alter vdem1 dc = $&level
+  let level = b0*$supply_text
+  alter vdem0 dc = $&level
+  tran 5p 2n
 
-  * crossings of the two transitions
+  * the run starts settled low, then a transition high, a repeated high and a transition low
   let ui = 401.93e-12
   let vdiff = v(txp) - v(txn)
   let t_rise = -1
   let t_fall = -1
   meas tran t_rise when vdiff=0 rise=1
   meas tran t_fall when vdiff=0 fall=1
-  let bad = t_rise < 0 or t_fall < 0
+  let bad = (t_rise < 0) | (t_fall < 0)
   if bad
-    let t_rise = 1n
-    let t_fall = 2n
+    let t_rise = 0.6n
+    let t_fall = 1.4n
   end
-
-  * transition bit and the last of three equal bits, each polarity
+  let at_low_settled = t_rise - 0.35*ui
   let at_high = t_rise + 0.5*ui
-  let at_high_settled = t_rise + 2.5*ui
+  let at_high_settled = t_rise + 1.5*ui
   let at_low = t_fall + 0.5*ui
-  let at_low_settled = t_fall + 2.5*ui
+  let v_low_settled = 10
   let v_high = -10
   let v_high_settled = -10
   let v_low = 10
-  let v_low_settled = 10
+  meas tran v_low_settled find vdiff at=$&at_low_settled
   meas tran v_high find vdiff at=$&at_high
   meas tran v_high_settled find vdiff at=$&at_high_settled
   meas tran v_low find vdiff at=$&at_low
-  meas tran v_low_settled find vdiff at=$&at_low_settled
-  let bad = bad or v_high < -9 or v_high_settled < -9 or v_low > 9 or v_low_settled > 9
+  let bad = bad | (v_low_settled > 9) | (v_high < -9) | (v_high_settled < -9) | (v_low > 9)
   let settled = v_high_settled - v_low_settled
-  let bad = bad or settled <= 0
+  let bad = bad | (settled <= 0)
   let value = 0
   if bad = 0
     let value = 20*log10((v_high - v_low)/settled)
@@ -103,7 +109,7 @@ while code < 32
   set value_text = "$&value"
   set bad_text = "$&bad"
 
-  * results live in the const plot, every transient is dropped
+  * results stay in the const plot and every transient is dropped
   setplot const
   let deemph[code] = $value_text
   let failed = failed + $bad_text

@@ -97,7 +97,7 @@ cw_d2 d2 0 10f
 cw_d3 d3 0 10f
 
 * divider starts in state 00, so clk_par rises on the first ck4 edge and falls on the third
-.ic v(xdut.q1)=0 v(xdut.q2)=0
+.ic v(xdut.xdivider1.slaveb)=0 v(xdut.xdivider2.slaveb)=0
 
 .control
 set num_threads=1

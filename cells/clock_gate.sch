@@ -9,6 +9,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=mA}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ck_en}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {static flop, minimum devices} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MPA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 0 0 0 {name=l5 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 340 30 0 0 {name=l6 sig_type=std_logic lab=mA}
@@ -89,6 +90,7 @@ C {lab_pin.sym} 1260 480 0 0 {name=l65 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1300 450 0 0 {name=l66 sig_type=std_logic lab=mB}
 C {lab_pin.sym} 1300 510 0 0 {name=l67 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 1300 480 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {output drives both latches} 1320 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 480 0 0 {name=MPB1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 480 0 0 {name=l69 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1620 510 0 0 {name=l70 sig_type=std_logic lab=mB}
@@ -169,6 +171,7 @@ C {lab_pin.sym} 620 1200 0 0 {name=l129 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 660 1170 0 0 {name=l130 sig_type=std_logic lab=l}
 C {lab_pin.sym} 660 1230 0 0 {name=l131 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 660 1200 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {latch open while cp low} 680 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1200 0 0 {name=MPL1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 1200 0 0 {name=l133 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 980 1230 0 0 {name=l134 sig_type=std_logic lab=l}
@@ -179,6 +182,7 @@ C {lab_pin.sym} 1260 1200 0 0 {name=l137 sig_type=std_logic lab=l}
 C {lab_pin.sym} 1300 1230 0 0 {name=l138 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1300 1170 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1200 0 0 {name=l140 sig_type=std_logic lab=vdd}
+T {settles within half a cycle} 1320 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MNL2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1200 0 0 {name=l141 sig_type=std_logic lab=l}
 C {lab_pin.sym} 1620 1170 0 0 {name=l142 sig_type=std_logic lab=enb}
@@ -209,6 +213,7 @@ C {lab_pin.sym} 1260 1440 0 0 {name=l161 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1300 1470 0 0 {name=l162 sig_type=std_logic lab=qbn}
 C {lab_pin.sym} 1300 1410 0 0 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1440 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {isolates the flop from the latch} 1320 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1440 0 0 {name=MNL9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1440 0 0 {name=l165 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1620 1410 0 0 {name=l166 sig_type=std_logic lab=qbn}
@@ -259,7 +264,7 @@ C {lab_pin.sym} 620 1920 0 0 {name=l201 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 660 1950 0 0 {name=l202 sig_type=std_logic lab=gy}
 C {lab_pin.sym} 660 1890 0 0 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1920 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {small, so enb settles in half a cycle} 680 1960 0 0 0.2 0.2 {}
+T {p stack sets the duty} 680 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1920 0 0 {name=MPG2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 1920 0 0 {name=l205 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 980 1950 0 0 {name=l206 sig_type=std_logic lab=gp}
@@ -270,6 +275,7 @@ C {lab_pin.sym} 1260 1920 0 0 {name=l209 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1300 1890 0 0 {name=l210 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1300 1950 0 0 {name=l211 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 1300 1920 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {small gate load on en} 1320 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1920 0 0 {name=MNG2 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1920 0 0 {name=l213 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 1890 0 0 {name=l214 sig_type=std_logic lab=gx}
@@ -280,12 +286,13 @@ C {lab_pin.sym} -20 2160 0 0 {name=l217 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 2190 0 0 {name=l218 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 2130 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2160 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {stops ck low} 40 2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2160 0 0 {name=MNG3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 2160 0 0 {name=l221 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2130 0 0 {name=l222 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 340 2190 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2160 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {dummy, matches the ckb path} 360 2200 0 0 0.2 0.2 {}
+T {off, matches the ckb path} 360 2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 2160 0 0 {name=MPG4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2160 0 0 {name=l225 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 660 2190 0 0 {name=l226 sig_type=std_logic lab=gz}
@@ -311,17 +318,19 @@ C {lab_pin.sym} -20 2400 0 0 {name=l241 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 2370 0 0 {name=l242 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 20 2430 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2400 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {stops ckb high} 40 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 2400 0 0 {name=MPG6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 2400 0 0 {name=l245 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 2430 0 0 {name=l246 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 340 2370 0 0 {name=l247 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 2400 0 0 {name=l248 sig_type=std_logic lab=vdd}
-T {dummy, matches the ck path} 360 2440 0 0 0.2 0.2 {}
+T {off, matches the ck path} 360 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 2400 0 0 {name=MPU1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2400 0 0 {name=l249 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 660 2430 0 0 {name=l250 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 660 2370 0 0 {name=l251 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 2400 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {taper to the driver} 680 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2400 0 0 {name=MNU1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 2400 0 0 {name=l253 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 980 2370 0 0 {name=l254 sig_type=std_logic lab=hp}
@@ -342,6 +351,7 @@ C {lab_pin.sym} -20 2640 0 0 {name=l265 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 2670 0 0 {name=l266 sig_type=std_logic lab=jp}
 C {lab_pin.sym} 20 2610 0 0 {name=l267 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2640 0 0 {name=l268 sig_type=std_logic lab=vdd}
+T {p 8.5 balances the duty} 40 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2640 0 0 {name=MNU3 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 2640 0 0 {name=l269 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 340 2610 0 0 {name=l270 sig_type=std_logic lab=jp}
@@ -362,7 +372,7 @@ C {lab_pin.sym} 1260 2640 0 0 {name=l281 sig_type=std_logic lab=jp}
 C {lab_pin.sym} 1300 2670 0 0 {name=l282 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1300 2610 0 0 {name=l283 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 2640 0 0 {name=l284 sig_type=std_logic lab=vdd}
-T {60 ff load} 1320 2680 0 0 0.2 0.2 {}
+T {40 ps edges into 60 ff} 1320 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2640 0 0 {name=MND1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 2640 0 0 {name=l285 sig_type=std_logic lab=jp}
 C {lab_pin.sym} 1620 2610 0 0 {name=l286 sig_type=std_logic lab=ck}

@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R1 W=0.35 L=4.4 model=res_high_
 C {lab_pin.sym} 640 -30 0 0 {name=l5 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 640 30 0 0 {name=l6 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 620 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {5 k, corner 400 mhz} 680 40 0 0 0.2 0.2 {}
+T {5 k, 300 mhz corner, settles fast} 680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R2 W=0.35 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l8 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 960 30 0 0 {name=l9 sig_type=std_logic lab=xn}
@@ -23,13 +23,13 @@ C {lab_pin.sym} 940 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l11 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1280 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {holds trip point} 1320 40 0 0 0.2 0.2 {}
+T {128 ff, quiet trip point} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l13 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1620 30 0 0 {name=l14 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1620 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {replica of first inverter} 1640 40 0 0 0.2 0.2 {}
+T {replica of the first inverter} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 240 0 0 {name=l17 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 20 210 0 0 {name=l18 sig_type=std_logic lab=trip}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 300 240 0 0 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 340 270 0 0 {name=l22 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 340 210 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 240 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {first inverter} 360 280 0 0 0.2 0.2 {}
+T {p 3x for ss_cold} 360 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 240 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 240 0 0 {name=l25 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 660 210 0 0 {name=l26 sig_type=std_logic lab=ap}
@@ -58,22 +58,23 @@ C {lab_pin.sym} 1300 270 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 240 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=MP4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 240 0 0 {name=l37 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1620 270 0 0 {name=l38 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1620 270 0 0 {name=l38 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1620 210 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 240 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {drives gate and flops} 1640 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 480 0 0 {name=l41 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 20 450 0 0 {name=l42 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 20 450 0 0 {name=l42 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 510 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 320 480 0 0 {name=MP5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 480 0 0 {name=l45 sig_type=std_logic lab=an}
-C {lab_pin.sym} 340 510 0 0 {name=l46 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 340 510 0 0 {name=l46 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 340 450 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 480 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 480 0 0 {name=MN5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 480 0 0 {name=l49 sig_type=std_logic lab=an}
-C {lab_pin.sym} 660 450 0 0 {name=l50 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 660 450 0 0 {name=l50 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 660 510 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 480 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 480 0 0 {name=MP6 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -81,7 +82,7 @@ C {lab_pin.sym} 940 480 0 0 {name=l53 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 980 510 0 0 {name=l54 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 450 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 480 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {weak cross coupling} 1000 520 0 0 0.2 0.2 {}
+T {weak, aligns the crossings} 1000 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 480 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 480 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1300 450 0 0 {name=l58 sig_type=std_logic lab=outn}

@@ -67,13 +67,13 @@ C {lab_pin.sym} 480 300 0 0 {name=l37 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 520 270 0 0 {name=l38 sig_type=std_logic lab=aoi_post}
 C {lab_pin.sym} 520 330 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 300 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M11 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l41 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 820 -330 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -270 0 0 {name=l43 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 820 -300 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {two in series} 860 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M12 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -100 0 0 {name=l45 sig_type=std_logic lab=db}
 C {lab_pin.sym} 820 -130 0 0 {name=l46 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 820 -70 0 0 {name=l47 sig_type=std_logic lab=up}
@@ -88,34 +88,34 @@ C {lab_pin.sym} 980 100 0 0 {name=l53 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1020 70 0 0 {name=l54 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1020 130 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 100 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M15 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M15 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -100 0 0 {name=l57 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1320 -130 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -70 0 0 {name=l59 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1320 -100 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {drives 10f of pull-up gates} 1360 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=M16 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {drives 11f of pull-up gates} 1360 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 100 0 0 {name=l61 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1320 70 0 0 {name=l62 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1320 130 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 100 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M17 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l65 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1620 -130 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -70 0 0 {name=l67 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1620 -100 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M18 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -100 0 0 {name=l69 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1820 -130 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -70 0 0 {name=l71 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1820 -100 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 100 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 100 0 0 {name=M19 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 100 0 0 {name=l73 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1620 70 0 0 {name=l74 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1620 130 0 0 {name=l75 sig_type=std_logic lab=nand_mid}
 C {lab_pin.sym} 1620 100 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {two in series} 1660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M20 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l77 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 270 0 0 {name=l78 sig_type=std_logic lab=nand_mid}
 C {lab_pin.sym} 1620 330 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 2080 -100 0 0 {name=l81 sig_type=std_logic lab=down}
 C {lab_pin.sym} 2120 -130 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -70 0 0 {name=l83 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 2120 -100 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {drives 5f of pull-down gates} 2160 -110 0 0 0.2 0.2 {}
+T {drives 3f of pull-down gates} 2160 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 100 0 0 {name=l85 sig_type=std_logic lab=down}
 C {lab_pin.sym} 2120 70 0 0 {name=l86 sig_type=std_logic lab=ngate}

@@ -5,54 +5,88 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {pass 0.84, adds 0.5 fF of junction to shared} 60 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M5 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {small gate on shared} 380 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 160 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 320 320 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {keeper lifts the pass high from vdd - vt} 380 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 480 0 0 {name=M8 L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {y drives a flop input} 380 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M9 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {pass n 0.84, 0.37 fF of junction on y} 60 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pass p 0.84, 0.24 fF on y} 60 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {local select inverse} 60 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 160 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 320 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 480 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 160 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 320 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 480 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 160 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 320 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 480 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=shared}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 160 0 0 {name=l5 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 20 130 0 0 {name=l6 sig_type=std_logic lab=shared}
-C {lab_pin.sym} 20 190 0 0 {name=l7 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 320 0 0 {name=l9 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 20 290 0 0 {name=l10 sig_type=std_logic lab=shared}
-C {lab_pin.sym} 20 350 0 0 {name=l11 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 20 320 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 480 0 0 {name=l13 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 20 450 0 0 {name=l14 sig_type=std_logic lab=shared}
-C {lab_pin.sym} 20 510 0 0 {name=l15 sig_type=std_logic lab=d4}
+C {lab_pin.sym} -20 160 0 0 {name=l5 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 20 190 0 0 {name=l6 sig_type=std_logic lab=y}
+C {lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 320 0 0 {name=l9 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 350 0 0 {name=l10 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 20 290 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 320 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 480 0 0 {name=l13 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 450 0 0 {name=l14 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 20 510 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 0 0 0 {name=l17 sig_type=std_logic lab=shared}
-C {lab_pin.sym} 340 30 0 0 {name=l18 sig_type=std_logic lab=sharedb}
-C {lab_pin.sym} 340 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 160 0 0 {name=l21 sig_type=std_logic lab=shared}
-C {lab_pin.sym} 340 130 0 0 {name=l22 sig_type=std_logic lab=sharedb}
-C {lab_pin.sym} 340 190 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 160 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 320 0 0 {name=l25 sig_type=std_logic lab=sharedb}
-C {lab_pin.sym} 340 350 0 0 {name=l26 sig_type=std_logic lab=shared}
+C {lab_pin.sym} 300 0 0 0 {name=l17 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 340 -30 0 0 {name=l18 sig_type=std_logic lab=y}
+C {lab_pin.sym} 340 30 0 0 {name=l19 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 340 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 160 0 0 {name=l21 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 340 190 0 0 {name=l22 sig_type=std_logic lab=y}
+C {lab_pin.sym} 340 130 0 0 {name=l23 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 340 160 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 320 0 0 {name=l25 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 340 350 0 0 {name=l26 sig_type=std_logic lab=s2b}
 C {lab_pin.sym} 340 290 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 320 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 480 0 0 {name=l29 sig_type=std_logic lab=sharedb}
-C {lab_pin.sym} 340 510 0 0 {name=l30 sig_type=std_logic lab=y}
-C {lab_pin.sym} 340 450 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 480 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l33 sig_type=std_logic lab=sharedb}
+C {lab_pin.sym} 300 480 0 0 {name=l29 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 340 450 0 0 {name=l30 sig_type=std_logic lab=s2b}
+C {lab_pin.sym} 340 510 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 480 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l33 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 660 -30 0 0 {name=l34 sig_type=std_logic lab=y}
-C {lab_pin.sym} 660 30 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 30 0 0 {name=l35 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 660 0 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 160 0 0 {name=l37 sig_type=std_logic lab=s3b}
+C {lab_pin.sym} 660 190 0 0 {name=l38 sig_type=std_logic lab=y}
+C {lab_pin.sym} 660 130 0 0 {name=l39 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 660 160 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 320 0 0 {name=l41 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 660 350 0 0 {name=l42 sig_type=std_logic lab=s3b}
+C {lab_pin.sym} 660 290 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 320 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 480 0 0 {name=l45 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 660 450 0 0 {name=l46 sig_type=std_logic lab=s3b}
+C {lab_pin.sym} 660 510 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 480 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 0 0 0 {name=l49 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 980 -30 0 0 {name=l50 sig_type=std_logic lab=y}
+C {lab_pin.sym} 980 30 0 0 {name=l51 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 980 0 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 160 0 0 {name=l53 sig_type=std_logic lab=s4b}
+C {lab_pin.sym} 980 190 0 0 {name=l54 sig_type=std_logic lab=y}
+C {lab_pin.sym} 980 130 0 0 {name=l55 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 980 160 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 320 0 0 {name=l57 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 980 350 0 0 {name=l58 sig_type=std_logic lab=s4b}
+C {lab_pin.sym} 980 290 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 320 0 0 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 480 0 0 {name=l61 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 980 450 0 0 {name=l62 sig_type=std_logic lab=s4b}
+C {lab_pin.sym} 980 510 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 480 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=d1}
 C {ipin.sym} -300 -230 0 0 {name=p2 lab=d2}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=d3}
@@ -64,5 +98,6 @@ C {ipin.sym} -300 -410 0 0 {name=p8 lab=s4}
 C {opin.sym} -300 -440 0 0 {name=p9 lab=y}
 C {iopin.sym} -300 -470 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 -500 0 0 {name=p11 lab=vss}
-T {shared node about 7 fF: 4 x 0.5 fF pass junction, 2.7 fF inverter gate, 0.3 fF keeper, 2 fF wire} 0 520 0 0 0.2 0.2 {}
-T {cj 1.21 fF/um2 and 0.03 fF/um sidewall for nfet_01v8_lvt} 0 550 0 0 0.2 0.2 {}
+T {y about 9 fF: 2.4 fF of pass junctions, 4.5 fF flop input, 2 fF wire} 0 720 0 0 0.2 0.2 {}
+T {cj 1.21 fF/um2 (nfet_01v8_lvt) and 0.77 fF/um2 (pfet_01v8) at zero bias} 0 750 0 0 0.2 0.2 {}
+T {an nmos pass alone reaches only 0.86 V at ss_cold, so each pass is a full gate} 0 780 0 0 0.2 0.2 {}

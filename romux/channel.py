@@ -1,7 +1,4 @@
-"""Backplane channel model: RLGC table, scikit-rf network and generated SPICE ladder.
-
-Running with --plot also generates doc/channel_loss.png.
-"""
+"""Backplane channel model: scikit-rf line and generated SPICE ladder from one RLGC table."""
 
 import argparse
 import functools
@@ -255,24 +252,18 @@ def debye_ladder_shape(freq, plain, pairs):
     return total
 
 
-def _loss_lumps(lengths):
-    """Branch lengths carried by each lump, as ({skin branch: m}, {debye branch: m})."""
-    return [({branch: length for branch in range(SKIN_BRANCHES)},
-             {branch: length for branch in range(DEBYE_BRANCHES)}) for length in lengths]
-
-
 def ladder_steps(channel, names=None):
-    """Ladder as a walk from tx to rx: ('cap', section, m), ('ind', section, m), ('loss', section, (m, lump))."""
+    """Ladder as a walk from tx to rx: ('cap' | 'ind' | 'loss', section, metres)."""
     steps = []
     for section in channel.pick(names):
         count = max(1, math.ceil(section.length / channel.cell - 1e-9))
         delta = section.length / count
         sizes = [min(channel.loss_every, count - first) for first in range(0, count, channel.loss_every)]
-        lumps = _loss_lumps([size * delta for size in sizes])
-        for size, lump in zip(sizes, lumps):
+        # series and shunt loss of a group of cells is lumped at its middle
+        for size in sizes:
             for position in range(size):
                 if position == size // 2:
-                    steps.append(("loss", section, (size * delta, lump)))
+                    steps.append(("loss", section, size * delta))
                 steps.append(("cap", section, delta / 2))
                 steps.append(("ind", section, delta))
                 steps.append(("cap", section, delta / 2))
@@ -302,12 +293,9 @@ def ladder_sdd21(channel, freq, names=None):
         elif kind == "ind":
             series(1j * omega * (section.l_self - section.l_mutual) * value)
         else:
-            length, (skin_lengths, debye_lengths) = value
-            shape = sum(debye_ladder_shape(freq, 0.0, [pairs[k]]) * m for k, m in debye_lengths.items())
-            shunt(1j * omega * odd_c * shape)
+            shunt(1j * omega * odd_c * debye_ladder_shape(freq, 0.0, pairs) * value)
             skin = skin_branches(section.r_dc, section.skin)
-            impedance = sum(skin_ladder_impedance(freq, [skin[k]]) * m for k, m in skin_lengths.items())
-            series(section.r_dc * length + impedance)
+            series((section.r_dc + skin_ladder_impedance(freq, skin)) * value)
     return 2 / (a + b / 50 + c * 50 + d)
 
 
@@ -357,25 +345,22 @@ def spice_subckt(channel, names=None, name="channel"):
                         _value(section.l_mutual / section.l_self))
             node += 1
         else:
-            length, (skin_lengths, debye_lengths) = value
-            for branch, meters in debye_lengths.items():
-                capacitance, resistance = pairs[branch]
+            for branch, (capacitance, resistance) in enumerate(pairs):
                 for side, other, share in (("p", "0", section.c_ground), ("n", "0", section.c_ground),
                                            ("p", here["n"], section.c_coupling)):
                     if share <= 0:
                         continue
                     tap = f"{here[side]}{'c' if other != '0' else ''}d{branch}"
-                    element("r", here[side], tap, _value(resistance / (share * meters)))
-                    element("c", tap, other, _value(capacitance * share * meters))
+                    element("r", here[side], tap, _value(resistance / (share * value)))
+                    element("c", tap, other, _value(capacitance * share * value))
             skin = skin_branches(section.r_dc, section.skin)
             for side in "pn":
-                chain = [here[side]] + [f"{here[side]}s{k}" for k in skin_lengths] + [there[side]]
-                element("r", chain[0], chain[1], _value(section.r_dc * length))
-                for position, (branch, meters) in enumerate(skin_lengths.items()):
-                    resistance, inductance = skin[branch]
-                    ends = chain[position + 1], chain[position + 2]
-                    element("r", *ends, _value(resistance * meters))
-                    element("l", *ends, _value(inductance * meters))
+                chain = [here[side]] + [f"{here[side]}s{branch}" for branch in range(len(skin))] + [there[side]]
+                element("r", chain[0], chain[1], _value(section.r_dc * value))
+                for branch, (resistance, inductance) in enumerate(skin):
+                    ends = chain[branch + 1], chain[branch + 2]
+                    element("r", *ends, _value(resistance * value))
+                    element("l", *ends, _value(inductance * value))
             node += 1
 
     for index in sorted(ground):
@@ -488,6 +473,7 @@ def ngspice_sdd21(channel, freq_start, freq_stop, points, names=None, folder=Non
 
 
 def plot(path, channel):
+    """Insertion-loss figure; this is what generates doc/channel_loss.png."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -504,7 +490,7 @@ def plot(path, channel):
                   label="whole channel (ngspice ladder)")
     loss = 20 * np.log10(abs(differential_network(channel, [NYQUIST], ["trace"]).s[0, 1, 0]))
     axes.plot([NYQUIST / 1e9], [loss], "rx", markersize=9)
-    axes.annotate(f"{loss:.1f} dB at 1.244 GHz", (NYQUIST / 1e9, loss), textcoords="offset points",
+    axes.annotate(f"trace {loss:.1f} dB at 1.244 GHz", (NYQUIST / 1e9, loss), textcoords="offset points",
                   xytext=(8, 8))
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential insertion loss Sdd21 (dB)")

@@ -24,8 +24,8 @@ DRIVER_ENABLE_UI = 36
 DATA_EDGE = 100e-12
 DRIVEN_THRESHOLD = 0.03
 
-# fixed until the link model picks the code
-DEEMPHASIS_CODE = 24
+# best worst-case eye of a pulse-response estimate with an ideal SST source, until the link model picks it
+DEEMPHASIS_CODE = 26
 TRIM_CODE = 32
 
 BLOCKS = {
@@ -142,7 +142,7 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True):
     else:
         parts.append("\n* driver input load\n" + PRERUN_LOADS)
 
-    parts.append(f"\n.tran 5p {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    parts.append(f"\n.options klu\n.tran 5p {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\n"
                  f"run\nwrdata waves.txt {' '.join(probes)}\n.endc\n.end\n")
     return "".join(parts)
 
@@ -236,7 +236,7 @@ def main(argv=None):
         result = far_end_eye(data["time"], vdiff, bits)
         enable = DRIVER_ENABLE_UI * UI
         energy = receiver.energy_pj_per_bit(data["time"], [data[f"i(v{SUPPLIES[b]})"] for b in BLOCKS],
-                                            vdd, enable + PREAMBLE_BITS * UI, stop, BIT_RATE)
+                                            vdd, enable + PREAMBLE_BITS * UI, data["time"][-1], BIT_RATE)
     except (LaneError, waveform.WaveformError, receiver.ReceiverError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,7 @@ xconvert stage2_p stage2_n cmos_p cmos_n vdd vss cml_to_cmos
 xgate cmos_p cmos_n ck_en ck ckb vdd vss clock_gate
 
 * est. wire
+* ck and ckb carry no estimate here, because the full-rate stage holds the wire of its clock spine
 cw_clk_p clk_p vss 4f
 cw_clk_n clk_n vss 4f
 cw_nbias nbias vss 6f
@@ -16,5 +17,5 @@ cw_stage2_p stage2_p vss 4f
 cw_stage2_n stage2_n vss 4f
 cw_cmos_p cmos_p vss 4f
 cw_cmos_n cmos_n vss 4f
-cw_ck_en ck_en vss 4f
+cw_ck_en ck_en vss 20f
 .ends

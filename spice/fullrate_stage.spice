@@ -4,6 +4,9 @@
 xcount_a count_bb ck ckb count_a count_ab vdd vss dff
 xcount_b count_a ck ckb count_b count_bb vdd vss dff
 
+* count_bb feeds only the loop, because its extra load stretched the ring past one ui at ss_cold
+xphase_bb count_b phase_bb vdd vss inv
+
 * ck4 buffers
 xck4_first count_a ck4_inverted vdd vss inv
 xck4_out1 ck4_inverted ck4 vdd vss inv
@@ -16,13 +19,13 @@ xck4b_out3 ck4b_inverted ck4b vdd vss inv
 
 * first rank, one flop for each nor input
 xfirst_1a count_a ck ckb timing_1a first_1ab vdd vss dff
-xfirst_1b count_bb ck ckb timing_1b first_1bb vdd vss dff
+xfirst_1b phase_bb ck ckb timing_1b first_1bb vdd vss dff
 xfirst_2a count_a ck ckb timing_2a first_2ab vdd vss dff
 xfirst_2b count_b ck ckb timing_2b first_2bb vdd vss dff
 xfirst_3a count_ab ck ckb timing_3a first_3ab vdd vss dff
 xfirst_3b count_b ck ckb timing_3b first_3bb vdd vss dff
 xfirst_4a count_ab ck ckb timing_4a first_4ab vdd vss dff
-xfirst_4b count_bb ck ckb timing_4b first_4bb vdd vss dff
+xfirst_4b phase_bb ck ckb timing_4b first_4bb vdd vss dff
 
 * nor timing generator
 xnor_1 timing_1a timing_1b decode_1 vdd vss nor2
@@ -45,8 +48,8 @@ xdata_4 d0 ck4 ck4b data_4 data_4b vdd vss dff
 
 * selector and retiming
 xselect data_1 data_2 data_3 data_4 select_1 select_2 select_3 select_4 serial vdd vss selector4
-xretime_main serial ck ckb main mainb vdd vss dff
-xretime_post main ck ckb post postb vdd vss dff
+xretime_main serial ck ckb main mainb vdd vss output_flop
+xretime_post main ck ckb post postb vdd vss output_flop
 
 * est. wire
 cw_ck ck vss 12f
@@ -54,7 +57,8 @@ cw_ckb ckb vss 12f
 cw_count_a count_a vss 4f
 cw_count_ab count_ab vss 3f
 cw_count_b count_b vss 3f
-cw_count_bb count_bb vss 4f
+cw_count_bb count_bb vss 2f
+cw_phase_bb phase_bb vss 3f
 cw_ck4_inverted ck4_inverted vss 1f
 cw_ck4b_inverted ck4b_inverted vss 1f
 cw_ck4 ck4 vss 4f
@@ -79,6 +83,6 @@ cw_data_1 data_1 vss 2f
 cw_data_2 data_2 vss 2f
 cw_data_3 data_3 vss 2f
 cw_data_4 data_4 vss 2f
-cw_serial serial vss 1f
+cw_serial serial vss 2f
 cw_main main vss 2f
 .ends

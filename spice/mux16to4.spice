@@ -2,11 +2,9 @@
 + ck4 ck4b d3 d2 d1 d0 clk_par vdd vss
 
 * divide by 4, johnson counter
-* the flops' own qb only closes the loop, because a qb made from a loaded q would lag it by 80 to 130 ps
-xdivider1 divider2_qb ck4 ck4b q1 divider1_qb vdd vss dff
-xdivider2 q1 ck4 ck4b q2 divider2_qb vdd vss dff
-xcomplement1 q1 q1b vdd vss mux_complement
-xcomplement2 q2 q2b vdd vss mux_complement
+* q and qb come from the two sides of the slave, so every select and its complement switch together
+xdivider1 q2b ck4 ck4b q1 q1b vdd vss mux_counter_flop
+xdivider2 q1 ck4 ck4b q2 q2b vdd vss mux_counter_flop
 
 * timing generator
 * the first group of a word is selected in state 01, right after q1 falls and the word is latched
@@ -17,8 +15,6 @@ xselect3 q2 q1b s3 vdd vss nor2
 xselect4 q1b q2b s4 vdd vss nor2
 
 * complements for the pmos halves of the selectors
-* each nand is driven by the opposite flop outputs to its nor, so one half of every pass gate
-* opens from the early q edge and the qb delay stays out of the path
 xselectb1 q2 q1b s1b vdd vss mux_nand2
 xselectb2 q1b q2b s2b vdd vss mux_nand2
 xselectb3 q2b q1 s3b vdd vss mux_nand2
@@ -62,7 +58,6 @@ cw_q1 q1 vss 5f
 cw_q1b q1b vss 4f
 cw_q2 q2 vss 4f
 cw_q2b q2b vss 5f
-cw_divider2_qb divider2_qb vss 2f
 cw_s1 s1 vss 8f
 cw_s2 s2 vss 8f
 cw_s3 s3 vss 8f

@@ -1,21 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {two nor and two nand inputs, 25 fF} 60 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=M2 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=y}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 0 0 0 {name=l5 sig_type=std_logic lab=a}
-C {lab_pin.sym} 340 -30 0 0 {name=l6 sig_type=std_logic lab=y}
-C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {ipin.sym} -300 -200 0 0 {name=p1 lab=a}
-C {opin.sym} -300 -230 0 0 {name=p2 lab=y}
-C {iopin.sym} -300 -260 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 -290 0 0 {name=p4 lab=vss}
