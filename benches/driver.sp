@@ -46,6 +46,9 @@ rterm txp txn 100
 cterm_p txp 0 200f
 cterm_n txn 0 200f
 
+* gear, because the parallel units make stiff low-impedance nodes on which trapezoidal steps ring
+.option method=gear
+
 .control
 set num_threads=1
 op
@@ -72,7 +75,7 @@ while code < 32
   alter vdem1 dc = $&level
   let level = b0*$supply_text
   alter vdem0 dc = $&level
-  tran 5p 2n
+  tran 20p 2n
 
   * the run starts settled low, then a transition high, a repeated high and a transition low
   let ui = 401.93e-12
@@ -81,8 +84,8 @@ while code < 32
   let t_fall = -1
   meas tran t_rise when vdiff=0 rise=1
   meas tran t_fall when vdiff=0 fall=1
-  let bad = (t_rise < 0) | (t_fall < 0)
-  if bad
+  let bad = (t_rise lt 0) + (t_fall lt 0)
+  if bad gt 0
     let t_rise = 0.6n
     let t_fall = 1.4n
   end
@@ -98,11 +101,11 @@ while code < 32
   meas tran v_high find vdiff at=$&at_high
   meas tran v_high_settled find vdiff at=$&at_high_settled
   meas tran v_low find vdiff at=$&at_low
-  let bad = bad | (v_low_settled > 9) | (v_high < -9) | (v_high_settled < -9) | (v_low > 9)
+  let bad = bad + (v_low_settled gt 9) + (v_high lt -9) + (v_high_settled lt -9) + (v_low gt 9)
   let settled = v_high_settled - v_low_settled
-  let bad = bad | (settled <= 0)
+  let bad = bad + (settled le 0)
   let value = 0
-  if bad = 0
+  if bad eq 0
     let value = 20*log10((v_high - v_low)/settled)
   end
   echo code $&code de-emphasis $&value dB
@@ -121,7 +124,7 @@ let steps = abs(deemph[1,31] - deemph[0,30])
 let zero = deemph[0]
 let largest = vecmax(deemph)
 let largest_step = vecmax(steps)
-if failed = 0
+if failed eq 0
   echo deemph_zero_db = $&zero
   echo deemph_max_db = $&largest
   echo deemph_step_max_db = $&largest_step

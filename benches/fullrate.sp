@@ -2,7 +2,7 @@ fullrate stage alone, PRBS7 at 2.488 Gb/s and at 110 percent
 
 .include spice/fullrate_stage.spice
 
-.param ui=401.93p tedge=40p tdata={0.3*ui}
+.param ui=401.93p tedge=40p tdata={0.45*ui}
 
 * supplies
 vbench vdd 0 {vdd}
@@ -14,7 +14,7 @@ vclockb clockb_in 0 pulse(0 {vdd} {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui}
 xck_drive clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
 xckb_drive clockb_in 0 0 vdd vdd ckb sky130_fd_sc_hd__clkinv_16
 
-* data words change one ui plus tdata after each rising edge of ck4
+* data words change 1 ui plus tdata after the ck edge that raises ck4, about 0.9 ui after ck4 itself at tt
 vsource_d3 source_d3 0 pwl(
 + 0 0 {9*ui+tdata-tedge/2} 0 {9*ui+tdata+tedge/2} {vdd} {21*ui+tdata-tedge/2} {vdd}
 + {21*ui+tdata+tedge/2} 0 {25*ui+tdata-tedge/2} 0 {25*ui+tdata+tedge/2} {vdd} {33*ui+tdata-tedge/2} {vdd}
@@ -79,8 +79,7 @@ vsetup_a setup_a_in 0 pwl(
 + {44.8500*ui+tedge/2} 0 {46.8667*ui-tedge/2} 0 {46.8667*ui+tedge/2} {vdd} {48.8833*ui-tedge/2} {vdd}
 + {48.8833*ui+tedge/2} 0 {50.9000*ui-tedge/2} 0 {50.9000*ui+tedge/2} {vdd} {52.9167*ui-tedge/2} {vdd}
 + {52.9167*ui+tedge/2} 0 {54.9333*ui-tedge/2} 0 {54.9333*ui+tedge/2} {vdd} {56.9500*ui-tedge/2} {vdd}
-+ {56.9500*ui+tedge/2} 0 {58.9667*ui-tedge/2} 0 {58.9667*ui+tedge/2} {vdd} {60.9833*ui-tedge/2} {vdd}
-+ {60.9833*ui+tedge/2} 0
++ {56.9500*ui+tedge/2} 0 {58.9667*ui-tedge/2} 0 {58.9667*ui+tedge/2} {vdd}
 + )
 vsetup_b setup_b_in 0 pwl(
 + 0 0 {3.5083*ui-tedge/2} 0 {3.5083*ui+tedge/2} {vdd} {5.5250*ui-tedge/2} {vdd}
@@ -103,12 +102,12 @@ xsetup_a_drive setup_a_in 0 0 vdd vdd setup_a_nor sky130_fd_sc_hd__inv_4
 xsetup_b_drive setup_b_in 0 0 vdd vdd setup_b_nor sky130_fd_sc_hd__inv_4
 xsetup_a_gate setup_a_nor 0 setup_a_d vdd 0 nor2
 xsetup_b_gate setup_b_nor 0 setup_b_d vdd 0 nor2
-xsetup_a_flop setup_a_d ck ckb setup_a_q setup_a_qb vdd 0 dff
-xsetup_b_flop setup_b_d ck ckb setup_b_q setup_b_qb vdd 0 dff
+xsetup_a_flop setup_a_d ck ckb setup_a_q vdd 0 flop
+xsetup_b_flop setup_b_d ck ckb setup_b_q vdd 0 flop
 cwire_setup_a_d setup_a_d 0 1f
 cwire_setup_b_d setup_b_d 0 1f
-cload_setup_a_q setup_a_q 0 4f
-cload_setup_b_q setup_b_q 0 4f
+cload_setup_a_q setup_a_q 0 5f
+cload_setup_b_q setup_b_q 0 5f
 
 .control
 save v(vdd) v(ck) v(main) v(post) v(xdut.timing_1a) v(xdut.timing_1b) v(xdut.decode_1)
@@ -125,7 +124,6 @@ foreach ui_now 401.93e-12 365.39e-12
   tran 1p $&tstop 0 20p
   linearize
   let half = 0.5 * v(vdd)[0]
-  let samples = length(v(ck))
   compose expected values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
 
   * main carries bit n between edges n+5 and n+6, post one ui later
@@ -174,10 +172,8 @@ foreach ui_now 401.93e-12 365.39e-12
     set tcq_first = "$&value"
     let value = 1e12 * max(nor_rise, nor_fall)
     set nor_delay = "$&value"
-    let value = -1e3 * mean(i(vstage)) * v(vdd)[0]
-    set power = "$&value"
 
-    * setup of the lone flops, edges 3 to 61, a rise and a fall every four edges
+    * setup of the lone flops, edges 3 to 60, a rise and a fall every four edges
     * a pass is a clock-to-q within 10 percent of the one with the largest setup
     let setup_rise = 0
     let setup_fall = 0
@@ -186,7 +182,7 @@ foreach ui_now 401.93e-12 365.39e-12
     let passing_rise = 1
     let passing_fall = 1
     let e = 3
-    while e lt 62
+    while e lt 61
       let i0 = floor((e - 0.4) * $ui_now / 1e-12)
       let i1 = floor((e + 0.4) * $ui_now / 1e-12)
       let t_edge = (i0 + mean(v(ck)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
@@ -241,7 +237,6 @@ echo "errors_overspeed = $errors_over"
 echo "tcq_first_ps = $tcq_first"
 echo "nor_ps = $nor_delay"
 echo "setup_ps = $setup"
-echo "stage power $power mW"
 .endc
 
 .end

@@ -9,14 +9,19 @@ vbench vdd 0 {vdd}
 vblock supply 0 {vdd}
 
 * ck/4 pair from kit inverters
+* three in parallel on each phase, because one inv_4 gives 130 ps rising edges into this load
 vck4 ck4_source 0 pulse({vdd} 0 {tstart} 40p 40p {tck4/2-40p} {tck4})
 vck4b ck4b_source 0 pulse(0 {vdd} {tstart} 40p 40p {tck4/2-40p} {tck4})
-xck4 ck4_source 0 0 vdd vdd ck4 sky130_fd_sc_hd__inv_4
-xck4b ck4b_source 0 0 vdd vdd ck4b sky130_fd_sc_hd__inv_4
+xck4_1 ck4_source 0 0 vdd vdd ck4 sky130_fd_sc_hd__inv_4
+xck4b_1 ck4b_source 0 0 vdd vdd ck4b sky130_fd_sc_hd__inv_4
+xck4_2 ck4_source 0 0 vdd vdd ck4 sky130_fd_sc_hd__inv_4
+xck4b_2 ck4b_source 0 0 vdd vdd ck4b sky130_fd_sc_hd__inv_4
+xck4_3 ck4_source 0 0 vdd vdd ck4 sky130_fd_sc_hd__inv_4
+xck4b_3 ck4b_source 0 0 vdd vdd ck4b sky130_fd_sc_hd__inv_4
 cw_ck4 ck4 0 30f
 cw_ck4b ck4b 0 30f
 
-* logic flops on clk_par
+* logic flops on clk_par, fed with prbs7 (x^7 + x^6 + 1 from all ones), data15 first
 * each word reaches the flop inputs half a clk_par period before the edge that launches it
 cw_clk_par clk_par 0 60f
 vdata15 data_source15 0 pwl(0 {vdd} {tstart+2*tck4} {vdd} {tstart+2*tck4+edge} 0 {tstart+6*tck4} 0 {tstart+6*tck4+edge} {vdd} {tstart+14*tck4} {vdd} {tstart+14*tck4+edge} 0)

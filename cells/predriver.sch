@@ -17,12 +17,12 @@ C {iopin.sym} -400 -330 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=post}
 C {lab_pin.sym} 20 -130 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -70 0 0 {name=l3 sig_type=std_logic lab=postb}
+C {lab_pin.sym} 20 -70 0 0 {name=l3 sig_type=std_logic lab=post_inverted}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {post taps drive the inverted bit} 60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l5 sig_type=std_logic lab=post}
-C {lab_pin.sym} 20 70 0 0 {name=l6 sig_type=std_logic lab=postb}
+C {lab_pin.sym} 20 70 0 0 {name=l6 sig_type=std_logic lab=post_inverted}
 C {lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 520 -330 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -270 0 0 {name=l15 sig_type=std_logic lab=aoi_mid}
 C {lab_pin.sym} 520 -300 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M5 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -100 0 0 {name=l17 sig_type=std_logic lab=postb}
+C {lab_pin.sym} 280 -100 0 0 {name=l17 sig_type=std_logic lab=post_inverted}
 C {lab_pin.sym} 320 -130 0 0 {name=l18 sig_type=std_logic lab=aoi_mid}
 C {lab_pin.sym} 320 -70 0 0 {name=l19 sig_type=std_logic lab=db}
 C {lab_pin.sym} 320 -100 0 0 {name=l20 sig_type=std_logic lab=vdd}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l30 sig_type=std_logic lab=aoi_main}
 C {lab_pin.sym} 320 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 100 0 0 {name=l33 sig_type=std_logic lab=postb}
+C {lab_pin.sym} 480 100 0 0 {name=l33 sig_type=std_logic lab=post_inverted}
 C {lab_pin.sym} 520 70 0 0 {name=l34 sig_type=std_logic lab=db}
 C {lab_pin.sym} 520 130 0 0 {name=l35 sig_type=std_logic lab=aoi_post}
 C {lab_pin.sym} 520 100 0 0 {name=l36 sig_type=std_logic lab=vss}
@@ -99,34 +99,34 @@ C {lab_pin.sym} 1280 100 0 0 {name=l61 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1320 70 0 0 {name=l62 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1320 130 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 100 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M17 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l65 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1620 -130 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -70 0 0 {name=l67 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1620 -100 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M18 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -100 0 0 {name=l69 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1820 -130 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -70 0 0 {name=l71 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1820 -100 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 100 0 0 {name=M19 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 100 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 100 0 0 {name=l73 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1620 70 0 0 {name=l74 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1620 130 0 0 {name=l75 sig_type=std_logic lab=nand_mid}
 C {lab_pin.sym} 1620 100 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {two in series} 1660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M20 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l77 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 270 0 0 {name=l78 sig_type=std_logic lab=nand_mid}
 C {lab_pin.sym} 1620 330 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=M21 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 -100 0 0 {name=l81 sig_type=std_logic lab=down}
 C {lab_pin.sym} 2120 -130 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -70 0 0 {name=l83 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 2120 -100 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {drives 3f of pull-down gates} 2160 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {drives 6f of pull-down gates, wide pmos for a clean top} 2160 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 100 0 0 {name=l85 sig_type=std_logic lab=down}
 C {lab_pin.sym} 2120 70 0 0 {name=l86 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 2120 130 0 0 {name=l87 sig_type=std_logic lab=vss}

@@ -39,6 +39,12 @@ BLOCKS = {
 SUPPLIES = {"clock_input": "vdd_clock", "mux16to4": "vdd_mux",
             "fullrate_stage": "vdd_full", "driver": "vdd_driver"}
 
+# divider start states, so that the pre-run and the lane start alike
+INITIAL_STATE = {
+    "fullrate_stage": "v(xfull.xcount_a.slave)=0 v(xfull.xcount_b.slave)={vdd}",
+    "mux16to4": "v(xmux.xdivider1.slaveb)=0 v(xmux.xdivider2.slaveb)=0",
+}
+
 # estimated loads where the pre-run leaves the driver out
 PRERUN_LOADS = "cmain main 0 25f\ncmainb mainb 0 25f\ncpost post 0 25f\ncpostb postb 0 25f\n"
 
@@ -130,6 +136,8 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True):
     parts.append("\n* blocks\n")
     for block, (instance, ports) in blocks.items():
         parts.append(f"{instance} {ports} {block}\n")
+        if block in INITIAL_STATE and block not in standins:
+            parts.append(f".ic {INITIAL_STATE[block]}\n")
 
     parts.append("\n* data source\n" + data_flops(words, first_edge, vdd))
 
@@ -205,6 +213,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, or 'all'")
     parser.add_argument("--eye", help="far-end eye PNG")
+    parser.add_argument("--folder", help="run folder (default build/lane/CORNER)")
     args = parser.parse_args(argv)
 
     spec = corners.corner(args.corner)
@@ -213,7 +222,7 @@ def main(argv=None):
     unknown = standins - set(BLOCKS)
     if unknown:
         raise SystemExit(f"unknown block(s) {', '.join(sorted(unknown))}")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / args.corner)
 
     bits = prbs.prbs7(16 * (RUN_UI // 16 + 2))
     words = prbs.pack_words(bits)

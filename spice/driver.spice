@@ -2,10 +2,10 @@
 + pd5 pd4 pd3 pd2 pd1 pd0 drv_en txp txn vdd vss
 
 * a side is 80 units in six slices (1, 2, 4, 8 and 16 units that can move to the post tap, and 49 on main)
-* the units and predrivers of a slice are one instance with m, and the units of a slice share their switch nodes
-* impedance trim is one cell for each slice with six binary pull-up and six pull-down legs (poly in series
-* with a static switch) on those switch nodes, sized to the slice, so every slice scales alike and the
-* de-emphasis ratio does not move with the trim codes
+* the units and predrivers of a slice are one instance with m, so the netlist holds 6 slices a side
+* impedance trim is one cell for each slice holding six binary legs sized to that slice, each a poly
+* resistor fed by its own data switches behind static pull-up and pull-down switches on the codes, so every
+* slice scales alike and the de-emphasis ratio does not move with the trim codes
 
 * enable
 xenable_inverted drv_en enb vdd vss driver_inverter m=4
@@ -70,49 +70,37 @@ cw_line_post_p line_post_p vss 30f
 
 * txp slices
 xpre_p0 line_main_p line_post_p dem0 demb0 en enb pgate_p0 ngate_p0 vdd vss predriver m=1
-xunit_p0 pgate_p0 ngate_p0 up_p0 down_p0 txp vdd vss sst_unit m=1
-xtrim_p0 up_p0 down_p0 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_one
+xunit_p0 pgate_p0 ngate_p0 txp vdd vss sst_unit m=1
+xtrim_p0 pgate_p0 ngate_p0 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_one
 xpre_p1 line_main_p line_post_p dem1 demb1 en enb pgate_p1 ngate_p1 vdd vss predriver m=2
-xunit_p1 pgate_p1 ngate_p1 up_p1 down_p1 txp vdd vss sst_unit m=2
-xtrim_p1 up_p1 down_p1 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_two
+xunit_p1 pgate_p1 ngate_p1 txp vdd vss sst_unit m=2
+xtrim_p1 pgate_p1 ngate_p1 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_two
 xpre_p2 line_main_p line_post_p dem2 demb2 en enb pgate_p2 ngate_p2 vdd vss predriver m=4
-xunit_p2 pgate_p2 ngate_p2 up_p2 down_p2 txp vdd vss sst_unit m=4
-xtrim_p2 up_p2 down_p2 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_four
+xunit_p2 pgate_p2 ngate_p2 txp vdd vss sst_unit m=4
+xtrim_p2 pgate_p2 ngate_p2 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_four
 xpre_p3 line_main_p line_post_p dem3 demb3 en enb pgate_p3 ngate_p3 vdd vss predriver m=8
-xunit_p3 pgate_p3 ngate_p3 up_p3 down_p3 txp vdd vss sst_unit m=8
-xtrim_p3 up_p3 down_p3 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_eight
+xunit_p3 pgate_p3 ngate_p3 txp vdd vss sst_unit m=8
+xtrim_p3 pgate_p3 ngate_p3 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_eight
 xpre_p4 line_main_p line_post_p dem4 demb4 en enb pgate_p4 ngate_p4 vdd vss predriver m=16
-xunit_p4 pgate_p4 ngate_p4 up_p4 down_p4 txp vdd vss sst_unit m=16
-xtrim_p4 up_p4 down_p4 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_sixteen
+xunit_p4 pgate_p4 ngate_p4 txp vdd vss sst_unit m=16
+xtrim_p4 pgate_p4 ngate_p4 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_sixteen
 xpre_pmain line_main_p vss vss vdd en enb pgate_pmain ngate_pmain vdd vss predriver m=49
-xunit_pmain pgate_pmain ngate_pmain up_pmain down_pmain txp vdd vss sst_unit m=49
-xtrim_pmain up_pmain down_pmain pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_main
+xunit_pmain pgate_pmain ngate_pmain txp vdd vss sst_unit m=49
+xtrim_pmain pgate_pmain ngate_pmain pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txp vdd vss trim_main
 
-* txp gate wires 1f a unit, switch node wires 2f a unit
+* txp gate wires 1f a unit
 cw_pgate_p0 pgate_p0 vss 1f
 cw_ngate_p0 ngate_p0 vss 1f
-cw_up_p0 up_p0 vss 2f
-cw_down_p0 down_p0 vss 2f
 cw_pgate_p1 pgate_p1 vss 2f
 cw_ngate_p1 ngate_p1 vss 2f
-cw_up_p1 up_p1 vss 4f
-cw_down_p1 down_p1 vss 4f
 cw_pgate_p2 pgate_p2 vss 4f
 cw_ngate_p2 ngate_p2 vss 4f
-cw_up_p2 up_p2 vss 8f
-cw_down_p2 down_p2 vss 8f
 cw_pgate_p3 pgate_p3 vss 8f
 cw_ngate_p3 ngate_p3 vss 8f
-cw_up_p3 up_p3 vss 16f
-cw_down_p3 down_p3 vss 16f
 cw_pgate_p4 pgate_p4 vss 16f
 cw_ngate_p4 ngate_p4 vss 16f
-cw_up_p4 up_p4 vss 32f
-cw_down_p4 down_p4 vss 32f
 cw_pgate_pmain pgate_pmain vss 49f
 cw_ngate_pmain ngate_pmain vss 49f
-cw_up_pmain up_pmain vss 98f
-cw_down_pmain down_pmain vss 98f
 
 * txn data lines, three stages for main and two for post, whose third is in each predriver
 xmain_n1 main main_n1 vdd vss driver_inverter m=2
@@ -128,49 +116,37 @@ cw_line_post_n line_post_n vss 30f
 
 * txn slices
 xpre_n0 line_main_n line_post_n dem0 demb0 en enb pgate_n0 ngate_n0 vdd vss predriver m=1
-xunit_n0 pgate_n0 ngate_n0 up_n0 down_n0 txn vdd vss sst_unit m=1
-xtrim_n0 up_n0 down_n0 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_one
+xunit_n0 pgate_n0 ngate_n0 txn vdd vss sst_unit m=1
+xtrim_n0 pgate_n0 ngate_n0 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_one
 xpre_n1 line_main_n line_post_n dem1 demb1 en enb pgate_n1 ngate_n1 vdd vss predriver m=2
-xunit_n1 pgate_n1 ngate_n1 up_n1 down_n1 txn vdd vss sst_unit m=2
-xtrim_n1 up_n1 down_n1 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_two
+xunit_n1 pgate_n1 ngate_n1 txn vdd vss sst_unit m=2
+xtrim_n1 pgate_n1 ngate_n1 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_two
 xpre_n2 line_main_n line_post_n dem2 demb2 en enb pgate_n2 ngate_n2 vdd vss predriver m=4
-xunit_n2 pgate_n2 ngate_n2 up_n2 down_n2 txn vdd vss sst_unit m=4
-xtrim_n2 up_n2 down_n2 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_four
+xunit_n2 pgate_n2 ngate_n2 txn vdd vss sst_unit m=4
+xtrim_n2 pgate_n2 ngate_n2 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_four
 xpre_n3 line_main_n line_post_n dem3 demb3 en enb pgate_n3 ngate_n3 vdd vss predriver m=8
-xunit_n3 pgate_n3 ngate_n3 up_n3 down_n3 txn vdd vss sst_unit m=8
-xtrim_n3 up_n3 down_n3 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_eight
+xunit_n3 pgate_n3 ngate_n3 txn vdd vss sst_unit m=8
+xtrim_n3 pgate_n3 ngate_n3 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_eight
 xpre_n4 line_main_n line_post_n dem4 demb4 en enb pgate_n4 ngate_n4 vdd vss predriver m=16
-xunit_n4 pgate_n4 ngate_n4 up_n4 down_n4 txn vdd vss sst_unit m=16
-xtrim_n4 up_n4 down_n4 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_sixteen
+xunit_n4 pgate_n4 ngate_n4 txn vdd vss sst_unit m=16
+xtrim_n4 pgate_n4 ngate_n4 pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_sixteen
 xpre_nmain line_main_n vss vss vdd en enb pgate_nmain ngate_nmain vdd vss predriver m=49
-xunit_nmain pgate_nmain ngate_nmain up_nmain down_nmain txn vdd vss sst_unit m=49
-xtrim_nmain up_nmain down_nmain pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_main
+xunit_nmain pgate_nmain ngate_nmain txn vdd vss sst_unit m=49
+xtrim_nmain pgate_nmain ngate_nmain pub5 pub4 pub3 pub2 pub1 pub0 pd5 pd4 pd3 pd2 pd1 pd0 txn vdd vss trim_main
 
-* txn gate wires 1f a unit, switch node wires 2f a unit
+* txn gate wires 1f a unit
 cw_pgate_n0 pgate_n0 vss 1f
 cw_ngate_n0 ngate_n0 vss 1f
-cw_up_n0 up_n0 vss 2f
-cw_down_n0 down_n0 vss 2f
 cw_pgate_n1 pgate_n1 vss 2f
 cw_ngate_n1 ngate_n1 vss 2f
-cw_up_n1 up_n1 vss 4f
-cw_down_n1 down_n1 vss 4f
 cw_pgate_n2 pgate_n2 vss 4f
 cw_ngate_n2 ngate_n2 vss 4f
-cw_up_n2 up_n2 vss 8f
-cw_down_n2 down_n2 vss 8f
 cw_pgate_n3 pgate_n3 vss 8f
 cw_ngate_n3 ngate_n3 vss 8f
-cw_up_n3 up_n3 vss 16f
-cw_down_n3 down_n3 vss 16f
 cw_pgate_n4 pgate_n4 vss 16f
 cw_ngate_n4 ngate_n4 vss 16f
-cw_up_n4 up_n4 vss 32f
-cw_down_n4 down_n4 vss 32f
 cw_pgate_nmain pgate_nmain vss 49f
 cw_ngate_nmain ngate_nmain vss 49f
-cw_up_nmain up_nmain vss 98f
-cw_down_nmain down_nmain vss 98f
 
 * pads
 cw_txp txp vss 20f

@@ -7,25 +7,26 @@ xcount_b count_a ck ckb count_b count_bb vdd vss dff
 * count_bb feeds only the loop, because its extra load stretched the ring past one ui at ss_cold
 xphase_bb count_b phase_bb vdd vss inv
 
-* ck4 buffers
+* ck4 buffers, both from count_a to keep count_ab light
 xck4_first count_a ck4_inverted vdd vss inv
 xck4_out1 ck4_inverted ck4 vdd vss inv
 xck4_out2 ck4_inverted ck4 vdd vss inv
 xck4_out3 ck4_inverted ck4 vdd vss inv
-xck4b_first count_ab ck4b_inverted vdd vss inv
+xck4b_zero count_a ck4b_early vdd vss inv
+xck4b_first ck4b_early ck4b_inverted vdd vss inv
 xck4b_out1 ck4b_inverted ck4b vdd vss inv
 xck4b_out2 ck4b_inverted ck4b vdd vss inv
 xck4b_out3 ck4b_inverted ck4b vdd vss inv
 
 * first rank, one flop for each nor input
-xfirst_1a count_a ck ckb timing_1a first_1ab vdd vss dff
-xfirst_1b phase_bb ck ckb timing_1b first_1bb vdd vss dff
-xfirst_2a count_a ck ckb timing_2a first_2ab vdd vss dff
-xfirst_2b count_b ck ckb timing_2b first_2bb vdd vss dff
-xfirst_3a count_ab ck ckb timing_3a first_3ab vdd vss dff
-xfirst_3b count_b ck ckb timing_3b first_3bb vdd vss dff
-xfirst_4a count_ab ck ckb timing_4a first_4ab vdd vss dff
-xfirst_4b phase_bb ck ckb timing_4b first_4bb vdd vss dff
+xfirst_1a count_a ck ckb timing_1a vdd vss flop
+xfirst_1b phase_bb ck ckb timing_1b vdd vss flop
+xfirst_2a count_a ck ckb timing_2a vdd vss flop
+xfirst_2b count_b ck ckb timing_2b vdd vss flop
+xfirst_3a count_ab ck ckb timing_3a vdd vss flop
+xfirst_3b count_b ck ckb timing_3b vdd vss flop
+xfirst_4a count_ab ck ckb timing_4a vdd vss flop
+xfirst_4b phase_bb ck ckb timing_4b vdd vss flop
 
 * nor timing generator
 xnor_1 timing_1a timing_1b decode_1 vdd vss nor2
@@ -34,17 +35,17 @@ xnor_3 timing_3a timing_3b decode_3 vdd vss nor2
 xnor_4 timing_4a timing_4b decode_4 vdd vss nor2
 
 * second rank
-xsecond_1 decode_1 ck ckb select_1 select_1b vdd vss dff
-xsecond_2 decode_2 ck ckb select_2 select_2b vdd vss dff
-xsecond_3 decode_3 ck ckb select_3 select_3b vdd vss dff
-xsecond_4 decode_4 ck ckb select_4 select_4b vdd vss dff
+xsecond_1 decode_1 ck ckb select_1 vdd vss flop
+xsecond_2 decode_2 ck ckb select_2 vdd vss flop
+xsecond_3 decode_3 ck ckb select_3 vdd vss flop
+xsecond_4 decode_4 ck ckb select_4 vdd vss flop
 
 * data flops
 * d3 and d2 are taken on the falling edge of ck4, half a ck4 period ahead of d1 and d0
-xdata_1 d3 ck4b ck4 data_1 data_1b vdd vss dff
-xdata_2 d2 ck4b ck4 data_2 data_2b vdd vss dff
-xdata_3 d1 ck4 ck4b data_3 data_3b vdd vss dff
-xdata_4 d0 ck4 ck4b data_4 data_4b vdd vss dff
+xdata_1 d3 ck4b ck4 data_1 vdd vss flop
+xdata_2 d2 ck4b ck4 data_2 vdd vss flop
+xdata_3 d1 ck4 ck4b data_3 vdd vss flop
+xdata_4 d0 ck4 ck4b data_4 vdd vss flop
 
 * selector and retiming
 xselect data_1 data_2 data_3 data_4 select_1 select_2 select_3 select_4 serial vdd vss selector4
@@ -60,6 +61,7 @@ cw_count_b count_b vss 3f
 cw_count_bb count_bb vss 2f
 cw_phase_bb phase_bb vss 3f
 cw_ck4_inverted ck4_inverted vss 1f
+cw_ck4b_early ck4b_early vss 1f
 cw_ck4b_inverted ck4b_inverted vss 1f
 cw_ck4 ck4 vss 4f
 cw_ck4b ck4b vss 4f

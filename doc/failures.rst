@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a failure met while building the blocks, with its cause and the fix that was kept. Figures
+come from schematic simulation unless an entry says otherwise.
+
+clock_input
+-----------
+
+First CML stage tail in triode
+   The tail sat at 0.37 V because a narrow lvt pair needed about 0.89 V of gate drive with body effect.
+   The pair was widened to 32 um and the tail units to 12 um.
+
+CML load 375 ohm instead of 500 ohm
+   The poly length was sized without the 115 ohm of the contact heads. The length went from 2.03 to
+   3.13 um.
+
+Converter stuck near one rail
+   The cross-coupled pair on the first inverters of cml_to_cmos was as strong as the self-biased
+   inverters, so the first stage swung only 0.02 to 0.73 V. A weak pair now sits on the second-stage
+   outputs.
+
+Runt pulses and 42% duty in the first nanosecond
+   A 20 kohm bias resistor in cml_to_cmos settled in 1.5 ns from the operating point. 5 kohm settles in
+   about 0.55 ns.
+
+CML swing 572 mVppd at ff
+   Stage gain was only about 1.7 at high overdrive. The pair is now 32 um wide with a 1.2 mA tail and
+   0.6 V of swing per side.
+
+Converter duty 56 to 58% at ss_cold
+   The first inverter was too weak near its trip point. It is now a 2/6 inverter with a 128 fF MIM on
+   the trip node and 100 fF of coupling.
+
+Gated clock duty of 60% on ck and 72% on ckb at ss_cold
+   ck went through a NAND and ckb through a NOR, and the NOR's stacked PMOS is slow when cold. ck and ckb
+   now have identical gated paths, each with its own stop device and a matching dummy.
+
+Enable stuck high
+   The second enable latch read an internal slave node of the synchroniser flop and corrupted it by
+   charge sharing. The latch is now fed through its own inverter.
+
+Slow enable at ss_cold
+   The enable latch drove the large stop devices directly and stalled at 0.4 V through a whole clock
+   phase, which left a 140 ps runt on ckb. Gating now happens at small devices followed by a
+   three-inverter taper.
+
+Inverted clock phase
+   The converter's outputs were swapped, so ck followed clk_n. ck now follows clk_p.
+
+Channel
+-------
+
+Ladder too slow at 1.5 mm cells
+   About 7300 elements at 1 ps steps cost 591 CPU s per 100 ns. The ladder now uses 4 mm LC cells with
+   the loss lumped every 12 mm, which costs 137 CPU s per 100 ns on the channel's own bench.
+
+Reflection stop band from periodic loss lumps
+   Rotating one branch type per lump, putting dielectric branches on every second lump, or spacing the
+   lumps 15 to 16 mm apart repeats a pattern every 30 to 60 mm and puts a stop band between 1.25 and
+   5 GHz (1.2 to 2.9 dB of error). The lumps stay 12 mm apart with every branch in each.
+
+Skin fit wrong at low frequency
+   A fit to Ks (1 + j) sqrt(f) has no DC limit and was 0.6 dB off at 10 MHz. The conductor impedance is
+   now sqrt(Rdc^2 + 2j Ks^2 f / 1 GHz), fitted with the error weighted in ohms.
+
+Dielectric branch lost in the fit
+   A single-start least-squares fit left one Debye pole at zero weight. The fit now starts from several
+   fixed points and keeps the best, so the netlist is the same on every run.
+
+Bench receiver
+--------------
+
+Phase pulled onto an edge by two wrong bits
+   Choosing the phase by the largest inner eye alone let two wrong bits move it onto an edge, and 62
+   errors were reported instead of 2. The phase with the fewest errors is chosen first, then the largest
+   eye among those.
