@@ -163,12 +163,16 @@ foreach ui_now 401.93e-12 365.39e-12
     let tcq_fall = t_q - t_edge
     let t_nor = (i0 + mean(v(xdut.decode_1)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
     let nor_rise = t_nor - t_q
+    let i0 = floor(23.6 * $ui_now / 1e-12)
+    let i1 = floor(24.4 * $ui_now / 1e-12)
+    let t_edge = (i0 + mean(v(ck)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
     let i0 = floor(24 * $ui_now / 1e-12)
     let i1 = floor(24.9 * $ui_now / 1e-12)
     let t_q = (i0 + mean(v(xdut.timing_1b)[i0,i1] lt half) * (i1 - i0 + 1)) * 1e-12
+    let tcq_inverting = t_q - t_edge
     let t_nor = (i0 + mean(v(xdut.decode_1)[i0,i1] gt half) * (i1 - i0 + 1)) * 1e-12
     let nor_fall = t_nor - t_q
-    let value = 1e12 * max(tcq_rise, tcq_fall)
+    let value = 1e12 * max(max(tcq_rise, tcq_fall), tcq_inverting)
     set tcq_first = "$&value"
     let value = 1e12 * max(nor_rise, nor_fall)
     set nor_delay = "$&value"

@@ -1,32 +1,30 @@
 .subckt fullrate_stage ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb vdd vss
 
 * divide4
-xcount_a count_bb ck ckb count_a count_ab vdd vss dff
+xcount_a count_bb ck ckb count_a vdd vss flop
 xcount_b count_a ck ckb count_b count_bb vdd vss dff
 
-* count_bb feeds only the loop, because its extra load stretched the ring past one ui at ss_cold
-xphase_bb count_b phase_bb vdd vss inv
-
-* ck4 buffers, both from count_a to keep count_ab light
+* ck4 buffers
 xck4_first count_a ck4_inverted vdd vss inv
 xck4_out1 ck4_inverted ck4 vdd vss inv
 xck4_out2 ck4_inverted ck4 vdd vss inv
 xck4_out3 ck4_inverted ck4 vdd vss inv
-xck4b_zero count_a ck4b_early vdd vss inv
+xck4b_lead count_a ck4b_early vdd vss inv
 xck4b_first ck4b_early ck4b_inverted vdd vss inv
 xck4b_out1 ck4b_inverted ck4b vdd vss inv
 xck4b_out2 ck4b_inverted ck4b vdd vss inv
 xck4b_out3 ck4b_inverted ck4b vdd vss inv
 
 * first rank, one flop for each nor input
+* the inverted phases are taken by inverting flops, because an inverter behind the counter was too slow at ss_cold
 xfirst_1a count_a ck ckb timing_1a vdd vss flop
-xfirst_1b phase_bb ck ckb timing_1b vdd vss flop
+xfirst_1b count_b ck ckb timing_1b vdd vss inverting_flop
 xfirst_2a count_a ck ckb timing_2a vdd vss flop
 xfirst_2b count_b ck ckb timing_2b vdd vss flop
-xfirst_3a count_ab ck ckb timing_3a vdd vss flop
+xfirst_3a count_a ck ckb timing_3a vdd vss inverting_flop
 xfirst_3b count_b ck ckb timing_3b vdd vss flop
-xfirst_4a count_ab ck ckb timing_4a vdd vss flop
-xfirst_4b phase_bb ck ckb timing_4b vdd vss flop
+xfirst_4a count_a ck ckb timing_4a vdd vss inverting_flop
+xfirst_4b count_b ck ckb timing_4b vdd vss inverting_flop
 
 * nor timing generator
 xnor_1 timing_1a timing_1b decode_1 vdd vss nor2
@@ -55,11 +53,9 @@ xretime_post main ck ckb post postb vdd vss output_flop
 * est. wire
 cw_ck ck vss 12f
 cw_ckb ckb vss 12f
-cw_count_a count_a vss 4f
-cw_count_ab count_ab vss 3f
-cw_count_b count_b vss 3f
-cw_count_bb count_bb vss 2f
-cw_phase_bb phase_bb vss 3f
+cw_count_a count_a vss 5f
+cw_count_b count_b vss 4f
+cw_count_bb count_bb vss 1f
 cw_ck4_inverted ck4_inverted vss 1f
 cw_ck4b_early ck4b_early vss 1f
 cw_ck4b_inverted ck4b_inverted vss 1f
