@@ -75,7 +75,7 @@ while code < 32
   alter vdem1 dc = $&level
   let level = b0*$supply_text
   alter vdem0 dc = $&level
-  tran 20p 2n
+  tran 20p 2.4n
 
   * the run starts settled low, then a transition high, a repeated high and a transition low
   let ui = 401.93e-12

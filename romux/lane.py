@@ -39,6 +39,8 @@ BLOCKS = {
 SUPPLIES = {"clock_input": "vdd_clock", "mux16to4": "vdd_mux",
             "fullrate_stage": "vdd_full", "driver": "vdd_driver"}
 
+PROBES = ["v(rxp)", "v(rxn)", "v(clk_par)", "v(drv_en)"] + [f"i(v{supply})" for supply in SUPPLIES.values()]
+
 # divider start states, so that the pre-run and the lane start alike
 INITIAL_STATE = {
     "fullrate_stage": "v(xfull.xcount_a.slave)=0 v(xfull.xcount_b.slave)={vdd}",
@@ -208,12 +210,43 @@ def far_end_eye(time, vdiff, bits):
                             latencies=(anchor.latency_ui - 1, anchor.latency_ui + 1))
 
 
+def sent_bits():
+    return prbs.prbs7(16 * (RUN_UI // 16 + 2))
+
+
+def simulate(corner, vdd, standins, folder):
+    """Pre-run for the clk_par phase, then the lane itself; returns CPU seconds."""
+    bits = sent_bits()
+    words = prbs.pack_words(bits)
+    prerun_stop = CLOCK_RELEASE + 40 * UI
+    zero_words = [[0] * 16] * len(words)
+    text = deck(corner, vdd, standins, zero_words, 0.0, prerun_stop, ["v(clk_par)"], full=False)
+    cpu = run_ngspice(folder, "prerun", text)
+    first_edge = first_parallel_edge(folder / "waves.txt", vdd, CLOCK_RELEASE)
+    (folder / "waves.txt").rename(folder / "prerun_waves.txt")
+
+    text = deck(corner, vdd, standins, words, first_edge, RUN_UI * UI, PROBES)
+    return cpu + run_ngspice(folder, "lane", text)
+
+
+def measure(folder, vdd):
+    """Far-end eye and energy per bit from the lane's waveform file."""
+    data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, end_time=RUN_UI * UI * 0.999)
+    vdiff = data["v(rxp)"] - data["v(rxn)"]
+    result = far_end_eye(data["time"], vdiff, sent_bits())
+    start = (DRIVER_ENABLE_UI + PREAMBLE_BITS) * UI
+    currents = [data[f"i(v{SUPPLIES[block]})"] for block in BLOCKS]
+    energy = receiver.energy_pj_per_bit(data["time"], currents, vdd, start, data["time"][-1], BIT_RATE)
+    return result, energy, data["time"], vdiff
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, or 'all'")
     parser.add_argument("--eye", help="far-end eye PNG")
     parser.add_argument("--folder", help="run folder (default build/lane/CORNER)")
+    parser.add_argument("--measure", action="store_true", help="measure the run folder's waveform again")
     args = parser.parse_args(argv)
 
     spec = corners.corner(args.corner)
@@ -224,34 +257,15 @@ def main(argv=None):
         raise SystemExit(f"unknown block(s) {', '.join(sorted(unknown))}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / args.corner)
 
-    bits = prbs.prbs7(16 * (RUN_UI // 16 + 2))
-    words = prbs.pack_words(bits)
-
     try:
-        prerun_stop = CLOCK_RELEASE + 40 * UI
-        zero_words = [[0] * 16] * len(words)
-        text = deck(args.corner, vdd, standins, zero_words, 0.0, prerun_stop, ["v(clk_par)"], full=False)
-        cpu = run_ngspice(folder, "prerun", text)
-        first_edge = first_parallel_edge(folder / "waves.txt", vdd, CLOCK_RELEASE)
-        (folder / "waves.txt").rename(folder / "prerun_waves.txt")
-
-        stop = RUN_UI * UI
-        probes = ["v(rxp)", "v(rxn)", "v(clk_par)", "v(drv_en)"] + [f"i(v{SUPPLIES[b]})" for b in BLOCKS]
-        text = deck(args.corner, vdd, standins, words, first_edge, stop, probes)
-        cpu = run_ngspice(folder, "lane", text)
-
-        data = waveform.read_waveform(folder / "waves.txt", ["time"] + probes, end_time=stop * 0.999)
-        vdiff = data["v(rxp)"] - data["v(rxn)"]
-        result = far_end_eye(data["time"], vdiff, bits)
-        enable = DRIVER_ENABLE_UI * UI
-        energy = receiver.energy_pj_per_bit(data["time"], [data[f"i(v{SUPPLIES[b]})"] for b in BLOCKS],
-                                            vdd, enable + PREAMBLE_BITS * UI, data["time"][-1], BIT_RATE)
+        cpu = None if args.measure else simulate(args.corner, vdd, standins, folder)
+        result, energy, time, vdiff = measure(folder, vdd)
     except (LaneError, waveform.WaveformError, receiver.ReceiverError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
     if args.eye:
-        receiver.plot_eye(result, data["time"], vdiff, UI, args.eye)
+        receiver.plot_eye(result, time, vdiff, UI, args.eye)
 
     print(f"bits_sent = {PREAMBLE_BITS + COMPARED_BITS}")
     print(f"bits_compared = {result.bits_compared}")
@@ -259,8 +273,9 @@ def main(argv=None):
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
     print(f"eye_width_ui = {result.eye_width_ui:.3f}")
     print(f"energy_pj_per_bit = {energy:.2f}")
-    print(f"lane at {args.corner}: {RUN_UI} UI simulated, {cpu:.0f} CPU s, latency {result.latency_ui:.2f} UI",
-          file=sys.stderr)
+    if cpu is not None:
+        print(f"lane at {args.corner}: {RUN_UI} UI in {cpu:.0f} CPU s, latency {result.latency_ui} UI",
+              file=sys.stderr)
     return 0
 
 

@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from romux import lane, prbs
+
+FIRST_BIT_UI = 50.0
+DRIVEN_UI = 45.0
+LEVEL = 0.2
+DRIVER_CURRENT = 0.010
+
+
+def far_end(bits, invert=False):
+    """Ideal far-end waveform: quiet until DRIVEN_UI, a constant level up to the first bit, then NRZ."""
+    time = np.arange(0.0, lane.RUN_UI * lane.UI, 1e-12)
+    position = time / lane.UI - FIRST_BIT_UI
+    index = np.clip(np.floor(position).astype(int), 0, len(bits) - 1)
+    symbols = np.where(np.asarray(bits)[index] == 1, LEVEL, -LEVEL)
+
+    # raised-cosine edges over the first 0.3 UI of every bit
+    previous = np.where(np.asarray(bits)[np.clip(index - 1, 0, None)] == 1, LEVEL, -LEVEL)
+    fraction = np.clip((position - np.floor(position)) / 0.3, 0.0, 1.0)
+    blend = 0.5 - 0.5 * np.cos(np.pi * fraction)
+    vdiff = np.where(index > 0, previous + (symbols - previous) * blend, symbols)
+    vdiff[position < 0] = LEVEL
+    vdiff[time < DRIVEN_UI * lane.UI] = 0.0
+    return time, -vdiff if invert else vdiff
+
+
+def write_waves(path, time, vdiff):
+    columns = {"time": time, "v(rxp)": 0.9 + vdiff / 2, "v(rxn)": 0.9 - vdiff / 2,
+               "v(clk_par)": np.zeros_like(time), "v(drv_en)": np.full_like(time, 1.8)}
+    for supply in lane.SUPPLIES.values():
+        current = -DRIVER_CURRENT if supply == "vdd_driver" else 0.0
+        columns[f"i(v{supply})"] = np.full_like(time, current)
+    table = np.column_stack(list(columns.values()))
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, table, fmt="%.9e")
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+def run_measure(folder, capsys):
+    code = lane.main(["--measure", "--corner", "tt", "--folder", str(folder)])
+    return code, figures(capsys.readouterr().out)
+
+
+@pytest.fixture(scope="module")
+def clean_waves(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("clean")
+    write_waves(folder / "waves.txt", *far_end(lane.sent_bits()))
+    return folder
+
+
+def test_known_answer(clean_waves, capsys):
+    code, result = run_measure(clean_waves, capsys)
+    assert code == 0
+    assert result["errors"] == 0
+    assert result["bits_compared"] == 127
+    assert result["bits_sent"] == 191
+    assert result["eye_height_mv"] == pytest.approx(2000 * LEVEL, abs=1.0)
+    assert 0.6 < result["eye_width_ui"] <= 1.0
+    expected = 1.8 * DRIVER_CURRENT / lane.BIT_RATE * 1e12
+    assert result["energy_pj_per_bit"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_compared_bits_follow_the_preamble(clean_waves):
+    time, vdiff = far_end(lane.sent_bits())
+    result = lane.far_end_eye(time, vdiff, lane.sent_bits())
+    first_compared = int(np.ceil(DRIVEN_UI + lane.PREAMBLE_BITS - FIRST_BIT_UI))
+    assert result.first_sample_s == pytest.approx((FIRST_BIT_UI + first_compared + result.phase_ui) * lane.UI,
+                                                  abs=1e-12)
+    assert result.latency_ui == int(FIRST_BIT_UI)
+
+
+def test_inverted_polarity_gives_errors(tmp_path, capsys):
+    write_waves(tmp_path / "waves.txt", *far_end(lane.sent_bits(), invert=True))
+    code, result = run_measure(tmp_path, capsys)
+    assert code == 0
+    assert result["errors"] > 30
+    assert result["eye_height_mv"] < 0
+
+
+def test_weaker_amplitude_halves_the_eye(tmp_path, capsys):
+    time, vdiff = far_end(lane.sent_bits())
+    write_waves(tmp_path / "waves.txt", time, vdiff / 2)
+    code, result = run_measure(tmp_path, capsys)
+    assert code == 0
+    assert result["eye_height_mv"] == pytest.approx(1000 * LEVEL, abs=1.0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled"])
+def test_damaged_waveform_fails_without_figures(clean_waves, tmp_path, capsys, damage):
+    lines = (clean_waves / "waves.txt").read_text().splitlines(keepends=True)
+    if damage == "truncated":
+        (tmp_path / "waves.txt").write_text("".join(lines[:len(lines) // 2]))
+    elif damage == "garbled":
+        lines[len(lines) // 3] = "1.0e-9 0.9 abc\n"
+        (tmp_path / "waves.txt").write_text("".join(lines))
+    code, result = run_measure(tmp_path, capsys)
+    assert code == 1
+    assert result == {}
+
+
+def test_unknown_corner_stops():
+    with pytest.raises(SystemExit, match="nokit"):
+        lane.main(["--measure", "--corner", "nokit"])
+
+
+def test_prbs_words_keep_the_serial_order():
+    bits = prbs.prbs7(32)
+    words = prbs.pack_words(bits)
+    assert list(words[0]) == list(bits[:16])
+    assert list(prbs.unpack_words(words)) == list(bits)
