@@ -8,11 +8,12 @@ driver de-emphasis over every code, far-end termination at the pads
 vbench vdd 0 {vdd}
 vdriver driver_vdd 0 {vdd}
 
-* main and post from kit inverters, post one ui behind main
-vsource_main source_main 0 pwl(0 {vdd} {1*ui-tedge/2} {vdd} {1*ui+tedge/2} 0 {3*ui-tedge/2} 0 {3*ui+tedge/2} {vdd})
-vsource_mainb source_mainb 0 pwl(0 0 {1*ui-tedge/2} 0 {1*ui+tedge/2} {vdd} {3*ui-tedge/2} {vdd} {3*ui+tedge/2} 0)
-vsource_post source_post 0 pwl(0 {vdd} {2*ui-tedge/2} {vdd} {2*ui+tedge/2} 0 {4*ui-tedge/2} 0 {4*ui+tedge/2} {vdd})
-vsource_postb source_postb 0 pwl(0 0 {2*ui-tedge/2} 0 {2*ui+tedge/2} {vdd} {4*ui-tedge/2} {vdd} {4*ui+tedge/2} 0)
+* main and post from kit inverters, static in each state
+* de-emphasis is the ratio of the settled levels of a transition bit (main 1, post 0) and a repeated bit
+vsource_main source_main 0 0
+vsource_mainb source_mainb 0 {vdd}
+vsource_post source_post 0 {vdd}
+vsource_postb source_postb 0 0
 xmain_drive source_main 0 0 vdd vdd main sky130_fd_sc_hd__inv_4
 xmainb_drive source_mainb 0 0 vdd vdd mainb sky130_fd_sc_hd__inv_4
 xpost_drive source_post 0 0 vdd vdd post sky130_fd_sc_hd__inv_4
@@ -46,9 +47,8 @@ rterm txp txn 100
 cterm_p txp 0 200f
 cterm_n txn 0 200f
 
-* gear, because the parallel units make stiff low-impedance nodes on which trapezoidal steps ring
-.option method=gear
 
+.option rshunt=1e12
 .control
 set num_threads=1
 op
@@ -75,44 +75,29 @@ while code < 32
   alter vdem1 dc = $&level
   let level = b0*$supply_text
   alter vdem0 dc = $&level
-  tran 20p 2.4n
 
-  * the run starts settled low, then a transition high, a repeated high and a transition low
-  let ui = 401.93e-12
-  let vdiff = v(txp) - v(txn)
-  let t_rise = -1
-  let t_fall = -1
-  meas tran t_rise when vdiff=0 rise=1
-  meas tran t_fall when vdiff=0 fall=1
-  let bad = (t_rise lt 0) + (t_fall lt 0)
-  if bad gt 0
-    let t_rise = 0.6n
-    let t_fall = 1.4n
-  end
-  let at_low_settled = t_rise - 0.35*ui
-  let at_high = t_rise + 0.5*ui
-  let at_high_settled = t_rise + 1.5*ui
-  let at_low = t_fall + 0.5*ui
-  let v_low_settled = 10
-  let v_high = -10
-  let v_high_settled = -10
-  let v_low = 10
-  meas tran v_low_settled find vdiff at=$&at_low_settled
-  meas tran v_high find vdiff at=$&at_high
-  meas tran v_high_settled find vdiff at=$&at_high_settled
-  meas tran v_low find vdiff at=$&at_low
-  let bad = bad + (v_low_settled gt 9) + (v_high lt -9) + (v_high_settled lt -9) + (v_low gt 9)
-  let settled = v_high_settled - v_low_settled
-  let bad = bad + (settled le 0)
+  * transition bit, post still low
+  alter vsource_post dc = $supply_text
+  alter vsource_postb dc = 0
+  op
+  let transition = v(txp) - v(txn)
+  set transition_text = "$&transition"
+  destroy all
+
+  * repeated bit
+  alter vsource_post dc = 0
+  alter vsource_postb dc = $supply_text
+  op
+  let repeated = v(txp) - v(txn)
   let value = 0
+  let bad = ($transition_text le 0) + (repeated le 0)
   if bad eq 0
-    let value = 20*log10((v_high - v_low)/settled)
+    let value = 20*log10($transition_text/repeated)
   end
   echo code $&code de-emphasis $&value dB
   set value_text = "$&value"
   set bad_text = "$&bad"
 
-  * results stay in the const plot and every transient is dropped
   setplot const
   let deemph[code] = $value_text
   let failed = failed + $bad_text
@@ -129,7 +114,7 @@ if failed eq 0
   echo deemph_max_db = $&largest
   echo deemph_step_max_db = $&largest_step
 else
-  echo a measurement failed, so no figures are printed
+  echo a level came out negative, so no figures are printed
 end
 .endc
 .end
