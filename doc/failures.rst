@@ -68,6 +68,80 @@ Dielectric branch lost in the fit
    A single-start least-squares fit left one Debye pole at zero weight. The fit now starts from several
    fixed points and keeps the best, so the netlist is the same on every run.
 
+mux16to4
+--------
+
+First group late
+   With all sixteen inputs in flops, the first group of a word waited for clk_par, the storage clock and a
+   256 ps clock-to-output, which left d[3] and d[2] only 138 ps of setup at tt. data[15:8] are now held in
+   latches that close on the same clk_par edge and are read only while they hold, so the first group
+   selects stable data.
+
+NMOS-only selector slow to rise
+   An NMOS pass device with body effect passes a high only to about one threshold below its gate, which
+   followed the slow NOR output, and the shared node lagged the select by 150 ps. The selectors use
+   transmission gates, with the complements from NAND gates.
+
+NOR stack node charged on every switch
+   The switching input sat on the outer PMOS of the NOR. It now drives the device next to the output.
+
+Divider outputs skewed
+   The shared flop's qb is an inverter after q, and with four gate loads it lagged by 60 to 130 ps, so
+   the late half of each select fought the next one. The divider uses its own flop whose q and qb each come
+   one inverter from the two sides of the slave.
+
+fullrate_stage
+--------------
+
+NMOS-only selector left mid-level highs
+   The shared node of the selector reached only 0.92 V at ss and 0.86 V at ss_cold, and main sat at mid
+   level (22 errors at ss). Transmission gates with local select inverters replaced it, and the shared
+   node drives the retime flop directly.
+
+PMOS pass device too weak
+   With 0.84 um PMOS pass devices the shared node crept up for 200 ps at ss_cold and 0-to-1 bits failed.
+   The PMOS pass devices are 2.1 um. The shared node carries about 10.5 fF, of which about 4 fF is pass-device
+   junction.
+
+Divider ran with a period of five at ss_cold
+   The inverter after q of the counter also drove two first-rank flops and took 250 ps to rise, so the
+   counter missed an edge. It now feeds only the counter loop.
+
+Select held for two UI at overspeed
+   The inverter after the counter's q was too slow into the first-rank flops at ss. The flops of the
+   inverted phases now capture the counter outputs directly through an inverting flop.
+
+main and mainb skewed
+   A retime flop whose qb is an inverter after q gave 63 to 86 ps of skew and a late main at ss_cold. The
+   retime flops take each output from its own slave node, with a weak cross-coupled pair between them.
+
+driver
+------
+
+Trim legs inside every unit
+   The smallest trim legs needed about 400 kohm of poly in each of the 80 units, which added about 1 pF per
+   pad through the resistor's substrate capacitance. Each slice now has one trim cell of six binary legs
+   sized to that slice.
+
+Slow tail with shared data switches
+   Split pull-up and pull-down resistors behind shared data switches left the switch node of the idle side
+   floating, and it slewed the full swing through the legs, which gave an 80 ps tail. The units are plain
+   SST legs again.
+
+Slow pull-down gate
+   The pull-down gate crept to the rail and left a 1% tail. The final inverter of the pull-down gate has a
+   wider PMOS.
+
+De-emphasis read from unsettled levels
+   A transient bench that read the transition bit at its centre reported -0.05 dB at code 0, and at ss and
+   ss_cold it ran for tens of minutes per corner. The bench now takes the settled levels of the two driver
+   states (transition and repeated bit) from operating points at every code.
+
+Operating point stuck at ff_cold
+   At ff_cold the operating point of some codes did not converge, because nodes of the trim legs float
+   when their code bits are off. The bench adds 1 Tohm from every node to ground (rshunt), which is
+   negligible against the 50 ohm levels that the bench reads.
+
 Bench receiver
 --------------
 
