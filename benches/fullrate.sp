@@ -53,10 +53,18 @@ cwire_d0 d0 0 5f
 xdut ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb stage_vdd 0 fullrate_stage
 
 * driver inputs and the clock pins of mux16to4
-cload_main main 0 30f
-cload_mainb mainb 0 30f
-cload_post post 0 30f
-cload_postb postb 0 30f
+xload_main main load_main vdd 0 driver_inverter m=2
+xload_mainb mainb load_mainb vdd 0 driver_inverter m=2
+xload_post post load_post vdd 0 driver_inverter m=2
+xload_postb postb load_postb vdd 0 driver_inverter m=2
+cwire_main main 0 5f
+cwire_mainb mainb 0 5f
+cwire_post post 0 5f
+cwire_postb postb 0 5f
+cnext_main load_main 0 10f
+cnext_mainb load_mainb 0 10f
+cnext_post load_post 0 10f
+cnext_postb load_postb 0 10f
 cload_ck4 ck4 0 30f
 cload_ck4b ck4b 0 30f
 
