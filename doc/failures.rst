@@ -142,6 +142,13 @@ Operating point stuck at ff_cold
    when their code bits are off. The bench adds 1 Tohm from every node to ground (rshunt), which is
    negligible against the 50 ohm levels that the bench reads.
 
+Lane stops at ff (open)
+   At ff the lane stops at its first time steps with "timestep too small" on the head node of an SST
+   unit's poly resistor, and the driver alone at ff does the same with its inputs static. The driver alone
+   runs at ff once the diode from pad to vdd (diode_pd2nw_05v5) is taken out of pad_esd, and runs at tt
+   with it. The model's behaviour at the fast, hot corner is not understood yet, so the diode is kept, and
+   the lane rows at ff stand on the pending list.
+
 Bench receiver
 --------------
 

@@ -26,7 +26,74 @@ depends on them stands on the pending list (`signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+Every row of the locked limits (`signoff/romux.limits.toml`) is listed. The figures come from one run of
+`.ci/run` on a clean clone of commit 5302878 on this machine, which ended `SIGNOFF OPEN`, and all of them
+are from the schematic (no block is drawn yet). "Not yet built" marks a row whose bench belongs to a part
+that does not exist yet. Rows marked stretch gate nothing.
+
+| Row | Limit | At tt | Other corners | Source | State |
+|---|---|---|---|---|---|
+| prbs_typical | at most 0 errors | 0 of 127 | | schematic | met |
+| prbs_bits_typical | at least 127 bits | 127 | | schematic | met |
+| prbs_corners | at most 0 errors | 0 | 0 at ss, ss_cold and ff_cold; the lane stops at ff | schematic | pending |
+| prbs_bits_corners | at least 127 bits | 127 | 127 at ss, ss_cold and ff_cold; none at ff | schematic | pending |
+| eye_height | at least 150 mV | 332 mV | 256 (ss), 267 (ss_cold), 400 (ff_cold); none at ff | schematic | pending |
+| eye_height_stretch | at least 200 mV | 332 mV | as eye_height | schematic | stretch |
+| eye_width_stretch | at least 0.6 UI | 0.84 UI | 0.72 (ss), 0.72 (ss_cold), 0.91 (ff_cold); none at ff | schematic | stretch |
+| energy | at most 28 pJ/bit | 20.2 pJ/bit | tt only | schematic | met |
+| model_agreement | at most 15% | not yet built | | | pending |
+| fullrate | at most 0 errors | 0 | 0 at every corner | schematic | met |
+| fullrate_overspeed | at most 0 errors | 0 | 0, but 7 at ss_cold (see below) | schematic | stretch |
+| deemph_zero | at most 0.1 dB | 0.0000 dB | at most 0.0001 dB | schematic | met |
+| deemph_range | at least 6 dB | 12.86 dB | 12.82 to 12.87 dB | schematic | met |
+| deemph_step | at most 1 dB | 0.913 dB | 0.903 to 0.919 dB | schematic | met |
+| z_cal_up | 45 to 55 ohm | not yet built | | | pending |
+| z_cal_down | 45 to 55 ohm | not yet built | | | pending |
+| z_raw_up | reported | not yet built | | | stretch |
+| z_raw_down | reported | not yet built | | | stretch |
+| comparator_offset | within 15 mV | not yet built | | | pending |
+| idle_current | at most 150 uA | not yet built | | | pending |
+| model_eye_height | at least 150 mV | not yet built | | | pending |
+| model_ber | log10 at most -12 | not yet built | | | pending |
+| model_noise | at least 2 mV rms | not yet built | | | pending |
+| model_jitter | at least 4 ps rms | not yet built | | | pending |
+| model_bits | at least 1000000 | not yet built | | | pending |
+| logic_bench | at most 0 failures | not yet built | | | pending |
+| logic_cal_fail_case | at least 1 | not yet built | | | pending |
+| logic_reset | at most 0 unknown outputs | not yet built | | | pending |
+| wake | at most 16 word clocks | not yet built | | | pending |
+| wake_codes | at most 0 changed codes | not yet built | | | pending |
+| flow_routing | at most 0 violations | not yet built | | | pending |
+| flow_setup_slow | at least 0 ns | not yet built | | | pending |
+| flow_hold_slow | at least 0 ns | not yet built | | | pending |
+| flow_setup_fast | at least 0 ns | not yet built | | | pending |
+| flow_hold_fast | at least 0 ns | not yet built | | | pending |
+| flow_derate | at least 5% | not yet built | | | pending |
+
+At ff the lane stops in its first time steps with a time step too small in the driver. The trigger is the
+pad-to-vdd ESD diode of pad_esd (the design failures list has the details), so the lane rows of every corner
+stay pending until it is mended. After that run the full-rate bench was changed to load the stage with the
+driver's own input stage instead of 30 fF per output. `signoff sim` of that bench then gave 0 errors at
+every corner at the line rate and at 110% of it, including ss_cold.
+
+The planted fault `tests/faults/post_not_inverted.patch` drives the post slices without inversion. It turns
+deemph_range into a miss, and the fault check passed in the same run.
+
+## Blocks
+
+| Block | Contents | Figures at tt (schematic) |
+|---|---|---|
+| clock_input | 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled common mode, cml_bias, two NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos, clock_gate with a two-flop enable synchroniser on ungated ck | 1128 mVppd after the second stage, ck duty 48.6%, 8.0 mW, no runt on gating |
+| mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
+| fullrate_stage | divide4, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, transmission-gate selector4, retime flops for main and post | first-rank clock-to-Q 87 ps, NOR 52 ps, second-rank setup 72 ps, 1.7 mW |
+| driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF | 49.9 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
+
+The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
+clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench and its power from a hand
+run of the stage, and the driver impedances from operating points of each slice. The CML swing, duty and
+gating hold at all five corners in the clock_input deck (1035 mVppd and 48.1 to 50.6% at worst). The driver
+trim step is about 1% at mid code but reaches 1.5% at the high-impedance end against the 1% of the plan,
+which the impedance calibration will have to allow for.
 
 ## Running it
 
@@ -73,14 +140,40 @@ start the dividers from the same state. The driver is held at high impedance unt
 64-bit preamble and one 127-bit period of PRBS7, which the bench receiver compares at the far end after
 finding the latency by correlation and the best sampling phase.
 
-Until the link model picks it, the de-emphasis code is fixed at 26 (post tap of 26 units out of 80, 9.0 dB).
+Until the link model picks it, the de-emphasis code is fixed at 26 (26 of the 80 units on the post tap, 9.1 dB).
 That code gave the largest worst-case inner eye in a pulse-response estimate of the channel with an ideal SST
 source. Both impedance trim codes sit at mid code (32).
 
 Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage and driver over the
 compared bits, divided by the bit rate, and includes the termination current.
 
-LANE_CPU
+In that CI run the lane bench took 2550 CPU s at tt for 240 simulated UI, which includes a pre-run of
+about 40 UI of the clock path. The other corners took 2494 to 2778 CPU s. That is about ten CPU seconds a UI,
+against a budget of about one. The time goes mainly to device evaluation of some 1,600 MOSFETs, with the
+sixteen kit flip-flops of the data source among them, at about 4 Newton iterations a time point.
+
+### Bring-up on stand-ins
+
+The lane was first closed with behavioural stand-ins (`spice/standin/`) for every block, and the stand-ins
+were then replaced by the transistor levels one block at a time, with the lane rerun at tt after each swap.
+The stand-in lane is the bench `lane_standin` in `signoff/romux.toml`, which no row uses. The figures below
+come from `python3 -m romux.lane --corner tt --standin BLOCKS` during that bring-up, while some cells were
+still being tuned. The last row equals the tt figures of the CI run above.
+
+| Blocks on transistors | Errors | Eye height (mV) | Eye width (UI) | Energy (pJ/bit) | CPU s |
+|---|---|---|---|---|---|
+| none (every block a stand-in) | 0 | 392 | 0.88 | no supply current | 1047 |
+| clock_input | 0 | 380 | 0.89 | 2.80 | 422 |
+| clock_input, mux16to4 | 0 | 380 | 0.89 | 2.91 | 652 |
+| clock_input, mux16to4, fullrate_stage | 0 | 365 | 0.88 | 3.84 | 954 |
+| every block | 0 | 332 | 0.84 | 20.20 | 2296 |
+
+The stand-in lane ran before the lane switched ngspice to its KLU solver, which cut about 30% of the CPU time.
+Energy counts only the blocks on transistors, because the stand-ins draw no supply current.
+
+![Far-end eye at tt](doc/eye_tt.png)
+
+The eye above is the last row of the table (every block on transistors, schematic, tt).
 
 ## Channel
 
