@@ -173,7 +173,8 @@ Energy counts only the blocks on transistors, because the stand-ins draw no supp
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-The eye above is the last row of the table (every block on transistors, schematic, tt).
+The eye above is the last row of the table (every block on transistors, schematic, tt), written by
+`python3 -m romux.lane --corner tt --eye doc/eye_tt.png`.
 
 ## Channel
 
