@@ -133,7 +133,8 @@ falling edge of clk_par, half a period after the rising edge on which the logic 
 
 The lane bench (`python3 -m romux.lane`, bench `lane` in `signoff/romux.toml`) runs 240 UI of the whole data
 path on transistors at one corner. The bench clock is a 2.488 GHz differential source of 400 mVppd at 1.2 V
-common mode, with 40 ps edges and 50 ohm per side. The sixteen inputs of mux16to4 come from kit flip-flops
+common mode, with 40 ps edges and 50 ohm per side. The 400 mVppd is the open-circuit level of the
+source, so the terminated pads see about 200 mVppd. The sixteen inputs of mux16to4 come from kit flip-flops
 (sky130_fd_sc_hd__dfxtp_1) clocked by the lane's own clk_par and fed by PWL that changes half a clk_par period
 after each edge. A short pre-run of the clock path finds the phase of clk_par for that PWL, and both runs
 start the dividers from the same state. The driver is held at high impedance until 36 UI, then sends a
