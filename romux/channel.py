@@ -444,13 +444,12 @@ def run_ngspice(deck, folder):
     return result
 
 
-def ngspice_sdd21(channel, freq_start, freq_stop, points, names=None, folder=None):
-    """Differential S21 of the generated ladder from an ngspice .ac run, 50 ohm per side at both ends."""
-    deck = "\n".join([
-        "* ladder sdd21",
+def ladder_bench(channel, title, sources, analysis, names=None):
+    """Deck of the ladder between 50 ohm per side at both ends, driven by sources on sp and sn."""
+    return "\n".join([
+        f"* {title}",
         spice_subckt(channel, names),
-        "vp sp 0 dc 0 ac 0.5",
-        "vn sn 0 dc 0 ac 0.5 180",
+        *sources,
         "rsp sp txp 50",
         "rsn sn txn 50",
         "xchannel txp txn rxp rxn channel",
@@ -459,11 +458,17 @@ def ngspice_sdd21(channel, freq_start, freq_stop, points, names=None, folder=Non
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"ac lin {points} {freq_start:g} {freq_stop:g}",
-        "wrdata sdd21.txt v(rxp)-v(rxn)",
+        *analysis,
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def ngspice_sdd21(channel, freq_start, freq_stop, points, names=None, folder=None):
+    """Differential S21 of the generated ladder from an ngspice .ac run, 50 ohm per side at both ends."""
+    deck = ladder_bench(channel, "ladder sdd21", ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac 0.5 180"],
+                        [f"ac lin {points} {freq_start:g} {freq_stop:g}", "wrdata sdd21.txt v(rxp)-v(rxn)"],
+                        names)
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
         run_ngspice(deck, scratch)
         data = np.loadtxt(Path(scratch) / "sdd21.txt")

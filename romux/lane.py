@@ -28,13 +28,13 @@ DRIVEN_THRESHOLD = 0.03
 DEEMPHASIS_CODE = 26
 TRIM_CODE = 32
 
+# signal ports; each block's own supply and ground follow them
 BLOCKS = {
-    "clock_input": ("xclock", "clk_p clk_n ck_en ck ckb vdd_clock 0"),
-    "mux16to4": ("xmux", " ".join(f"data{i}" for i in range(15, -1, -1))
-                 + " ck4 ck4b d3 d2 d1 d0 clk_par vdd_mux 0"),
-    "fullrate_stage": ("xfull", "ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb vdd_full 0"),
+    "clock_input": ("xclock", "clk_p clk_n ck_en ck ckb"),
+    "mux16to4": ("xmux", " ".join(f"data{i}" for i in range(15, -1, -1)) + " ck4 ck4b d3 d2 d1 d0 clk_par"),
+    "fullrate_stage": ("xfull", "ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb"),
     "driver": ("xdriver", "main mainb post postb dem4 dem3 dem2 dem1 dem0 pu5 pu4 pu3 pu2 pu1 pu0"
-               " pd5 pd4 pd3 pd2 pd1 pd0 drv_en txp txn vdd_driver 0"),
+               " pd5 pd4 pd3 pd2 pd1 pd0 drv_en txp txn"),
 }
 SUPPLIES = {"clock_input": "vdd_clock", "mux16to4": "vdd_mux",
             "fullrate_stage": "vdd_full", "driver": "vdd_driver"}
@@ -93,10 +93,10 @@ def data_flops(words, first_edge, vdd):
     for index in range(16):
         bit = 15 - index
         points = [(0.0, words[0][index])]
-        for word, values in enumerate(words[1:], start=1):
+        for word, (held, next_word) in enumerate(zip(words, words[1:]), start=1):
             change = first_edge + (word - 0.5) * period
-            points.append((change, words[word - 1][index]))
-            points.append((change + DATA_EDGE, values[index]))
+            points.append((change, held[index]))
+            points.append((change + DATA_EDGE, next_word[index]))
         pwl = " ".join(f"{t:.6g} {vdd * level:.4g}" for t, level in points)
         lines.append(f"vsource{bit} source{bit} 0 pwl({pwl})")
         lines.append(f"xflop{bit} clk_par source{bit} 0 0 vdd_bench vdd_bench data{bit} sky130_fd_sc_hd__dfxtp_1")
@@ -107,9 +107,11 @@ def data_flops(words, first_edge, vdd):
 def cells_include(standins):
     if os.environ.get("SIGNOFF_NETLIST"):
         return f".include {os.environ['SIGNOFF_NETLIST']}\n"
-    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice")) if len(standins) < len(BLOCKS) else []
-    if not netlists and len(standins) < len(BLOCKS):
-        raise LaneError("no cell netlists in build/xschem: run make netlist first")
+    netlists = []
+    if len(standins) < len(BLOCKS):
+        netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+        if not netlists:
+            raise LaneError("no cell netlists in build/xschem: run make netlist first")
     lines = [f".include {path}" for path in netlists]
     lines.append(f".include {KIT_CELLS}")
     return "\n".join(lines) + "\n"
@@ -137,7 +139,7 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True):
 
     parts.append("\n* blocks\n")
     for block, (instance, ports) in blocks.items():
-        parts.append(f"{instance} {ports} {block}\n")
+        parts.append(f"{instance} {ports} {SUPPLIES[block]} 0 {block}\n")
         if block in INITIAL_STATE and block not in standins:
             parts.append(f".ic {INITIAL_STATE[block]}\n")
 

@@ -138,25 +138,10 @@ def test_ladder_trace_loss_at_nyquist(table, tmp_path):
 
 
 def transient_pulse(table, folder, rise, stop):
-    deck = "\n".join([
-        "* ladder pulse",
-        channel.spice_subckt(table),
-        f"vp sp 0 pwl(0 0 {rise:g} 0.5 {channel.UI:g} 0.5 {channel.UI + rise:g} 0)",
-        f"vn sn 0 pwl(0 0 {rise:g} -0.5 {channel.UI:g} -0.5 {channel.UI + rise:g} 0)",
-        "rsp sp txp 50",
-        "rsn sn txn 50",
-        "xchannel txp txn rxp rxn channel",
-        "rlp rxp 0 50",
-        "rln rxn 0 50",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"tran 1p {stop:g} 0 1p",
-        "linearize v(rxp) v(rxn)",
-        "wrdata pulse.txt v(rxp)-v(rxn)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    sources = [f"vp sp 0 pwl(0 0 {rise:g} 0.5 {channel.UI:g} 0.5 {channel.UI + rise:g} 0)",
+               f"vn sn 0 pwl(0 0 {rise:g} -0.5 {channel.UI:g} -0.5 {channel.UI + rise:g} 0)"]
+    analysis = [f"tran 1p {stop:g} 0 1p", "linearize v(rxp) v(rxn)", "wrdata pulse.txt v(rxp)-v(rxn)"]
+    deck = channel.ladder_bench(table, "ladder pulse", sources, analysis)
     channel.run_ngspice(deck, folder)
     data = np.loadtxt(folder / "pulse.txt")
     return data[:, 0], data[:, 1]
