@@ -23,6 +23,8 @@ CLOCK_RELEASE = 2e-9
 DRIVER_ENABLE_UI = 36
 DATA_EDGE = 100e-12
 DRIVEN_THRESHOLD = 0.03
+PRINT_STEP = 5e-12
+MAX_STEP = 10e-12
 
 # best worst-case eye of a pulse-response estimate with an ideal SST source, until the link model picks it
 DEEMPHASIS_CODE = 26
@@ -123,7 +125,7 @@ def model_header(corner):
     return corners.header(corner)
 
 
-def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True):
+def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP):
     parts = [f"romux lane at {corner}\n", model_header(corner), cells_include(standins)]
     blocks = BLOCKS if full else {name: BLOCKS[name] for name in ("clock_input", "mux16to4", "fullrate_stage")}
     for block in blocks:
@@ -154,7 +156,7 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True):
     else:
         parts.append("\n* driver input load\n" + PRERUN_LOADS)
 
-    parts.append(f"\n.options klu\n.tran 5p {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    parts.append(f"\n.options klu\n.tran {PRINT_STEP:.6g} {stop:.6g} 0 {max_step:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\n"
                  f"run\nwrdata waves.txt {' '.join(probes)}\n.endc\n.end\n")
     return "".join(parts)
 
@@ -216,7 +218,7 @@ def sent_bits():
     return prbs.prbs7(16 * (RUN_UI // 16 + 2))
 
 
-def simulate(corner, vdd, standins, folder):
+def simulate(corner, vdd, standins, folder, max_step=MAX_STEP):
     """Pre-run for the clk_par phase, then the lane itself; returns CPU seconds."""
     bits = sent_bits()
     words = prbs.pack_words(bits)
@@ -227,7 +229,7 @@ def simulate(corner, vdd, standins, folder):
     first_edge = first_parallel_edge(folder / "waves.txt", vdd, CLOCK_RELEASE)
     (folder / "waves.txt").rename(folder / "prerun_waves.txt")
 
-    text = deck(corner, vdd, standins, words, first_edge, RUN_UI * UI, PROBES)
+    text = deck(corner, vdd, standins, words, first_edge, RUN_UI * UI, PROBES, max_step=max_step)
     return cpu + run_ngspice(folder, "lane", text)
 
 
@@ -249,6 +251,7 @@ def main(argv=None):
     parser.add_argument("--eye", help="far-end eye PNG")
     parser.add_argument("--folder", help="run folder (default build/lane/CORNER)")
     parser.add_argument("--measure", action="store_true", help="measure the run folder's waveform again")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="maximum time step of the lane (ps)")
     args = parser.parse_args(argv)
 
     spec = corners.corner(args.corner)
@@ -260,7 +263,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / args.corner)
 
     try:
-        cpu = None if args.measure else simulate(args.corner, vdd, standins, folder)
+        cpu = None if args.measure else simulate(args.corner, vdd, standins, folder, args.max_step * 1e-12)
         result, energy, time, vdiff = measure(folder, vdd)
     except (LaneError, waveform.WaveformError, receiver.ReceiverError) as error:
         print(f"lane: {error}", file=sys.stderr)
