@@ -142,12 +142,16 @@ Operating point stuck at ff_cold
    when their code bits are off. The bench adds 1 Tohm from every node to ground (rshunt), which is
    negligible against the 50 ohm levels that the bench reads.
 
-Lane stops at ff (open)
-   At ff the lane stops at its first time steps with "timestep too small" on the head node of an SST
-   unit's poly resistor, and the driver alone at ff does the same with its inputs static. The driver alone
-   runs at ff once the diode from pad to vdd (diode_pd2nw_05v5) is taken out of pad_esd, and runs at tt
-   with it. The model's behaviour at the fast, hot corner is not understood yet, so the diode is kept, and
-   the lane rows at ff stand on the pending list.
+Lane stops at ff
+   At ff the lane stopped in its first time steps with "timestep too small" on the head node of an SST
+   unit's poly resistor, and the driver alone did the same with static inputs. The plain kit diodes in
+   pad_esd (diode_pd2nw_05v5, diode_pw2nd_05v5) carry an internal series resistance of picoohms, which puts
+   a conductance of about 1e11 S inside the pad node, so a pad held only by leakage while the driver is at
+   high impedance had an operating point of numerical noise (2.18 V at ff against a 1.89 V supply). pad_esd
+   now uses the kit's ESD variants (diode_pd2nw_05v5_esd, diode_pw2nd_05v5_esd), which call the same
+   junction with no internal resistance and 1.11 ohm in series, with the drawn area divided by 1.54 so that
+   the junction and its capacitance stay the same. The lane now runs at ff, and at tt it costs 3.0 CPU s a
+   UI instead of 10.3.
 
 Bench receiver
 --------------
@@ -156,3 +160,11 @@ Phase pulled onto an edge by two wrong bits
    Choosing the phase by the largest inner eye alone let two wrong bits move it onto an edge, and 62
    errors were reported instead of 2. The phase with the fewest errors is chosen first, then the largest
    eye among those.
+
+Damaged records passed
+   A far-end record with one UI of time points missing was accepted, because the analysis interpolates
+   across the gap, and a far end stuck at 0 V for one UI gave 0 errors, because a sample exactly at the
+   threshold counted as a correct zero and the phase search settled on it. The reader now rejects a time
+   step of more than twice the run's maximum step, a sample within 1 mV of the threshold counts as an
+   error, and the analysis rejects arrays given to it directly that are not finite or whose time does
+   not increase.

@@ -180,7 +180,7 @@ def run_ngspice(folder, name, text):
 
 
 def first_parallel_edge(path, vdd, after):
-    data = waveform.read_waveform(path, ["time", "v(clk_par)"])
+    data = waveform.read_waveform(path, ["time", "v(clk_par)"], max_step=MAX_STEP)
     t, v = data["time"], data["v(clk_par)"]
     above = v > vdd / 2
     rising = np.nonzero(~above[:-1] & above[1:])[0]
@@ -233,9 +233,10 @@ def simulate(corner, vdd, standins, folder, max_step=MAX_STEP):
     return cpu + run_ngspice(folder, "lane", text)
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, max_step=MAX_STEP):
     """Far-end eye and energy per bit from the lane's waveform file."""
-    data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, end_time=RUN_UI * UI * 0.999)
+    data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, end_time=RUN_UI * UI * 0.999,
+                                  max_step=max_step)
     vdiff = data["v(rxp)"] - data["v(rxn)"]
     result = far_end_eye(data["time"], vdiff, sent_bits())
     start = (DRIVER_ENABLE_UI + PREAMBLE_BITS) * UI
@@ -264,7 +265,7 @@ def main(argv=None):
 
     try:
         cpu = None if args.measure else simulate(args.corner, vdd, standins, folder, args.max_step * 1e-12)
-        result, energy, time, vdiff = measure(folder, vdd)
+        result, energy, time, vdiff = measure(folder, vdd, args.max_step * 1e-12)
     except (LaneError, waveform.WaveformError, receiver.ReceiverError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

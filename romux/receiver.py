@@ -7,6 +7,9 @@ import numpy as np
 COARSE_STEPS = 8
 FINE_STEPS = 64
 
+# a sample this close to the zero threshold is no decision, so it counts as an error
+DECISION_GUARD = 1e-3
+
 
 class ReceiverError(Exception):
     """Inputs from which the receiver cannot make a figure."""
@@ -45,6 +48,7 @@ def analyse(time, vdiff, sent_bits, ui, start_time, preamble, compare, latencies
     bits = np.asarray(sent_bits)[preamble:preamble + compare]
     if time.shape != vdiff.shape or time.ndim != 1:
         raise ReceiverError("time and vdiff must be arrays of one length")
+    check_record(time, vdiff)
     if len(bits) < compare:
         raise ReceiverError(f"{len(sent_bits)} bits sent, fewer than {preamble} + {compare}")
     ones = bits == 1
@@ -82,7 +86,8 @@ def analyse(time, vdiff, sent_bits, ui, start_time, preamble, compare, latencies
     lowest_one = values[:, ones].min(axis=1)
     highest_zero = values[:, ~ones].max(axis=1)
     height = np.where(valid, lowest_one - highest_zero, -np.inf)
-    errors = np.where(valid, ((values > 0) != ones).sum(axis=1), compare + 1)
+    right = np.where(ones, values > DECISION_GUARD, values < -DECISION_GUARD)
+    errors = np.where(valid, (~right).sum(axis=1), compare + 1)
 
     # best phase within half a UI of the correlation peak
     # fewest errors come before the largest eye, so that a few wrong bits cannot pull the phase onto an edge
@@ -113,6 +118,16 @@ def analyse(time, vdiff, sent_bits, ui, start_time, preamble, compare, latencies
     )
 
 
+def check_record(time, *signals):
+    """Reject a record that no figure can come from: too short, not finite, or time not increasing."""
+    if time.size < 2:
+        raise ReceiverError("the record has fewer than two time points")
+    if not all(np.all(np.isfinite(values)) for values in (time, *signals)):
+        raise ReceiverError("the record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ReceiverError("time does not increase")
+
+
 def run_around(index, flags):
     """First and last index of the run of true flags that holds index."""
     low = high = index
@@ -132,11 +147,12 @@ def energy_pj_per_bit(time, currents, vdd, t_start, t_stop, bit_rate):
     time = np.asarray(time, dtype=float)
     if not currents:
         raise ReceiverError("no supply current given")
+    total = np.sum([np.asarray(current, dtype=float) for current in currents], axis=0)
+    if total.shape != time.shape or time.ndim != 1:
+        raise ReceiverError("every current must have one value per time point")
+    check_record(time, total)
     if not time[0] <= t_start < t_stop <= time[-1]:
         raise ReceiverError(f"window {t_start:.4g} s to {t_stop:.4g} s is not inside the waveform")
-    total = np.sum([np.asarray(current, dtype=float) for current in currents], axis=0)
-    if total.shape != time.shape:
-        raise ReceiverError("every current must have one value per time point")
 
     inside = (time > t_start) & (time < t_stop)
     t = np.concatenate(([t_start], time[inside], [t_stop]))

@@ -12,12 +12,14 @@ class WaveformError(Exception):
     """A waveform file from which no figure can be trusted."""
 
 
-def read_waveform(path, columns, end_time=None):
+def read_waveform(path, columns, end_time=None, max_step=None):
     """Columns of a wrdata file as a dict of arrays keyed by the requested names.
 
     The first line holds the vector names (time first), and every other line
     one time point. Names match without regard to case. With end_time given,
-    a run that stopped before it is rejected as truncated.
+    a run that stopped before it is rejected as truncated. With max_step given
+    (the run's maximum time step), a gap of more than twice that step is
+    rejected as missing time points.
     """
     path = Path(path)
     try:
@@ -59,6 +61,11 @@ def read_waveform(path, columns, end_time=None):
     backward = np.flatnonzero(np.diff(time) <= 0)
     if backward.size:
         raise WaveformError(f"{path}:{backward[0] + 3}: time does not increase")
+    if max_step is not None:
+        gaps = np.flatnonzero(np.diff(time) > 2 * max_step)
+        if gaps.size:
+            raise WaveformError(f"{path}:{gaps[0] + 3}: time jumps by {time[gaps[0] + 1] - time[gaps[0]]:.4g} s, "
+                                f"more than twice the {max_step:.4g} s maximum step")
     if end_time is not None and time[-1] < end_time * (1 - END_TOLERANCE):
         raise WaveformError(f"{path}: truncated run, time ends at {time[-1]:.4g} s before {end_time:.4g} s")
 

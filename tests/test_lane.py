@@ -92,10 +92,15 @@ def test_weaker_amplitude_halves_the_eye(tmp_path, capsys):
     assert result["eye_height_mv"] == pytest.approx(1000 * LEVEL, abs=1.0)
 
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled"])
+@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled", "gap"])
 def test_damaged_waveform_fails_without_figures(clean_waves, tmp_path, capsys, damage):
     lines = (clean_waves / "waves.txt").read_text().splitlines(keepends=True)
-    if damage == "truncated":
+    if damage == "gap":
+        # one UI of time points missing in the middle of the compared bits
+        middle = int((FIRST_BIT_UI + 150) * lane.UI / 1e-12)
+        del lines[middle:middle + int(lane.UI / 1e-12)]
+        (tmp_path / "waves.txt").write_text("".join(lines))
+    elif damage == "truncated":
         (tmp_path / "waves.txt").write_text("".join(lines[:len(lines) // 2]))
     elif damage == "garbled":
         lines[len(lines) // 3] = "1.0e-9 0.9 abc\n"
@@ -103,6 +108,16 @@ def test_damaged_waveform_fails_without_figures(clean_waves, tmp_path, capsys, d
     code, result = run_measure(tmp_path, capsys)
     assert code == 1
     assert result == {}
+
+
+def test_far_end_stuck_at_the_threshold_counts_an_error(tmp_path, capsys):
+    time, vdiff = far_end(lane.sent_bits())
+    stuck = (time >= (FIRST_BIT_UI + 150) * lane.UI) & (time < (FIRST_BIT_UI + 151) * lane.UI)
+    vdiff[stuck] = 0.0
+    write_waves(tmp_path / "waves.txt", time, vdiff)
+    code, result = run_measure(tmp_path, capsys)
+    assert code == 0
+    assert result["errors"] == 1
 
 
 def test_unknown_corner_stops():

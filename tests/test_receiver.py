@@ -263,3 +263,47 @@ def test_plot_eye(tmp_path):
     path = tmp_path / "eye.png"
     receiver.plot_eye(result, time, vdiff, UI, path)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# damaged records
+
+def test_far_end_stuck_at_the_threshold_for_one_ui():
+    # every phase samples exactly one compared bit inside the stuck UI, so one error remains
+    time, vdiff = edge_waveform(nrz(SENT))
+    stuck_start = START + (DELAY_UI + PREAMBLE + 40) * UI
+    vdiff[(time >= stuck_start) & (time < stuck_start + UI)] = 0.0
+    result = run(time, vdiff)
+    assert result.errors == 1
+
+
+@pytest.mark.parametrize("amplitude, errors", [(0.0009, COMPARED), (0.0011, 0)])
+def test_samples_within_a_millivolt_of_the_threshold_are_errors(amplitude, errors):
+    time, vdiff = edge_waveform(nrz(SENT, amplitude=amplitude))
+    assert run(time, vdiff).errors == errors
+
+
+@pytest.mark.parametrize("damage", ["nan_value", "inf_time", "time_backwards", "time_repeated", "one_point"])
+def test_analysis_checks_arrays_given_directly(damage):
+    time, vdiff = edge_waveform(nrz(SENT))
+    if damage == "nan_value":
+        vdiff[len(vdiff) // 2] = np.nan
+    elif damage == "inf_time":
+        time[-1] = np.inf
+    elif damage == "time_backwards":
+        time[100], time[101] = time[101], time[100]
+    elif damage == "time_repeated":
+        time[101] = time[100]
+    else:
+        time, vdiff = time[:1], vdiff[:1]
+    with pytest.raises(receiver.ReceiverError):
+        run(time, vdiff)
+
+
+def test_energy_checks_arrays_given_directly():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.full(11, -1e-3)
+    current[5] = np.nan
+    with pytest.raises(receiver.ReceiverError):
+        receiver.energy_pj_per_bit(time, [current], 1.8, 0, 1e-9, 1e9)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.energy_pj_per_bit(time[::-1], [np.full(11, -1e-3)], 1.8, 0, 1e-9, 1e9)

@@ -125,3 +125,13 @@ def test_time_not_increasing(tmp_path, time):
     path = write(tmp_path / "waves.txt", NAMES, rows)
     with pytest.raises(WaveformError, match=":7: time does not increase"):
         read_waveform(path, NAMES)
+
+
+def test_time_jump_beyond_twice_the_maximum_step(tmp_path):
+    # 0.1 ns steps with one point missing: a 0.2 ns gap passes a 0.1 ns maximum step, 0.3 ns does not
+    rows = good_rows(count=21, stop=2e-9)
+    write(tmp_path / "one_missing.txt", NAMES, np.delete(rows, 10, axis=0))
+    assert len(read_waveform(tmp_path / "one_missing.txt", NAMES, max_step=1e-10)["time"]) == 20
+    write(tmp_path / "two_missing.txt", NAMES, np.delete(rows, [10, 11], axis=0))
+    with pytest.raises(WaveformError, match="jumps"):
+        read_waveform(tmp_path / "two_missing.txt", NAMES, max_step=1e-10)
