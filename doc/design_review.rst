@@ -153,3 +153,87 @@ that reading.
        insertion delay, wire delay and the latch's simulated setup and hold, and the flow bench fails on
        any unconstrained output.
      - flow bench (not yet run)
+
+Review of the landed lane
+-------------------------
+
+The lane as first landed was read again with its netlists, benches and waveforms, with short runs of the
+driver and the lane deck at tt and ff, and with cases that the benches had not seen. The plan was then
+updated and read once more against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The lane stops at ff in its first time steps. The plain ESD diodes of pad_esd carry picoohms of
+       internal series resistance, so a pad held only by leakage at high impedance gets an operating point
+       of numerical noise (2.18 V at ff against a 1.89 V supply).
+     - The kit's ESD diode variants, which call the same junction without that resistance, with the drawn
+       area divided by 1.54.
+     - rows prbs_corners, prbs_bits_corners and eye_height at ff in the lane bench, and the idle deck
+       (not yet run)
+   * - L2
+     - The lane cost 10.3 CPU s a UI and CI 54 minutes with three benches, so the benches still to come
+       would pass CI's 120-minute limit.
+     - Fix L1, an explicit 10 ps maximum step, and a budget of 4 CPU s a UI at every corner, checked once
+       against a 2.5 ps maximum step for accuracy.
+     - the lane's CPU s a UI at every corner and CI's wall time in the README, and the recorded 2.5 ps
+       comparison
+   * - L3
+     - The driver's trim step reaches 1.5% at the high-impedance end against the 1% budgeted.
+     - Budget redone with 1.5% steps.
+     - rows z_cal_up and z_cal_down at every corner
+   * - L4
+     - At ss_cold the full-rate stage is error-free only to 110 to 112.5% of the line rate, set by its
+       divide-by-4 counter rather than the pipelined path.
+     - The counter's loop carries only its own flops' inputs, and the first rank and the ck4 buffers take
+       the count through buffers outside it.
+     - overspeed sweep of the fullrate bench at ss and ss_cold, and row fullrate on the drawn stage
+       (not yet run)
+   * - L5
+     - The bench receiver reported a healthy eye for a record missing one UI of time points and for a far
+       end stuck at the threshold for one UI.
+     - The reader rejects gaps of more than twice the maximum step, a sample within 1 mV of the threshold
+       is an error, and the analysis checks arrays given to it.
+     - tests of the reader, the receiver and the lane's measurement, each with its known answer
+   * - U1
+     - One reset for the clk_par domain cannot serve both idle and power-on: either wake restarts the
+       driver at code 0, or data and codes stay unknown after power-on while clk_par is stopped.
+     - An asynchronous power-on reset on every flop of both domains, and idle entry resets only the FIFO's
+       pointers with their synchronisers and the 32:16 phase.
+     - rows logic_reset and wake_codes, and the logic bench's case reading every code across idle and wake
+   * - U2
+     - An idle deck with the bench clock running for 100 us costs about 200,000 CPU s a corner.
+     - ck and ckb are held at their gated levels through the gate's output stage with no bench clock, and
+       the whole slice's idle current comes from a separate short run.
+     - row idle_current (not yet run)
+   * - U3
+     - Background updates crossing a 6-bit code into clk_par bit by bit can apply any code for 16 UI when
+       a clk_par edge falls inside the transition, and Icarus never shows it.
+     - Codes cross as one bundle through a holding register and a synchronised load toggle, loaded at a
+       word boundary, and an update needs four agreeing comparisons.
+     - the logic bench's phase sweep with random resolution of late captures and its whole-bundle checker,
+       and its count of code changes in steady data
+   * - U4
+     - Once the full-rate stage is drawn, the clock route from clock_gate to the stage's pins would carry
+       no load, because the stage's own estimates held the whole wire.
+     - The route's estimate moves to the level above both blocks in the lane before the stage's estimates
+       go.
+     - lane rows at ss_cold on the drawn stage (not yet run)
+   * - U5
+     - With res_high_po's mismatch, two 8-unit replicas differ by 3.0% at 3 sigma against 1% budgeted.
+     - 16-unit replicas of 250 ohm and rext of 250 ohm, with the budget redone.
+     - the 30-sample mismatch run of the replicas at tt, recorded in doc/
+   * - U6
+     - A layout fault that only lengthens a clock wire cannot fail, because extraction is capacitance only.
+     - The layout fault must change a node that a row can see.
+     - the layout fault (not yet run)
+   * - U7
+     - The flow's output constraint left out the clk_par wire from mux16to4 to the logic.
+     - The constraint includes it.
+     - row flow_setup_slow (not yet run)
