@@ -4,11 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
 SCHEMATICS := $(wildcard cells/*.sch)
+RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel lane test clean
+.PHONY: all setup netlist channel synth lane cal test clean
 
-all: netlist channel
+all: netlist channel synth
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +25,20 @@ channel: build/channel/channel.spice
 
 build/channel/channel.spice: channel/backplane.toml romux/channel.py
 	$(PYTHON) -m romux.channel --spice $@
+
+# every flop with an asynchronous reset and no latch, in yosys's generic cells
+SYNTH_SCRIPT = read_slang $(RTL) --top romux_logic; synth -top romux_logic; check -assert; \
+  select -assert-none t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_*; \
+  select -assert-none t:$$_DFF_?_ t:$$_DFFE_??_ t:$$_SDFF*; write_json $@
+
+synth: build/synth/romux_logic.json
+
+build/synth/romux_logic.json: $(RTL)
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
+
+cal:
+	$(PYTHON) -m dv.bench --folder build/logic
 
 lane:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null

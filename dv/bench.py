@@ -1,0 +1,135 @@
+"""Logic bench: the RTL in Icarus under cocotb, closed around the replica, wake and link stand-ins."""
+
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from dv import simulate, standins
+from romux import corners
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_cold")
+FIRST_SEED = 1001
+
+# clk_par phase offsets (ps) added to one clk_par period of wake latency: fine steps around the
+# coincidence of clk_par and clk_word edges, coarse ones over the rest of the period
+FINE_PHASES_PS = (-150, -80, -40, -15, 0, 15, 40, 80, 150)
+COARSE_PHASES_PS = tuple(range(400, 6430 - 300, 400))
+CLK_PAR_PS = 6430
+
+
+def cases(folder):
+    """Every case as (name, cocotb test, parameters)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    plan = []
+
+    def add(name, test, curves, wake, temp_c, **extra):
+        path = folder / f"{name}.curves.json"
+        path.write_text(curves.to_json())
+        parameters = {"curves": str(path), "wake": simulate.wake_json(wake), "temp_c": temp_c,
+                      "seed": FIRST_SEED + len(plan), "corner": curves.corner, "folder": str(folder / name)}
+        parameters.update(extra)
+        plan.append((name, test, parameters))
+
+    typical = None
+    for corner in CORNERS:
+        curves = standins.impedance_curves(corner, folder / corner)
+        wake = standins.clock_wake(corner, folder / corner)
+        add(f"calibration_{corner}", "calibration_at_corner", curves, wake, corners.corner(corner)["temp"])
+        if corner == "tt":
+            typical, typical_wake = curves, wake
+
+    for name, rext in (("rext_open", math.inf), ("rext_shorted", 0.0)):
+        add(name, "calibration_fails", typical.with_rext(rext), typical_wake, 27.0,
+            mended_rext_ohm=typical.r_ext_ohm)
+    for end in ("low", "high"):
+        add(f"end_step_{end}", "calibration_at_corner", standins.end_step(typical, 27.0, end), typical_wake, 27.0)
+    add("temperature_drift", "temperature_drift", typical, typical_wake, -40.0,
+        temperatures_c=[-40.0, 85.0], ramp_clocks=16384, settle_clocks=4096)
+    add("steady", "steady_rest", typical, typical_wake, 27.0, clocks=8192)
+    add("steady_offset", "steady_rest", typical, typical_wake, 27.0, clocks=8192, offset_v=0.015)
+    add("deemph_write", "deemph_write", typical, typical_wake, 27.0, deemph_codes=[24, 26, 31, 18],
+        clocks_between=160)
+    add("idle_write_pointer", "idle_write_pointer", typical, typical_wake, 27.0)
+    add("phase_sweep", "phase_sweep", typical, typical_wake, 27.0, base_latency_ps=CLK_PAR_PS,
+        phases_ps=list(FINE_PHASES_PS + COARSE_PHASES_PS), writes_per_phase=12)
+    add("wake_patterns", "wake_patterns", typical, typical_wake, 27.0)
+    add("reset", "reset_outputs", typical, typical_wake, 27.0)
+    return plan
+
+
+def summarise(results):
+    """Bench figures from the cases' own; a figure whose cases did not all give theirs is None."""
+    figures = {result["case"]: result["figures"] for result in results}
+
+    def collect(key, names):
+        values = [figures.get(name, {}).get(key) for name in names]
+        return None if any(value is None for value in values) else values
+
+    def total(key, names):
+        values = collect(key, names)
+        return None if values is None else sum(values)
+
+    wakes = collect("wake_word_clocks", ("idle_write_pointer", "phase_sweep", "wake_patterns"))
+    drift = collect("worst_impedance_error_pct", ("temperature_drift",))
+    return {
+        "failures": sum(len(result["failures"]) for result in results),
+        "cal_fail_flagged": total("flagged_codes_held", ("rext_open", "rext_shorted")),
+        "reset_unknown_outputs": total("reset_unknown_outputs", ("reset",)),
+        "wake_word_clocks": None if wakes is None else max(wakes),
+        "codes_changed": total("codes_changed", ("idle_write_pointer", "wake_patterns")),
+        "drift_impedance_error_pct": None if drift is None else drift[0],
+        "steady_code_changes": total("code_changes", ("steady", "steady_offset")),
+        "phase_random_captures": total("random_captures", ("phase_sweep",)),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default build/logic)")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
+    parser.add_argument("--only", help="comma-separated case names")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "logic").resolve()
+
+    started = time.process_time(), time.time()
+    try:
+        build = simulate.build(folder / "sim")
+    except simulate.SimulationError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    plan = cases(folder / "cases")
+    if args.only:
+        wanted = set(args.only.split(","))
+        plan = [case for case in plan if case[0] in wanted]
+    results, errors = simulate.run_cases(build, plan, folder / "cases", jobs=args.jobs)
+
+    for result in sorted(results, key=lambda result: result["case"]):
+        state = "pass" if not result["failures"] else "FAIL"
+        shown = ", ".join(f"{key} {value}" for key, value in result["figures"].items())
+        print(f"{result['case']:<22} {state}  {shown}", file=sys.stderr)
+        for failure in result["failures"]:
+            print(f"{'':<22} {failure}", file=sys.stderr)
+    for error in errors:
+        print(f"logic: {error}", file=sys.stderr)
+    print(f"logic bench on {standins.source()} stand-ins, {len(results)} cases, "
+          f"{time.time() - started[1]:.0f} s", file=sys.stderr)
+    if errors:
+        return 1
+
+    summary = summarise(results)
+    missing = [name for name, value in summary.items() if value is None]
+    if missing:
+        print(f"logic: no figure for {', '.join(missing)}, because a case broke off", file=sys.stderr)
+    for name, value in summary.items():
+        if value is not None:
+            print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,355 @@
+"""Cases of the logic bench, one cocotb test each, with parameters from the file in ROMUX_CASE."""
+
+import math
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from dv import standins, stream
+from dv.testbench import (CODES, CODES_AT_RESET, CONTROL, DATA, DEEMPH, IDLE, MODE, OVERRIDE_DOWN, OVERRIDE_UP, PRBS7,
+                          PRBS31, STATUS, WORD_PS, Bench, CaseFailure, bundle_codes, case_parameters,
+                          write_result)
+from romux import calibration
+
+OUTPUTS = ("reg_read_data", "data", "dem", "pu", "pd", "ck_en", "drv_en", "rep_en", "cmp_clk", "cmp_sel",
+           "rep_pu", "rep_pd")
+
+
+async def run(tb, name, body):
+    bench = Bench(tb, case_parameters())
+    try:
+        await body(bench)
+    except CaseFailure as failure:
+        bench.failures.append(str(failure))
+    except Exception as error:
+        # a case that breaks off on what the logic did is a failed case, not a bench that did not run
+        bench.failures.append(f"case broke off: {type(error).__name__}: {error}")
+    bench.finish(name)
+    assert not bench.failures, "; ".join(bench.failures[:5])
+
+
+def check_stream_integrity(bench):
+    bench.check(stream.mixed_bundles(bench.offered, [s.bundle for s in bench.samples]) == 0,
+                "the driver saw a code bundle mixed from two")
+    bench.check(bench.boundary_violations() == 0, "a driver code changed inside a word")
+
+
+async def check_calibration(bench, up, down, failed):
+    expected = calibration.calibrate(bench.curves, bench.comparator, bench.temp_c)
+    bench.figures.update(code_up=up, code_down=down, failed=int(failed))
+    bench.check((up, down, failed) == expected,
+                f"codes {up}, {down}, fail {failed} against the reference {expected}")
+    if not failed:
+        error = stream.impedance_error(bench.curves, up, down, bench.temp_c)
+        bench.figures["impedance_error_pct"] = round(100 * error, 3)
+        bench.check(error <= 0.10, f"driver impedance {100 * error:.1f}% from 50 ohm")
+
+
+@cocotb.test()
+async def calibration_at_corner(tb):
+    async def body(bench):
+        up, down, failed = await bench.bring_up()
+        await check_calibration(bench, up, down, failed)
+        await bench.clocks(96)
+        bench.check(bench.driver_codes()[1:] == (up, down), "driver codes differ from the calibrated codes")
+        bench.check(bench.state() == "data", f"sequencer in {bench.state()} after bring-up")
+        bench.check_data()
+        check_stream_integrity(bench)
+    await run(tb, "calibration_at_corner", body)
+
+
+@cocotb.test()
+async def calibration_fails(tb):
+    """rext open or shorted: the search rails, bring-up ends flagged and every code is held."""
+    async def body(bench):
+        up, down, failed = await bench.bring_up()
+        await bench.clocks(64)
+        held = bench.driver_codes() == CODES_AT_RESET
+        quiet = not any(bench.value(getattr(bench.tb, name)) for name in ("drv_en", "ck_en", "rep_en"))
+        in_fail = bench.state() == "fail"
+        bench.check(failed, "calibration not flagged")
+        bench.check(held, f"driver codes {bench.driver_codes()} not held at {CODES_AT_RESET}")
+        bench.check(quiet, "driver, clocks or replicas still enabled after a failed calibration")
+        bench.check(in_fail, f"sequencer in {bench.state()}")
+        bench.figures["flagged_codes_held"] = int(failed and held and quiet and in_fail)
+
+        # a recalibration once rext is mended must bring the slice up as at power-on
+        bench.curves = bench.curves.with_rext(float(bench.parameters["mended_rext_ohm"]))
+        await bench.write(CONTROL, 1)
+        await bench.until(lambda: bench.state() == "data", 1200, "data after recalibration")
+        codes = await bench.read(CODES)
+        status = await bench.read(STATUS)
+        expected = calibration.calibrate(bench.curves, bench.comparator, bench.temp_c)
+        bench.check((codes & 0x3F, codes >> 8 & 0x3F, bool(status >> 5 & 1)) == expected,
+                    f"recalibration reached {codes:#06x}, status {status:#04x}, against {expected}")
+    await run(tb, "calibration_fails", body)
+
+
+@cocotb.test()
+async def temperature_drift(tb):
+    """Bring-up cold, then the die heats to 85 C in data mode while the loop tracks."""
+    async def body(bench):
+        ramp = int(bench.parameters["ramp_clocks"])
+        settle = int(bench.parameters["settle_clocks"])
+        start_c, end_c = bench.parameters["temperatures_c"]
+        bench.temp_c = start_c
+        up, down, failed = await bench.bring_up()
+        await check_calibration(bench, up, down, failed)
+        worst = [0.0]
+        checked = [0]
+        moves = [0]
+        last = [bench.driver_codes()]
+        begin = bench.word_clock
+
+        def follow():
+            step = min(max(bench.word_clock - begin, 0), ramp)
+            bench.temp_c = start_c + (end_c - start_c) * step / ramp
+            codes = bench.driver_codes()
+            if codes != last[0]:
+                moves[0] += 1
+                last[0] = codes
+            if bench.value(bench.tb.drv_en):
+                error = stream.impedance_error(bench.curves, codes[1], codes[2], bench.temp_c)
+                worst[0] = max(worst[0], error)
+                checked[0] += 1
+
+        bench.word_hooks.append(follow)
+        await bench.clocks(ramp + settle)
+        bench.word_hooks.remove(follow)
+        bench.figures.update(code_moves=moves[0], final_up=last[0][1], final_down=last[0][2])
+        if bench.check(checked[0] >= ramp, f"impedance checked on {checked[0]} word clocks with the driver on"):
+            bench.figures["worst_impedance_error_pct"] = round(100 * worst[0], 2)
+        bench.check(worst[0] <= 0.10, f"driver impedance {100 * worst[0]:.1f}% from 50 ohm during the drift")
+        expected = calibration.calibrate(bench.curves, bench.comparator, end_c)
+        bench.check(last[0][1:] == expected[:2], f"codes {last[0][1:]} at {end_c} C against {expected[:2]} "
+                    "from a fresh calibration there")
+        bench.check_data()
+        check_stream_integrity(bench)
+    await run(tb, "temperature_drift", body)
+
+
+@cocotb.test()
+async def steady_rest(tb):
+    """Data at a fixed temperature: after bring-up the background loop must not move a code."""
+    async def body(bench):
+        up, down, failed = await bench.bring_up()
+        await check_calibration(bench, up, down, failed)
+        changes = [0]
+        last = [bench.driver_codes()]
+        begin_comparisons = bench.comparisons
+        begin_replica = bench.replica_clocks
+
+        def count():
+            codes = bench.driver_codes()
+            if codes != last[0]:
+                changes[0] += 1
+                last[0] = codes
+
+        bench.word_hooks.append(count)
+        clocks = int(bench.parameters["clocks"])
+        await bench.clocks(clocks)
+        bench.word_hooks.remove(count)
+        background = bench.comparisons - begin_comparisons
+        bench.figures.update(background_comparisons=background,
+                             replica_duty_pct=round(100 * (bench.replica_clocks - begin_replica) / clocks, 2))
+        if bench.check(background >= clocks // 80, "the background loop made too few comparisons"):
+            bench.figures["code_changes"] = changes[0]
+        bench.check(changes[0] == 0, f"{changes[0]} code changes in steady data")
+        bench.check_data()
+    await run(tb, "steady_rest", body)
+
+
+@cocotb.test()
+async def deemph_write(tb):
+    """De-emphasis written in data mode, with the far-end checker on every bit sent."""
+    async def body(bench):
+        codes = bench.parameters["deemph_codes"]
+        up, down, failed = await bench.bring_up(deemph=codes[0])
+        await check_calibration(bench, up, down, failed)
+        for code in codes[1:]:
+            await bench.clocks(int(bench.parameters["clocks_between"]))
+            await bench.write(DEEMPH, code)
+        await bench.clocks(int(bench.parameters["clocks_between"]))
+        bench.check_data()
+        check_stream_integrity(bench)
+        link = standins.link(bench.parameters["corner"], bench.parameters["folder"], up, down)
+        segments = bench.segments()
+        bench.check(len(segments) == 1, f"{len(segments)} stretches of data where one was expected")
+        samples = segments[0].samples
+        bits = stream.bits_of([s.data for s in samples], 16)
+        deemph = np.repeat([bundle_codes(s.bundle)[0] for s in samples], 16)
+        seen = sorted(set(int(code) for code in deemph))
+        errors = link.far_end_errors(bits, deemph)
+        bench.figures.update(far_end_errors=errors, far_end_bits=len(bits), deemph_codes_seen=len(seen))
+        bench.check(errors == 0, f"{errors} far-end errors")
+        bench.check(seen == sorted(codes), f"de-emphasis codes {seen} reached the driver, not {sorted(codes)}")
+    await run(tb, "deemph_write", body)
+
+
+@cocotb.test()
+async def idle_write_pointer(tb):
+    """Idle entered at each of the eight write-pointer values, data and codes checked after each wake."""
+    async def body(bench):
+        await bench.bring_up()
+        await bench.clocks(40)
+        pointers, wakes, changed = [], [], 0
+        logic = bench.logic
+        lead = 0
+        for attempt in range(16):
+            missing = sorted(set(range(8)) - set(pointers))
+            if not missing:
+                break
+
+            # time the request so that idle entry meets the next missing write-pointer value
+            before = bench.driver_codes(), await bench.read(CODES), await bench.read(DEEMPH)
+            for _ in range(16):
+                await FallingEdge(bench.tb.clk_word)
+                now = bench.value(logic.words.write_pointer)
+                if (now + lead) % 8 == missing[0]:
+                    break
+            pointer_task = cocotb.start_soon(pointer_at_hold(bench))
+            await bench.enter_idle()
+            pointers.append(await pointer_task)
+            lead = (pointers[-1] - now) % 8
+            await bench.clocks(9 + 3 * attempt)
+            requested, enabled = await bench.wake_from_idle(DATA)
+            await bench.clocks(48)
+            after = bench.driver_codes(), await bench.read(CODES), await bench.read(DEEMPH)
+            changed += sum(1 for old, new in zip(flatten(before), flatten(after)) if old != new)
+            wakes.append(bench.wake_clocks(requested, enabled))
+        bench.figures.update(write_pointers=len(set(pointers)), wake_word_clocks=max(wakes),
+                             codes_changed=changed, wakes=len(wakes))
+        bench.check(sorted(set(pointers)) == list(range(8)), f"idle entered at write pointers {sorted(set(pointers))}")
+        bench.check(changed == 0, f"{changed} codes changed across idle and wake")
+        bench.check(max(wakes) <= 16, f"wake took {max(wakes)} word clocks")
+        bench.check_data()
+        check_stream_integrity(bench)
+        bench.check((await bench.read(STATUS)) >> 7 & 1 == 0, "the FIFO flagged an overflow or underflow")
+    await run(tb, "idle_write_pointer", body)
+
+
+def flatten(codes):
+    driver, loop, deemph = codes
+    return (*driver, loop & 0x3F, loop >> 8 & 0x3F, deemph)
+
+
+async def pointer_at_hold(bench):
+    await RisingEdge(bench.logic.fifo_hold)
+    await ReadOnly()
+    return bench.value(bench.logic.words.write_pointer)
+
+
+@cocotb.test()
+async def phase_sweep(tb):
+    """Wakes at many clk_word to clk_par phases, with code writes crossing on every few words."""
+    async def body(bench):
+        await bench.bring_up()
+        wakes = []
+        for offset in bench.parameters["phases_ps"]:
+            await bench.enter_idle()
+            bench.tb.wake_latency.value = int(bench.parameters["base_latency_ps"]) + int(offset)
+            await bench.clocks(5)
+            requested, enabled = await bench.wake_from_idle(DATA)
+            for _ in range(int(bench.parameters["writes_per_phase"])):
+                await bench.clocks(bench.random.randrange(0, 6))
+                register = bench.random.choice((DEEMPH, OVERRIDE_UP, OVERRIDE_DOWN))
+                value = bench.random.randrange(32) if register == DEEMPH else bench.random.randrange(128)
+                await bench.write(register, value)
+            await bench.clocks(12)
+            wakes.append(bench.wake_clocks(requested, enabled))
+        resolved = int(bench.tb.random_captures.value)
+        bench.figures.update(phases=len(wakes), wake_word_clocks=max(wakes), random_captures=resolved,
+                             bundles_offered=len(bench.offered))
+        bench.check(resolved > 0, "no capture fell inside the window, so the sweep tested nothing")
+        bench.check(max(wakes) <= 16, f"wake took {max(wakes)} word clocks")
+        bench.check_data()
+        check_stream_integrity(bench)
+        bench.check((await bench.read(STATUS)) >> 7 & 1 == 0, "the FIFO flagged an overflow or underflow")
+    await run(tb, "phase_sweep", body)
+
+
+@cocotb.test()
+async def wake_patterns(tb):
+    """PRBS7 after bring-up, idle, wake into PRBS31, idle, wake into PRBS7; streams checked bit by bit."""
+    async def body(bench):
+        await bench.bring_up(mode=PRBS7)
+        await bench.clocks(100)
+        wakes, changed, prbs_errors = [], 0, 0
+        for pattern in (PRBS31, PRBS7):
+            before = bench.driver_codes(), await bench.read(CODES), await bench.read(DEEMPH)
+            await bench.enter_idle()
+            await bench.clocks(20)
+            first_word = len(bench.prbs_words)
+            requested, enabled = await bench.wake_from_idle(pattern)
+            await bench.clocks(100)
+            after = bench.driver_codes(), await bench.read(CODES), await bench.read(DEEMPH)
+            changed += sum(1 for old, new in zip(flatten(before), flatten(after)) if old != new)
+            wakes.append(bench.wake_clocks(requested, enabled, sent=bench.prbs_words[first_word:]))
+            bits = stream.bits_of(bench.segment_after(enabled).halves, 16)
+            prbs_errors += stream.prbs31_errors(bits) if pattern == PRBS31 else stream.prbs7_errors(bits)
+        first = bench.segments()[0]
+        prbs_errors += stream.prbs7_errors(stream.bits_of(first.halves, 16))
+        bench.figures.update(wake_word_clocks=max(wakes), codes_changed=changed, prbs_errors=prbs_errors)
+        bench.check(prbs_errors == 0, f"{prbs_errors} bits off the PRBS reference")
+        bench.check(changed == 0, f"{changed} codes changed across idle and wake")
+    await run(tb, "wake_patterns", body)
+
+
+@cocotb.test()
+async def reset_outputs(tb):
+    """Outputs during and after power-on reset, clk_par stopped throughout."""
+    bench = Bench(tb, case_parameters())
+    unknown = set()
+
+    def look(when):
+        for name in OUTPUTS:
+            text = str(getattr(tb, name).value)
+            for position, character in enumerate(text):
+                if character not in "01":
+                    unknown.add((name, position))
+
+    tb.rst_n.value = 0
+    await Timer(1, unit="ns")
+    look("reset asserted")
+    for _ in range(4):
+        await RisingEdge(tb.clk_word)
+    look("reset held")
+    await FallingEdge(tb.clk_word)
+    tb.rst_n.value = 1
+    for _ in range(40):
+        await RisingEdge(tb.clk_word)
+        look("after reset")
+    par_edges = str(tb.clk_par.value) != "0" or bench.value(tb.ck_en) != 0
+    bench.check(not par_edges, "clk_par ran during the reset test")
+    bench.check(not unknown, f"{len(unknown)} output bits X or Z after reset")
+    if not unknown:
+        bench.check((bench.value(tb.dem), bench.value(tb.pu), bench.value(tb.pd)) == CODES_AT_RESET,
+                    "driver codes are not the reset codes")
+        bench.check(bench.value(tb.data) == 0 and bench.value(tb.drv_en) == 0, "data or drv_en not reset")
+    bench.figures["reset_unknown_outputs"] = len(unknown)
+    bench.finish("reset_outputs")
+    assert not bench.failures, "; ".join(bench.failures)
+
+
+@cocotb.test()
+async def lane(tb):
+    """Reset, calibration and PRBS7 data at the lane's de-emphasis code; records what the gearbox sends."""
+    bench = Bench(tb, case_parameters())
+    half_words = int(bench.parameters["half_words"])
+    up, down, failed = await bench.bring_up(mode=PRBS7, deemph=int(bench.parameters["deemph_code"]))
+    result = {"code_up": up, "code_down": down, "failed": failed, "halves": [], "words": []}
+    if not failed:
+        await bench.clocks(half_words // 2 + 8)
+        segment = bench.segments()[0]
+        start = 0 if segment.samples[0].first_half else 1
+        halves = segment.halves[start:start + half_words + half_words % 2]
+        words = bench.prbs_words
+        first = [i for i, w in enumerate(words) if w >> 16 == halves[0] and w & 0xFFFF == halves[1]]
+        if not first:
+            raise CaseFailure("the first word sent is not a word of the prbs module")
+        words = words[first[0]:first[0] + len(halves) // 2]
+        if stream.halves_of(words) != halves:
+            raise CaseFailure("the half-words sent are not the prbs module's words in order")
+        result.update(halves=halves, words=words, deemph=bench.value(tb.dem))
+    write_result({"case": "lane", "failures": bench.failures, "figures": {}, "lane": result})
