@@ -156,3 +156,20 @@ Phase pulled onto an edge by two wrong bits
    Choosing the phase by the largest inner eye alone let two wrong bits move it onto an edge, and 62
    errors were reported instead of 2. The phase with the fewest errors is chosen first, then the largest
    eye among those.
+
+Logic
+-----
+
+Words dropped after the FIFO started reading
+   The write side first held a word back when its level, taken against the synchronised read pointer,
+   reached four. That pointer lags by up to three words, so with clk_par at exactly twice clk_word the
+   write side saw a full FIFO at an occupancy of two or three and dropped a word at some phases (193 of
+   197 half-words wrong at ff in the logic bench). The write side no longer waits for room, and the read
+   side, whose view of the write pointer can only lag, flags a read at a level of zero or a level above
+   four.
+
+De-emphasis write lost after reset
+   The bench wrote the de-emphasis register on the first clk_word edge after rst_n rose, while the
+   clk_word reset synchroniser still held the registers in reset, so the driver sent at code 0 and the
+   far-end checker counted 166 errors. Register writes are taken from the third clk_word edge after rst_n
+   rises, and the bench now waits for it.

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cocotb import start_soon
-from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from dv import stream
@@ -83,6 +83,10 @@ class Bench:
         self.replica_clocks = 0
         self.word_hooks = []
         self.recording = True
+        self.slot_written = [[] for _ in range(4)]
+        self.writes = []
+        self.occupancy = set()
+        self.unsettled_reads = 0
 
     # checks
     def check(self, condition, message):
@@ -173,6 +177,10 @@ class Bench:
             while word in self.sent_set:
                 word = self.random.getrandbits(32)
             tb.word.value = word
+            if self.value(logic.words.write_enable):
+                written = get_sim_time("ps")
+                self.slot_written[self.value(logic.words.write_pointer) & 3].append(written)
+                self.writes.append(written)
             if self.recording:
                 self.sent.append(word)
                 self.sent_set.add(word)
@@ -187,8 +195,19 @@ class Bench:
     # data and codes at each clk_par falling edge
     async def par_side(self):
         tb, logic = self.tb, self.logic
+        window = int(tb.capture_window.value)
         while True:
             await FallingEdge(tb.clk_par)
+            if self.value(logic.serial.second_half):
+                # words held just before the read at the last rising edge, a write at that same instant
+                # counted as after it; the word read must have been written outside the capture window
+                read_at = get_sim_time("ps") - WORD_PS // 4
+                later = sum(1 for written in self.writes[-2:] if written >= read_at)
+                before = self.value(logic.words.write_pointer) - later - self.value(logic.words.read_pointer) + 1
+                self.occupancy.add(before % 8)
+                slot = (self.value(logic.words.read_pointer) - 1) & 3
+                if any(abs(written - read_at) <= window for written in self.slot_written[slot][-2:]):
+                    self.unsettled_reads += 1
             if not self.recording:
                 continue
             bundle = self.value(tb.dem) << 12 | self.value(tb.pu) << 6 | self.value(tb.pd)
@@ -240,7 +259,7 @@ class Bench:
         """Wake request to the driver enabled; returns the request time and the drv_en edge time."""
         enabled = start_soon(self.rising(self.tb.drv_en))
         requested = await self.write(MODE, mode)
-        timeout = Timer(limit * WORD_PS, unit="ps")
+        timeout = ClockCycles(self.tb.clk_word, limit)
         fired = await First(enabled, timeout)
         if fired is timeout:
             enabled.cancel()
@@ -316,4 +335,9 @@ class Bench:
 
     def finish(self, name):
         self.figures.setdefault("comparisons", self.comparisons)
+        if self.occupancy:
+            self.figures.update(fifo_occupancy_min=min(self.occupancy), fifo_occupancy_max=max(self.occupancy))
+            self.check(min(self.occupancy) >= 2 and max(self.occupancy) <= 3,
+                       f"FIFO held {min(self.occupancy)} to {max(self.occupancy)} words at a read")
+        self.check(self.unsettled_reads == 0, f"{self.unsettled_reads} FIFO reads of a word written at the same edge")
         write_result({"case": name, "failures": self.failures, "figures": self.figures})

@@ -27,16 +27,17 @@ module cal_loop #(
     SEARCH_UP   = 2'd1,
     SEARCH_DOWN = 2'd2,
     TRACK       = 2'd3
-  } task_t;
+  } job_t;
 
-  // slot of 16 word clocks: replicas on for ticks 0 to 6, comparator clock high for ticks 4 and 5,
-  // the synchronised decision taken at the end of tick 6, codes changed only while the replicas are off
+  // slot of 16 word clocks: replicas on for ticks 0 to 7, one clk_word/8 period of the comparator clock
+  // rising at tick 4, the synchronised decision taken at the end of tick 6, and codes changed only at
+  // the start of a slot, while the replicas are off
   logic [3:0] tick, next_tick;
   logic       active, next_active;
   logic       cmp_first, cmp_seen;
   logic       decide;
 
-  task_t      job;
+  job_t      job;
   logic [5:0] code;
   logic [2:0] bit_index;
   logic       final_compare;
@@ -99,8 +100,8 @@ module cal_loop #(
     end else begin
       tick    <= next_tick;
       active  <= next_active;
-      rep_en  <= next_active && next_tick <= 4'd6;
-      cmp_clk <= next_active && (next_tick == 4'd4 || next_tick == 4'd5);
+      rep_en  <= next_active && !next_tick[3];
+      cmp_clk <= next_active && next_tick[3:2] == 2'b01;
       if (tick == 4'd15) slot <= slot == BACKGROUND_SLOTS - 1 ? '0 : slot + 1'b1;
     end
 
