@@ -1,15 +1,12 @@
 """Cases of the logic bench, one cocotb test each, with parameters from the file in ROMUX_CASE."""
 
-import math
-
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from dv import standins, stream
-from dv.testbench import (CODES, CODES_AT_RESET, CONTROL, DATA, DEEMPH, IDLE, MODE, OVERRIDE_DOWN, OVERRIDE_UP, PRBS7,
-                          PRBS31, STATUS, WORD_PS, Bench, CaseFailure, bundle_codes, case_parameters,
-                          write_result)
+from dv.testbench import (CODES, CODES_AT_RESET, CONTROL, DATA, DEEMPH, OVERRIDE_DOWN, OVERRIDE_UP, PRBS7, PRBS31,
+                          STATUS, Bench, CaseFailure, bundle_codes, case_parameters, write_result)
 from romux import calibration
 
 OUTPUTS = ("reg_read_data", "data", "dem", "pu", "pd", "ck_en", "drv_en", "rep_en", "cmp_clk", "cmp_sel",
@@ -302,7 +299,7 @@ async def reset_outputs(tb):
     bench = Bench(tb, case_parameters())
     unknown = set()
 
-    def look(when):
+    def look():
         for name in OUTPUTS:
             text = str(getattr(tb, name).value)
             for position, character in enumerate(text):
@@ -311,15 +308,15 @@ async def reset_outputs(tb):
 
     tb.rst_n.value = 0
     await Timer(1, unit="ns")
-    look("reset asserted")
+    look()
     for _ in range(4):
         await RisingEdge(tb.clk_word)
-    look("reset held")
+    look()
     await FallingEdge(tb.clk_word)
     tb.rst_n.value = 1
     for _ in range(40):
         await RisingEdge(tb.clk_word)
-        look("after reset")
+        look()
     par_edges = str(tb.clk_par.value) != "0" or bench.value(tb.ck_en) != 0
     bench.check(not par_edges, "clk_par ran during the reset test")
     bench.check(not unknown, f"{len(unknown)} output bits X or Z after reset")

@@ -1,8 +1,6 @@
 """Builds the logic with its testbench in Icarus and runs cocotb cases, each in its own folder."""
 
 import json
-import math
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,10 +26,6 @@ def build(folder):
     except (SystemExit, RuntimeError) as error:
         raise SimulationError(f"Icarus build failed ({error}); see {folder / 'build.log'}") from None
     return folder
-
-
-def curves_json(curves):
-    return curves.to_json()
 
 
 def wake_json(wake):
