@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel synth lane cal test clean
+.PHONY: all setup netlist channel synth lane cal test clean lane-step crossed
 
 all: netlist channel synth
 
@@ -54,3 +54,9 @@ test: all
 
 clean:
 	rm -rf build
+
+lane-step: all
+	$(PYTHON) -m romux.step_check --corner tt --run
+
+crossed: all
+	$(PYTHON) -m romux.crossed

@@ -24,7 +24,7 @@ DRIVER_ENABLE_UI = 36
 DATA_EDGE = 100e-12
 DRIVEN_THRESHOLD = 0.03
 PRINT_STEP = 5e-12
-MAX_STEP = 10e-12
+MAX_STEP = 9e-12
 
 # best worst-case eye of a pulse-response estimate with an ideal SST source, until the link model picks it
 DEEMPHASIS_CODE = 26
@@ -157,7 +157,7 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
         parts.append("\n* driver input load\n" + PRERUN_LOADS)
 
     parts.append(f"\n.options klu\n.tran {PRINT_STEP:.6g} {stop:.6g} 0 {max_step:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-                 f"run\nwrdata waves.txt {' '.join(probes)}\n.endc\n.end\n")
+                 f"run\nwrdata waves.txt {' '.join(probes)}\nrusage traniter trantime tranpoints\n.endc\n.end\n")
     return "".join(parts)
 
 
