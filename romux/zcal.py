@@ -1,0 +1,391 @@
+"""Impedance calibration bench: replica and driver sweeps over the trim codes, and the codes the search reaches."""
+
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from romux import calibration, corners
+from romux.calibration import CODES, CalibrationError, Comparator, ImpedanceCurves
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TERMINATION_OHM = 100.0
+CODE_SOURCE_OHM = 1000.0
+OFFSET_BOUND_V = 0.015
+MID_CODE = 32
+BITS = 6
+
+# values each deck echoes for an operating point, after temperature, code and (driver) polarity
+REPLICA_VALUES = ("i_rext", "i_stack", "v_ref")
+DRIVER_VALUES = ("v_txp", "v_txn")
+POLARITIES = ("one", "zero")
+
+# some kit nmos bins (0.84 um nfet_01v8_lvt among them) fail plain Newton iteration below about -30 C, so
+# every cold point needs gmin stepping; going to it at once, in large factors and on KLU cuts its cost by
+# half, but KLU doubles the cost of a warm point, so cold and warm points run as separate decks
+COLD_C = 0.0
+COLD_OPTIONS = ".options klu noopiter gminfactor=1000\n"
+
+FAILURE_MARKS = ("error", "aborted", "iteration limit", "timestep too small", "singular matrix",
+                 "no convergence", "fatal")
+
+
+class ZcalError(Exception):
+    """A sweep or a measurement that gave no trustworthy figure."""
+
+
+def sweep_temperatures(corner_temp):
+    """-40 C, the corner's own temperature and 85 C, without repeats."""
+    low, high = calibration.TEMPERATURE_RANGE_C
+    return tuple(sorted({float(low), float(corner_temp), float(high)}))
+
+
+def corner_conditions(corner):
+    spec = corners.corner(corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD", spec["vdd"]))
+    temp = float(os.environ.get("SIGNOFF_TEMP", spec["temp"]))
+    return vdd, temp
+
+
+def model_header(corner):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    return corners.header(corner)
+
+
+def cells_include():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not netlists:
+        raise ZcalError("no cell netlists in build/xschem: run make netlist first")
+    return "".join(f".include {path}\n" for path in netlists)
+
+
+def code_sources():
+    lines = ["* trim codes through their source impedance"]
+    for prefix in ("pu", "pd"):
+        for bit in range(BITS):
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_source 0 0")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}_source {prefix}{bit} {CODE_SOURCE_OHM:g}")
+    return lines
+
+
+def replica_bench(vdd):
+    """impedance_cal with its replicas on, the rext pad and the stack node held at vdd/2."""
+    # the stack node is held through its hierarchical name, so the level needs no test port
+    lines = [f"vcal vdd_cal 0 {vdd}", ""] + code_sources() + [
+        "", "* replicas on, comparator idle",
+        f"vrep_en rep_en_source 0 {vdd}", f"rrep_en rep_en_source rep_en {CODE_SOURCE_OHM:g}",
+        "vcmp_clk cmp_clk 0 0", "vsel sel 0 0", "ccmp_out cmp_out 0 5f",
+        "xcal rep_en cmp_clk sel pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 rext cmp_out vdd_cal 0 impedance_cal",
+        f"vrext rext 0 {vdd / 2}", f"vstack xcal.stack 0 {vdd / 2}"]
+    return "\n".join(lines) + "\n"
+
+
+def driver_bench(vdd):
+    """The whole driver at de-emphasis code 0, enabled, with static data and the far-end termination."""
+    lines = [f"vdriver vdd_driver 0 {vdd}", ""] + code_sources() + ["", "* static data and enable"]
+    for name in ("main", "mainb", "post", "postb"):
+        lines.append(f"v{name} {name}_source 0 0")
+        lines.append(f"r{name} {name}_source {name} {CODE_SOURCE_OHM:g}")
+    for bit in range(5):
+        lines.append(f"vdem{bit} dem{bit} 0 0")
+    lines += [f"vdrv_en drv_en_source 0 {vdd}", f"rdrv_en drv_en_source drv_en {CODE_SOURCE_OHM:g}",
+              "xdriver main mainb post postb dem4 dem3 dem2 dem1 dem0 pu5 pu4 pu3 pu2 pu1 pu0 "
+              "pd5 pd4 pd3 pd2 pd1 pd0 drv_en txp txn vdd_driver 0 driver", "",
+              "* far-end termination and its pad capacitance, placed at the pads",
+              f"rterm txp txn {TERMINATION_OHM:g}", "cterm_p txp 0 200f", "cterm_n txn 0 200f"]
+    return "\n".join(lines) + "\n"
+
+
+def control(vdd, tag, points, probes):
+    """One operating point for each (temperature, code, polarity), each echoing a line that starts with tag."""
+    lines = [".control", "set num_threads=1"]
+    temperature = None
+    for temp, code, polarity in points:
+        if temp != temperature:
+            lines.append(f"option temp={temp:g}")
+            temperature = temp
+        for prefix in ("pu", "pd"):
+            for bit in range(BITS):
+                level = vdd if (code >> bit) & 1 else 0
+                lines.append(f"alter v{prefix}{bit} dc = {level:g}")
+        if polarity is not None:
+            high = vdd if polarity == "one" else 0
+            for name, level in (("main", high), ("mainb", vdd - high), ("post", high), ("postb", vdd - high)):
+                lines.append(f"alter v{name} dc = {level:g}")
+        lines.append("op")
+        lines += [f"let {name} = {expression}" for name, expression in probes]
+        label = f"{temp:g} {code}" + (f" {polarity}" if polarity is not None else "")
+        lines += [f"echo {tag} {label} " + " ".join(f"$&{name}" for name, _ in probes), "destroy all"]
+    lines += [f"echo {tag}_done", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+REPLICA_PROBES = (("i_rext", "vrext#branch"), ("i_stack", "vstack#branch"), ("v_ref", "v(xcal.ref)"))
+DRIVER_PROBES = (("v_txp", "v(txp)"), ("v_txn", "v(txn)"))
+
+
+def solver_options(points):
+    return COLD_OPTIONS if all(temp < COLD_C for temp, _, _ in points) else ""
+
+
+def replica_deck(corner, vdd, points):
+    return "".join([f"impedance_cal replicas at {corner}\n", model_header(corner), cells_include(),
+                    f".include {ROOT / 'spice' / 'impedance_cal.spice'}\n", solver_options(points), "\n",
+                    replica_bench(vdd), "\n", control(vdd, "replica", points, REPLICA_PROBES), ".end\n"])
+
+
+def driver_deck(corner, vdd, points):
+    return "".join([f"driver impedance at {corner}\n", model_header(corner), cells_include(),
+                    f".include {ROOT / 'spice' / 'driver.spice'}\n", solver_options(points), "\n",
+                    driver_bench(vdd), "\n", control(vdd, "driver", points, DRIVER_PROBES), ".end\n"])
+
+
+def run_ngspice(folder, name, text, tag):
+    """Runs a deck in batch mode; returns its output and CPU seconds, raising on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + result.stdout
+    check_log(log, result.returncode, tag, log_path)
+    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def run_points(folder, name, make_deck, corner, vdd, points, tag):
+    """Runs the cold points and the warm points as two decks; returns both outputs joined and CPU seconds."""
+    logs, cpu = [], 0.0
+    for part, selected in (("cold", [p for p in points if p[0] < COLD_C]), ("warm", [p for p in points if p[0] >= COLD_C])):
+        if selected:
+            log, seconds = run_ngspice(folder, f"{name}_{part}", make_deck(corner, vdd, selected), tag)
+            logs.append(log)
+            cpu += seconds
+    return "\n".join(logs), cpu
+
+
+def check_log(log, returncode, tag, where):
+    if returncode != 0:
+        raise ZcalError(f"ngspice exited with {returncode}, see {where}")
+    for line in log.splitlines():
+        if line.startswith(tag):
+            continue
+        if any(mark in line.lower() for mark in FAILURE_MARKS):
+            raise ZcalError(f"ngspice reported '{line.strip()}', see {where}")
+    if f"{tag}_done" not in log.split():
+        raise ZcalError(f"ngspice stopped before the end of its control block, see {where}")
+
+
+def parse_points(text, tag, names, expected):
+    """Lines 'tag temp code [polarity] values' as {(temp, code, polarity): {name: value}}, exactly the expected keys.
+
+    A key's polarity is None for lines without one.
+    """
+    points = {}
+    with_polarity = any(key[2] is not None for key in expected)
+    width = 3 + with_polarity + len(names)
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != width:
+            raise ZcalError(f"line {number}: {len(fields)} fields in '{line}', not {width}")
+        polarity = fields[3] if with_polarity else None
+        if with_polarity and polarity not in POLARITIES:
+            raise ZcalError(f"line {number}: unknown polarity '{polarity}'")
+        try:
+            key = (float(fields[1]), int(fields[2]), polarity)
+            values = [float(field) for field in fields[3 + with_polarity:]]
+        except ValueError:
+            raise ZcalError(f"line {number}: unreadable number in '{line}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ZcalError(f"line {number}: value that is not finite in '{line}'")
+        if key in points:
+            raise ZcalError(f"line {number}: point {key} given twice")
+        points[key] = dict(zip(names, values))
+    wanted = set(expected)
+    missing = sorted(wanted - set(points), key=str)
+    if missing:
+        raise ZcalError(f"{len(missing)} operating points missing from the output, first {missing[0]}")
+    extra = sorted(set(points) - wanted, key=str)
+    if extra:
+        raise ZcalError(f"unexpected operating point {extra[0]} in the output")
+    return points
+
+
+def driver_resistances(vdd, v_high, v_low):
+    """Pull-up of the side at v_high and pull-down of the side at v_low, from the termination current."""
+    if not 0 < v_low < v_high < vdd:
+        raise ZcalError(f"pads at {v_high:.4f} V and {v_low:.4f} V are not ordered inside 0 to {vdd} V")
+    current = (v_high - v_low) / TERMINATION_OHM
+    return (vdd - v_high) / current, v_low / current
+
+
+def replica_resistances(vdd, i_rext, i_stack):
+    """Pull-up and pull-down replica resistances with their outputs held at vdd/2.
+
+    i_rext is the current that the first pull-up replica drives into the held rext node. i_stack is the
+    current into the held stack node, the second pull-up replica's less the pull-down replica's, and the
+    two pull-up replicas are the same circuit at the same bias.
+    """
+    i_down = i_rext - i_stack
+    if not (i_rext > 0 and i_down > 0):
+        raise ZcalError(f"replica currents {i_rext:.4g} A and {i_down:.4g} A are not both positive")
+    return vdd / 2 / i_rext, vdd / 2 / i_down
+
+
+def curves_from_points(corner, vdd, corner_temp, temps, replicas, drivers):
+    shape = (len(temps), CODES)
+    tables = {name: np.empty(shape) for name in ImpedanceCurves.TABLES}
+    for row, temp in enumerate(temps):
+        for code in range(CODES):
+            replica = replicas[(temp, code, None)]
+            up, down = replica_resistances(vdd, replica["i_rext"], replica["i_stack"])
+            tables["replica_up_ohm"][row, code] = up
+            tables["replica_down_ohm"][row, code] = down
+            driver = drivers[(temp, code, "one")]
+            up, down = driver_resistances(vdd, driver["v_txp"], driver["v_txn"])
+            tables["driver_up_ohm"][row, code] = up
+            tables["driver_down_ohm"][row, code] = down
+    ratio = float(np.mean([replicas[(float(corner_temp), code, None)]["v_ref"] for code in range(CODES)])) / vdd
+    return ImpedanceCurves(corner=corner, vdd=vdd, temperatures_c=temps, reference_ratio=ratio, **tables)
+
+
+def sweep_curves(corner, folder):
+    """Replica and driver resistances at every code, at -40 C, the corner's temperature and 85 C."""
+    vdd, corner_temp = corner_conditions(corner)
+    temps = sweep_temperatures(corner_temp)
+    replica_points = [(temp, code, None) for temp in temps for code in range(CODES)]
+    driver_points = [(temp, code, "one") for temp in temps for code in range(CODES)]
+    replica_log, replica_cpu = run_points(folder, "replicas", replica_deck, corner, vdd, replica_points, "replica")
+    driver_log, driver_cpu = run_points(folder, "driver", driver_deck, corner, vdd, driver_points, "driver")
+    print(f"zcal: sweep at {corner} in {replica_cpu:.1f} CPU s (replicas) and {driver_cpu:.1f} CPU s (driver)",
+          file=sys.stderr)
+    return curves_from_points(corner, vdd, corner_temp, temps,
+                              parse_points(replica_log, "replica", REPLICA_VALUES, replica_points),
+                              parse_points(driver_log, "driver", DRIVER_VALUES, driver_points))
+
+
+def side_resistances(vdd, points, temp, code):
+    """Pull-up and pull-down of each side at one code, from both data polarities."""
+    one = points[(temp, code, "one")]
+    zero = points[(temp, code, "zero")]
+    txp_up, txn_down = driver_resistances(vdd, one["v_txp"], one["v_txn"])
+    txn_up, txp_down = driver_resistances(vdd, zero["v_txn"], zero["v_txp"])
+    return {"txp": (txp_up, txp_down), "txn": (txn_up, txn_down)}
+
+
+def calibrated_codes(curves, temp):
+    """Pull-up and pull-down codes of the search with the comparator offset at each end of its bound."""
+    codes = {}
+    for sign, offset in (("plus", OFFSET_BOUND_V), ("minus", -OFFSET_BOUND_V)):
+        up, down, failed = calibration.calibrate(curves, Comparator(offset_v=offset), temp, bits=BITS)
+        codes[sign] = (up, down, failed)
+    return codes
+
+
+def measure(corner, folder, curves, codes):
+    """Driver impedance of each side at the calibrated codes and at mid code, at every swept temperature.
+
+    Codes pu and pd are set together, so each point reads the pull-up at its pu code and the pull-down at
+    its pd code; a pair with unequal codes takes one point for each.
+    """
+    vdd = curves.vdd
+    wanted = sorted({code for up, down, _ in codes.values() for code in (up, down)} | {MID_CODE})
+    points = [(temp, code, polarity) for temp in curves.temperatures_c for code in wanted for polarity in POLARITIES]
+    log, cpu = run_points(folder, "measure", driver_deck, corner, vdd, points, "driver")
+    parsed = parse_points(log, "driver", DRIVER_VALUES, points)
+
+    # the sweep and this run must agree where they share a point
+    for temp in curves.temperatures_c:
+        for code in wanted:
+            up, _ = driver_resistances(vdd, parsed[(temp, code, "one")]["v_txp"], parsed[(temp, code, "one")]["v_txn"])
+            if abs(up / curves.driver_up(code, temp) - 1) > 1e-3:
+                raise ZcalError(f"driver pull-up at code {code}, {temp:g} C differs between sweep and measurement")
+    return {(temp, code): side_resistances(vdd, parsed, temp, code)
+            for temp in curves.temperatures_c for code in wanted}, cpu
+
+
+def report(corner_temp, curves, codes, impedance):
+    """Figure lines: calibrated impedance for each side and sign, raw impedance, and the other temperatures."""
+    lines = []
+    notes = []
+    for sign in ("plus", "minus"):
+        up, down, failed = codes[sign]
+        lines.append(f"pu_code_{sign} = {up}")
+        lines.append(f"pd_code_{sign} = {down}")
+        lines.append(f"cal_failed_{sign} = {int(failed)}")
+    for kind, index in (("up", 0), ("down", 1)):
+        for sign in ("plus", "minus"):
+            code = codes[sign][index]
+            for side in ("txp", "txn"):
+                value = impedance[(corner_temp, code)][side][index]
+                lines.append(f"r_{kind}_ohm = {value:.3f}")
+                notes.append(f"r_{kind}_ohm {side} offset {sign} {OFFSET_BOUND_V * 1e3:g} mV, code {code}: {value:.3f}")
+    for kind, index in (("up", 0), ("down", 1)):
+        for side in ("txp", "txn"):
+            value = impedance[(corner_temp, MID_CODE)][side][index]
+            lines.append(f"r_{kind}_raw_ohm = {value:.3f}")
+            notes.append(f"r_{kind}_raw_ohm {side} code {MID_CODE}: {value:.3f}")
+    for temp in curves.temperatures_c:
+        if temp == corner_temp:
+            continue
+        end = "cold" if temp < corner_temp else "hot"
+        for kind, index in (("up", 0), ("down", 1)):
+            for sign in ("plus", "minus"):
+                code = codes[sign][index]
+                for side in ("txp", "txn"):
+                    value = impedance[(temp, code)][side][index]
+                    lines.append(f"r_{kind}_{end}_ohm = {value:.3f}")
+                    notes.append(f"r_{kind}_{end}_ohm {side} offset {sign}, code {code} at {temp:g} C: {value:.3f}")
+    return lines, notes
+
+
+def largest_step_pct(curves, temp, table, low, high):
+    """Largest relative step between adjacent codes from low to high, in % of the higher resistance."""
+    values = np.array([curves.resistance(table, code, temp) for code in range(low, high + 1)])
+    return float(np.max(np.abs(np.diff(values)) / values[:-1]) * 100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default build/zcal/CORNER)")
+    parser.add_argument("--curves", help="also write the swept curves to this JSON file")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "zcal" / args.corner)
+    try:
+        curves = sweep_curves(args.corner, folder)
+        _, corner_temp = corner_conditions(args.corner)
+        codes = calibrated_codes(curves, corner_temp)
+        impedance, cpu = measure(args.corner, folder, curves, codes)
+    except (ZcalError, CalibrationError) as error:
+        print(f"zcal: {error}", file=sys.stderr)
+        return 1
+    if args.curves:
+        curves.save(args.curves)
+
+    lines, notes = report(corner_temp, curves, codes, impedance)
+    for note in notes:
+        print(f"zcal: {note}", file=sys.stderr)
+    print(f"zcal: driver measured at {len(impedance)} code and temperature points in {cpu:.1f} CPU s",
+          file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
