@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel lane test clean
+.PHONY: all setup netlist channel lane test clean replica-mismatch
 
 all: netlist channel
 
@@ -39,3 +39,6 @@ test: all
 
 clean:
 	rm -rf build
+
+replica-mismatch: netlist
+	$(PYTHON) -m romux.replica_mismatch --table doc/replica_mismatch.rst

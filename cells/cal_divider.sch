@@ -7,12 +7,12 @@ E {}
 C {opin.sym} -400 -600 0 0 {name=p6 lab=ref}
 C {iopin.sym} -400 -570 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -540 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1.41 L=85.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2.85 L=173.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {20 kohm of 120 um2 with 0.2% sigma, so the ratio holds 0.42% at 3 sigma, always on at 45 uA} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=1.41 L=85.5 model=res_high_po spiceprefix=X mult=1}
+T {20 kohm over 490 um2 with 0.1% sigma, so that a ratio error costs the pull-up 0.4% at 3 sigma after the bridge doubles it, always on at 45 uA} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=2.85 L=173.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vss}

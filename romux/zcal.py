@@ -26,11 +26,13 @@ REPLICA_VALUES = ("i_rext", "i_stack", "v_ref")
 DRIVER_VALUES = ("v_txp", "v_txn")
 POLARITIES = ("one", "zero")
 
-# some kit nmos bins (0.84 um nfet_01v8_lvt among them) fail plain Newton iteration below about -30 C, so
-# every cold point needs gmin stepping; going to it at once, in large factors and on KLU cuts its cost by
-# half, but KLU doubles the cost of a warm point, so cold and warm points run as separate decks
-COLD_C = 0.0
-COLD_OPTIONS = ".options klu noopiter gminfactor=1000\n"
+# below about -32 C some kit nmos bins (nfet_01v8_lvt of 1 um at 0.15 um among them) keep plain Newton
+# iteration from converging even in triode, so cold points go straight to source stepping on KLU, with
+# reltol tightened because source stepping otherwise stops 40 uV short at the pads; warm points converge
+# plainly and run as a deck of their own, where KLU would only add time
+COLD_C = -30.0
+COLD_OPTIONS = ".options klu noopiter gminsteps=0 reltol=1e-5\n"
+WARM_OPTIONS = ".options reltol=1e-5\n"
 
 FAILURE_MARKS = ("error", "aborted", "iteration limit", "timestep too small", "singular matrix",
                  "no convergence", "fatal")
@@ -134,7 +136,7 @@ DRIVER_PROBES = (("v_txp", "v(txp)"), ("v_txn", "v(txn)"))
 
 
 def solver_options(points):
-    return COLD_OPTIONS if all(temp < COLD_C for temp, _, _ in points) else ""
+    return COLD_OPTIONS if all(temp < COLD_C for temp, _, _ in points) else WARM_OPTIONS
 
 
 def replica_deck(corner, vdd, points):
@@ -354,9 +356,31 @@ def report(corner_temp, curves, codes, impedance):
 
 
 def largest_step_pct(curves, temp, table, low, high):
-    """Largest relative step between adjacent codes from low to high, in % of the higher resistance."""
+    """Largest step between adjacent codes from low to high, in % of the value at the lower code."""
     values = np.array([curves.resistance(table, code, temp) for code in range(low, high + 1)])
     return float(np.max(np.abs(np.diff(values)) / values[:-1]) * 100)
+
+
+def reachable_steps(curves):
+    """Largest driver step over the codes the search reaches at any swept temperature and either offset bound.
+
+    Returns {"up": (percent, lowest code, highest code), "down": ...}; the step above the highest code counts,
+    because the target lies between a reached code and the next.
+    """
+    reached = {"up": [], "down": []}
+    for temp in curves.temperatures_c:
+        for up, down, _ in calibrated_codes(curves, temp).values():
+            reached["up"].append(up)
+            reached["down"].append(down)
+    steps = {}
+    for kind, table in (("up", "driver_up_ohm"), ("down", "driver_down_ohm")):
+        low, high = min(reached[kind]), max(reached[kind])
+        top = min(high + 1, CODES - 1)
+        if top == low:
+            low = max(low - 1, 0)
+        percent = max(largest_step_pct(curves, temp, table, low, top) for temp in curves.temperatures_c)
+        steps[kind] = (percent, low, high)
+    return steps
 
 
 def main(argv=None):
@@ -379,6 +403,9 @@ def main(argv=None):
         curves.save(args.curves)
 
     lines, notes = report(corner_temp, curves, codes, impedance)
+    for kind, (percent, low, high) in reachable_steps(curves).items():
+        lines.append(f"step_{kind}_max_pct = {percent:.3f}")
+        notes.append(f"step_{kind}_max_pct over codes {low} to {high + 1} at every swept temperature: {percent:.3f}")
     for note in notes:
         print(f"zcal: {note}", file=sys.stderr)
     print(f"zcal: driver measured at {len(impedance)} code and temperature points in {cpu:.1f} CPU s",
