@@ -11,7 +11,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2.85 L=173.1 model=res_high_
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {20 kohm over 490 um2 with 0.1% sigma, so that a ratio error costs the pull-up 0.4% at 3 sigma after the bridge doubles it, always on at 45 uA} 40 -10 0 0 0.2 0.2 {}
+T {22 kohm at tt over 490 um2 with 0.1% sigma, so that a ratio error costs the pull-up 0.4% at 3 sigma after the bridge doubles it, always on (41 uA at tt)} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=2.85 L=173.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=vss}

@@ -149,6 +149,36 @@ Lane stops at ff (open)
    with it. The model's behaviour at the fast, hot corner is not understood yet, so the diode is kept, and
    the lane rows at ff stand on the pending list.
 
+impedance_cal
+-------------
+
+Comparator decided by its own kickback
+   Without input capacitors the pair's gate charge pulled the 1.3 kohm input down by 160 mV at every
+   clock edge, far more than the input difference. Each comparator input now carries 1 pF of MIM, equal
+   on both sides, because a scratch bench with 1 pF more on one input alone showed 5 to 7 mV of offset.
+
+Latch undecided at ss_cold
+   With a regular-vt NMOS cross pair both outputs sat at 0.67 V for 5 ns at ss_cold, where that pair
+   barely turns on, and cmp_out was still at 0.69 V 6 ns after the edge in 10 of 30 mismatch samples. The
+   NMOS cross pair is nfet_01v8_lvt, and the comparator bench reads the decision 10 ns after the edge.
+
+Divider ratio over its budget
+   Divider resistors of 1.41 by 85.5 um gave 1.03% at 3 sigma on the pull-up after the bridge doubles the
+   ratio error, against 1.0% budgeted. They are 2.85 by 173.1 um, which gives 0.50% in the recorded
+   mismatch run.
+
+Cold operating points at 4 CPU s each
+   Below about -32 C some kit NMOS bins (nfet_01v8_lvt of 1 um at 0.15 um, in the predrivers among
+   others) keep Newton iteration from converging even in triode, so every driver operating point at
+   -40 C fell back to gmin stepping and the first sweep took 205 CPU s at tt. Cold points now go straight
+   to source stepping on KLU with reltol 1e-5 (at the default reltol it stopped 40 uV short at the pads),
+   and warm points run as a deck of their own, which brought the sweep to about 47 CPU s at tt.
+
+Idle current read from a metastable latch
+   An idle reading at the start of a transient gave 162 uA at ff_cold, because the operating point leaves
+   the comparator's NOR latch at its metastable point. The impedance_cal deck reads idle current after
+   the comparisons, with the replicas off again (64 uA at ff_cold, of which the divider draws about 50).
+
 Bench receiver
 --------------
 
