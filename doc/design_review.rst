@@ -66,7 +66,7 @@ Minor
        step, and a divider ratio error doubles through the bridge. The pull-up reached 9.1 to 9.6% at ss.
      - 6-bit codes with steps of at most 1% and a final comparison. The budget is 8.6% for the pull-up and
        6.1% for the pull-down.
-     - zcal rows at every corner (not yet run)
+     - zcal rows at every corner
    * - m2
      - Treating a code at a rail as failure flags good parts whose target falls in the end step.
      - Failure is flagged only when one more comparison at the code limit still asks to go further, and the

@@ -27,11 +27,13 @@ DRIVER_VALUES = ("v_txp", "v_txn")
 POLARITIES = ("one", "zero")
 
 # below about -32 C some kit nmos bins (nfet_01v8_lvt of 1 um at 0.15 um among them) keep plain Newton
-# iteration from converging even in triode, so cold points go straight to source stepping on KLU, with
-# reltol tightened because source stepping otherwise stops 40 uV short at the pads; warm points converge
-# plainly and run as a deck of their own, where KLU would only add time
+# iteration from converging even in triode, so cold points skip it: the driver goes to source stepping
+# on KLU (gmin stepping cost it 2 to 4 CPU s a point), with reltol tightened because source stepping
+# otherwise stops 40 uV short at the pads, and the replicas go to gmin stepping, because source stepping
+# fails on them at ff; warm points converge plainly and run as decks of their own
 COLD_C = -30.0
-COLD_OPTIONS = ".options klu noopiter gminsteps=0 reltol=1e-5\n"
+DRIVER_COLD_OPTIONS = ".options klu noopiter gminsteps=0 reltol=1e-5\n"
+REPLICA_COLD_OPTIONS = ".options noopiter reltol=1e-5\n"
 WARM_OPTIONS = ".options reltol=1e-5\n"
 
 FAILURE_MARKS = ("error", "aborted", "iteration limit", "timestep too small", "singular matrix",
@@ -48,15 +50,25 @@ def sweep_temperatures(corner_temp):
     return tuple(sorted({float(low), float(corner_temp), float(high)}))
 
 
+def under_signoff(corner):
+    """True inside a signoff command bench, whose header serves its own corner alone."""
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return False
+    bench_corner = os.environ.get("SIGNOFF_CORNER")
+    if bench_corner and bench_corner != corner:
+        raise ZcalError(f"{corner} asked for inside a signoff bench at {bench_corner}")
+    return True
+
+
 def corner_conditions(corner):
     spec = corners.corner(corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD", spec["vdd"]))
-    temp = float(os.environ.get("SIGNOFF_TEMP", spec["temp"]))
-    return vdd, temp
+    if under_signoff(corner):
+        return float(os.environ.get("SIGNOFF_VDD", spec["vdd"])), float(os.environ.get("SIGNOFF_TEMP", spec["temp"]))
+    return float(spec["vdd"]), float(spec["temp"])
 
 
 def model_header(corner):
-    if os.environ.get("SIGNOFF_HEADER"):
+    if under_signoff(corner):
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
     return corners.header(corner)
 
@@ -135,19 +147,21 @@ REPLICA_PROBES = (("i_rext", "vrext#branch"), ("i_stack", "vstack#branch"), ("v_
 DRIVER_PROBES = (("v_txp", "v(txp)"), ("v_txn", "v(txn)"))
 
 
-def solver_options(points):
-    return COLD_OPTIONS if all(temp < COLD_C for temp, _, _ in points) else WARM_OPTIONS
+def solver_options(points, cold_options):
+    return cold_options if all(temp < COLD_C for temp, _, _ in points) else WARM_OPTIONS
 
 
 def replica_deck(corner, vdd, points):
     return "".join([f"impedance_cal replicas at {corner}\n", model_header(corner), cells_include(),
-                    f".include {ROOT / 'spice' / 'impedance_cal.spice'}\n", solver_options(points), "\n",
+                    f".include {ROOT / 'spice' / 'impedance_cal.spice'}\n",
+                    solver_options(points, REPLICA_COLD_OPTIONS), "\n",
                     replica_bench(vdd), "\n", control(vdd, "replica", points, REPLICA_PROBES), ".end\n"])
 
 
 def driver_deck(corner, vdd, points):
     return "".join([f"driver impedance at {corner}\n", model_header(corner), cells_include(),
-                    f".include {ROOT / 'spice' / 'driver.spice'}\n", solver_options(points), "\n",
+                    f".include {ROOT / 'spice' / 'driver.spice'}\n",
+                    solver_options(points, DRIVER_COLD_OPTIONS), "\n",
                     driver_bench(vdd), "\n", control(vdd, "driver", points, DRIVER_PROBES), ".end\n"])
 
 
@@ -170,7 +184,9 @@ def run_ngspice(folder, name, text, tag):
 def run_points(folder, name, make_deck, corner, vdd, points, tag):
     """Runs the cold points and the warm points as two decks; returns both outputs joined and CPU seconds."""
     logs, cpu = [], 0.0
-    for part, selected in (("cold", [p for p in points if p[0] < COLD_C]), ("warm", [p for p in points if p[0] >= COLD_C])):
+    cold = [point for point in points if point[0] < COLD_C]
+    warm = [point for point in points if point[0] >= COLD_C]
+    for part, selected in (("cold", cold), ("warm", warm)):
         if selected:
             log, seconds = run_ngspice(folder, f"{name}_{part}", make_deck(corner, vdd, selected), tag)
             logs.append(log)
@@ -306,14 +322,16 @@ def measure(corner, folder, curves, codes):
     """
     vdd = curves.vdd
     wanted = sorted({code for up, down, _ in codes.values() for code in (up, down)} | {MID_CODE})
-    points = [(temp, code, polarity) for temp in curves.temperatures_c for code in wanted for polarity in POLARITIES]
+    points = [(temp, code, polarity)
+              for temp in curves.temperatures_c for code in wanted for polarity in POLARITIES]
     log, cpu = run_points(folder, "measure", driver_deck, corner, vdd, points, "driver")
     parsed = parse_points(log, "driver", DRIVER_VALUES, points)
 
     # the sweep and this run must agree where they share a point
     for temp in curves.temperatures_c:
         for code in wanted:
-            up, _ = driver_resistances(vdd, parsed[(temp, code, "one")]["v_txp"], parsed[(temp, code, "one")]["v_txn"])
+            point = parsed[(temp, code, "one")]
+            up, _ = driver_resistances(vdd, point["v_txp"], point["v_txn"])
             if abs(up / curves.driver_up(code, temp) - 1) > 1e-3:
                 raise ZcalError(f"driver pull-up at code {code}, {temp:g} C differs between sweep and measurement")
     return {(temp, code): side_resistances(vdd, parsed, temp, code)

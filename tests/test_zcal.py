@@ -217,3 +217,14 @@ def test_reachable_steps_cover_every_temperature():
     assert steps["up"][1] < 31 and 41 < steps["up"][2] < 50
     assert steps["up"][0] < 1.2
     assert steps["down"][0] == pytest.approx(100 * (1.2 * cold[36] / cold[35] - 1))
+
+
+def test_a_signoff_bench_serves_its_own_corner_only(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent/header.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert zcal.corner_conditions("ss") == (1.71, 85.0)
+    assert "header.spice" in zcal.model_header("ss")
+    with pytest.raises(ZcalError):
+        zcal.model_header("tt")
