@@ -176,8 +176,10 @@ Cold operating points at 4 CPU s each
 
 Idle current read from a metastable latch
    An idle reading at the start of a transient gave 162 uA at ff_cold, because the operating point leaves
-   the comparator's NOR latch at its metastable point. The impedance_cal deck reads idle current after
-   the comparisons, with the replicas off again (64 uA at ff_cold, of which the divider draws about 50).
+   the comparator's NOR latch at its metastable point, where it draws crossbar current. The
+   impedance_cal deck lets a first decision set the latch, with the replicas still off, and averages the
+   supply current over 30 ns after it, because the trapezoidal rule rings in the current of a supply that
+   charges capacitance. It reads 57 uA at ff_cold, the divider's own current.
 
 Bench receiver
 --------------
