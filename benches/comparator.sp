@@ -9,8 +9,8 @@ comparator input offset of one mismatch sample, by bisection over the differenti
 vbench vdd 0 {vdd}
 vcal cal_vdd 0 {vdd}
 
-* the rext pad from a source of 125 ohm, the replica and rext in parallel at balance;
-* the replicas are off, so the pad's level is the bench's
+* the rext pad from a source of 125 ohm, the replica and rext in parallel at balance, with the
+* replicas off, so that the pad's level is the bench's
 vin in_source 0 {vdd/2}
 rin in_source rext 125
 
@@ -42,7 +42,7 @@ xcal rep_en cmp_clk sel pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 rext cmp
 xsync 0 cmp_out 0 0 vdd vdd cmp_sync sky130_fd_sc_hd__dfxtp_1
 
 .control
-* threshold of this sample's divider; the offset is taken against it
+* threshold of this sample's divider, against which the offset is taken
 op
 let reference = v(xcal.ref)
 let supply = v(vdd)

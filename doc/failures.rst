@@ -162,6 +162,11 @@ Latch undecided at ss_cold
    barely turns on, and cmp_out was still at 0.69 V 6 ns after the edge in 10 of 30 mismatch samples. The
    NMOS cross pair is nfet_01v8_lvt, and the comparator bench reads the decision 10 ns after the edge.
 
+Select slow at ss_cold
+   A select of 1 um NMOS and 2 um PMOS measured 14 kohm at vdd/2 at ss_cold, where both devices are near
+   threshold, so the 1 pF at the comparator's input settled with 14 ns against some 70 ns between a code
+   change and the next decision. The select devices are 4 and 8 um, 1.9 kohm at ss_cold.
+
 Divider ratio over its budget
    Divider resistors of 1.41 by 85.5 um gave 1.03% at 3 sigma on the pull-up after the bridge doubles the
    ratio error, against 1.0% budgeted. They are 2.85 by 173.1 um, which gives 0.50% in the recorded

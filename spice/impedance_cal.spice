@@ -1,8 +1,8 @@
 .subckt impedance_cal rep_en cmp_clk sel pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 rext cmp_out vdd vss
 
-* three replicas of the driver's 16-unit slice, each with its own trim cell on the driver's codes,
-* 250 ohm at the target; a pull-up replica has its nmos half held off, the pull-down replica its pmos half
-* the replicas conduct only while rep_en is high
+* three replicas of the driver's 16-unit slice, each with its own trim cell on the driver's codes and
+* 250 ohm at the target, conduct only while rep_en is high
+* the pull-up replicas hold the nmos half of every leg off, and the pull-down replica the pmos half
 
 * replica enable
 xenable_inverted rep_en rep_enb vdd vss driver_inverter m=4
