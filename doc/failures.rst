@@ -183,7 +183,7 @@ Idle current read from a metastable latch
    An idle reading at the start of a transient gave 162 uA at ff_cold, because the operating point leaves
    the comparator's NOR latch at its metastable point, where it draws crossbar current. The
    impedance_cal deck lets a first decision set the latch, with the replicas still off, and averages the
-   supply current over 30 ns after it, because the trapezoidal rule rings in the current of a supply that
+   supply current over 80 ns after it, because the trapezoidal rule rings in the current of a supply that
    charges capacitance. It reads 57 uA at ff_cold, the divider's own current.
 
 Bench receiver
