@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel synth lane cal test clean lane-step crossed
+.PHONY: all setup netlist channel synth lane cal test clean lane-step crossed replica-mismatch
 
 all: netlist channel synth
 
@@ -60,3 +60,6 @@ lane-step: all
 
 crossed: all
 	$(PYTHON) -m romux.crossed
+
+replica-mismatch: netlist
+	$(PYTHON) -m romux.replica_mismatch --table doc/replica_mismatch.rst
