@@ -25,6 +25,15 @@ def corner(name):
     return corners[name]
 
 
+def conditions(name):
+    """Supply and temperature of a corner: signoff's own settings inside its bench at that corner, which
+    may be one of the project's own corners, else the locked table's."""
+    if os.environ.get("SIGNOFF_CORNER") == name and "SIGNOFF_VDD" in os.environ and "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    spec = corner(name)
+    return float(spec["vdd"]), float(spec["temp"])
+
+
 def header(name):
     """SPICE lines that load the kit's models for one locked corner."""
     spec = corner(name)

@@ -1,10 +1,12 @@
 """Transistor lane: clock input, serialiser, driver, channel and far-end bench receiver."""
 
 import argparse
+import json
 import os
 import resource
 import subprocess
 import sys
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +18,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 
 BIT_RATE = 2.48832e9
 UI = 1.0 / BIT_RATE
-RUN_UI = 240
+RUN_UI = 248
 PREAMBLE_BITS = 64
 COMPARED_BITS = 127
 CLOCK_RELEASE = 2e-9
@@ -26,9 +28,11 @@ DRIVEN_THRESHOLD = 0.03
 PRINT_STEP = 5e-12
 MAX_STEP = 9e-12
 
-# best worst-case eye of a pulse-response estimate with an ideal SST source, until the link model picks it
-DEEMPHASIS_CODE = 26
-TRIM_CODE = 32
+# codes of the stand-in lane, which runs without the model and the logic
+STANDIN_DEEMPHASIS_CODE = 26
+STANDIN_TRIM_CODE = 32
+HALF_WORDS = RUN_UI // 16 + 2
+LOGIC_HALF_WORDS = HALF_WORDS + 7
 
 # signal ports; each block's own supply and ground follow them
 BLOCKS = {
@@ -75,12 +79,53 @@ def bench_clock(vdd):
             "rclock_enable enable_source ck_en 1k\n")
 
 
-def code_inputs(vdd, code, trim):
+@dataclass(frozen=True)
+class LaneInputs:
+    """Codes and data of one lane run: data[15:0] in send order and the 32-bit words they come from."""
+    deemphasis_code: int
+    up_code: int
+    down_code: int
+    halves: list
+    words: list
+    source: str
+
+    def __post_init__(self):
+        if len(self.halves) < HALF_WORDS or len(self.words) * 2 < HALF_WORDS:
+            raise LaneError(f"{len(self.halves)} half-words and {len(self.words)} words, fewer than the lane's "
+                            f"{HALF_WORDS} half-words")
+
+    def data_rows(self):
+        return prbs.value_words(self.halves[:HALF_WORDS])
+
+    def reference_bits(self):
+        """The words' own bits, word[31] first, against which the far end is compared."""
+        return prbs.unpack_words(prbs.value_words(self.words, width=32))
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1))
+
+    @classmethod
+    def load(cls, path):
+        try:
+            return cls(**json.loads(Path(path).read_text()))
+        except (OSError, json.JSONDecodeError, TypeError) as error:
+            raise LaneError(f"{path}: no lane inputs ({error})") from None
+
+
+def standin_inputs():
+    """PRBS7 from its first bit, at the stand-in lane's fixed codes."""
+    rows = prbs.pack_words(prbs.prbs7(32 * ((HALF_WORDS + 1) // 2)), width=32)
+    words = [int(value) for value in prbs.word_values(rows)]
+    halves = [half for word in words for half in (word >> 16, word & 0xFFFF)]
+    return LaneInputs(STANDIN_DEEMPHASIS_CODE, STANDIN_TRIM_CODE, STANDIN_TRIM_CODE, halves, words, "fixed")
+
+
+def code_inputs(vdd, code, up, down):
     lines = []
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0
         lines.append(f"vdem{bit} dem{bit}_source 0 {level}\nrdem{bit} dem{bit}_source dem{bit} 1k")
-    for prefix in ("pu", "pd"):
+    for prefix, trim in (("pu", up), ("pd", down)):
         for bit in range(6):
             level = vdd if (trim >> bit) & 1 else 0
             lines.append(f"v{prefix}{bit} {prefix}{bit}_source 0 {level}\n"
@@ -125,7 +170,7 @@ def model_header(corner):
     return corners.header(corner)
 
 
-def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP):
+def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP, codes=None):
     parts = [f"romux lane at {corner}\n", model_header(corner), cells_include(standins)]
     blocks = BLOCKS if full else {name: BLOCKS[name] for name in ("clock_input", "mux16to4", "fullrate_stage")}
     for block in blocks:
@@ -149,7 +194,7 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
 
     if full:
         enable = DRIVER_ENABLE_UI * UI
-        parts.append("\n* codes and enable\n" + code_inputs(vdd, DEEMPHASIS_CODE, TRIM_CODE))
+        parts.append("\n* codes and enable\n" + code_inputs(vdd, *codes))
         parts.append(f"vdriver_enable drv_en_source 0 pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})\n"
                      "rdriver_enable drv_en_source drv_en 1k\n")
         parts.append("\n* channel and far end\nxchannel txp txn rxp rxn channel\nxfar rxp rxn far_end\n")
@@ -214,31 +259,73 @@ def far_end_eye(time, vdiff, bits):
                             latencies=(anchor.latency_ui - 1, anchor.latency_ui + 1))
 
 
-def sent_bits():
-    return prbs.prbs7(16 * (RUN_UI // 16 + 2))
-
-
-def simulate(corner, vdd, standins, folder, max_step=MAX_STEP):
-    """Pre-run for the clk_par phase, then the lane itself; returns CPU seconds."""
-    bits = sent_bits()
-    words = prbs.pack_words(bits)
-    prerun_stop = CLOCK_RELEASE + 40 * UI
-    zero_words = [[0] * 16] * len(words)
-    text = deck(corner, vdd, standins, zero_words, 0.0, prerun_stop, ["v(clk_par)"], full=False)
+def clock_path(corner, vdd, standins, folder, stop_ui=40):
+    """The clock path alone from the clock release, for the first clk_par edge; returns it and CPU seconds."""
+    zero_words = [[0] * 16] * HALF_WORDS
+    text = deck(corner, vdd, standins, zero_words, 0.0, CLOCK_RELEASE + stop_ui * UI, ["v(clk_par)"], full=False)
     cpu = run_ngspice(folder, "prerun", text)
     first_edge = first_parallel_edge(folder / "waves.txt", vdd, CLOCK_RELEASE)
     (folder / "waves.txt").rename(folder / "prerun_waves.txt")
+    return first_edge, cpu
 
-    text = deck(corner, vdd, standins, words, first_edge, RUN_UI * UI, PROBES, max_step=max_step)
+
+def simulate(corner, vdd, standins, folder, max_step=MAX_STEP, inputs=None, first_edge=None):
+    """The lane, after a run of the clock path for the clk_par phase unless first_edge is given.
+
+    Returns CPU seconds.
+    """
+    inputs = inputs or standin_inputs()
+    cpu = 0.0
+    if first_edge is None:
+        first_edge, cpu = clock_path(corner, vdd, standins, folder)
+    codes = (inputs.deemphasis_code, inputs.up_code, inputs.down_code)
+    text = deck(corner, vdd, standins, inputs.data_rows(), first_edge, RUN_UI * UI, PROBES, max_step=max_step,
+                codes=codes)
     return cpu + run_ngspice(folder, "lane", text)
 
 
-def measure(folder, vdd, max_step=MAX_STEP):
-    """Far-end eye and energy per bit from the lane's waveform file."""
+def prepare(corner, vdd, temp_c, folder):
+    """Block runs, model, the model's de-emphasis code, and the logic's impedance codes and data.
+
+    Returns the lane's inputs, the link at the logic's codes, the first clk_par edge and CPU seconds.
+    """
+    from dv import lane_logic
+    from romux import blocks, calibration, model, zcal
+
+    before = cpu_seconds()
+    curves = zcal.sweep_curves(corner, folder / "zcal")
+    wake = blocks.wake_latency(corner, folder / "wake")
+    first_edge = first_parallel_edge(folder / "wake" / "waves.txt", vdd, CLOCK_RELEASE)
+
+    # model at the codes of the reference search, for the de-emphasis code
+    up, down, failed = calibration.calibrate(curves, calibration.Comparator(), temp_c)
+    if failed:
+        raise LaneError(f"calibration fails on the replica curves at {corner}")
+    link = model.build_link(corner, folder / "model", up, down)
+    code, _ = link.sampling()
+
+    logic = lane_logic.run(curves, wake, code, temp_c, LOGIC_HALF_WORDS, folder / "logic")
+    if logic.failed:
+        raise LaneError(f"the logic flagged a calibration failure at {corner}")
+    if (logic.code_up, logic.code_down) != (up, down):
+        link = model.build_link(corner, folder / "model_logic_codes", logic.code_up, logic.code_down)
+    inputs = LaneInputs(int(code), logic.code_up, logic.code_down, list(logic.halves), list(logic.words), "logic")
+    return inputs, link, first_edge, cpu_seconds() - before
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measure(folder, vdd, max_step=MAX_STEP, reference=None):
+    """Far-end eye against the reference bits (the stand-in source's by default) and energy per bit."""
     data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, end_time=RUN_UI * UI * 0.999,
                                   max_step=max_step)
     vdiff = data["v(rxp)"] - data["v(rxn)"]
-    result = far_end_eye(data["time"], vdiff, sent_bits())
+    reference = standin_inputs().reference_bits() if reference is None else reference
+    result = far_end_eye(data["time"], vdiff, reference)
     start = (DRIVER_ENABLE_UI + PREAMBLE_BITS) * UI
     currents = [data[f"i(v{SUPPLIES[block]})"] for block in BLOCKS]
     energy = receiver.energy_pj_per_bit(data["time"], currents, vdd, start, data["time"][-1], BIT_RATE)
@@ -255,18 +342,35 @@ def main(argv=None):
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="maximum time step of the lane (ps)")
     args = parser.parse_args(argv)
 
-    spec = corners.corner(args.corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD", spec["vdd"]))
+    vdd, temp_c = corners.conditions(args.corner)
     standins = set(BLOCKS) if args.standin == "all" else set(filter(None, args.standin.split(",")))
     unknown = standins - set(BLOCKS)
     if unknown:
         raise SystemExit(f"unknown block(s) {', '.join(sorted(unknown))}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / args.corner)
 
+    max_step = args.max_step * 1e-12
+    link = None
     try:
-        cpu = None if args.measure else simulate(args.corner, vdd, standins, folder, args.max_step * 1e-12)
-        result, energy, time, vdiff = measure(folder, vdd, args.max_step * 1e-12)
-    except (LaneError, waveform.WaveformError, receiver.ReceiverError) as error:
+        if args.measure:
+            saved = folder / "inputs.json"
+            inputs = LaneInputs.load(saved) if saved.exists() else standin_inputs()
+        elif standins:
+            inputs = standin_inputs()
+            lane_cpu = simulate(args.corner, vdd, standins, folder, max_step, inputs)
+        else:
+            folder.mkdir(parents=True, exist_ok=True)
+            inputs, link, first_edge, side_cpu = prepare(args.corner, vdd, temp_c, folder)
+            inputs.save(folder / "inputs.json")
+            lane_cpu = simulate(args.corner, vdd, standins, folder, max_step, inputs, first_edge)
+        result, energy, time, vdiff = measure(folder, vdd, max_step, inputs.reference_bits())
+        if link is not None:
+            from romux import model
+            model_result = link.lane_eye(inputs.reference_bits(), inputs.deemphasis_code, result)
+            model_error = model.model_error_pct(model_result.eye_height_mv, result.eye_height_mv)
+    except Exception as error:
+        if not is_lane_failure(error):
+            raise
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
@@ -279,10 +383,27 @@ def main(argv=None):
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
     print(f"eye_width_ui = {result.eye_width_ui:.3f}")
     print(f"energy_pj_per_bit = {energy:.2f}")
-    if cpu is not None:
-        print(f"lane at {args.corner}: {RUN_UI} UI in {cpu:.0f} CPU s, latency {result.latency_ui} UI",
+    if link is not None:
+        print(f"model_error_pct = {model_error:.2f}")
+        print(f"model_eye_height_mv = {model_result.eye_height_mv:.2f}")
+        print(f"deemphasis_code = {inputs.deemphasis_code}")
+        print(f"up_code = {inputs.up_code}")
+        print(f"down_code = {inputs.down_code}")
+        print(f"lane at {args.corner}: {side_cpu:.0f} CPU s of block runs, model and logic, then {RUN_UI} UI "
+              f"in {lane_cpu:.0f} CPU s ({lane_cpu / RUN_UI:.2f} a UI), latency {result.latency_ui} UI",
+              file=sys.stderr)
+    elif not args.measure:
+        print(f"lane at {args.corner}: {RUN_UI} UI in {lane_cpu:.0f} CPU s, latency {result.latency_ui} UI",
               file=sys.stderr)
     return 0
+
+
+def is_lane_failure(error):
+    """Errors of a run or a measurement, which end the bench with a message and no figure."""
+    from dv import simulate as logic_simulation
+    from romux import blocks, calibration, model
+    return isinstance(error, (LaneError, waveform.WaveformError, receiver.ReceiverError, blocks.BlockError,
+                              model.ModelError, calibration.CalibrationError, logic_simulation.SimulationError))
 
 
 if __name__ == "__main__":

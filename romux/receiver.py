@@ -78,6 +78,10 @@ def analyse(time, vdiff, sent_bits, ui, start_time, preamble, compare, latencies
     correlation = samples(coarse) @ symbols
     centre = coarse[np.argmax(correlation)]
 
+    # a peak that the record's ends cut off would sit at the edge of what is covered
+    if not covered(centre + np.arange(-COARSE_STEPS, COARSE_STEPS + 1) / COARSE_STEPS).all():
+        raise ReceiverError("the waveform ends within one UI of the compared bits at the correlation peak")
+
     # inner eye and decisions on the fine grid
     offsets = np.arange(-3 * FINE_STEPS // 2, 3 * FINE_STEPS // 2 + 1)
     delays = centre + offsets / FINE_STEPS

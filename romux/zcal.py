@@ -61,10 +61,8 @@ def under_signoff(corner):
 
 
 def corner_conditions(corner):
-    spec = corners.corner(corner)
-    if under_signoff(corner):
-        return float(os.environ.get("SIGNOFF_VDD", spec["vdd"])), float(os.environ.get("SIGNOFF_TEMP", spec["temp"]))
-    return float(spec["vdd"]), float(spec["temp"])
+    under_signoff(corner)
+    return corners.conditions(corner)
 
 
 def model_header(corner):

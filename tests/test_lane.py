@@ -51,7 +51,7 @@ def run_measure(folder, capsys):
 @pytest.fixture(scope="module")
 def clean_waves(tmp_path_factory):
     folder = tmp_path_factory.mktemp("clean")
-    write_waves(folder / "waves.txt", *far_end(lane.sent_bits()))
+    write_waves(folder / "waves.txt", *far_end(lane.standin_inputs().reference_bits()))
     return folder
 
 
@@ -68,8 +68,8 @@ def test_known_answer(clean_waves, capsys):
 
 
 def test_compared_bits_follow_the_preamble(clean_waves):
-    time, vdiff = far_end(lane.sent_bits())
-    result = lane.far_end_eye(time, vdiff, lane.sent_bits())
+    time, vdiff = far_end(lane.standin_inputs().reference_bits())
+    result = lane.far_end_eye(time, vdiff, lane.standin_inputs().reference_bits())
     first_compared = int(np.ceil(DRIVEN_UI + lane.PREAMBLE_BITS - FIRST_BIT_UI))
     assert result.first_sample_s == pytest.approx((FIRST_BIT_UI + first_compared + result.phase_ui) * lane.UI,
                                                   abs=1e-12)
@@ -77,7 +77,7 @@ def test_compared_bits_follow_the_preamble(clean_waves):
 
 
 def test_inverted_polarity_gives_errors(tmp_path, capsys):
-    write_waves(tmp_path / "waves.txt", *far_end(lane.sent_bits(), invert=True))
+    write_waves(tmp_path / "waves.txt", *far_end(lane.standin_inputs().reference_bits(), invert=True))
     code, result = run_measure(tmp_path, capsys)
     assert code == 0
     assert result["errors"] > 30
@@ -85,7 +85,7 @@ def test_inverted_polarity_gives_errors(tmp_path, capsys):
 
 
 def test_weaker_amplitude_halves_the_eye(tmp_path, capsys):
-    time, vdiff = far_end(lane.sent_bits())
+    time, vdiff = far_end(lane.standin_inputs().reference_bits())
     write_waves(tmp_path / "waves.txt", time, vdiff / 2)
     code, result = run_measure(tmp_path, capsys)
     assert code == 0
@@ -111,7 +111,7 @@ def test_damaged_waveform_fails_without_figures(clean_waves, tmp_path, capsys, d
 
 
 def test_far_end_stuck_at_the_threshold_counts_an_error(tmp_path, capsys):
-    time, vdiff = far_end(lane.sent_bits())
+    time, vdiff = far_end(lane.standin_inputs().reference_bits())
     stuck = (time >= (FIRST_BIT_UI + 150) * lane.UI) & (time < (FIRST_BIT_UI + 151) * lane.UI)
     vdiff[stuck] = 0.0
     write_waves(tmp_path / "waves.txt", time, vdiff)

@@ -307,3 +307,16 @@ def test_energy_checks_arrays_given_directly():
         receiver.energy_pj_per_bit(time, [current], 1.8, 0, 1e-9, 1e9)
     with pytest.raises(receiver.ReceiverError):
         receiver.energy_pj_per_bit(time[::-1], [np.full(11, -1e-3)], 1.8, 0, 1e-9, 1e9)
+
+
+@pytest.mark.parametrize("spare_ui, fails", [(1.3, True), (2.0, False)])
+def test_record_ending_at_the_compared_bits_fails(spare_ui, fails):
+    # the correlation peak lies 0.6 UI into the bits, and every delay within one UI of it must be
+    # covered, so the record must reach 1.6 UI past the start of the last compared bit
+    time, vdiff = edge_waveform(nrz(SENT))
+    keep = time <= START + (DELAY_UI + PREAMBLE + COMPARED - 1 + spare_ui) * UI
+    if fails:
+        with pytest.raises(receiver.ReceiverError, match="ends within one UI"):
+            run(time[keep], vdiff[keep])
+    else:
+        assert run(time[keep], vdiff[keep]).errors == 0
