@@ -53,3 +53,18 @@ def value_words(values, width=16):
         raise ValueError(f"word value out of range for {width} bits")
     shifts = np.arange(width - 1, -1, -1)
     return ((values[:, None] >> shifts) & 1).astype(np.int8)
+
+
+def prbs31(count, seed=0x7FFFFFFF):
+    """First count bits of PRBS31 (x^31 + x^28 + 1), b[n] = b[n-28] xor b[n-31], seeded as prbs7 is."""
+    if not 0 < seed < 1 << 31:
+        raise ValueError(f"seed {seed:#x} is not a nonzero 31-bit state")
+    history = np.array([(seed >> (30 - age)) & 1 for age in range(31)], dtype=np.int8)
+    bits = np.empty(count + 31, dtype=np.int8)
+    bits[:31] = history
+
+    # 28 bits at a time, the distance to the nearer tap
+    for start in range(31, count + 31, 28):
+        stop = min(start + 28, count + 31)
+        bits[start:stop] = bits[start - 28:stop - 28] ^ bits[start - 31:stop - 31]
+    return bits[31:]

@@ -1,0 +1,425 @@
+"""Bit-by-bit link model: the measured driver as a two-tap source, its pads, the channel and the far end.
+
+Symbols are s[n] = +1 for a one and -1 for a zero. At de-emphasis code k the driver is a Thevenin
+source of differential resistance R = Rup + Rdn (the measured pull-up and pull-down impedances of a
+side) whose open-circuit level during bit n is
+
+    v[n] = main[k] s[n] + post[k] s[n-1]
+
+with main[k] = (T[k] + Q[k]) / 2 and post[k] = (Q[k] - T[k]) / 2 scaled by (100 + R) / 100, where T[k]
+and Q[k] are the measured pad levels of a transition and a repeated bit into 100 ohm. The source
+drives the measured pad capacitance on each side, the channel (scikit-rf, from the RLGC table) and
+the far end (100 ohm differential, 200 fF per side). The driver is at high impedance (v = 0) until it
+is enabled, as in the lane.
+
+Each level change reaches the source with the measured edge of its tap. Edges are measured at the
+pads into the far-end termination and divided by that bench's own transfer, so what remains is the
+source's edge. The post tap has its own edge. The main tap at code k holds the 49-unit slice and
+31 - k movable units, so its edge is the blend of the two measured main edges (code 0, every unit,
+and code 31, the slice alone) weighted by the units that each adds. The far-end voltage is then a sum
+of one-UI pulse responses, one per tap and bit:
+
+    y(t) = sum_n a[n] p_all(t - nT) + b[n] p_slice(t - nT) + c[n] p_post(t - nT)
+
+Error rate. Every bit is sampled at one phase (the one with the largest eye). A bit's margin m is its
+distance from the 0 V threshold, signed so that a right decision is positive. Noise of sigma_v at the
+termination and random jitter of sigma_t on the edges, taken as a shift of the sampling instant,
+give that bit the spread sigma = sqrt(sigma_v^2 + (sigma_t y')^2), where y' is the slope of the
+far-end waveform at its sample, and the error probability Q(m / sigma). The estimate is the mean of
+Q over every compared bit. It is an estimate from a linear model with Gaussian noise and jitter, not
+a count of errors.
+"""
+
+import argparse
+import math
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import signal, special
+
+from romux import blocks, channel, lane, prbs, receiver
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BIT_RATE = lane.BIT_RATE
+UI = lane.UI
+PREAMBLE_BITS = lane.PREAMBLE_BITS
+
+NOISE_V_RMS = 2e-3
+JITTER_S_RMS = 4e-12
+MODEL_BITS = 1_000_000
+
+# the sampling phase is searched in steps of 1/PHASES UI, and pulses last PERIOD_UI
+PHASES = 64
+COARSE = 4
+PERIOD_UI = 512
+BAND_HZ = 30e9
+DC_HZ = 1e3
+
+CODES = blocks.DEEMPHASIS_CODES
+MAX_STEP_DB = 1.0
+FAR_PAD_F = 200e-15
+TERMINATION_OHM = 100.0
+
+
+class ModelError(Exception):
+    """Inputs or measurements from which the model cannot make a figure."""
+
+
+@dataclass(frozen=True)
+class RunResult:
+    """Figures of one run at one code and sampling instant, over the compared bits."""
+    code: int
+    sample_ui: float
+    bits: int
+    eye_height_mv: float
+    errors: int
+    log10_ber: float
+    worst_bit: int
+
+
+def bench_codes(corner, folder):
+    """Impedance codes of the bench: mid code until calibration on the replica curves gives them."""
+    return 32, 32
+
+
+def symbols(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not bits.size or np.any((bits != 0) & (bits != 1)):
+        raise ModelError("bits must be a non-empty sequence of 0 and 1")
+    return np.where(bits == 1, 1.0, -1.0)
+
+
+def edge_spectrum(edge, count, step):
+    """Spectrum of the derivative of a normalised edge (1 at DC) on the rfft bins of count points of step.
+
+    The edge is taken as piecewise linear between points of the grid, and the rest of the step is taken
+    at the end of its window.
+    """
+    grid = np.arange(0.0, edge.time_s[-1] + step, step)
+    values = np.interp(grid, edge.time_s, edge.step, right=1.0)
+    values[-1] = 1.0
+    if grid.size >= count:
+        raise ModelError(f"the {edge.name} edge is longer than the model's period")
+    freq = np.fft.rfftfreq(count, step)
+    rise = np.fft.rfft(np.diff(values, prepend=0.0), n=count)
+    return rise * np.sinc(freq * step) * np.exp(1j * np.pi * freq * step)
+
+
+def deemphasis_db(transition, repeated):
+    return 20 * np.log10(np.asarray(transition) / np.asarray(repeated))
+
+
+def highest_code(transition, repeated):
+    """Code 31, or 30 when the top step of the measured de-emphasis exceeds MAX_STEP_DB."""
+    decibels = deemphasis_db(transition, repeated)
+    return CODES - 2 if decibels[-1] - decibels[-2] > MAX_STEP_DB else CODES - 1
+
+
+def slice_share(code):
+    """Share of the main tap held by the 49-unit slice at a de-emphasis code."""
+    code = np.asarray(code, dtype=float)
+    return blocks.SLICE_UNITS * code / blocks.MOVABLE_UNITS / (blocks.TOTAL_UNITS - code)
+
+
+def q_function_log(x):
+    """Natural log of the Gaussian tail Q(x), accurate far into the tail."""
+    return special.log_ndtr(-np.asarray(x, dtype=float))
+
+
+def bit_spread(slopes):
+    """Spread of a bit's sample from the noise and from the jitter on the waveform's slope (V/s)."""
+    return np.sqrt(NOISE_V_RMS ** 2 + (JITTER_S_RMS * np.asarray(slopes, dtype=float)) ** 2)
+
+
+def log10_error_rate(margins, spreads):
+    """log10 of the mean of Q(margin / spread) over the bits."""
+    margins = np.asarray(margins, dtype=float)
+    spreads = np.asarray(spreads, dtype=float)
+    if margins.shape != spreads.shape or not margins.size:
+        raise ModelError("margins and spreads must be non-empty arrays of one shape")
+    if np.any(~np.isfinite(margins)) or np.any(~(spreads > 0)):
+        raise ModelError("margins must be finite and spreads positive")
+    logs = q_function_log(margins / spreads)
+    return float((special.logsumexp(logs) - math.log(margins.size)) / math.log(10))
+
+
+def best(eyes, offsets):
+    """Code (row) and offset of the largest eye; a tie goes to the lower code, then the earlier offset."""
+    eyes = np.asarray(eyes, dtype=float)
+    if eyes.ndim != 2 or eyes.shape[1] != len(offsets) or not eyes.size or not np.all(np.isfinite(eyes)):
+        raise ModelError("eyes must be a finite table of codes by offsets")
+    code, column = np.unravel_index(np.argmax(eyes), eyes.shape)
+    return int(code), int(offsets[column])
+
+
+def worst_bit(margins):
+    """Index of the bit with the smallest margin; a tie goes to the earlier bit."""
+    margins = np.asarray(margins, dtype=float)
+    if not margins.size:
+        raise ModelError("no margins")
+    return int(np.argmin(margins))
+
+
+class Link:
+    """The link at one corner and pair of impedance codes, built from a driver measurement."""
+
+    def __init__(self, measurement, table=None):
+        self.measurement = measurement
+        self.source_ohm = measurement.up_ohm + measurement.down_ohm
+        open_circuit = (TERMINATION_OHM + self.source_ohm) / TERMINATION_OHM
+        transition, repeated = measurement.transition_v, measurement.repeated_v
+        self.main_v = (transition + repeated) / 2 * open_circuit
+        self.post_v = (repeated - transition) / 2 * open_circuit
+        self.highest_code = highest_code(transition, repeated)
+        self.channel = channel.load_table(table or channel.TABLE)
+        self.pulses = self._pulses()
+        self._sampling = None
+
+    # pulse responses
+
+    def _pulses(self):
+        """One-UI pulse responses at the far end, per unit of open-circuit level, on a grid of UI / PHASES."""
+        count = PHASES * PERIOD_UI
+        step = UI / PHASES
+        spacing = 1 / (count * step)
+        bins = count // 2 + 1
+        used = min(bins - 1, int(BAND_HZ / spacing))
+        freq = np.arange(1, used + 1) * spacing
+
+        side = self.source_ohm / 2
+        pad = self.measurement.pad_f
+        network = channel.differential_network(self.channel, np.concatenate(([DC_HZ], freq)))
+        link = channel.terminated_transfer(network, source_ohm=side, load_ohm=TERMINATION_OHM / 2,
+                                           near_pad=pad, far_pad=FAR_PAD_F)
+        dc, link = link[0].real, link[1:]
+        bench = channel.terminated_transfer(None, freq, source_ohm=side, load_ohm=blocks.TERMINATION_OHM / 2,
+                                            near_pad=pad, far_pad=blocks.TERMINATION_PAD_F)
+        bench_dc = blocks.TERMINATION_OHM / (blocks.TERMINATION_OHM + self.source_ohm)
+        omega = 2 * np.pi * freq
+        one_ui = (1 - np.exp(-1j * omega * UI)) / (1j * omega)
+
+        pulses = {}
+        for name, edge in self.measurement.edges.items():
+            source = edge_spectrum(edge, count, step)[1:used + 1] / (bench / bench_dc)
+            spectrum = np.zeros(bins, dtype=complex)
+            spectrum[0] = UI * dc
+            spectrum[1:used + 1] = source * one_ui * link
+            pulse = np.fft.irfft(spectrum, n=count) / step
+            slope = np.fft.irfft(spectrum * 1j * 2 * np.pi * np.arange(bins) * spacing, n=count) / step
+            pulses[name] = (pulse, slope)
+        return pulses
+
+    def cursor(self):
+        """Grid index of the peak of the code-0 pulse, where the sampling search is centred."""
+        return int(np.argmax(self.pulses["main_all"][0]))
+
+    # sources
+
+    def check_codes(self, codes, count):
+        codes = np.asarray(codes)
+        if codes.ndim == 0:
+            codes = np.full(count, int(codes))
+        if codes.shape != (count,):
+            raise ModelError(f"{codes.size} codes for {count} bits")
+        if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > self.highest_code)):
+            raise ModelError(f"de-emphasis codes must be whole numbers from 0 to {self.highest_code}")
+        return codes.astype(int)
+
+    def tap_levels(self, bits, codes, enable=0):
+        """Per-bit amplitudes of the three pulses: every unit on main, the 49-unit slice, and post."""
+        level = symbols(bits)
+        codes = self.check_codes(codes, level.size)
+        previous = np.concatenate(([level[0] if enable > 0 else 0.0], level[:-1]))
+        share = slice_share(codes)
+        main = self.main_v[codes] * level
+        amplitudes = {"main_all": main * (1 - share), "main_slice": main * share,
+                      "post": self.post_v[codes] * previous}
+        for values in amplitudes.values():
+            values[:enable] = 0.0
+        return amplitudes
+
+    # far end
+
+    def far_end(self, bits, codes, enable=0):
+        """Far-end differential voltage on a grid of UI / PHASES; bit n starts at n UI."""
+        amplitudes = self.tap_levels(bits, codes, enable)
+        count = len(bits)
+        impulses = np.zeros(count * PHASES)
+        vdiff = np.zeros(count * PHASES + PHASES * PERIOD_UI - 1)
+        for name, amplitude in amplitudes.items():
+            impulses[::PHASES] = amplitude
+            vdiff += signal.oaconvolve(impulses, self.pulses[name][0])
+        vdiff = vdiff[:count * PHASES]
+        return np.arange(vdiff.size) * UI / PHASES, vdiff
+
+    def samples(self, bits, codes, offset, enable=0, slope=False):
+        """Far-end value (or slope) of every bit at offset grid points after its start."""
+        amplitudes = self.tap_levels(bits, codes, enable)
+        return self._sampled(amplitudes, offset, 1 if slope else 0)
+
+    def _sampled(self, amplitudes, offset, which):
+        whole, phase = divmod(int(offset), PHASES)
+        total = 0.0
+        for name, amplitude in amplitudes.items():
+            taps = self.pulses[name][which][phase::PHASES]
+            convolved = signal.oaconvolve(amplitude, taps)
+            index = np.arange(amplitude.size) + whole
+            total = total + np.where(index >= 0, convolved[np.clip(index, 0, None)], 0.0)
+        return total
+
+    def eyes(self, bits, offsets, enable=0, first=0):
+        """Inner eye of the bits from first on, for every code (rows) and sampling offset (columns)."""
+        level = symbols(bits)
+        ones = level[first:] > 0
+        if ones.all() or not ones.any():
+            raise ModelError("the compared bits must hold both ones and zeros")
+        codes = np.arange(self.highest_code + 1)
+        share = slice_share(codes)
+        driven = level.copy()
+        driven[:enable] = 0.0
+        previous = np.concatenate(([level[0] if enable > 0 else 0.0], level[:-1]))
+        previous[:enable] = 0.0
+
+        # every code is a weighted sum of the three tap sequences
+        weights = np.vstack([self.main_v[codes] * (1 - share), self.main_v[codes] * share, self.post_v[codes]])
+        eyes = np.empty((codes.size, len(offsets)))
+        for column, offset in enumerate(offsets):
+            parts = np.column_stack([self._sampled({"main_all": driven}, offset, 0)[first:],
+                                     self._sampled({"main_slice": driven}, offset, 0)[first:],
+                                     self._sampled({"post": previous}, offset, 0)[first:]])
+            eyes[:, column] = (parts[ones] @ weights).min(axis=0) - (parts[~ones] @ weights).max(axis=0)
+        return eyes
+
+    def pick(self, bits, enable=0, first=0):
+        """Code and sampling offset with the largest eye over the bits from first on.
+
+        Offsets within half a UI of the code-0 peak are searched in steps of COARSE, then every offset
+        within one coarse step of the best.
+        """
+        centre = self.cursor()
+        coarse = centre + np.arange(-PHASES // 2, PHASES // 2, COARSE)
+        eyes = self.eyes(bits, coarse, enable, first)
+        _, around = best(eyes, coarse)
+        fine = np.setdiff1d(np.arange(around - COARSE + 1, around + COARSE), coarse)
+        offsets = np.concatenate([coarse, fine])
+        eyes = np.hstack([eyes, self.eyes(bits, fine, enable, first)])
+        order = np.argsort(offsets)
+        return best(eyes[:, order], offsets[order])
+
+    def run(self, bits, code=None, offset=None, enable=0, first=0):
+        """Eye, error-rate estimate and worst bit at a code and offset, both picked when not given."""
+        if code is None or offset is None:
+            if code is not None or offset is not None:
+                raise ModelError("give both the code and the offset, or neither")
+            code, offset = self.pick(bits, enable, first)
+        level = symbols(bits)
+        values = self.samples(bits, code, offset, enable)[first:]
+        slopes = self.samples(bits, code, offset, enable, slope=True)[first:]
+        ones = level[first:] > 0
+        margins = np.where(ones, values, -values)
+        spreads = bit_spread(slopes)
+        return RunResult(code=int(code), sample_ui=offset / PHASES, bits=int(values.size),
+                         eye_height_mv=float((values[ones].min() - values[~ones].max()) * 1e3),
+                         errors=int(np.count_nonzero(margins <= 0)),
+                         log10_ber=log10_error_rate(margins, spreads),
+                         worst_bit=worst_bit(margins) + first)
+
+    # checkers for the lane and the logic bench
+
+    def sampling(self):
+        """Code and sampling offset picked on the model's own long run, kept for the checkers."""
+        if self._sampling is None:
+            bits = prbs.prbs31(PREAMBLE_BITS + MODEL_BITS)
+            self._sampling = self.pick(bits, first=PREAMBLE_BITS)
+        return self._sampling
+
+    def far_end_errors(self, bits, codes, enabled=None):
+        """Wrong decisions at the model's sampling phase, one de-emphasis code per sent bit.
+
+        Bits sent while the driver is at high impedance (enabled false) are not decided.
+        """
+        level = symbols(bits)
+        if enabled is None:
+            enabled = np.ones(level.size, dtype=bool)
+        enabled = np.asarray(enabled, dtype=bool)
+        if enabled.shape != level.shape:
+            raise ModelError(f"{enabled.size} enable flags for {level.size} bits")
+        _, offset = self.sampling()
+        amplitudes = self.tap_levels(bits, codes)
+        for values in amplitudes.values():
+            values[~enabled] = 0.0
+        values = self._sampled(amplitudes, offset, 0)
+        wrong = (values > 0) != (level > 0)
+        return int(np.count_nonzero(wrong & enabled))
+
+    def lane_eye(self, bits, code, lane_result):
+        """The model's eye on exactly the bits that the lane compared, measured by the bench receiver.
+
+        The driver is enabled a preamble ahead of the first compared bit, as in the lane.
+        """
+        first = int(round((lane_result.first_sample_s - lane_result.latency_s) / UI))
+        enable = first - PREAMBLE_BITS
+        if enable < 0:
+            raise ModelError(f"the lane compared from bit {first}, inside the preamble")
+        time, vdiff = self.far_end(bits, code, enable)
+        latency = self.cursor() // PHASES
+        return receiver.analyse(time, vdiff, bits, UI, start_time=0.0, preamble=first,
+                                compare=lane_result.bits_compared, latencies=(latency - 1, latency + 1))
+
+
+def model_error_pct(model_mv, transistor_mv):
+    """|model - transistors| / transistors, in %."""
+    if not transistor_mv > 0:
+        raise ModelError(f"the transistor eye of {transistor_mv} mV is not open")
+    return abs(model_mv - transistor_mv) / transistor_mv * 100
+
+
+def build_link(corner, folder, up_code, down_code):
+    """Runs the driver's block measurements at the impedance codes and builds the link."""
+    return Link(blocks.measure_driver(corner, folder, up_code, down_code))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bit-by-bit link model at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--bits", type=int, default=MODEL_BITS, help="compared bits of PRBS31")
+    parser.add_argument("--folder", help="run folder (default build/model/CORNER)")
+    args = parser.parse_args(argv)
+    if args.bits < 1:
+        parser.error("--bits must be positive")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "model" / args.corner)
+
+    try:
+        up, down = bench_codes(args.corner, folder)
+        link = build_link(args.corner, folder, up, down)
+        bits = prbs.prbs31(PREAMBLE_BITS + args.bits)
+        result = link.run(bits, first=PREAMBLE_BITS)
+    except (blocks.BlockError, ModelError, channel.ChannelTableError, receiver.ReceiverError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    measured = link.measurement
+    print(f"eye_height_mv = {result.eye_height_mv:.2f}")
+    print(f"log10_ber = {result.log10_ber:.2f}")
+    print(f"noise_mv_rms = {NOISE_V_RMS * 1e3:.2f}")
+    print(f"rj_ps_rms = {JITTER_S_RMS * 1e12:.2f}")
+    print(f"bits = {result.bits}")
+    print(f"deemphasis_code = {result.code}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    print(f"model at {args.corner}: PRBS31, {result.bits} bits after a {PREAMBLE_BITS}-bit preamble, "
+          f"code {result.code} ({deemphasis_db(measured.transition_v, measured.repeated_v)[result.code]:.2f} dB), "
+          f"sampled {result.sample_ui:.3f} UI after launch, {result.errors} bits on the wrong side, "
+          f"impedance codes {up} and {down} ({measured.up_ohm:.1f} and {measured.down_ohm:.1f} ohm), "
+          f"pad {measured.pad_f * 1e15:.0f} fF, {cpu:.0f} CPU s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
