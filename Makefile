@@ -1,12 +1,13 @@
 PYTHON ?= python3
 CORNER ?= tt
+BITS ?= 1000000
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel lane test clean
+.PHONY: all setup netlist channel lane model test clean
 
 all: netlist channel
 
@@ -29,6 +30,11 @@ lane:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
 	@$(MAKE) --no-print-directory all
 	$(PYTHON) -m romux.lane --corner $(CORNER) --eye build/lane/$(CORNER)/eye.png
+
+model:
+	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
+	@$(MAKE) --no-print-directory netlist
+	$(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -2,24 +2,27 @@
 
 Symbols are s[n] = +1 for a one and -1 for a zero. At de-emphasis code k the driver is a Thevenin
 source of differential resistance R = Rup + Rdn (the measured pull-up and pull-down impedances of a
-side) whose open-circuit level during bit n is
+side) whose open-circuit level during bit n is the sum of its two taps
 
-    v[n] = main[k] s[n] + post[k] s[n-1]
+    main[n] = M[k] s[n],    post[n] = P[k] s[n-1]
 
-with main[k] = (T[k] + Q[k]) / 2 and post[k] = (Q[k] - T[k]) / 2 scaled by (100 + R) / 100, where T[k]
+with M[k] = (T[k] + Q[k]) / 2 and P[k] = (Q[k] - T[k]) / 2, both scaled by (100 + R) / 100, where T[k]
 and Q[k] are the measured pad levels of a transition and a repeated bit into 100 ohm. The source
 drives the measured pad capacitance on each side, the channel (scikit-rf, from the RLGC table) and
-the far end (100 ohm differential, 200 fF per side). The driver is at high impedance (v = 0) until it
-is enabled, as in the lane.
+the far end (100 ohm differential, 200 fF per side). The driver is at high impedance (both taps 0)
+until it is enabled, as in the lane.
 
-Each level change reaches the source with the measured edge of its tap. Edges are measured at the
-pads into the far-end termination and divided by that bench's own transfer, so what remains is the
-source's edge. The post tap has its own edge. The main tap at code k holds the 49-unit slice and
-31 - k movable units, so its edge is the blend of the two measured main edges (code 0, every unit,
-and code 31, the slice alone) weighted by the units that each adds. The far-end voltage is then a sum
-of one-UI pulse responses, one per tap and bit:
+Every change of a tap's level reaches the source with that tap's measured edge, rising or falling
+with the change. The edges are taken at the pads into the far-end termination, with main and post
+from the retime flops, and divided by that bench's own transfer, so what remains is the source's
+edge. The main tap takes the edge of the 49-unit main slice, which holds at least 90% of it from
+code 26 up. Writing each tap's rising and falling steps as their mean plus and minus half their
+difference h, the far-end voltage is
 
-    y(t) = sum_n a[n] p_all(t - nT) + b[n] p_slice(t - nT) + c[n] p_post(t - nT)
+    y(t) = sum over taps and bits n of  x[n] p(t - nT) + |x[n] - x[n-1]| q(t - nT)
+
+where x is the tap's level, p the far-end response to a one-UI source pulse with the mean edge and q
+the far-end response to h.
 
 Error rate. Every bit is sampled at one phase (the one with the largest eye). A bit's margin m is its
 distance from the 0 V threshold, signed so that a right decision is positive. Noise of sigma_v at the
@@ -53,13 +56,14 @@ NOISE_V_RMS = 2e-3
 JITTER_S_RMS = 4e-12
 MODEL_BITS = 1_000_000
 
-# the sampling phase is searched in steps of 1/PHASES UI, and pulses last PERIOD_UI
+# the sampling phase is searched in steps of 1/PHASES UI, first every COARSE of them
 PHASES = 64
 COARSE = 4
 PERIOD_UI = 512
 BAND_HZ = 30e9
 DC_HZ = 1e3
 
+TAPS = ("main", "post")
 CODES = blocks.DEEMPHASIS_CODES
 MAX_STEP_DB = 1.0
 FAR_PAD_F = 200e-15
@@ -94,17 +98,16 @@ def symbols(bits):
     return np.where(bits == 1, 1.0, -1.0)
 
 
-def edge_spectrum(edge, count, step):
-    """Spectrum of the derivative of a normalised edge (1 at DC) on the rfft bins of count points of step.
-
-    The edge is taken as piecewise linear between points of the grid, and the rest of the step is taken
-    at the end of its window.
-    """
+def resampled(edge, step):
+    """A normalised edge on a grid of step, 1 from the end of its window on."""
     grid = np.arange(0.0, edge.time_s[-1] + step, step)
     values = np.interp(grid, edge.time_s, edge.step, right=1.0)
     values[-1] = 1.0
-    if grid.size >= count:
-        raise ModelError(f"the {edge.name} edge is longer than the model's period")
+    return values
+
+
+def step_spectrum(values, count, step):
+    """Spectrum of the derivative of a step sampled on a grid, taken as piecewise linear, on rfft bins."""
     freq = np.fft.rfftfreq(count, step)
     rise = np.fft.rfft(np.diff(values, prepend=0.0), n=count)
     return rise * np.sinc(freq * step) * np.exp(1j * np.pi * freq * step)
@@ -120,17 +123,6 @@ def highest_code(transition, repeated):
     return CODES - 2 if decibels[-1] - decibels[-2] > MAX_STEP_DB else CODES - 1
 
 
-def slice_share(code):
-    """Share of the main tap held by the 49-unit slice at a de-emphasis code."""
-    code = np.asarray(code, dtype=float)
-    return blocks.SLICE_UNITS * code / blocks.MOVABLE_UNITS / (blocks.TOTAL_UNITS - code)
-
-
-def q_function_log(x):
-    """Natural log of the Gaussian tail Q(x), accurate far into the tail."""
-    return special.log_ndtr(-np.asarray(x, dtype=float))
-
-
 def bit_spread(slopes):
     """Spread of a bit's sample from the noise and from the jitter on the waveform's slope (V/s)."""
     return np.sqrt(NOISE_V_RMS ** 2 + (JITTER_S_RMS * np.asarray(slopes, dtype=float)) ** 2)
@@ -144,7 +136,7 @@ def log10_error_rate(margins, spreads):
         raise ModelError("margins and spreads must be non-empty arrays of one shape")
     if np.any(~np.isfinite(margins)) or np.any(~(spreads > 0)):
         raise ModelError("margins must be finite and spreads positive")
-    logs = q_function_log(margins / spreads)
+    logs = special.log_ndtr(-margins / spreads)
     return float((special.logsumexp(logs) - math.log(margins.size)) / math.log(10))
 
 
@@ -165,6 +157,11 @@ def worst_bit(margins):
     return int(np.argmin(margins))
 
 
+def changes(levels):
+    """|x[n] - x[n-1]|, the driver being at 0 before the first bit."""
+    return np.abs(np.diff(levels, prepend=0.0))
+
+
 class Link:
     """The link at one corner and pair of impedance codes, built from a driver measurement."""
 
@@ -173,17 +170,19 @@ class Link:
         self.source_ohm = measurement.up_ohm + measurement.down_ohm
         open_circuit = (TERMINATION_OHM + self.source_ohm) / TERMINATION_OHM
         transition, repeated = measurement.transition_v, measurement.repeated_v
-        self.main_v = (transition + repeated) / 2 * open_circuit
-        self.post_v = (repeated - transition) / 2 * open_circuit
+        self.weights = {"main": (transition + repeated) / 2 * open_circuit,
+                        "post": (repeated - transition) / 2 * open_circuit}
+        if np.any(self.weights["main"] <= 0) or np.any(self.weights["post"] > 0):
+            raise ModelError("the measured levels give a main tap that is not positive or a post tap above 0")
         self.highest_code = highest_code(transition, repeated)
         self.channel = channel.load_table(table or channel.TABLE)
-        self.pulses = self._pulses()
+        self.responses = self._responses()
         self._sampling = None
 
-    # pulse responses
+    # responses
 
-    def _pulses(self):
-        """One-UI pulse responses at the far end, per unit of open-circuit level, on a grid of UI / PHASES."""
+    def _responses(self):
+        """Per tap, the far-end pulse p and difference response q with their slopes, on a grid of UI / PHASES."""
         count = PHASES * PERIOD_UI
         step = UI / PHASES
         spacing = 1 / (count * step)
@@ -199,24 +198,36 @@ class Link:
         dc, link = link[0].real, link[1:]
         bench = channel.terminated_transfer(None, freq, source_ohm=side, load_ohm=blocks.TERMINATION_OHM / 2,
                                             near_pad=pad, far_pad=blocks.TERMINATION_PAD_F)
-        bench_dc = blocks.TERMINATION_OHM / (blocks.TERMINATION_OHM + self.source_ohm)
+        bench = bench / (blocks.TERMINATION_OHM / (blocks.TERMINATION_OHM + self.source_ohm))
         omega = 2 * np.pi * freq
         one_ui = (1 - np.exp(-1j * omega * UI)) / (1j * omega)
+        derivative = 1j * 2 * np.pi * np.arange(bins) * spacing
 
-        pulses = {}
-        for name, edge in self.measurement.edges.items():
-            source = edge_spectrum(edge, count, step)[1:used + 1] / (bench / bench_dc)
-            spectrum = np.zeros(bins, dtype=complex)
-            spectrum[0] = UI * dc
-            spectrum[1:used + 1] = source * one_ui * link
-            pulse = np.fft.irfft(spectrum, n=count) / step
-            slope = np.fft.irfft(spectrum * 1j * 2 * np.pi * np.arange(bins) * spacing, n=count) / step
-            pulses[name] = (pulse, slope)
-        return pulses
+        def far_end(spectrum):
+            return (np.fft.irfft(spectrum, n=count) / step, np.fft.irfft(spectrum * derivative, n=count) / step)
+
+        responses = {}
+        for tap in TAPS:
+            rising = resampled(self.measurement.edges[f"{tap}_rise"], step)
+            falling = resampled(self.measurement.edges[f"{tap}_fall"], step)
+            if max(rising.size, falling.size) >= count:
+                raise ModelError(f"the {tap} edges are longer than the model's period")
+            if rising.size != falling.size:
+                raise ModelError(f"the {tap} edges have windows of different lengths")
+            mean = step_spectrum((rising + falling) / 2, count, step)[1:used + 1] / bench
+            half = (rising - falling) / 2
+            pulse = np.zeros(bins, dtype=complex)
+            pulse[0] = UI * dc
+            pulse[1:used + 1] = mean * one_ui * link
+            difference = np.zeros(bins, dtype=complex)
+            difference[0] = half.sum() * step * dc
+            difference[1:used + 1] = step_spectrum(half, count, step)[1:used + 1] / (1j * omega) / bench * link
+            responses[tap] = far_end(pulse), far_end(difference)
+        return responses
 
     def cursor(self):
-        """Grid index of the peak of the code-0 pulse, where the sampling search is centred."""
-        return int(np.argmax(self.pulses["main_all"][0]))
+        """Grid index of the peak of the main pulse, where the sampling search is centred."""
+        return int(np.argmax(self.responses["main"][0][0]))
 
     # sources
 
@@ -230,47 +241,53 @@ class Link:
             raise ModelError(f"de-emphasis codes must be whole numbers from 0 to {self.highest_code}")
         return codes.astype(int)
 
-    def tap_levels(self, bits, codes, enable=0):
-        """Per-bit amplitudes of the three pulses: every unit on main, the 49-unit slice, and post."""
+    def tap_levels(self, bits, codes, enable=0, enabled=None):
+        """Open-circuit level of each tap during every bit; 0 before enable and where enabled is false."""
         level = symbols(bits)
         codes = self.check_codes(codes, level.size)
         previous = np.concatenate(([level[0] if enable > 0 else 0.0], level[:-1]))
-        share = slice_share(codes)
-        main = self.main_v[codes] * level
-        amplitudes = {"main_all": main * (1 - share), "main_slice": main * share,
-                      "post": self.post_v[codes] * previous}
-        for values in amplitudes.values():
+        levels = {"main": self.weights["main"][codes] * level, "post": self.weights["post"][codes] * previous}
+        for values in levels.values():
             values[:enable] = 0.0
-        return amplitudes
+            if enabled is not None:
+                values[~enabled] = 0.0
+        return levels
 
     # far end
 
     def far_end(self, bits, codes, enable=0):
         """Far-end differential voltage on a grid of UI / PHASES; bit n starts at n UI."""
-        amplitudes = self.tap_levels(bits, codes, enable)
+        levels = self.tap_levels(bits, codes, enable)
         count = len(bits)
         impulses = np.zeros(count * PHASES)
         vdiff = np.zeros(count * PHASES + PHASES * PERIOD_UI - 1)
-        for name, amplitude in amplitudes.items():
-            impulses[::PHASES] = amplitude
-            vdiff += signal.oaconvolve(impulses, self.pulses[name][0])
+        for tap, values in levels.items():
+            (pulse, _), (difference, _) = self.responses[tap]
+            impulses[::PHASES] = values
+            vdiff += signal.oaconvolve(impulses, pulse)
+            impulses[::PHASES] = changes(values)
+            vdiff += signal.oaconvolve(impulses, difference)
         vdiff = vdiff[:count * PHASES]
         return np.arange(vdiff.size) * UI / PHASES, vdiff
 
-    def samples(self, bits, codes, offset, enable=0, slope=False):
-        """Far-end value (or slope) of every bit at offset grid points after its start."""
-        amplitudes = self.tap_levels(bits, codes, enable)
-        return self._sampled(amplitudes, offset, 1 if slope else 0)
+    def _sampled(self, levels, offset, which=0, signs=None):
+        """Far-end value (which 0) or slope (1) of every bit at offset grid points after its start.
 
-    def _sampled(self, amplitudes, offset, which):
+        signs gives each tap's sign for the change term when the levels are given per unit of weight.
+        """
         whole, phase = divmod(int(offset), PHASES)
+        index = np.arange(len(next(iter(levels.values())))) + whole
         total = 0.0
-        for name, amplitude in amplitudes.items():
-            taps = self.pulses[name][which][phase::PHASES]
-            convolved = signal.oaconvolve(amplitude, taps)
-            index = np.arange(amplitude.size) + whole
+        for tap, values in levels.items():
+            pulse, difference = (response[which][phase::PHASES] for response in self.responses[tap])
+            sign = 1.0 if signs is None else signs[tap]
+            convolved = signal.oaconvolve(values, pulse) + sign * signal.oaconvolve(changes(values), difference)
             total = total + np.where(index >= 0, convolved[np.clip(index, 0, None)], 0.0)
         return total
+
+    def samples(self, bits, codes, offset, enable=0, slope=False):
+        """Far-end value (or slope) of every bit at offset grid points after its start."""
+        return self._sampled(self.tap_levels(bits, codes, enable), offset, 1 if slope else 0)
 
     def eyes(self, bits, offsets, enable=0, first=0):
         """Inner eye of the bits from first on, for every code (rows) and sampling offset (columns)."""
@@ -278,31 +295,29 @@ class Link:
         ones = level[first:] > 0
         if ones.all() or not ones.any():
             raise ModelError("the compared bits must hold both ones and zeros")
-        codes = np.arange(self.highest_code + 1)
-        share = slice_share(codes)
         driven = level.copy()
-        driven[:enable] = 0.0
         previous = np.concatenate(([level[0] if enable > 0 else 0.0], level[:-1]))
+        driven[:enable] = 0.0
         previous[:enable] = 0.0
 
-        # every code is a weighted sum of the three tap sequences
-        weights = np.vstack([self.main_v[codes] * (1 - share), self.main_v[codes] * share, self.post_v[codes]])
+        # every code is the weighted sum of the two taps, each taken per unit of its weight, whose change
+        # term keeps the sign of the weight
+        codes = np.arange(self.highest_code + 1)
+        weights = np.vstack([self.weights["main"][codes], self.weights["post"][codes]])
         eyes = np.empty((codes.size, len(offsets)))
         for column, offset in enumerate(offsets):
-            parts = np.column_stack([self._sampled({"main_all": driven}, offset, 0)[first:],
-                                     self._sampled({"main_slice": driven}, offset, 0)[first:],
-                                     self._sampled({"post": previous}, offset, 0)[first:]])
+            parts = np.column_stack([self._sampled({"main": driven}, offset, signs={"main": 1.0})[first:],
+                                     self._sampled({"post": previous}, offset, signs={"post": -1.0})[first:]])
             eyes[:, column] = (parts[ones] @ weights).min(axis=0) - (parts[~ones] @ weights).max(axis=0)
         return eyes
 
     def pick(self, bits, enable=0, first=0):
         """Code and sampling offset with the largest eye over the bits from first on.
 
-        Offsets within half a UI of the code-0 peak are searched in steps of COARSE, then every offset
-        within one coarse step of the best.
+        Offsets within half a UI of the main pulse's peak are searched in steps of COARSE, then every
+        offset within one coarse step of the best.
         """
-        centre = self.cursor()
-        coarse = centre + np.arange(-PHASES // 2, PHASES // 2, COARSE)
+        coarse = self.cursor() + np.arange(-PHASES // 2, PHASES // 2, COARSE)
         eyes = self.eyes(bits, coarse, enable, first)
         _, around = best(eyes, coarse)
         fine = np.setdiff1d(np.arange(around - COARSE + 1, around + COARSE), coarse)
@@ -322,11 +337,10 @@ class Link:
         slopes = self.samples(bits, code, offset, enable, slope=True)[first:]
         ones = level[first:] > 0
         margins = np.where(ones, values, -values)
-        spreads = bit_spread(slopes)
         return RunResult(code=int(code), sample_ui=offset / PHASES, bits=int(values.size),
                          eye_height_mv=float((values[ones].min() - values[~ones].max()) * 1e3),
                          errors=int(np.count_nonzero(margins <= 0)),
-                         log10_ber=log10_error_rate(margins, spreads),
+                         log10_ber=log10_error_rate(margins, bit_spread(slopes)),
                          worst_bit=worst_bit(margins) + first)
 
     # checkers for the lane and the logic bench
@@ -334,8 +348,7 @@ class Link:
     def sampling(self):
         """Code and sampling offset picked on the model's own long run, kept for the checkers."""
         if self._sampling is None:
-            bits = prbs.prbs31(PREAMBLE_BITS + MODEL_BITS)
-            self._sampling = self.pick(bits, first=PREAMBLE_BITS)
+            self._sampling = self.pick(prbs.prbs31(PREAMBLE_BITS + MODEL_BITS), first=PREAMBLE_BITS)
         return self._sampling
 
     def far_end_errors(self, bits, codes, enabled=None):
@@ -350,23 +363,20 @@ class Link:
         if enabled.shape != level.shape:
             raise ModelError(f"{enabled.size} enable flags for {level.size} bits")
         _, offset = self.sampling()
-        amplitudes = self.tap_levels(bits, codes)
-        for values in amplitudes.values():
-            values[~enabled] = 0.0
-        values = self._sampled(amplitudes, offset, 0)
+        values = self._sampled(self.tap_levels(bits, codes, enabled=enabled), offset)
         wrong = (values > 0) != (level > 0)
         return int(np.count_nonzero(wrong & enabled))
 
     def lane_eye(self, bits, code, lane_result):
         """The model's eye on exactly the bits that the lane compared, measured by the bench receiver.
 
-        The driver is enabled a preamble ahead of the first compared bit, as in the lane.
+        The driver is enabled a preamble ahead of the first compared bit, as in the lane, or at the first
+        bit when the lane compared from inside the first preamble's length.
         """
         first = int(round((lane_result.first_sample_s - lane_result.latency_s) / UI))
-        enable = first - PREAMBLE_BITS
-        if enable < 0:
-            raise ModelError(f"the lane compared from bit {first}, inside the preamble")
-        time, vdiff = self.far_end(bits, code, enable)
+        if not 0 <= first <= len(bits) - lane_result.bits_compared:
+            raise ModelError(f"the lane compared from bit {first}, outside the {len(bits)} bits given")
+        time, vdiff = self.far_end(bits, code, max(first - PREAMBLE_BITS, 0))
         latency = self.cursor() // PHASES
         return receiver.analyse(time, vdiff, bits, UI, start_time=0.0, preamble=first,
                                 compare=lane_result.bits_compared, latencies=(latency - 1, latency + 1))
@@ -413,11 +423,12 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    decibels = deemphasis_db(measured.transition_v, measured.repeated_v)[result.code]
     print(f"model at {args.corner}: PRBS31, {result.bits} bits after a {PREAMBLE_BITS}-bit preamble, "
-          f"code {result.code} ({deemphasis_db(measured.transition_v, measured.repeated_v)[result.code]:.2f} dB), "
-          f"sampled {result.sample_ui:.3f} UI after launch, {result.errors} bits on the wrong side, "
-          f"impedance codes {up} and {down} ({measured.up_ohm:.1f} and {measured.down_ohm:.1f} ohm), "
-          f"pad {measured.pad_f * 1e15:.0f} fF, {cpu:.0f} CPU s", file=sys.stderr)
+          f"code {result.code} ({decibels:.2f} dB), sampled {result.sample_ui:.3f} UI after launch, "
+          f"{result.errors} bits on the wrong side, impedance codes {up} and {down} "
+          f"({measured.up_ohm:.1f} and {measured.down_ohm:.1f} ohm), pad {measured.pad_f * 1e15:.0f} fF, "
+          f"{cpu:.0f} CPU s", file=sys.stderr)
     return 0
 
 

@@ -24,10 +24,11 @@ def probe_impedance(pad_f, source_ohm=100.0):
 
 def log_text(skip=None, replace=None):
     impedance = probe_impedance(400e-15)
-    lines = [f"romux_level {code} {TRANSITION[code]:.6g} {REPEATED[code]:.6g}" for code in CODES if code != skip]
+    lines = [f"romux_state {code} {post} {level:.6g} {level:.6g}" for code, post in blocks.level_states()
+             for level in [REPEATED[code] if post else TRANSITION[code]] if code != skip]
     lines += [f"romux_probe_real {impedance.real:.6g}", f"romux_probe_imag {impedance.imag:.6g}",
               "romux_pad_v_up 1.35", "romux_pad_v_down 0.45", "romux_current_up 0.009", "romux_current_down 0.009"]
-    text = "\n".join(["Circuit: romux driver blocks", *lines, "Note: done"]) + "\n"
+    text = "\n".join(["Circuit: romux driver levels", *lines, "Note: done"]) + "\n"
     for old, new in (replace or {}).items():
         assert old in text
         text = text.replace(old, new)
@@ -52,13 +53,19 @@ def test_unequal_impedances_keep_their_sides():
 
 
 def test_missing_code_is_named():
-    with pytest.raises(blocks.BlockError, match="no levels for code 7"):
+    with pytest.raises(blocks.BlockError, match="no level for code 7 "):
         blocks.parse_driver_log(log_text(skip=7), VDD)
 
 
 def test_garbled_level_is_named():
-    text = log_text(replace={"romux_level 12 0.9 ": "romux_level 12 0.9x "})
+    text = log_text(replace={"romux_state 12 1 0.63 ": "romux_state 12 1 0.63x "})
     with pytest.raises(blocks.BlockError, match="not a number"):
+        blocks.parse_driver_log(text, VDD)
+
+
+def test_unsettled_level_fails():
+    text = log_text(replace={"romux_state 12 1 0.63 0.63": "romux_state 12 1 0.63 0.632"})
+    with pytest.raises(blocks.BlockError, match="still moves by 2.00 mV"):
         blocks.parse_driver_log(text, VDD)
 
 
@@ -76,11 +83,13 @@ def test_missing_probe_is_named():
 
 def test_levels_out_of_range_fail():
     with pytest.raises(blocks.BlockError, match="outside 0 to 1.8 V"):
-        blocks.parse_driver_log(log_text(replace={"romux_level 3 0.9 ": "romux_level 3 1.9 "}), VDD)
+        blocks.parse_driver_log(log_text(replace={"romux_state 3 1 0.8325 0.8325": "romux_state 3 1 1.9 1.9"}), VDD)
+    with pytest.raises(blocks.BlockError, match="moves with the code"):
+        blocks.parse_driver_log(log_text(replace={"romux_state 31 0 0.9 0.9": "romux_state 31 0 0.8 0.8"}), VDD)
     with pytest.raises(blocks.BlockError, match="repeats above"):
-        blocks.parse_driver_log(log_text(replace={"romux_level 0 0.9 0.9": "romux_level 0 0.8 0.9"}), VDD)
+        blocks.parse_driver_log(log_text(replace={"romux_state 0 1 0.9 0.9": "romux_state 0 1 0.91 0.91"}), VDD)
     with pytest.raises(blocks.BlockError, match="does not fall"):
-        blocks.parse_driver_log(log_text(replace={"romux_level 5 0.9 0.7875": "romux_level 5 0.9 0.81"}), VDD)
+        blocks.parse_driver_log(log_text(replace={"romux_state 5 1 0.7875 0.7875": "romux_state 5 1 0.81 0.81"}), VDD)
 
 
 def test_impedance_and_pad_out_of_range_fail():
@@ -97,16 +106,18 @@ def test_impedance_and_pad_out_of_range_fail():
 # edges
 
 def edge_file(path, settle=1.0, start_error=0.0):
-    """Differential steps of the edge run between the pad levels, each a 50 ps ramp 400 ps after its event."""
-    events, _, stop = blocks.edge_events()
-    time = np.arange(0.0, stop + 1e-12, 2e-12)
-    vdiff = np.full(time.size, -REPEATED[0] + start_error)
-    targets = {"main_all": TRANSITION[0], "main_slice": -REPEATED[31], "post": -TRANSITION[31]}
+    """Differential steps of the edge run between the pad levels at code 31, each a 50 ps ramp 400 ps after
+    its clock edge."""
+    events, stop = blocks.edge_events()
+    time = np.linspace(0.0, stop, int(round(stop / 2e-12)) + 1)
+    vdiff = np.full(time.size, -REPEATED[31] + start_error)
+    targets = {"main_rise": TRANSITION[31], "post_fall": REPEATED[31], "main_fall": -TRANSITION[31],
+               "post_rise": -REPEATED[31]}
     level = vdiff[0]
-    for name, start, _, _, _ in events:
+    for name, start, _, _ in events:
         target = targets[name]
         share = np.clip((time - start - 400e-12) / 50e-12, 0.0, 1.0)
-        step = (target - level) * (settle if name == "main_slice" else 1.0)
+        step = (target - level) * (settle if name == "main_fall" else 1.0)
         vdiff = np.where(time >= start, level + step * share, vdiff)
         level = level + step
     with open(path, "w") as handle:
@@ -118,7 +129,7 @@ def edge_file(path, settle=1.0, start_error=0.0):
 
 def test_edges_are_normalised_steps(tmp_path):
     edges = blocks.read_edges(edge_file(tmp_path / "edges.txt"), TRANSITION, REPEATED)
-    assert set(edges) == {"main_all", "main_slice", "post"}
+    assert set(edges) == {"main_rise", "main_fall", "post_rise", "post_fall"}
     for edge in edges.values():
         assert edge.step[0] == pytest.approx(0.0, abs=1e-6)
         assert edge.step[-1] == pytest.approx(1.0, abs=1e-6)
@@ -127,12 +138,12 @@ def test_edges_are_normalised_steps(tmp_path):
 
 
 def test_unsettled_edge_fails(tmp_path):
-    with pytest.raises(blocks.BlockError, match="main_slice edge ends"):
+    with pytest.raises(blocks.BlockError, match="main_fall edge ends"):
         blocks.read_edges(edge_file(tmp_path / "edges.txt", settle=0.9), TRANSITION, REPEATED)
 
 
 def test_edge_from_a_wrong_level_fails(tmp_path):
-    with pytest.raises(blocks.BlockError, match="main_all edge starts"):
+    with pytest.raises(blocks.BlockError, match="main_rise edge starts"):
         blocks.read_edges(edge_file(tmp_path / "edges.txt", start_error=0.05), TRANSITION, REPEATED)
 
 
@@ -146,12 +157,15 @@ def test_truncated_edge_run_fails(tmp_path):
 
 # deck and codes
 
-def test_deck_sets_the_codes():
-    text = blocks.driver_deck("tt", VDD, 45, 6)
-    assert "vpu0 pu0 0 1.8\n" in text and "vpu1 pu1 0 0\n" in text and "vpu5 pu5 0 1.8\n" in text
-    assert "vpd0 pd0 0 0\n" in text and "vpd1 pd1 0 1.8\n" in text and "vpd2 pd2 0 1.8\n" in text
-    assert text.count("echo romux_level") == blocks.DEEMPHASIS_CODES
-    assert "sky130_fd_sc_hd__inv_4" in text and "rterm txp txn 100" in text
+def test_decks_set_the_codes():
+    for text in (blocks.levels_deck("tt", VDD, 45, 6), blocks.edges_deck("tt", VDD, 45, 6)):
+        assert "vpu0 pu0 0 1.8\n" in text and "vpu1 pu1 0 0\n" in text and "vpu5 pu5 0 1.8\n" in text
+        assert "vpd0 pd0 0 0\n" in text and "vpd1 pd1 0 1.8\n" in text and "vpd2 pd2 0 1.8\n" in text
+        assert "rterm txp txn 100" in text
+    levels = blocks.levels_deck("tt", VDD, 45, 6)
+    assert levels.count("echo romux_state") == len(blocks.level_states()) == blocks.DEEMPHASIS_CODES + 2
+    edges = blocks.edges_deck("tt", VDD, 45, 6)
+    assert edges.count(" output_flop\n") == 3 and "vdem4 dem4 0 1.8\n" in edges
 
 
 def test_codes_out_of_range_fail():
@@ -162,7 +176,7 @@ def test_codes_out_of_range_fail():
 
 def test_garbled_run_prints_no_figure(tmp_path, monkeypatch, capsys):
     def fake_run(folder, name, text):
-        (folder / f"{name}.log").write_text(log_text(replace={"romux_level 30 0.9 ": "romux_level 30 nan "}))
+        (folder / f"{name}.log").write_text(log_text(replace={"romux_state 30 1 0.225 ": "romux_state 30 1 nan "}))
         edge_file(folder / "edges.txt")
         return 1.0
 
@@ -188,11 +202,10 @@ def test_rising_crossing_is_interpolated():
 @ngspice
 def test_ngspice_echo_is_parsed(tmp_path):
     lines = ["echo format", "vtop top 0 1.8", "rtop top middle 1k", "rbottom middle 0 1k", ".control", "op"]
-    for code in CODES:
-        lines += [f"let transition = v(middle) * {TRANSITION[code] / 0.9:.9g}",
-                  f"let repeated = v(middle) * {REPEATED[code] / 0.9:.9g}",
-                  "set transition_text = \"$&transition\"",
-                  f"echo romux_level {code} $transition_text $&repeated"]
+    for code, post in blocks.level_states():
+        level = REPEATED[code] if post else TRANSITION[code]
+        lines += [f"let settled = v(middle) * {level / 0.9:.9g}", f"let earlier = v(middle) * {level / 0.9:.9g}",
+                  f"echo romux_state {code} {post} $&settled $&earlier"]
     impedance = probe_impedance(400e-15)
     for name, value in (("probe_real", impedance.real), ("probe_imag", impedance.imag), ("pad_v_up", 1.35),
                         ("pad_v_down", 0.45), ("current_up", 0.009), ("current_down", 0.009)):
@@ -203,4 +216,5 @@ def test_ngspice_echo_is_parsed(tmp_path):
     assert result.returncode == 0
     transition, repeated, values = blocks.parse_driver_log(result.stdout, VDD)
     assert repeated == pytest.approx(REPEATED, abs=2e-6)
+    assert transition == pytest.approx(TRANSITION, abs=2e-6)
     assert blocks.pad_capacitance(values) == pytest.approx(400e-15, rel=1e-3)

@@ -28,8 +28,13 @@ loss_tangent = 0.0
 
 
 def ramp(name, start=100e-12, rise=50e-12):
-    time = np.arange(0.0, blocks.EDGE_WINDOW + 0.5e-12, 1e-12)
+    time = np.arange(0.0, blocks.EDGE_WINDOW_UI * UI + 0.5e-12, 1e-12)
     return blocks.Edge(name, time, np.clip((time - start) / rise, 0.0, 1.0))
+
+
+def ramps(late_fall=0.0):
+    return {f"{tap}_{way}": ramp(f"{tap}_{way}", start=100e-12 + (late_fall if way == "fall" else 0.0))
+            for tap in model.TAPS for way in ("rise", "fall")}
 
 
 def ideal_levels(top_step_db=None):
@@ -44,7 +49,7 @@ def ideal_levels(top_step_db=None):
 
 def measurement(edges=None, top_step_db=None, pad_f=1e-15):
     transition, repeated = ideal_levels(top_step_db)
-    edges = edges or {name: ramp(name) for name in ("main_all", "main_slice", "post")}
+    edges = edges or ramps()
     return blocks.DriverMeasurement("test", 1.8, 32, 32, transition, repeated, 50.0, 50.0, pad_f, edges)
 
 
@@ -65,9 +70,10 @@ def test_tap_weights_give_the_deemphasis():
         pytest.approx(expected, abs=1e-9)
 
     # open-circuit taps: 100 ohm of source into 100 ohm halves the level
-    assert link.main_v + link.post_v == pytest.approx(2 * FULL_V * (1 - 2 * code / UNITS))
-    assert link.main_v - link.post_v == pytest.approx(np.full(code.size, 2 * FULL_V))
-    assert np.all(link.post_v <= 0)
+    main, post = link.weights["main"], link.weights["post"]
+    assert main + post == pytest.approx(2 * FULL_V * (1 - 2 * code / UNITS))
+    assert main - post == pytest.approx(np.full(code.size, 2 * FULL_V))
+    assert np.all(post <= 0)
 
 
 def test_through_channel_gives_the_deemphasis(through):
@@ -83,10 +89,29 @@ def test_through_channel_gives_the_deemphasis(through):
                                                                      abs=0.1)
 
 
-def test_slice_share_runs_from_every_unit_to_the_slice():
-    assert model.slice_share(0) == 0
-    assert model.slice_share(31) == pytest.approx(1)
-    assert model.slice_share(16) == pytest.approx(49 * 16 / 31 / 64)
+def test_equal_edges_leave_no_difference_response(through):
+    for tap in model.TAPS:
+        assert np.abs(through.responses[tap][1][0]).max() < 1e-9
+
+
+def test_late_falling_edge_moves_only_falling_crossings(tmp_path):
+    path = tmp_path / "through.toml"
+    path.write_text(THROUGH)
+    late = 30e-12
+    time, vdiff = model.Link(measurement(edges=ramps(late_fall=late)), table=path).far_end(prbs.prbs7(127), 0)
+    time_equal, equal = model.Link(measurement(), table=path).far_end(prbs.prbs7(127), 0)
+
+    def crossings(values):
+        index = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
+        index = index[(time[index] > 2 * UI) & (time[index] < 120 * UI)]
+        at = time[index] - values[index] * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+        return at, values[index + 1] > values[index]
+
+    at, rising = crossings(vdiff)
+    reference, reference_rising = crossings(equal)
+    assert np.array_equal(rising, reference_rising)
+    assert at[rising] - reference[rising] == pytest.approx(np.zeros(rising.sum()), abs=1.5e-12)
+    assert at[~rising] - reference[~rising] == pytest.approx(np.full((~rising).sum(), late), abs=1.5e-12)
 
 
 def test_register_stops_at_30_only_above_one_db():
@@ -203,12 +228,13 @@ def test_checker_counts_known_errors(tmp_path, monkeypatch):
     offset = link.cursor() + model.PHASES // 2
 
     # a post-cursor half again the cursor flips every repeated bit and no transition
-    cursor = link.pulses["main_all"][0][offset]
+    cursor = link.responses["main"][0][0][offset]
     pulse = np.zeros(model.PHASES * model.PERIOD_UI)
     pulse[offset - model.PHASES // 2:offset + model.PHASES // 2] = cursor
     pulse[offset + model.PHASES // 2:offset + 3 * model.PHASES // 2] = -1.5 * cursor
-    for name in link.pulses:
-        link.pulses[name] = (pulse, np.zeros_like(pulse))
+    zero = np.zeros_like(pulse)
+    for tap in link.responses:
+        link.responses[tap] = ((pulse, zero), (zero, zero))
     monkeypatch.setattr(link, "sampling", lambda: (0, offset))
 
     bits = prbs.prbs7(127)
