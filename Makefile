@@ -34,7 +34,7 @@ lane:
 model:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
 	@$(MAKE) --no-print-directory netlist
-	$(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
 test: all
 	$(PYTHON) -m pytest -q tests

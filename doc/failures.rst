@@ -156,3 +156,34 @@ Phase pulled onto an edge by two wrong bits
    Choosing the phase by the largest inner eye alone let two wrong bits move it onto an edge, and 62
    errors were reported instead of 2. The phase with the fewest errors is chosen first, then the largest
    eye among those.
+
+Link model
+----------
+
+Model eye above the transistors' with edges from kit inverters
+   With main and post driven by kit inverters, the model's eye on the lane's own bits was 17.7% above the
+   transistor lane at ss_cold. The retime flop's mainb comes 25 to 43 ps after main (tt to ss), so the
+   lane's falling far-end crossings come 26 ps after its rising ones at tt. The edge run now drives the
+   driver through the retime flops, and the model takes rising and falling edges separately.
+
+Levels from separate operating points at ff_cold
+   Every operating point of the driver needed dynamic gmin stepping at ff_cold, about 4 s each and 270 s
+   for the 64 levels, even from the previous point of a DC sweep. The predriver alone does the same, and
+   converges directly when its subcircuit is merely defined a second time, so it is a matter of matrix
+   conditioning. The levels now come from one transient that holds each state, 18 CPU s at ff_cold.
+
+Code 16 read before it settled
+   At ss the change from code 15 to 16, which moves every movable slice, had not settled at the end of a
+   1.5 ns hold, and the level still moved by 6.8 mV in its last 0.3 ns. Each state is now held 3 ns, and a
+   level that moves by more than 0.5 mV in the last 0.5 ns fails the run.
+
+Edge run started from the flops' arbitrary state
+   The retime flops' operating point at the start can hold either level. With the first event at 3 UI the
+   pads were still moving at ss_cold, and with it at 6 UI they were still moving under the one-unit
+   predriver fault, so the run failed instead of reporting a slow edge. The first event now comes one
+   whole window (10 UI) after the clock's first edge.
+
+Pulse tail folded into the period
+   With a 128-UI period the first frequency bin (19.4 MHz) was 5% below the DC transfer of the channel,
+   whose skin-effect tail had not decayed, so long runs of PRBS31 were off by several millivolts. The
+   period is 512 UI and the DC bin is taken from the channel at 1 kHz.

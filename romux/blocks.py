@@ -21,9 +21,9 @@ TERMINATION_PAD_F = 200e-15
 
 # level run: the time each state is held, its maximum step, and how long before the end a second reading
 # must agree with the last one
-LEVEL_HOLD = 1.5e-9
+LEVEL_HOLD = 3e-9
 LEVEL_MAX_STEP = 100e-12
-LEVEL_CHECK = 0.3e-9
+LEVEL_CHECK = 0.5e-9
 SETTLED_LEVEL_V = 0.5e-3
 TRANSITION_SPREAD = 0.005
 
@@ -32,10 +32,11 @@ PULL_UP_LEVEL = 0.75
 PULL_DOWN_LEVEL = 0.25
 PROBE_HZ = 1.24416e9
 
-# edge run at code 31, in UI of the bench clock: first capturing edge and the window given to each event
+# edge run at code 31, in UI of the bench clock: the window given to each event, and the first capturing
+# edge, one window after the clock's first edge, because the flops start from any state
 EDGE_CODE = 31
-FIRST_EVENT_UI = 6
 EDGE_WINDOW_UI = 10
+FIRST_EVENT_UI = EDGE_WINDOW_UI + 1
 INPUT_EDGE = 40e-12
 EDGE_PRINT_STEP = 1e-12
 EDGE_MAX_STEP = 20e-12
@@ -59,8 +60,8 @@ class BlockError(Exception):
 class Edge:
     """Normalised differential step at the pads, 0 before the event and 1 once settled.
 
-    time_s counts from the start of the input edge that caused it, so main and post edges keep their
-    relative delay through the driver.
+    time_s counts from the clock edge that captured the change, so main and post edges keep their relative
+    delay through the retime flops and the driver.
     """
     name: str
     time_s: np.ndarray
@@ -201,12 +202,13 @@ def levels_deck(corner, vdd, up_code, down_code):
                  "iprobe_p 0 txp dc 0 ac 1\niprobe_n 0 txn dc 0 ac 1 180\n")
 
     stop = len(states) * LEVEL_HOLD
+    # each reading is dropped once echoed, so that a failed measure leaves its line short instead of repeating
     control = [f"tran {LEVEL_HOLD / 100:.6g} {stop:.12g} 0 {LEVEL_MAX_STEP:.6g}", "let level = v(txp) - v(txn)"]
     for index, (code, post_level) in enumerate(states):
         end = (index + 1) * LEVEL_HOLD - LEVEL_HOLD / 100
         control += [f"meas tran settled find level at={end:.12g}",
                     f"meas tran earlier find level at={end - LEVEL_CHECK:.12g}",
-                    f"echo romux_state {code} {post_level} $&settled $&earlier"]
+                    f"echo romux_state {code} {post_level} $&settled $&earlier", "unlet settled earlier"]
 
     # pad capacitance and impedances at code 0, transition bit
     control += ["destroy all", "alter vdem0 dc = 0", "alter vdem1 dc = 0", "alter vdem2 dc = 0",
@@ -421,16 +423,24 @@ def wake_latency(corner, folder):
     vdd = supply(corner)
     folder = Path(folder)
     words = [[0] * 16] * (lane.RUN_UI // 16 + 2)
-    stop = lane.CLOCK_RELEASE + WAKE_STOP_UI * lane.UI
+    # the deck writes its stop time to six digits, and the waveform must reach it
+    stop = float(f"{lane.CLOCK_RELEASE + WAKE_STOP_UI * lane.UI:.6g}")
     text = lane.deck(corner, vdd, set(), words, 0.0, stop, ["v(clk_par)", "v(ck_en)"], full=False)
     try:
         lane.run_ngspice(folder, "wake", text)
-        data = waveform.read_waveform(folder / "waves.txt", ["time", "v(ck_en)"], end_time=stop)
+    except lane.LaneError as error:
+        raise BlockError(f"wake run: {error}") from None
+    return read_wake(folder / "waves.txt", vdd, stop, corner)
+
+
+def read_wake(path, vdd, stop, corner=""):
+    try:
+        data = waveform.read_waveform(path, ["time", "v(ck_en)"], end_time=stop)
         enable = rising_crossing(data["time"], data["v(ck_en)"], vdd / 2)
-        edge = lane.first_parallel_edge(folder / "waves.txt", vdd, enable)
+        edge = lane.first_parallel_edge(path, vdd, enable)
     except (lane.LaneError, waveform.WaveformError) as error:
         raise BlockError(f"wake run: {error}") from None
-    return calibration.ClockWake(latency_s=edge - enable, corner=corner)
+    return calibration.ClockWake(latency_s=float(edge - enable), corner=corner)
 
 
 def rising_crossing(time, values, threshold):

@@ -197,6 +197,32 @@ def test_rising_crossing_is_interpolated():
         blocks.rising_crossing(time, np.full(4, 0.2), 0.9)
 
 
+def wake_file(path, enable, first_edge, period=16 * lane.UI, stop=30e-9):
+    time = np.arange(0.0, stop + 1e-12, 5e-12)
+    ck_en = np.clip((time - enable) / 100e-12 + 0.5, 0.0, 1.0) * VDD
+    phase = (time - first_edge) % period
+    clk_par = np.where((time >= first_edge - period / 2) & (phase < period / 2), VDD, 0.0)
+    with open(path, "w") as handle:
+        handle.write("time v(clk_par) v(ck_en)\n")
+        for row in zip(time, clk_par, ck_en):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def test_wake_latency_from_enable_to_clk_par(tmp_path):
+    path = wake_file(tmp_path / "waves.txt", enable=2.1e-9, first_edge=5.3e-9)
+    wake = blocks.read_wake(path, VDD, 30e-9, "test")
+    assert wake.latency_s == pytest.approx(3.2e-9, abs=5e-12)
+
+
+def test_wake_without_clk_par_fails(tmp_path):
+    path = wake_file(tmp_path / "waves.txt", enable=2.1e-9, first_edge=40e-9)
+    with pytest.raises(blocks.BlockError, match="never toggled"):
+        blocks.read_wake(path, VDD, 30e-9)
+    with pytest.raises(blocks.BlockError, match="truncated"):
+        blocks.read_wake(path, VDD, 31e-9)
+
+
 # ngspice's own echo of vectors, which the driver run relies on
 
 @ngspice
