@@ -245,7 +245,7 @@ class Link:
         """Open-circuit level of each tap during every bit; 0 before enable and where enabled is false."""
         level = symbols(bits)
         codes = self.check_codes(codes, level.size)
-        previous = np.concatenate(([level[0] if enable > 0 else 0.0], level[:-1]))
+        previous = np.concatenate(([0.0], level[:-1]))
         levels = {"main": self.weights["main"][codes] * level, "post": self.weights["post"][codes] * previous}
         for values in levels.values():
             values[:enable] = 0.0
@@ -296,7 +296,7 @@ class Link:
         if ones.all() or not ones.any():
             raise ModelError("the compared bits must hold both ones and zeros")
         driven = level.copy()
-        previous = np.concatenate(([level[0] if enable > 0 else 0.0], level[:-1]))
+        previous = np.concatenate(([0.0], level[:-1]))
         driven[:enable] = 0.0
         previous[:enable] = 0.0
 
