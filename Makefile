@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
+BITS ?= 1000000
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -7,7 +8,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel synth lane cal test clean lane-step crossed replica-mismatch
+.PHONY: all setup netlist channel synth lane cal model test clean lane-step crossed replica-mismatch
 
 all: netlist channel synth
 
@@ -44,6 +45,11 @@ lane:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
 	@$(MAKE) --no-print-directory all
 	$(PYTHON) -m romux.lane --corner $(CORNER) --eye build/lane/$(CORNER)/eye.png
+
+model:
+	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
+	@$(MAKE) --no-print-directory netlist
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
 test: all
 	$(PYTHON) -m pytest -q tests
