@@ -25,7 +25,7 @@ Serious
        and a 2:1 select feeds the comparator. rext stays on the first replica. Comparator offset and divider
        error cancel in the pull-down step.
      - zcal bench rows z_cal_up and z_cal_down at every corner, and the normal calibration case of the
-       logic bench (not yet run)
+       logic bench (cases calibration_tt to calibration_ff_cold)
    * - R2
      - The full-rate critical path did not fit one UI at ss. With an FO1 of about 45 ps at 1.71 V the
        reference's flop, NOR and setup path grows to 390 to 407 ps, plus 40 ps of skew, against 401.9 ps.
@@ -48,7 +48,7 @@ Serious
      - Calibration continues in the background in data mode on the replicas, at most one code step per
        update at a word boundary, stopped from idle entry until wake completes, with 1% of drift budgeted.
      - drift case of the logic bench with replica curves moving from -40 to 85 C, the drift figure of the
-       zcal bench, and row wake_codes (not yet run)
+       zcal bench, and row wake_codes
 
 Minor
 -----
@@ -71,7 +71,8 @@ Minor
      - Treating a code at a rail as failure flags good parts whose target falls in the end step.
      - Failure is flagged only when one more comparison at the code limit still asks to go further, and the
        range is 30% plus one step of guard each way.
-     - logic bench cases with rext open, rext shorted, and a target in the end step (not yet run)
+     - logic bench cases with rext open, rext shorted, and a target in the end step, and row
+       logic_cal_fail_case
    * - m3
      - The energy budget assumed no de-emphasis. At the expected codes (26 to 31) repeated bits draw 17 mA
        against 9 mA on transitions, and the pull-up predrivers and a replica left powered were missing.
@@ -95,18 +96,18 @@ Minor
      - A FIFO from clk_word to clk_par that starts reading with one word in hand slips a word when a
        synchroniser resolves late at an exact 2:1 clock ratio.
      - Reading starts at two words.
-     - logic bench over a sweep of clk_word to clk_par phase (not yet run)
+     - logic bench over a sweep of clk_word to clk_par phase, with the FIFO occupancy checked at every read
    * - m7
      - At wake, a synchronous FIFO reset cannot reach a read side whose clock is stopped, a "clk_par
        running" flag goes stale, and a toggle detector on an exact 2:1 clock reads constant.
      - The read side is reset asynchronously at idle entry and released through two clk_par flops, writes
        wait for that release, and a two-cycle count cleared at idle entry shows that clk_par runs.
-     - logic bench idle and wake cases at several phases, and row wake (not yet run)
+     - logic bench idle and wake cases at several phases, and row wake
    * - m8
      - De-emphasis and code writes in data mode reach the full-rate path asynchronously, so a code can be
        applied for part of a UI.
      - Writes are retimed into clk_par and applied at a word boundary.
-     - logic bench case writing de-emphasis in data mode with the model's checker running (not yet run)
+     - logic bench case writing de-emphasis in data mode with the model's checker running
    * - m9
      - Dynamic flops left floating while the clock is gated drift to mid-rail and draw short-circuit
        current far over the idle budget.
@@ -134,17 +135,16 @@ that reading.
        with one idle entry can pass.
      - Idle entry resets the write pointer as well, and holds it at zero until the read side is released.
      - logic bench entering idle at each of the eight write-pointer values and checking the data after
-       every wake (not yet run)
+       every wake
    * - s2
      - The transmission order of word[31:0], data[15:0] and d[3:0] was never stated. A framer sends the
        most significant bit first while a serialiser naturally sends data[0] first, so each half-word goes
        out reversed, and every row can still pass because no bench runs the logic and the serialiser on
        the same word.
      - word[31] is sent first, data[15] is sent first, and d[3] carries the first bit of every group of
-       four (the order table in the README). The lane feeds mux16to4 in that order and compares the pads
-       with the serial PRBS.
-     - the lane bench for the serialiser's order. The run that feeds the lane with data[15:0] recorded
-       from the logic and compares the pads with the original words is not yet run.
+       four (the order table in the README). The lane feeds mux16to4 with data[15:0] recorded from the
+       logic's gearbox and compares the far end with the logic's original 32-bit words.
+     - the lane bench at every corner (rows prbs_typical and prbs_corners)
    * - s3
      - The flow is constrained by clock period alone, yet mux16to4 latches data[15:0] half a clk_par
        period (3.2 ns) after the launching edge. Data arriving 4.0 ns after the edge at the slow corner

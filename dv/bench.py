@@ -116,8 +116,7 @@ def main(argv=None):
             print(f"{'':<22} {failure}", file=sys.stderr)
     for error in errors:
         print(f"logic: {error}", file=sys.stderr)
-    print(f"logic bench on {standins.source()} stand-ins, {len(results)} cases, "
-          f"{time.time() - started[1]:.0f} s", file=sys.stderr)
+    print(f"logic bench, {len(results)} cases, {time.time() - started[1]:.0f} s", file=sys.stderr)
     if errors:
         return 1
 

@@ -68,7 +68,7 @@ def main(argv=None):
     except (simulate.SimulationError, CalibrationError) as error:
         print(f"lane_logic: {error}", file=sys.stderr)
         return 1
-    text = json.dumps(asdict(logic) | {"corner": args.corner, "stand_ins": standins.source()}, indent=1)
+    text = json.dumps(asdict(logic) | {"corner": args.corner}, indent=1)
     if args.json:
         Path(args.json).write_text(text)
     else:

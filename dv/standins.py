@@ -1,51 +1,23 @@
-"""Stand-ins that the logic bench closes its loops around: replica curves, clock wake and link.
+"""Stand-ins that the logic bench closes its loops around: replica curves, clock wake and link, each from
+transistor runs of its corner."""
 
-This is the one place that chooses them. Until the transistor replica sweep (romux.zcal), the clock
-wake run (romux.blocks) and the link model (romux.model) exist, the synthetic ones in
-tests/cases/synthetic_standins.py are used, and every figure that depends on them says so.
-"""
-
-import importlib.util
 import math
 from pathlib import Path
 
+from romux import blocks, model, zcal
 from romux.calibration import CODES, ImpedanceCurves
-
-ROOT = Path(__file__).resolve().parent.parent
-SYNTHETIC = ROOT / "tests" / "cases" / "synthetic_standins.py"
-REAL = False
-
-
-def _synthetic():
-    spec = importlib.util.spec_from_file_location("synthetic_standins", SYNTHETIC)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def source():
-    return "model" if REAL else "synthetic"
 
 
 def impedance_curves(corner, folder):
-    if REAL:
-        from romux import zcal
-        return zcal.sweep_curves(corner, folder)
-    return _synthetic().sweep_curves(corner, folder)
+    return zcal.sweep_curves(corner, Path(folder) / "zcal")
 
 
 def clock_wake(corner, folder):
-    if REAL:
-        from romux import blocks
-        return blocks.wake_latency(corner, folder)
-    return _synthetic().wake_latency(corner, folder)
+    return blocks.wake_latency(corner, Path(folder) / "wake")
 
 
 def link(corner, folder, up_code, down_code):
-    if REAL:
-        from romux import model
-        return model.build_link(corner, folder, up_code, down_code)
-    return _synthetic().build_link(corner, folder, up_code, down_code)
+    return model.build_link(corner, Path(folder) / "model", up_code, down_code)
 
 
 def end_step(curves, temp_c, end):

@@ -110,7 +110,7 @@ class DriverMeasurement:
 
 
 def supply(corner):
-    return float(os.environ.get("SIGNOFF_VDD", corners.corner(corner)["vdd"]))
+    return corners.conditions(corner)[0]
 
 
 def check_codes(up_code, down_code):
@@ -147,7 +147,7 @@ def edge_events():
 
 
 def deck_head(title, corner, vdd):
-    return "".join([f"{title} at {corner}\n", lane.model_header(corner), lane.cells_include(set()),
+    return "".join([f"{title} at {corner}\n", corners.model_lines(corner), lane.cells_include(set()),
                     f".include {lane.level_file('driver', set())}\n",
                     f"\n* supplies\nvbench vdd_bench 0 {vdd}\nvdriver vdd_driver 0 {vdd}\n"])
 
@@ -327,9 +327,13 @@ def parse_driver_log(text, vdd):
             bad = int(np.flatnonzero((table <= 0) | (table >= vdd))[0])
             raise BlockError(f"driver log: {name} level of code {bad} is {table[bad]:.4g} V, "
                              f"outside 0 to {vdd} V")
-    if np.any(repeated > transition):
-        bad = int(np.flatnonzero(repeated > transition)[0])
+    # at code 0 both states are one and the same level, so they may differ by the settling tolerance,
+    # and such a difference is taken as none
+    above = repeated > transition + SETTLED_LEVEL_V
+    if np.any(above):
+        bad = int(np.flatnonzero(above)[0])
         raise BlockError(f"driver log: code {bad} repeats above its transition level")
+    repeated = np.minimum(repeated, transition)
     if np.any(np.diff(repeated) >= 0):
         bad = int(np.flatnonzero(np.diff(repeated) >= 0)[0]) + 1
         raise BlockError(f"driver log: the repeated level does not fall from code {bad - 1} to {bad}")

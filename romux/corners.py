@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "romux.limits.toml"
 
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RESCAP_NAMES = {"nom": "typical", "high": "high", "low": "low"}
 
 
@@ -25,13 +26,39 @@ def corner(name):
     return corners[name]
 
 
+def signoff_serves(name):
+    """True inside a signoff bench run at this corner, whose header and settings then serve it."""
+    return os.environ.get("SIGNOFF_CORNER") == name and bool(os.environ.get("SIGNOFF_HEADER"))
+
+
 def conditions(name):
     """Supply and temperature of a corner: signoff's own settings inside its bench at that corner, which
     may be one of the project's own corners, else the locked table's."""
-    if os.environ.get("SIGNOFF_CORNER") == name and "SIGNOFF_VDD" in os.environ and "SIGNOFF_TEMP" in os.environ:
+    if signoff_serves(name) and "SIGNOFF_VDD" in os.environ and "SIGNOFF_TEMP" in os.environ:
         return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     spec = corner(name)
     return float(spec["vdd"]), float(spec["temp"])
+
+
+def model_lines(name):
+    """Model lines of a deck at a corner: signoff's header at its own corner, else the locked table's."""
+    if signoff_serves(name):
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    return header(name)
+
+
+def cell_lines(own_cells=True):
+    """Include lines for the cell netlists (signoff's, else build/xschem) and the kit's standard cells."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+    lines = []
+    if own_cells:
+        netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+        if not netlists:
+            raise FileNotFoundError("no cell netlists in build/xschem: run make netlist first")
+        lines = [f".include {path}" for path in netlists]
+    lines.append(f".include {KIT_CELLS}")
+    return "\n".join(lines) + "\n"
 
 
 def header(name):

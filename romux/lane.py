@@ -14,7 +14,6 @@ import numpy as np
 from romux import corners, prbs, receiver, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BIT_RATE = 2.48832e9
 UI = 1.0 / BIT_RATE
@@ -152,26 +151,14 @@ def data_flops(words, first_edge, vdd):
 
 
 def cells_include(standins):
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
-    netlists = []
-    if len(standins) < len(BLOCKS):
-        netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-        if not netlists:
-            raise LaneError("no cell netlists in build/xschem: run make netlist first")
-    lines = [f".include {path}" for path in netlists]
-    lines.append(f".include {KIT_CELLS}")
-    return "\n".join(lines) + "\n"
-
-
-def model_header(corner):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return f".include {os.environ['SIGNOFF_HEADER']}\n"
-    return corners.header(corner)
+    try:
+        return corners.cell_lines(own_cells=len(standins) < len(BLOCKS))
+    except FileNotFoundError as error:
+        raise LaneError(str(error)) from None
 
 
 def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP, codes=None):
-    parts = [f"romux lane at {corner}\n", model_header(corner), cells_include(standins)]
+    parts = [f"romux lane at {corner}\n", corners.model_lines(corner), cells_include(standins)]
     blocks = BLOCKS if full else {name: BLOCKS[name] for name in ("clock_input", "mux16to4", "fullrate_stage")}
     for block in blocks:
         parts.append(f".include {level_file(block, standins)}\n")

@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal, special
 
-from romux import blocks, channel, lane, prbs, receiver
+from romux import blocks, calibration, channel, corners, lane, prbs, receiver, zcal
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -87,8 +87,13 @@ class RunResult:
 
 
 def bench_codes(corner, folder):
-    """Impedance codes of the bench: mid code until calibration on the replica curves gives them."""
-    return 32, 32
+    """Impedance codes that calibration reaches on the corner's replica curves, with no comparator offset."""
+    curves = zcal.sweep_curves(corner, Path(folder) / "zcal")
+    _, temp_c = corners.conditions(corner)
+    up, down, failed = calibration.calibrate(curves, calibration.Comparator(), temp_c)
+    if failed:
+        raise ModelError(f"calibration fails on the replica curves at {corner}")
+    return up, down
 
 
 def symbols(bits):
@@ -409,7 +414,8 @@ def main(argv=None):
         link = build_link(args.corner, folder, up, down)
         bits = prbs.prbs31(PREAMBLE_BITS + args.bits)
         result = link.run(bits, first=PREAMBLE_BITS)
-    except (blocks.BlockError, ModelError, channel.ChannelTableError, receiver.ReceiverError) as error:
+    except (blocks.BlockError, ModelError, channel.ChannelTableError, receiver.ReceiverError, zcal.ZcalError,
+            calibration.CalibrationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -50,34 +50,15 @@ def sweep_temperatures(corner_temp):
     return tuple(sorted({float(low), float(corner_temp), float(high)}))
 
 
-def under_signoff(corner):
-    """True inside a signoff command bench, whose header serves its own corner alone."""
-    if not os.environ.get("SIGNOFF_HEADER"):
-        return False
-    bench_corner = os.environ.get("SIGNOFF_CORNER")
-    if bench_corner and bench_corner != corner:
-        raise ZcalError(f"{corner} asked for inside a signoff bench at {bench_corner}")
-    return True
-
-
-def corner_conditions(corner):
-    under_signoff(corner)
-    return corners.conditions(corner)
-
-
 def model_header(corner):
-    if under_signoff(corner):
-        return f".include {os.environ['SIGNOFF_HEADER']}\n"
-    return corners.header(corner)
+    return corners.model_lines(corner)
 
 
 def cells_include():
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
-    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    if not netlists:
-        raise ZcalError("no cell netlists in build/xschem: run make netlist first")
-    return "".join(f".include {path}\n" for path in netlists)
+    try:
+        return corners.cell_lines()
+    except FileNotFoundError as error:
+        raise ZcalError(str(error)) from None
 
 
 def code_sources():
@@ -281,7 +262,7 @@ def curves_from_points(corner, vdd, corner_temp, temps, replicas, drivers):
 
 def sweep_curves(corner, folder):
     """Replica and driver resistances at every code, at -40 C, the corner's temperature and 85 C."""
-    vdd, corner_temp = corner_conditions(corner)
+    vdd, corner_temp = corners.conditions(corner)
     temps = sweep_temperatures(corner_temp)
     replica_points = [(temp, code, None) for temp in temps for code in range(CODES)]
     driver_points = [(temp, code, "one") for temp in temps for code in range(CODES)]
@@ -409,7 +390,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "zcal" / args.corner)
     try:
         curves = sweep_curves(args.corner, folder)
-        _, corner_temp = corner_conditions(args.corner)
+        _, corner_temp = corners.conditions(args.corner)
         codes = calibrated_codes(curves, corner_temp)
         impedance, cpu = measure(args.corner, folder, curves, codes)
     except (ZcalError, CalibrationError) as error:

@@ -244,3 +244,15 @@ def test_ngspice_echo_is_parsed(tmp_path):
     assert repeated == pytest.approx(REPEATED, abs=2e-6)
     assert transition == pytest.approx(TRANSITION, abs=2e-6)
     assert blocks.pad_capacitance(values) == pytest.approx(400e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("repeated, fails", [("0.900001", False), ("0.9006", True)])
+def test_code_zero_levels_agree_within_the_settling_tolerance(repeated, fails):
+    # at code 0 the repeated and the transition state are the same level, printed from separate holds
+    text = log_text(replace={"romux_state 0 1 0.9 0.9": f"romux_state 0 1 {repeated} {repeated}"})
+    if fails:
+        with pytest.raises(blocks.BlockError, match="repeats above"):
+            blocks.parse_driver_log(text, VDD)
+    else:
+        transition, repeated, _ = blocks.parse_driver_log(text, VDD)
+        assert repeated[0] == transition[0] == pytest.approx(0.9)

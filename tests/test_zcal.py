@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from romux import zcal
+from romux import corners, zcal
 from romux.calibration import CODES
 from romux.zcal import ZcalError
 
@@ -220,11 +220,15 @@ def test_reachable_steps_cover_every_temperature():
 
 
 def test_a_signoff_bench_serves_its_own_corner_only(monkeypatch):
+    # signoff's header and settings serve its own corner, which may be a project corner; others come
+    # from the locked table
     monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent/header.spice")
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_low_supply_hot")
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
-    assert zcal.corner_conditions("ss") == (1.71, 85.0)
-    assert "header.spice" in zcal.model_header("ss")
-    with pytest.raises(ZcalError):
-        zcal.model_header("tt")
+    assert corners.conditions("ff_low_supply_hot") == (1.71, 85.0)
+    assert "header.spice" in zcal.model_header("ff_low_supply_hot")
+    assert corners.conditions("ss_cold") == (1.71, -40.0)
+    assert "header.spice" not in zcal.model_header("ss_cold") and ".temp -40" in zcal.model_header("ss_cold")
+    with pytest.raises(SystemExit, match="nokit"):
+        corners.conditions("nokit")
