@@ -68,6 +68,14 @@ Dielectric branch lost in the fit
    A single-start least-squares fit left one Debye pole at zero weight. The fit now starts from several
    fixed points and keeps the best, so the netlist is the same on every run.
 
+Ladder phase lag against the line
+   With 4 mm LC cells the ladder's magnitude stayed within 0.2 dB of the scikit-rf line to 2.5 GHz, but its
+   phase lagged by 20 degrees at 2.5 GHz, which smeared the lane's edges. The link model, which uses the
+   line, then read the far-end eye 7.3% (tt) to 13.9% (ss_cold) above the transistor lane, close to the
+   15% of model_agreement. The cells are now 2 mm with the loss still lumped every 12 mm, which leaves
+   5 degrees of lag at 2.5 GHz and 0.44 dB of magnitude error to 5 GHz, brings the agreement to 3.3% at tt
+   and 9.7% at ss_cold, and costs the lane about 10% more CPU time.
+
 mux16to4
 --------
 
