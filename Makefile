@@ -65,7 +65,7 @@ lane-step: all
 	$(PYTHON) -m romux.step_check --corner tt --run
 
 crossed: all
-	$(PYTHON) -m romux.crossed
+	$(PYTHON) -m romux.crossed --jobs 4
 
 replica-mismatch: netlist
 	$(PYTHON) -m romux.replica_mismatch --table doc/replica_mismatch.rst

@@ -181,6 +181,8 @@ def test_garbled_run_prints_no_figure(tmp_path, monkeypatch, capsys):
         return 1.0
 
     monkeypatch.setattr(lane, "run_ngspice", fake_run)
+    # mid codes, so that no replica sweep runs
+    monkeypatch.setattr(model, "bench_codes", lambda corner, folder: (32, 32))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main(["--corner", "tt", "--bits", "1000", "--folder", str(tmp_path)]) == 1
     captured = capsys.readouterr()

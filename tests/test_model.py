@@ -262,6 +262,8 @@ def test_failed_block_run_prints_no_figure(tmp_path, monkeypatch, capsys):
         raise blocks.BlockError("driver log: no levels for code 7")
 
     monkeypatch.setattr(blocks, "measure_driver", broken)
+    # mid codes, so that no replica sweep runs
+    monkeypatch.setattr(model, "bench_codes", lambda corner, folder: (32, 32))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main(["--corner", "tt", "--bits", "1000", "--folder", str(tmp_path)]) == 1
     captured = capsys.readouterr()
@@ -272,6 +274,8 @@ def test_failed_block_run_prints_no_figure(tmp_path, monkeypatch, capsys):
 def test_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(blocks, "measure_driver",
                         lambda corner, folder, up_code, down_code: measurement(pad_f=200e-15))
+    # mid codes, so that no replica sweep runs
+    monkeypatch.setattr(model, "bench_codes", lambda corner, folder: (32, 32))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main(["--corner", "tt", "--bits", "3000", "--folder", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

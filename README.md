@@ -3,81 +3,40 @@
 romux is a 2.488 Gb/s NRZ transmitter slice for an OC-48-style line card, on SKY130 at 1.8 V. It takes a
 32-bit word at 77.76 MHz from the framer and drives differential pads through a two-stage pipelined 4:1
 selector serialiser and a segmented source-series-terminated (SST) driver with post-cursor de-emphasis and
-impedance trim. The serialiser uses the pipelined phase-shift technique of "A 3.6-Gb/s 340-mW 16:1 Pipe-Lined
-Multiplexer using 0.18 um SOI-CMOS Technology" (IEEE Journal of Solid-State Circuits, 2000, Section II-A),
-with the selector devices sized for the junction capacitance of bulk CMOS.
+impedance calibration. The serialiser uses the pipelined phase-shift technique of "A 3.6-Gb/s 340-mW 16:1
+Pipe-Lined Multiplexer using 0.18 um SOI-CMOS Technology" (IEEE Journal of Solid-State Circuits, 2000,
+Section II-A), with the selector devices sized for the junction capacitance of bulk CMOS.
 
 ```
 clk_p/n 2.488 GHz --> clock_input: 100 ohm term, cml_stage x2, cml_to_cmos, clock_gate --> ck, ckb
                                                                                         |
 word[31:0] 77.76 MHz --> logic --> data[15:0] 155.52 MHz --> mux16to4 --> d[3:0] 622 Mb/s
-                                     ^ clk_par (ck/16)          ^ ck4 (ck/4)     |
-                                     |                          |                v
-                                     +------------------- fullrate_stage: divide4, pipeline flops,
-                                                           NOR timing, selector4, retime 1 and 2
-                                                                    | main, post (1 UI later)
-                                                                    v
-                          impedance_cal --> driver: predrivers, 80 SST units a side,
-                                            pad_esd --> txp/txn --> channel --> far-end termination
+                          ^          ^ clk_par (ck/16)          ^ ck4 (ck/4)     |
+                          |          |                          |                v
+                          |          +------------------- fullrate_stage: divide4, pipeline flops,
+                          |                                NOR timing, selector4, retime 1 and 2
+                          | cmp_out                                  | main, post (1 UI later)
+                          |                                          v
+                    impedance_cal: 3 replicas, divider,   driver: predrivers, 80 SST units a side,
+                    select, StrongARM; pad rext           pad_esd --> txp/txn --> channel --> far end
 ```
 
-The logic, impedance_cal, the link model and the layout of fullrate_stage are not built yet. Every row that
-depends on them stands on the pending list (`signoff/pending`).
+The logic calibrates the driver's pull-up and pull-down codes against impedance_cal at bring-up and then
+in the background, takes the de-emphasis code from a register, generates PRBS7 and PRBS31, and hands the
+words to mux16to4 through an asynchronous FIFO and a 32:16 gearbox on clk_par. The link model picks the
+de-emphasis code for the channel and stands in for the analog blocks in the logic's testbench.
+
+The OpenROAD flow of the logic, the layout of fullrate_stage, the idle deck and the datasheet are not built
+yet. Every row that depends on them stands on the pending list (`signoff/pending`).
 
 ## Results
 
 Every row of the locked limits (`signoff/romux.limits.toml`) is listed. The figures come from one run of
-`.ci/run` on a clean clone of commit 5302878 on this machine, which ended `SIGNOFF OPEN`, and all of them
-are from the schematic (no block is drawn yet). "Not yet built" marks a row whose bench belongs to a part
-that does not exist yet. Rows marked stretch gate nothing.
+`.ci/run` on a clean clone of commit @COMMIT@ on this machine, which ended `@VERDICT@`. Transistor figures are
+from the schematic (no block is drawn yet), model figures from the link model built on schematic block runs
+of the same corner, and logic figures from the RTL in Icarus. Rows marked stretch gate nothing.
 
-| Row | Limit | At tt | Other corners | Source | State |
-|---|---|---|---|---|---|
-| prbs_typical | at most 0 errors | 0 of 127 | | schematic | met |
-| prbs_bits_typical | at least 127 bits | 127 | | schematic | met |
-| prbs_corners | at most 0 errors | 0 | 0 at ss, ss_cold and ff_cold; the lane stops at ff | schematic | pending |
-| prbs_bits_corners | at least 127 bits | 127 | 127 at ss, ss_cold and ff_cold; none at ff | schematic | pending |
-| eye_height | at least 150 mV | 332 mV | 256 (ss), 267 (ss_cold), 400 (ff_cold); none at ff | schematic | pending |
-| eye_height_stretch | at least 200 mV | 332 mV | as eye_height | schematic | stretch |
-| eye_width_stretch | at least 0.6 UI | 0.84 UI | 0.72 (ss), 0.72 (ss_cold), 0.91 (ff_cold); none at ff | schematic | stretch |
-| energy | at most 28 pJ/bit | 20.2 pJ/bit | tt only | schematic | met |
-| model_agreement | at most 15% | not yet built | | | pending |
-| fullrate | at most 0 errors | 0 | 0 at every corner | schematic | met |
-| fullrate_overspeed | at most 0 errors | 0 | 0, but 7 at ss_cold (see below) | schematic | stretch |
-| deemph_zero | at most 0.1 dB | 0.0000 dB | at most 0.0001 dB | schematic | met |
-| deemph_range | at least 6 dB | 12.86 dB | 12.82 to 12.87 dB | schematic | met |
-| deemph_step | at most 1 dB | 0.913 dB | 0.903 to 0.919 dB | schematic | met |
-| z_cal_up | 45 to 55 ohm | not yet built | | | pending |
-| z_cal_down | 45 to 55 ohm | not yet built | | | pending |
-| z_raw_up | reported | not yet built | | | stretch |
-| z_raw_down | reported | not yet built | | | stretch |
-| comparator_offset | within 15 mV | not yet built | | | pending |
-| idle_current | at most 150 uA | not yet built | | | pending |
-| model_eye_height | at least 150 mV | not yet built | | | pending |
-| model_ber | log10 at most -12 | not yet built | | | pending |
-| model_noise | at least 2 mV rms | not yet built | | | pending |
-| model_jitter | at least 4 ps rms | not yet built | | | pending |
-| model_bits | at least 1000000 | not yet built | | | pending |
-| logic_bench | at most 0 failures | not yet built | | | pending |
-| logic_cal_fail_case | at least 1 | not yet built | | | pending |
-| logic_reset | at most 0 unknown outputs | not yet built | | | pending |
-| wake | at most 16 word clocks | not yet built | | | pending |
-| wake_codes | at most 0 changed codes | not yet built | | | pending |
-| flow_routing | at most 0 violations | not yet built | | | pending |
-| flow_setup_slow | at least 0 ns | not yet built | | | pending |
-| flow_hold_slow | at least 0 ns | not yet built | | | pending |
-| flow_setup_fast | at least 0 ns | not yet built | | | pending |
-| flow_hold_fast | at least 0 ns | not yet built | | | pending |
-| flow_derate | at least 5% | not yet built | | | pending |
-
-At ff the lane stops in its first time steps with a time step too small in the driver. The trigger is the
-pad-to-vdd ESD diode of pad_esd (the design failures list has the details), so the lane rows of every corner
-stay pending until it is mended. After that run the full-rate bench was changed to load the stage with the
-driver's own input stage instead of 30 fF per output. `signoff sim` of that bench then gave 0 errors at
-every corner at the line rate and at 110% of it, including ss_cold.
-
-The planted fault `tests/faults/post_not_inverted.patch` drives the post slices without inversion. It turns
-deemph_range into a miss, and the fault check passed in the same run.
+@RESULTS@
 
 ## Blocks
 
@@ -86,21 +45,231 @@ deemph_range into a miss, and the fault check passed in the same run.
 | clock_input | 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled common mode, cml_bias, two NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos, clock_gate with a two-flop enable synchroniser on ungated ck | 1128 mVppd after the second stage, ck duty 48.6%, 8.0 mW, no runt on gating |
 | mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
 | fullrate_stage | divide4, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, transmission-gate selector4, retime flops for main and post | first-rank clock-to-Q 87 ps, NOR 52 ps, second-rank setup 72 ps, 1.7 mW |
-| driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF | 49.9 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
+| driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
+| impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on |
+| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 1457 generic cells, 459 flops, in Yosys (`make synth`) |
 
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
 clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench and its power from a hand
-run of the stage, and the driver impedances from operating points of each slice. The CML swing, duty and
-gating hold at all five corners in the clock_input deck (1035 mVppd and 48.1 to 50.6% at worst). The driver
-trim step is about 1% at mid code but reaches 1.5% at the high-impedance end against the 1% of the plan,
-which the impedance calibration will have to allow for.
+run of the stage, the driver impedances from the model's block runs at mid code, and the impedance_cal
+currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The CML swing, duty
+and gating hold at all five corners in the clock_input deck (1035 mVppd and 48.1 to 50.6% at worst).
+
+## Impedance calibration
+
+impedance_cal trims the driver's codes against an external 250 ohm, 0.1% resistor on pad rext. Each of its
+three replicas is the driver's own 16-unit slice (sst_unit with m=16 and trim_sixteen) on the codes that the
+logic gives it, with the other half of each leg held off, so that it is 250 ohm at the target. The first
+pull-up replica drives rext. The second sits on the pull-down replica on a node of its own, so the
+pull-down is trimmed against a pull-up replica and the comparator offset and divider error cancel in that
+step. A res_high_po divider sets the threshold at vdd/2, a transmission-gate select picks the node, and a
+StrongARM comparator decides on the rising edge of cmp_clk into a NOR latch that holds cmp_out. The
+replicas conduct only while rep_en is high.
+
+| Port | Direction | Function |
+|---|---|---|
+| rep_en | in | replicas on |
+| cmp_clk | in | comparator clock from the logic (clk_word/8), deciding on its rising edge |
+| sel | in | 0 selects the rext node (pull-up step), 1 the stack node (pull-down step) |
+| pu5..pu0, pd5..pd0 | in | replica codes |
+| rext | pad | external 250 ohm to ground |
+| cmp_out | out | 1 when the selected node is above vdd/2, held between decisions |
+| vdd, vss | | supply |
+
+The zcal bench (`python3 -m romux.zcal`) sweeps the replicas and the driver through every code at its
+corner and at both ends of the temperature range, finds the codes that the successive approximation
+reaches with the comparator offset at +15 mV and at -15 mV, and reads the driver's impedance of each side
+at those codes. The comparator bench finds the input offset of one mismatch sample by bisection over the
+differential input.
+
+| Figure (schematic) | Value | Run |
+|---|---|---|
+| calibrated pull-up, each side, offset +15 and -15 mV | @ZUP@ | zcal bench, CI run, every corner |
+| calibrated pull-down, each side | @ZDOWN@ | same |
+| untrimmed at code 32, pull-up and pull-down | @ZRAW@ | same |
+| largest driver step over the codes that calibration reaches | 1.21% (ff, ff_cold) | `signoff sim signoff/romux.toml zcal --corner X`, every corner |
+| comparator offset, mean and 3 sigma, 30 samples | @OFFSET@ | comparator bench, CI run, every corner |
+| replica copies, replica against driver, divider, 3 sigma at tt | 1.79%, 1.44%, 0.50% | `make replica-mismatch` (doc/replica_mismatch.rst) |
+
+The impedance budget below is per side against the specification's 10%. The code step line uses the
+largest step that calibration can reach at any corner (1.21%) rounded up to the 1.5% that the driver reaches
+at the high-impedance end of its range, and the replica lines are backed by the 30-sample mismatch run.
+
+| Impedance error, per side | Pull-up | Pull-down | Measured |
+|---|---|---|---|
+| code step (a successive approximation truncates by up to one step) | 1.5% | 1.5% | 1.21% at most over the reached codes |
+| pull-up code error inherited | | 1.5% | |
+| comparator offset, 15 mV at 1.71 mV/ohm (250 ohm bridge at 1.71 V) | 3.5% | cancels | offset within @OFFSETMAX@ mV |
+| divider ratio, doubled by the bridge | 1.0% | cancels | 0.50% at 3 sigma |
+| replica copies against each other | | 2.1% | 1.79% at 3 sigma |
+| replica against driver (bias point and mismatch) | 2.5% | 2.5% | mismatch part 1.44% at 3 sigma |
+| rext | 0.1% | 0.1% | |
+| drift between background updates | 1.0% | 1.0% | one code step per update |
+| total, against 10% | 9.6% | 8.7% | zcal rows: @ZSPREAD@ |
+
+With the codes held, the pull-down would drift to 42.7 ohm at ss and -40 C and to 56.6 ohm at ss_cold and
+85 C (zcal bench), so the background calibration is what holds the impedance over temperature. In the
+logic bench's drift case (-40 to 85 C in data mode) the impedance stays within 2.0% of 50 ohm.
+
+## Link model
+
+The link model (`romux/model.py`) runs the link bit by bit. At de-emphasis code k the driver is a source
+whose resistance is the sum of the measured pull-up and pull-down impedances. Its open-circuit level has a
+main tap, half the sum of the measured transition and repeated levels, times the current bit, and a post
+tap, half their difference (negative), times the previous bit. Both are scaled from the 100 ohm bench load
+to open circuit. The source drives the measured pad capacitance, the channel as a scikit-rf network built
+from `channel/backplane.toml`, and the far-end termination of 100 ohm with 200 fF a side. Each level change
+arrives with its tap's measured rising or falling edge, which the block run takes through the retime flops,
+because mainb follows main by 25 to 43 ps. The driver gives no differential voltage until it is enabled.
+
+The sampling phase is the one with the largest inner eye, searched every 1/16 UI and then every 1/64 UI
+around the best. Each bit's margin at that phase is set against 2 mV rms of noise at the termination and
+4 ps rms of random jitter times the waveform's slope there, and the error-rate estimate is the mean of the
+Gaussian tail probabilities of all bits. It is an estimate at that noise and jitter, and no low error rate
+is proved by a short transistor run. The model picks the code with the largest eye over codes 0 to 31.
+
+The block runs (`romux/blocks.py`) are short ngspice runs that each bench makes again at its own corner:
+the driver's levels at every code from one transient that holds each state for 3 ns, its impedances with
+the pads forced to 0.75 and 0.25 of the supply, the pad capacitance from a differential probe at 1.244 GHz,
+the edges through the retime flops, and the clock path's wake latency. The model bench calibrates first, on
+the replica curves of its corner, so the model runs at the codes the logic would reach.
+
+`make model BITS=1000000 CORNER=x` prints the error-rate estimate with the noise and jitter it assumes, the
+eye and the code it picked.
+
+@MODEL@
+
+## Logic
+
+The logic runs on two clocks. clk_word (77.76 MHz) comes from the framer and always runs. clk_par (155.52
+MHz, ck/16 from mux16to4) is exactly twice clk_word at an arbitrary phase and stops in idle. The registers,
+sequencer, calibration loop, PRBS source and mode table are on clk_word, so they keep working while the
+serialiser clocks are stopped. The RTL is in `rtl/`, one module a file, and its testbench in `dv/`.
+
+Words cross into clk_par through a four-word asynchronous FIFO with Gray pointers. The gearbox starts
+reading once two words are in, and then reads one word every two clk_par cycles. It sends word[31:16] first
+as data[15:0], and data[15] is the first bit. The write side never waits for room, because its view of the
+read pointer lags by up to three words. The read side, whose view of the write pointer can only lag, flags
+a read at a level of zero or above four.
+
+The de-emphasis and impedance codes cross as one 17-bit bundle. A clk_word holding register stays still
+while a load toggle passes two clk_par flops, and the clk_par code register then loads from it at a word
+boundary and answers with a toggle of its own, so the driver only ever sees a whole bundle.
+
+Every flop in both domains has an asynchronous power-on reset. Entering idle resets only the FIFO
+pointers, their synchronisers and the 32:16 phase. The read side is reset asynchronously, and the write
+side holds its pointer at zero until the released read side has been seen through two clk_word flops.
+
+The sequencer runs reset, a bias wait of 256 word clocks, the pull-up step and the pull-down step, then wake
+into data, or idle. A calibration step times out after 255 word clocks and wake after 63, and a time-out
+leads to fail. Wake raises ck_en, waits until a two-edge clk_par count (cleared while ck_en is low) has been
+seen through two flops, releases the FIFO, waits until reading has started and no code bundle is pending,
+and raises drv_en.
+
+The calibration loop is a 6-bit successive approximation ended by one more comparison, which fails only
+when that comparison, at a code limit, still asks to go further. On a failure the driver codes keep their
+reset values and the sequencer stops in fail with ck_en, drv_en and rep_en low. Each comparison takes a slot
+of 16 word clocks: the replica codes and select are set at its start, rep_en is high for 8 word clocks, the
+comparator clock rises 4 word clocks after rep_en, and cmp_out passes two flops before it is used. In data
+mode the background loop runs one comparison in every four slots, so the replicas are on 12.5% of the time,
+and cycles through the pull-up and the pull-down each at its code and at that code plus one. A code moves
+one step only after four answers in a row from the same test call for it, at a word boundary. Background
+updates stop when idle is entered and resume when wake is complete.
+
+| Port | Direction | Width | Timing | Function |
+|---|---|---|---|---|
+| rst_n | in | 1 | asynchronous | power-on reset, active low |
+| clk_word | in | 1 | | framer clock, 77.76 MHz |
+| word | in | 32 | clk_word | framer word, word[31] sent first |
+| reg_request, reg_write | in | 1 each | clk_word | register access, a write when reg_write is 1 |
+| reg_address | in | 4 | clk_word | register address |
+| reg_write_data | in | 16 | clk_word | write data |
+| reg_read_data | out | 16 | clk_word | read data, valid the clock after a read request and held |
+| clk_par | in | 1 | | ck/16 from mux16to4, stopped in idle |
+| data | out | 16 | clk_par rising | half-word to mux16to4, which captures it on the falling edge |
+| dem | out | 5 | clk_par | de-emphasis code to the driver |
+| pu, pd | out | 6 each | clk_par | driver impedance codes |
+| ck_en | out | 1 | clk_word | clock gate enable |
+| drv_en | out | 1 | clk_word | driver enable (0 is high impedance) |
+| rep_en | out | 1 | clk_word | replica power |
+| cmp_clk | out | 1 | clk_word | comparator clock, clk_word/8 inside a comparison window |
+| cmp_sel | out | 1 | clk_word | 0 selects the rext node (pull-up step), 1 the stack node (pull-down step) |
+| rep_pu, rep_pd | out | 6 each | clk_word | replica codes |
+| cmp_out | in | 1 | asynchronous | comparator output latch, synchronised by two flops |
+
+Registers accept writes from the third clk_word edge after rst_n rises. The driver codes reset to
+de-emphasis 0 and impedance 32 and 32.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | mode | read/write | [1:0] 0 data (framer), 1 PRBS7, 2 PRBS31, 3 idle | 0 |
+| 0x1 | deemph | read/write | [4:0] de-emphasis code, 0 to 31 | 0 |
+| 0x2 | override_up | read/write | [6] enable, [5:0] pull-up code to the driver | 0x20 |
+| 0x3 | override_down | read/write | [6] enable, [5:0] pull-down code to the driver | 0x20 |
+| 0x4 | control | write | [0] writing 1 recalibrates; reads as 0 | |
+| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error | |
+| 0x6 | codes | read | [5:0] loop pull-up code, [13:8] loop pull-down code | 0x2020 |
+
+### Logic bench
+
+`make cal` (`python3 -m dv.bench`, bench `logic`) runs the RTL in Icarus under cocotb, two cases at a time,
+against the model's stand-ins: the replica curves of each locked corner from the zcal sweep (moving with
+temperature between the swept points), the comparator with a given offset, the clocks' wake latency from a
+run of the clock path, and the link model's far-end checker. Every clock-crossing flop is modelled with a
+random resolution window of 100 ps, from a fixed seed. Every case checks at each read that the FIFO held two
+or three words and that the word read was not written inside the capture window.
+
+@LOGIC@
+
+## Lane bench
+
+The lane bench (`python3 -m romux.lane`, bench `lane` in `signoff/romux.toml`) runs the whole data path on
+transistors at one corner with the codes that the logic finds. At its corner it sweeps the replicas
+(`romux.zcal`), runs the clock path for the wake latency and the phase of clk_par, builds the link model at
+the codes of the reference search, takes the model's de-emphasis code, and runs the logic in Icarus against
+those curves from reset through calibration into PRBS7 data. The transistor lane then runs at the logic's
+impedance codes and the model's de-emphasis code, and the sixteen inputs of mux16to4 are fed with the
+data[15:0] recorded from the logic's gearbox, through kit flip-flops (sky130_fd_sc_hd__dfxtp_1) clocked by
+the lane's own clk_par. The far end is compared with the logic's original 32-bit words, so the lane also
+checks the order of the bits from word to pad.
+
+The bench clock is a 2.488 GHz differential source of 400 mVppd at 1.2 V common mode, with 40 ps edges and
+50 ohm per side, so the terminated pads see about 200 mVppd. The driver is held at high impedance until
+36 UI, then sends a 64-bit preamble and one 127-bit period of PRBS7. The run is 248 UI, which leaves the
+compared bits at least 4 UI inside the record at every corner. The bench receiver (`romux/receiver.py`)
+finds the latency by correlation and the sampling phase with the fewest errors and then the largest eye.
+It rejects a record with a time step of more than twice the maximum step or one that ends within a UI of
+the compared bits, and counts a sample within 1 mV of the threshold as an error. The lane also measures the
+model's eye on exactly its own 127 bits at the same codes and prints the difference as model_error_pct.
+
+Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage and driver over the
+compared bits, divided by the bit rate, and includes the termination current.
+
+The transient runs with KLU and a maximum step of 9 ps. Against a run at 2.5 ps at tt, the far end moved by
+at most 4.35 mV at the centres of the compared bits and the eye height by 0.75%, while 10 ps moved it by
+5.08 mV (doc/lane_step.rst, `make lane-step`, taken on the lane at fixed codes before it was fed by the
+logic). The pads' ESD diodes are the kit's ESD variants, without the picoohm series resistance of the
+plain diodes that had stopped the lane at ff.
+
+@CPU@
+
+![Far-end eye at tt](doc/eye_tt.png)
+
+The eye above is @EYE@
+
+## Crossed corners
+
+Each block's shortest bench was run once, outside CI, with `make crossed` at ff transistors at 1.71 V and
+85 C, and at ss transistors with low R and C and ff transistors with high R and C at both ends of the
+temperature range (`signoff/crossed/romux_crossed.toml`). The results are in doc/crossed_corners.rst.
+@CROSSED@
 
 ## Running it
 
-The project needs the tools of this machine on PATH: ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`,
-and `signoff`, the sign-off tool that judges every row. Only a run whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failure stands on the pending list. Python packages are listed in
-`requirements.txt`.
+The project needs the tools of this machine on PATH: ngspice 45, xschem, Icarus Verilog, Yosys, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list. Python
+packages are listed in `requirements.txt`.
 
 On a fresh machine, one command sets up and runs the lane at a corner, and one sets up and passes the tests:
 
@@ -109,9 +278,15 @@ make setup lane CORNER=tt
 make setup test
 ```
 
-`make lane` prints the bits sent, the bits compared, the errors and the far-end eye, and writes the far-end
-eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked corners (tt, ss, ss_cold, ff, ff_cold).
-`make test` runs pytest, then `signoff run` on every configuration in `signoff/`.
+`make lane` prints the bits sent, the bits compared, the errors, the far-end eye, the model's agreement and
+the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
+corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs pytest, then `signoff run` on every configuration in
+`signoff/`. Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
+`make replica-mismatch`, `make lane-step` and `make crossed` (recorded sweeps outside CI).
+
+## Benchmark
+
+@BENCHMARK@
 
 ## Bit order
 
@@ -129,60 +304,12 @@ fullrate_stage latches d[1] and d[0] on the rising edge of ck4 and d[3] and d[2]
 selects each pair two and three UI after its own latching edge. mux16to4 latches all sixteen inputs on the
 falling edge of clk_par, half a period after the rising edge on which the logic launches them.
 
-## Lane bench
-
-The lane bench (`python3 -m romux.lane`, bench `lane` in `signoff/romux.toml`) runs 240 UI of the whole data
-path on transistors at one corner. The bench clock is a 2.488 GHz differential source of 400 mVppd at 1.2 V
-common mode, with 40 ps edges and 50 ohm per side. The 400 mVppd is the open-circuit level of the
-source, so the terminated pads see about 200 mVppd. The sixteen inputs of mux16to4 come from kit flip-flops
-(sky130_fd_sc_hd__dfxtp_1) clocked by the lane's own clk_par and fed by PWL that changes half a clk_par period
-after each edge. A short pre-run of the clock path finds the phase of clk_par for that PWL, and both runs
-start the dividers from the same state. The driver is held at high impedance until 36 UI, then sends a
-64-bit preamble and one 127-bit period of PRBS7, which the bench receiver compares at the far end after
-finding the latency by correlation and the best sampling phase.
-
-Until the link model picks it, the de-emphasis code is fixed at 26 (26 of the 80 units on the post tap, 9.1 dB).
-That code gave the largest worst-case inner eye in a pulse-response estimate of the channel with an ideal SST
-source. Both impedance trim codes sit at mid code (32).
-
-Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage and driver over the
-compared bits, divided by the bit rate, and includes the termination current.
-
-In that CI run the lane bench took 2550 CPU s at tt for 240 simulated UI, which includes a pre-run of
-about 40 UI of the clock path. The other corners took 2494 to 2778 CPU s. That is about ten CPU seconds a UI,
-against a budget of about one. The time goes mainly to device evaluation of some 1,600 MOSFETs, with the
-sixteen kit flip-flops of the data source among them, at about 4 Newton iterations a time point.
-
-### Bring-up on stand-ins
-
-The lane was first closed with behavioural stand-ins (`spice/standin/`) for every block, and the stand-ins
-were then replaced by the transistor levels one block at a time, with the lane rerun at tt after each swap.
-The stand-in lane is the bench `lane_standin` in `signoff/romux.toml`, which no row uses. The figures below
-come from `python3 -m romux.lane --corner tt --standin BLOCKS` during that bring-up, while some cells were
-still being tuned. The last row equals the tt figures of the CI run above.
-
-| Blocks on transistors | Errors | Eye height (mV) | Eye width (UI) | Energy (pJ/bit) | CPU s |
-|---|---|---|---|---|---|
-| none (every block a stand-in) | 0 | 392 | 0.88 | no supply current | 1047 |
-| clock_input | 0 | 380 | 0.89 | 2.80 | 422 |
-| clock_input, mux16to4 | 0 | 380 | 0.89 | 2.91 | 652 |
-| clock_input, mux16to4, fullrate_stage | 0 | 365 | 0.88 | 3.84 | 954 |
-| every block | 0 | 332 | 0.84 | 20.20 | 2296 |
-
-The stand-in lane ran before the lane switched ngspice to its KLU solver, which cut about 30% of the CPU time.
-Energy counts only the blocks on transistors, because the stand-ins draw no supply current.
-
-![Far-end eye at tt](doc/eye_tt.png)
-
-The eye above is the last row of the table (every block on transistors, schematic, tt), written by
-`python3 -m romux.lane --corner tt --eye doc/eye_tt.png`.
-
 ## Channel
 
 The channel is the project's own model, a package (12 mm, 85 ohm differential), a connector (8 mm, 110 ohm),
 50 cm of 100 ohm differential stripline and a second connector. One table (`channel/backplane.toml`) feeds
 both the SPICE ladder (`romux/channel.py --spice`) and the scikit-rf model. The ladder is built from coupled
-LC cells of 4 mm with skin-effect (series R-L) and dielectric (shunt G-C) branches lumped every 12 mm. The far
+LC cells of 2 mm with skin-effect (series R-L) and dielectric (shunt G-C) branches lumped every 12 mm. The far
 end is 100 ohm differential with 200 fF per side, and the near-end pad capacitance is the driver's pad_esd.
 No compliance with a standard is claimed.
 
@@ -191,10 +318,11 @@ No compliance with a standard is claimed.
 | Figure (from `tests/test_channel.py` and the channel's own runs) | Value |
 |---|---|
 | trace loss at 1.244 GHz, scikit-rf | 14.00 dB |
-| trace loss at 1.244 GHz, ladder | 13.94 dB |
+| trace loss at 1.244 GHz, ladder | 13.97 dB |
 | whole channel loss at 1.244 GHz, scikit-rf | 14.35 dB |
-| ladder against scikit-rf, up to 2.5 GHz | within 0.20 dB |
-| ladder against scikit-rf, up to 5 GHz | within 0.69 dB |
+| ladder against scikit-rf, up to 2.5 GHz | within 0.11 dB |
+| ladder against scikit-rf, up to 5 GHz | within 0.44 dB |
+| ladder's phase against scikit-rf, at 1.244 and 2.5 GHz | -0.03 and -4.9 degrees |
 
 ## Layout of the repository
 
@@ -204,7 +332,9 @@ No compliance with a standard is claimed.
 | `spice/` | hand-written SPICE levels above the leaf cells, one block a file, and behavioural stand-ins for the debug lane |
 | `benches/` | ngspice decks for signoff and for block development |
 | `channel/` | the channel's RLGC table |
-| `romux/` | the lane script, the bench receiver, the channel model and the PRBS source |
-| `tests/` | pytest, planted faults (`tests/faults/`) and test inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
+| `rtl/` | the logic, synthesisable SystemVerilog, one module a file |
+| `dv/` | the logic's cocotb testbench, its bench command and the logic run that feeds the lane |
+| `romux/` | the lane, the link model and its block runs, the replica sweep, the bench receiver, the channel model and the PRBS sources |
+| `tests/` | pytest, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossed-corner configuration |
+| `doc/` | design review, design failures, recorded sweeps, plots |
