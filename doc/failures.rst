@@ -206,6 +206,12 @@ Phase pulled onto an edge by two wrong bits
    errors were reported instead of 2. The phase with the fewest errors is chosen first, then the largest
    eye among those.
 
+Compared bits cut off by the end of the record
+   At ss the lane's last compared bit fell within a UI of the end of the 240 UI record, so the phase search
+   could only take delays that the record still covered, and it settled on an edge with 40 errors and a
+   negative eye, although the waveform itself was clean. The receiver now fails when the record does not
+   cover every delay within one UI of the correlation peak, and the lane runs 248 UI.
+
 Damaged records passed
    A far-end record with one UI of time points missing was accepted, because the analysis interpolates
    across the gap, and a far end stuck at 0 V for one UI gave 0 errors, because a sample exactly at the
@@ -256,6 +262,12 @@ Edge run started from the flops' arbitrary state
    pads were still moving at ss_cold, and with it at 6 UI they were still moving under the one-unit
    predriver fault, so the run failed instead of reporting a slow edge. The first event now comes one
    whole window (10 UI) after the clock's first edge.
+
+Code 0 read as a post tap above zero at ff
+   At the calibrated codes of ff the repeated level of code 0 came out 1 uV above its transition level,
+   which are one and the same state, so the reader took it for a driver that repeats above its transition
+   and the model for a post tap above zero, and the lane and model benches stopped. Levels of the two
+   states that agree within the 0.5 mV settling tolerance are now taken as one.
 
 Pulse tail folded into the period
    With a 128-UI period the first frequency bin (19.4 MHz) was 5% below the DC transfer of the channel,

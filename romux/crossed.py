@@ -25,7 +25,7 @@ def simulate(bench, corner):
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     lines = result.stdout.splitlines()
     rows = [line for line in lines if line.startswith("row ")]
-    figures = [line for line in lines if line.startswith(f"{bench} {corner}:")]
+    figures = [line for line in lines if line.startswith(f"{bench} {corner}") and ":" in line]
     return rows, figures, result.returncode, result.stdout + result.stderr
 
 
