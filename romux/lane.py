@@ -323,7 +323,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, or 'all'")
-    parser.add_argument("--eye", help="far-end eye PNG")
+    parser.add_argument("--eye", help="far-end eye PNG (default eye.png in the run folder)")
     parser.add_argument("--folder", help="run folder (default build/lane/CORNER)")
     parser.add_argument("--measure", action="store_true", help="measure the run folder's waveform again")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="maximum time step of the lane (ps)")
@@ -361,8 +361,7 @@ def main(argv=None):
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
-    if args.eye:
-        receiver.plot_eye(result, time, vdiff, UI, args.eye)
+    receiver.plot_eye(result, time, vdiff, UI, args.eye or folder / "eye.png")
 
     print(f"bits_sent = {PREAMBLE_BITS + COMPARED_BITS}")
     print(f"bits_compared = {result.bits_compared}")
