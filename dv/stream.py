@@ -43,19 +43,6 @@ def prbs7_errors(bits):
     return int(np.count_nonzero(reference != bits))
 
 
-def prbs31(count, seed=0x7FFFFFFF):
-    """PRBS31 (x^31 + x^28 + 1), bit 0 of the seed being the newest bit, as prbs7 is in romux.prbs."""
-    if not 0 < seed < 1 << 31:
-        raise StreamError(f"seed {seed:#x} is not a nonzero 31-bit state")
-    state = seed
-    bits = np.empty(count, dtype=np.int8)
-    for n in range(count):
-        bit = ((state >> 30) ^ (state >> 27)) & 1
-        state = ((state << 1) | bit) & 0x7FFFFFFF
-        bits[n] = bit
-    return bits
-
-
 def prbs31_errors(bits):
     """Bits after the first 31 that break the PRBS31 recurrence."""
     bits = np.asarray(bits, dtype=np.int8)

@@ -33,9 +33,9 @@ def test_prbs7_at_any_offset_and_with_errors():
 
 def test_prbs31_known_start_and_recurrence():
     # from the all-ones state the first 28 outputs are 0 (1 xor 1) and then three 1s follow
-    bits = stream.prbs31(40)
+    bits = prbs.prbs31(40)
     assert list(bits[:28]) == [0] * 28 and list(bits[28:31]) == [1, 1, 1]
-    long = stream.prbs31(500)
+    long = prbs.prbs31(500)
     assert stream.prbs31_errors(long) == 0
     long[300] ^= 1
     assert stream.prbs31_errors(long) == 3
