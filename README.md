@@ -32,11 +32,52 @@ yet. Every row that depends on them stands on the pending list (`signoff/pending
 ## Results
 
 Every row of the locked limits (`signoff/romux.limits.toml`) is listed. The figures come from one run of
-`.ci/run` on a clean clone of commit @COMMIT@ on this machine, which ended `@VERDICT@`. Transistor figures are
+`.ci/run` on a clean clone of commit 385c24b on this machine, which ended ``SIGNOFF OPEN` with every failure on the pending list, in 1639 s of wall time`. Transistor figures are
 from the schematic (no block is drawn yet), model figures from the link model built on schematic block runs
 of the same corner, and logic figures from the RTL in Icarus. Rows marked stretch gate nothing.
 
-@RESULTS@
+| Row | Limit | tt | ss | ss_cold | ff | ff_cold | Source | State |
+|---|---|---|---|---|---|---|---|---|
+| prbs_typical | at most 0 | 0 |  |  |  |  | schematic | met |
+| prbs_bits_typical | at least 127 | 127 |  |  |  |  | schematic | met |
+| prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | schematic | met |
+| eye_height | at least 150 mV | 350.12 | 307.21 | 302.80 | 378.78 | 381.80 | schematic | met |
+| eye_height_stretch | at least 200 mV | 350.12 | 307.21 | 302.80 | 378.78 | 381.80 | schematic | stretch |
+| eye_width_stretch | at least 0.6 UI | 0.844 | 0.781 | 0.766 | 0.891 | 0.891 | schematic | stretch |
+| energy | at most 28 pJ/bit | 20.31 |  |  |  |  | schematic | met |
+| model_agreement | at most 15 % | 3.26 | 6.76 | 9.74 | 2.13 | 1.95 | schematic and model | met |
+| fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| fullrate_overspeed | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | stretch |
+| deemph_zero | at most 0.1 dB | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | schematic | met |
+| deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.87 | schematic | met |
+| deemph_step | at most 1 dB | 0.91 | 0.90 | 0.91 | 0.92 | 0.92 | schematic | met |
+| z_cal_up | 45 to 55 ohm | 47.62 to 51.06 | 47.42 to 50.85 | 46.93 to 50.45 | 47.58 to 50.85 | 47.51 to 50.92 | schematic | met |
+| z_cal_down | 45 to 55 ohm | 49.36 | 49.06 | 49.21 | 49.13 to 49.67 | 49.64 to 50.15 | schematic | met |
+| z_raw_up | reported (ohm) | 50.03 | 57.04 | 55.08 | 45.18 | 43.18 | schematic | stretch |
+| z_raw_down | reported (ohm) | 50.36 | 60.60 | 52.71 | 46.75 | 41.76 | schematic | stretch |
+| comparator_offset | -15 to 15 mV, 3 sigma of 30 samples | -7.55 to 3.95 | -6.91 to 4.56 | -6.01 to 4.26 | -9.21 to 3.56 | -8.35 to 3.17 | schematic | met |
+| idle_current | at most 150 uA | not yet built |  |  |  |  |  | pending |
+| model_eye_height | at least 150 mV | 322.53 | 295.36 | 299.27 | 347.64 | 350.71 | model | met |
+| model_ber | at most -12 | -586 | -454 | -477 | -584 | -560 | model | met |
+| model_noise | at least 2 mV | 2 | 2 | 2 | 2 | 2 | model | met |
+| model_jitter | at least 4 ps | 4 | 4 | 4 | 4 | 4 | model | met |
+| model_bits | at least 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | model | met |
+| logic_bench | at most 0 | 0 (one run) |  |  |  |  | RTL | met |
+| logic_cal_fail_case | at least 1 | 2 (one run) |  |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 (one run) |  |  |  |  | RTL | met |
+| wake | at most 16 | 13 (one run) |  |  |  |  | RTL | met |
+| wake_codes | at most 0 | 0 (one run) |  |  |  |  | RTL | met |
+| flow_routing | at most 0 | not yet built |  |  |  |  |  | pending |
+| flow_setup_slow | at least 0 ns | not yet built |  |  |  |  |  | pending |
+| flow_hold_slow | at least 0 ns | not yet built |  |  |  |  |  | pending |
+| flow_setup_fast | at least 0 ns | not yet built |  |  |  |  |  | pending |
+| flow_hold_fast | at least 0 ns | not yet built |  |  |  |  |  | pending |
+| flow_derate | at least 5 % | not yet built |  |  |  |  |  | pending |
+
+The logic rows come from one run of the logic bench, which has no transistor corner of its own but closes
+its loops around the replica curves, wake latency and link of every locked corner. The lane's codes and
+model figures at each corner are in the lane and model sections below.
 
 ## Blocks
 
@@ -51,7 +92,7 @@ of the same corner, and logic figures from the RTL in Icarus. Rows marked stretc
 
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
 clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench and its power from a hand
-run of the stage, the driver impedances from the model's block runs at mid code, and the impedance_cal
+run of the stage, the driver impedances from the zcal bench at mid code, and the impedance_cal
 currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The CML swing, duty
 and gating hold at all five corners in the clock_input deck (1035 mVppd and 48.1 to 50.6% at worst).
 
@@ -84,11 +125,11 @@ differential input.
 
 | Figure (schematic) | Value | Run |
 |---|---|---|
-| calibrated pull-up, each side, offset +15 and -15 mV | @ZUP@ | zcal bench, CI run, every corner |
-| calibrated pull-down, each side | @ZDOWN@ | same |
-| untrimmed at code 32, pull-up and pull-down | @ZRAW@ | same |
+| calibrated pull-up, each side, offset +15 and -15 mV | 46.93 to 51.06 ohm | zcal bench, CI run, every corner |
+| calibrated pull-down, each side | 49.06 to 50.15 ohm | same |
+| untrimmed at code 32, pull-up and pull-down | 43.18 to 57.04 ohm and 41.76 to 60.60 ohm | same |
 | largest driver step over the codes that calibration reaches | 1.21% (ff, ff_cold) | `signoff sim signoff/romux.toml zcal --corner X`, every corner |
-| comparator offset, mean and 3 sigma, 30 samples | @OFFSET@ | comparator bench, CI run, every corner |
+| comparator offset, mean and 3 sigma, 30 samples | -9.21 to 4.56 mV | comparator bench, CI run, every corner |
 | replica copies, replica against driver, divider, 3 sigma at tt | 1.79%, 1.44%, 0.50% | `make replica-mismatch` (doc/replica_mismatch.rst) |
 
 The impedance budget below is per side against the specification's 10%. The code step line uses the
@@ -99,13 +140,13 @@ at the high-impedance end of its range, and the replica lines are backed by the 
 |---|---|---|---|
 | code step (a successive approximation truncates by up to one step) | 1.5% | 1.5% | 1.21% at most over the reached codes |
 | pull-up code error inherited | | 1.5% | |
-| comparator offset, 15 mV at 1.71 mV/ohm (250 ohm bridge at 1.71 V) | 3.5% | cancels | offset within @OFFSETMAX@ mV |
+| comparator offset, 15 mV at 1.71 mV/ohm (250 ohm bridge at 1.71 V) | 3.5% | cancels | offset within 9.3 mV |
 | divider ratio, doubled by the bridge | 1.0% | cancels | 0.50% at 3 sigma |
 | replica copies against each other | | 2.1% | 1.79% at 3 sigma |
 | replica against driver (bias point and mismatch) | 2.5% | 2.5% | mismatch part 1.44% at 3 sigma |
 | rext | 0.1% | 0.1% | |
 | drift between background updates | 1.0% | 1.0% | one code step per update |
-| total, against 10% | 9.6% | 8.7% | zcal rows: @ZSPREAD@ |
+| total, against 10% | 9.6% | 8.7% | zcal rows: pull-up 46.9 to 51.1 ohm, pull-down 49.1 to 50.2 ohm |
 
 With the codes held, the pull-down would drift to 42.7 ohm at ss and -40 C and to 56.6 ohm at ss_cold and
 85 C (zcal bench), so the background calibration is what holds the impedance over temperature. In the
@@ -137,7 +178,18 @@ the replica curves of its corner, so the model runs at the codes the logic would
 `make model BITS=1000000 CORNER=x` prints the error-rate estimate with the noise and jitter it assumes, the
 eye and the code it picked.
 
-@MODEL@
+| Corner | Eye (mV) | log10 BER estimate | Code picked | Impedance codes (ohm) | Pad (fF) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 322.53 | -585.6 | 27 (9.67 dB) | 33 and 33 (49.5, 49.8) | 542 | 89 |
+| ss | 295.36 | -454.2 | 28 (10.33 dB) | 48 and 55 (49.1, 49.1) | 451 | 69 |
+| ss_cold | 299.27 | -477.5 | 28 (10.32 dB) | 45 and 39 (48.6, 49.2) | 490 | 69 |
+| ff | 347.64 | -584.4 | 27 (9.68 dB) | 24 and 26 (49.2, 49.7) | 562 | 81 |
+| ff_cold | 350.71 | -559.8 | 27 (9.68 dB) | 20 and 16 (49.2, 49.6) | 598 | 91 |
+
+The table comes from the model bench of the CI run named in Results: the model over 1,000,000 bits of
+PRBS31 after a 64-bit preamble, at 2 mV rms of noise and 4 ps rms of jitter, built on schematic block runs
+of each corner. The pad capacitance is the effective value at 1.244 GHz, which includes the driver's own
+units and trim legs as well as pad_esd. The CPU column includes the replica sweep and the block runs.
 
 ## Logic
 
@@ -219,7 +271,22 @@ run of the clock path, and the link model's far-end checker. Every clock-crossin
 random resolution window of 100 ps, from a fixed seed. Every case checks at each read that the FIFO held two
 or three words and that the word read was not written inside the capture window.
 
-@LOGIC@
+| Case | What it checks | Result |
+|---|---|---|
+| calibration_tt, _ss, _ss_cold, _ff, _ff_cold | codes equal the reference search, impedance within 10%, data correct | codes 33/33, 48/55, 45/39, 24/26, 20/16, at most 2.7% from 50 ohm |
+| rext_open, rext_shorted | flagged, codes held, outputs off, then recalibration after rext is mended | both flagged with codes held, recalibration passes |
+| end_step_low, end_step_high | target in the first or last step, which must pass | codes 0/0 and 62/62, passed |
+| temperature_drift | -40 to 85 C over 16384 word clocks, then 4096 more | at most 2.0% from 50 ohm, 16 code moves, ends equal to a fresh calibration at 85 C |
+| steady, steady_offset (+15 mV) | 8192 word clocks at 27 C | 0 code changes in 128 background comparisons, replicas on 12.5% of the time |
+| deemph_write | codes 24, 26, 31 and 18 written in data mode, far-end checker on every bit | 0 errors in 20704 bits |
+| idle_write_pointer | idle entered at all eight write-pointer values, codes and data after each wake | 8 of 8, wake in 11 word clocks, 0 codes changed |
+| phase_sweep | 24 clk_par phases, fine steps around edge coincidence, random code writes | 2748 random resolutions, no mixed bundle, wake in 13 word clocks |
+| wake_patterns | PRBS7, then idle and wake into PRBS31, then into PRBS7, each stream checked bit by bit | 0 PRBS errors, wake in 10 word clocks, 0 codes changed |
+| reset | every output bit during and after reset, clk_par stopped | 0 bits X or Z |
+
+These results come from the logic bench of the CI run named in Results (RTL in Icarus, stand-ins from
+schematic runs). The planted fault `tests/faults/pull_down_sense.patch` reads the comparator with the
+pull-up sense in the pull-down step, and turns logic_bench into a miss.
 
 ## Lane bench
 
@@ -245,24 +312,40 @@ model's eye on exactly its own 127 bits at the same codes and prints the differe
 Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage and driver over the
 compared bits, divided by the bit rate, and includes the termination current.
 
+The stand-in lane (bench `lane_standin`, `python3 -m romux.lane --standin all`) runs behavioural stand-ins
+(`spice/standin/`) at fixed codes, from bring-up, and no row uses it.
+
 The transient runs with KLU and a maximum step of 9 ps. Against a run at 2.5 ps at tt, the far end moved by
 at most 4.35 mV at the centres of the compared bits and the eye height by 0.75%, while 10 ps moved it by
 5.08 mV (doc/lane_step.rst, `make lane-step`, taken on the lane at fixed codes before it was fed by the
 logic). The pads' ESD diodes are the kit's ESD variants, without the picoohm series resistance of the
 plain diodes that had stopped the lane at ff.
 
-@CPU@
+| Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 33, 33 | 350.12 | 361.53 | 20.31 | 166 | 606 | 2.45 | 3.11 |
+| ss | 28 | 48, 55 | 307.21 | 327.99 | 18.61 | 148 | 576 | 2.32 | 2.92 |
+| ss_cold | 28 | 45, 39 | 302.80 | 332.29 | 17.83 | 157 | 586 | 2.36 | 3.00 |
+| ff | 27 | 24, 26 | 378.78 | 386.85 | 23.94 | 153 | 613 | 2.47 | 3.09 |
+| ff_cold | 27 | 20, 16 | 381.80 | 389.25 | 22.26 | 189 | 673 | 2.71 | 3.48 |
+
+The figures are from the lane bench of the CI run named in Results, on the schematic. The block runs include the clock-path run whose first clk_par edge also sets the data
+source's phase, so the whole bench stays within the budget of 4 CPU s a UI at every corner.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-The eye above is @EYE@
+The eye above is the far end of the lane bench at tt in that CI run (schematic, 127 compared bits, de-emphasis code 27,
+impedance codes 33 and 33), which the lane writes into its run folder.
 
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, with `make crossed` at ff transistors at 1.71 V and
 85 C, and at ss transistors with low R and C and ff transistors with high R and C at both ends of the
 temperature range (`signoff/crossed/romux_crossed.toml`). The results are in doc/crossed_corners.rst.
-@CROSSED@
+Every bench ran to the end at every crossed corner and met every row it prints. The tightest figures were
+a ck duty of 53.5% at ss transistors with low R and C at -40 C (clock_input), a comparator offset of -8.6 mV
+at 3 sigma with ff transistors at 1.71 V and 85 C, and a calibrated pull-up of 46.1 ohm at ss with low R and C
+at -40 C.
 
 ## Running it
 
@@ -286,7 +369,11 @@ corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs pytest, then `signoff r
 
 ## Benchmark
 
-@BENCHMARK@
+The CI run named in Results (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1639 s of wall
+time: 1075 s for the specification's benches at every corner and 529 s for the three planted faults, with
+pytest and the netlists before them. The lane alone ran at 2.32 to 2.71 CPU s a UI, and the whole lane bench,
+with its replica sweep, block runs, model and logic, at 2.92 to 3.48 CPU s a UI (table in Lane bench). These
+are measurements of one run on this machine and gate nothing.
 
 ## Bit order
 
