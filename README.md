@@ -316,9 +316,10 @@ The stand-in lane (bench `lane_standin`, `python3 -m romux.lane --standin all`) 
 (`spice/standin/`) at fixed codes, from bring-up, and no row uses it.
 
 The transient runs with KLU and a maximum step of 9 ps. Against a run at 2.5 ps at tt, the far end moved by
-at most 4.35 mV at the centres of the compared bits and the eye height by 0.75%, while 10 ps moved it by
-5.08 mV (doc/lane_step.rst, `make lane-step`, taken on the lane at fixed codes before it was fed by the
-logic). The pads' ESD diodes are the kit's ESD variants, without the picoohm series resistance of the
+at most 3.70 mV at the centres of the compared bits and the eye height by 1.51%, where 10 ps moved them by
+4.35 mV and 1.70% (doc/lane_step.rst, `make lane-step`). Those runs have every block on transistors and the
+final channel, but take the stand-in lane's fixed codes (26, 32 and 32) and PRBS7 from its first bit
+instead of the logic's codes and data. The pads' ESD diodes are the kit's ESD variants, without the picoohm series resistance of the
 plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
