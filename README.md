@@ -319,8 +319,8 @@ The transient runs with KLU and a maximum step of 9 ps. Against a run at 2.5 ps 
 at most 3.70 mV at the centres of the compared bits and the eye height by 1.51%, where 10 ps moved them by
 4.35 mV and 1.70% (doc/lane_step.rst, `make lane-step`). Those runs have every block on transistors and the
 final channel, but take the stand-in lane's fixed codes (26, 32 and 32) and PRBS7 from its first bit
-instead of the logic's codes and data. The pads' ESD diodes are the kit's ESD variants, without the picoohm series resistance of the
-plain diodes that had stopped the lane at ff.
+instead of the logic's codes and data. The pads' ESD diodes are the kit's ESD variants, without the
+picoohm series resistance of the plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
 |---|---|---|---|---|---|---|---|---|---|
