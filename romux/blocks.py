@@ -1,7 +1,6 @@
 """Block measurements for the link model and the logic bench, from short transistor runs."""
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
