@@ -148,6 +148,11 @@ at the high-impedance end of its range, and the replica lines are backed by the 
 | drift between background updates | 1.0% | 1.0% | one code step per update |
 | total, against 10% | 9.6% | 8.7% | zcal rows: pull-up 46.9 to 51.1 ohm, pull-down 49.1 to 50.2 ohm |
 
+The replicas draw about 6.7 mA at tt while rep_en is high, and the background loop keeps them on 12.5% of
+the time, which is about 1.5 mW against the 0.5 mW that the plan's energy budget gives them. The divider
+draws 37 to 57 uA at all times. impedance_cal is not part of the lane, so its energy row leaves them out;
+at tt they would add about 0.6 pJ/bit to the 20.31 pJ/bit of the lane.
+
 With the codes held, the pull-down would drift to 42.7 ohm at ss and -40 C and to 56.6 ohm at ss_cold and
 85 C (zcal bench), so the background calibration is what holds the impedance over temperature. In the
 logic bench's drift case (-40 to 85 C in data mode) the impedance stays within 2.0% of 50 ohm.
