@@ -277,17 +277,14 @@ def prepare(corner, vdd, temp_c, folder):
     Returns the lane's inputs, the link at the logic's codes, the first clk_par edge and CPU seconds.
     """
     from dv import lane_logic
-    from romux import blocks, calibration, model, zcal
+    from romux import blocks, model
 
     before = cpu_seconds()
-    curves = zcal.sweep_curves(corner, folder / "zcal")
+    curves, up, down = model.calibrated_codes(corner, folder)
     wake = blocks.wake_latency(corner, folder / "wake")
     first_edge = first_parallel_edge(folder / "wake" / "waves.txt", vdd, CLOCK_RELEASE)
 
     # model at the codes of the reference search, for the de-emphasis code
-    up, down, failed = calibration.calibrate(curves, calibration.Comparator(), temp_c)
-    if failed:
-        raise LaneError(f"calibration fails on the replica curves at {corner}")
     link = model.build_link(corner, folder / "model", up, down)
     code, _ = link.sampling()
 

@@ -86,13 +86,19 @@ class RunResult:
     worst_bit: int
 
 
-def bench_codes(corner, folder):
-    """Impedance codes that calibration reaches on the corner's replica curves, with no comparator offset."""
+def calibrated_codes(corner, folder):
+    """The corner's replica curves, and the codes that calibration reaches on them with no comparator offset."""
     curves = zcal.sweep_curves(corner, Path(folder) / "zcal")
     _, temp_c = corners.conditions(corner)
     up, down, failed = calibration.calibrate(curves, calibration.Comparator(), temp_c)
     if failed:
         raise ModelError(f"calibration fails on the replica curves at {corner}")
+    return curves, up, down
+
+
+def bench_codes(corner, folder):
+    """Impedance codes of the model bench: those that calibration reaches at its corner."""
+    _, up, down = calibrated_codes(corner, folder)
     return up, down
 
 
