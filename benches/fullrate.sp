@@ -1,8 +1,10 @@
-fullrate stage alone, PRBS7 at 2.488 Gb/s and at 110 percent
+fullrate stage alone, PRBS7 at 2.488 Gb/s and at an overspeed rate
 
 .include spice/fullrate_stage.spice
 
 .param ui=401.93p tedge=40p tdata={0.45*ui}
+.param overspeed=1.10
+.csparam overspeed={overspeed}
 
 * supplies
 vbench vdd 0 {vdd}
@@ -13,6 +15,9 @@ vclock clock_in 0 pulse({vdd} 0 {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
 vclockb clockb_in 0 pulse(0 {vdd} {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
 xck_drive clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
 xckb_drive clockb_in 0 0 vdd vdd ckb sky130_fd_sc_hd__clkinv_16
+* route from clock_gate to the stage's clock pins
+cwire_ck ck 0 12f
+cwire_ckb ckb 0 12f
 
 * data words change 1 ui plus tdata after the ck edge that raises ck4, about 0.9 ui after ck4 itself at tt
 vsource_d3 source_d3 0 pwl(
@@ -124,7 +129,10 @@ save v(vdd) v(ck) v(main) v(post) v(xdut.timing_1a) v(xdut.timing_1b) v(xdut.dec
 * plain variables carry values across the plots of successive runs
 set first_bit = 8
 set last_bit = 56
-foreach ui_now 401.93e-12 365.39e-12
+let ui_over = 401.93e-12 / overspeed
+set ui_over = "$&ui_over"
+set line_rate = 1
+foreach ui_now 401.93e-12 $ui_over
   destroy all
   alterparam ui = $ui_now
   reset
@@ -134,13 +142,13 @@ foreach ui_now 401.93e-12 365.39e-12
   let half = 0.5 * v(vdd)[0]
   compose expected values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
 
-  * main carries bit n between edges n+5 and n+6, post one ui later
+  * main carries bit n between edges n+5 and n+6, post one ui later, both read late in the bit because the retime clock lags ck
   let errors = 0
   let n = $first_bit
   while n lt $last_bit
-    let index = floor((n + 5.75) * $ui_now / 1e-12)
+    let index = floor((n + 5.9) * $ui_now / 1e-12)
     let bit_main = v(main)[index] gt half
-    let index = floor((n + 6.75) * $ui_now / 1e-12)
+    let index = floor((n + 6.9) * $ui_now / 1e-12)
     let bit_post = v(post)[index] gt half
     if bit_main ne expected[n]
       let errors = errors + 1
@@ -151,7 +159,7 @@ foreach ui_now 401.93e-12 365.39e-12
     let n = n + 1
   end
 
-  if $ui_now gt 400e-12
+  if $line_rate eq 1
     set errors_line = "$&errors"
 
     * crossing times from the count of samples on one side of half supply
@@ -242,6 +250,7 @@ foreach ui_now 401.93e-12 365.39e-12
   else
     set errors_over = "$&errors"
   end
+  set line_rate = 0
 end
 
 echo "errors = $errors_line"

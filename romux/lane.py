@@ -47,10 +47,15 @@ SUPPLIES = {"clock_input": "vdd_clock", "mux16to4": "vdd_mux",
 PROBES = ["v(rxp)", "v(rxn)", "v(clk_par)", "v(drv_en)"] + [f"i(v{supply})" for supply in SUPPLIES.values()]
 
 # divider start states, so that the pre-run and the lane start alike
+# a drawn block's netlist is flat, where the schematic's x1.n becomes x1_n
 INITIAL_STATE = {
-    "fullrate_stage": "v(xfull.xcount_a.slave)=0 v(xfull.xcount_b.slave)={vdd}",
-    "mux16to4": "v(xmux.xdivider1.slaveb)=0 v(xmux.xdivider2.slaveb)=0",
+    "fullrate_stage": {"xcount_a.slave": "0", "xcount_b.slave": "{vdd}"},
+    "mux16to4": {"xdivider1.slaveb": "0", "xdivider2.slaveb": "0"},
 }
+
+# top-level wires between the blocks, estimated until the lane is drawn
+# clock_gate to the full-rate stage's clock pins, about 100 um of met3 each
+TOP_WIRES = {"ck": "12f", "ckb": "12f"}
 
 # estimated loads where the pre-run leaves the driver out
 PRERUN_LOADS = "cmain main 0 25f\ncmainb mainb 0 25f\ncpost post 0 25f\ncpostb postb 0 25f\n"
@@ -63,6 +68,24 @@ class LaneError(Exception):
 def level_file(block, standins):
     folder = "spice/standin" if block in standins else "spice"
     return ROOT / folder / f"{block}.spice"
+
+
+def drawn_blocks():
+    """Blocks whose extracted netlist signoff gives in place of the hand-written level."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return set()
+    try:
+        text = Path(netlist).read_text(errors="replace").lower()
+    except OSError as error:
+        raise LaneError(f"signoff's netlist {netlist} can't be read ({error})") from None
+    return {block for block in BLOCKS if f".subckt {block} " in text}
+
+
+def initial_state(block, instance, drawn):
+    nodes = INITIAL_STATE[block]
+    names = {node: node.replace(".", "_") if drawn else node for node in nodes}
+    return " ".join(f"v({instance}.{names[node]})={value}" for node, value in nodes.items())
 
 
 def bench_clock(vdd):
@@ -160,8 +183,10 @@ def cells_include(standins):
 def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP, codes=None):
     parts = [f"romux lane at {corner}\n", corners.model_lines(corner), cells_include(standins)]
     blocks = BLOCKS if full else {name: BLOCKS[name] for name in ("clock_input", "mux16to4", "fullrate_stage")}
+    drawn = drawn_blocks() - set(standins)
     for block in blocks:
-        parts.append(f".include {level_file(block, standins)}\n")
+        if block not in drawn:
+            parts.append(f".include {level_file(block, standins)}\n")
     if full:
         parts.append(f".include {ROOT / 'build' / 'channel' / 'channel.spice'}\n")
 
@@ -175,7 +200,11 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
     for block, (instance, ports) in blocks.items():
         parts.append(f"{instance} {ports} {SUPPLIES[block]} 0 {block}\n")
         if block in INITIAL_STATE and block not in standins:
-            parts.append(f".ic {INITIAL_STATE[block]}\n")
+            parts.append(f".ic {initial_state(block, instance, block in drawn)}\n")
+
+    parts.append("\n* top-level wires\n")
+    for net, load in TOP_WIRES.items():
+        parts.append(f"cwire_{net} {net} 0 {load}\n")
 
     parts.append("\n* data source\n" + data_flops(words, first_edge, vdd))
 
