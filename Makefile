@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel synth lane cal model test clean lane-step crossed replica-mismatch
+.PHONY: all setup netlist channel synth lane cal model test clean lane-step crossed replica-mismatch overspeed
 
 all: netlist channel synth
 
@@ -69,3 +69,6 @@ crossed: all
 
 replica-mismatch: netlist
 	$(PYTHON) -m romux.replica_mismatch --table doc/replica_mismatch.rst
+
+overspeed: all
+	$(PYTHON) -m romux.overspeed --jobs 4
