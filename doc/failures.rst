@@ -123,6 +123,28 @@ main and mainb skewed
    A retime flop whose qb is an inverter after q gave 63 to 86 ps of skew and a late main at ss_cold. The
    retime flops take each output from its own slave node, with a weak cross-coupled pair between them.
 
+Counter failed first at overspeed
+   At ss_cold the stage was error-free only to 110% of the line rate, and at 115% ck4 ran with a period of
+   five UI, because count_a carried five first-rank inputs and the ck4 buffers inside the counter's loop.
+   Inverter taps on the counter outputs moved the failure to the first rank instead: a tap's rising edge
+   took up to 150 ps into two flop inputs at ss_cold, and a tap on the dff's qb was two gates late. Four
+   shadow flops, copies of the two counter flops in both phases, now carry the first rank and the ck4
+   buffers, so each counter node drives one more flop input and the first rank takes the count with no gate
+   in between (``make overspeed``, schematic).
+
+Isolated ones lost on the shared node at 125%
+   With the counter mended, single ones failed at 125% at ss_cold, because the data flop's q sagged from
+   1.71 to 1.37 V when its pass gate opened onto the shared node and the node crossed half supply only
+   280 ps after the ck edge. The data flops are output flops, whose larger master and slave stages hold
+   the node up.
+
+Retime pair at its limit
+   main to post, one output flop into the next, needed about 320 ps at ss_cold. The q and qb inverters had
+   been sized (5.04 um pull-up) for 35 fF each and weighed on the slave node, while main and post drive
+   about 15 fF. They are now 2.52 and 1.26 um, and the retime flops are clocked one inverter late (from
+   ckb), which centres the capture on the shared node's slow rise. main then changes up to 215 ps after
+   the ck edge at 125%, so the fullrate bench reads main and post at 0.9 UI into each bit instead of 0.75.
+
 driver
 ------
 
