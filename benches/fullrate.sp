@@ -13,8 +13,11 @@ vstage stage_vdd 0 {vdd}
 * clock, edge k of ck rises at k*ui
 vclock clock_in 0 pulse({vdd} 0 {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
 vclockb clockb_in 0 pulse(0 {vdd} {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
-xck_drive clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
-xckb_drive clockb_in 0 0 vdd vdd ckb sky130_fd_sc_hd__clkinv_16
+* two kit inverters a phase, about the strength of clock_gate's output stage
+xck_drive1 clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
+xck_drive2 clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
+xckb_drive1 clockb_in 0 0 vdd vdd ckb sky130_fd_sc_hd__clkinv_16
+xckb_drive2 clockb_in 0 0 vdd vdd ckb sky130_fd_sc_hd__clkinv_16
 * route from clock_gate to the stage's clock pins
 cwire_ck ck 0 12f
 cwire_ckb ckb 0 12f

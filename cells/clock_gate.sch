@@ -346,65 +346,65 @@ C {lab_pin.sym} 1580 2400 0 0 {name=l261 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1620 2370 0 0 {name=l262 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1620 2430 0 0 {name=l263 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2400 0 0 {name=l264 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MPU3 L=0.15 W=8.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MPU3 L=0.15 W=17 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 2640 0 0 {name=l265 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 20 2670 0 0 {name=l266 sig_type=std_logic lab=jp}
 C {lab_pin.sym} 20 2610 0 0 {name=l267 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2640 0 0 {name=l268 sig_type=std_logic lab=vdd}
 T {p 8.5 balances the duty} 40 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2640 0 0 {name=MNU3 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2640 0 0 {name=MNU3 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 2640 0 0 {name=l269 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 340 2610 0 0 {name=l270 sig_type=std_logic lab=jp}
 C {lab_pin.sym} 340 2670 0 0 {name=l271 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2640 0 0 {name=l272 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2640 0 0 {name=MPU4 L=0.15 W=8.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2640 0 0 {name=MPU4 L=0.15 W=17 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2640 0 0 {name=l273 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 660 2670 0 0 {name=l274 sig_type=std_logic lab=jn}
 C {lab_pin.sym} 660 2610 0 0 {name=l275 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 2640 0 0 {name=l276 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2640 0 0 {name=MNU4 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2640 0 0 {name=MNU4 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 2640 0 0 {name=l277 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 980 2610 0 0 {name=l278 sig_type=std_logic lab=jn}
 C {lab_pin.sym} 980 2670 0 0 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2640 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2640 0 0 {name=MPD1 L=0.15 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2640 0 0 {name=MPD1 L=0.15 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2640 0 0 {name=l281 sig_type=std_logic lab=jp}
 C {lab_pin.sym} 1300 2670 0 0 {name=l282 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1300 2610 0 0 {name=l283 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 2640 0 0 {name=l284 sig_type=std_logic lab=vdd}
-T {40 ps edges into 60 ff} 1320 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2640 0 0 {name=MND1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {drawn stage, about 130 fF a phase} 1320 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2640 0 0 {name=MND1 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 2640 0 0 {name=l285 sig_type=std_logic lab=jp}
 C {lab_pin.sym} 1620 2610 0 0 {name=l286 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1620 2670 0 0 {name=l287 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2640 0 0 {name=l288 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPD2 L=0.15 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPD2 L=0.15 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 2880 0 0 {name=l289 sig_type=std_logic lab=jn}
 C {lab_pin.sym} 20 2910 0 0 {name=l290 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 20 2850 0 0 {name=l291 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2880 0 0 {name=l292 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2880 0 0 {name=MND2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2880 0 0 {name=MND2 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 2880 0 0 {name=l293 sig_type=std_logic lab=jn}
 C {lab_pin.sym} 340 2850 0 0 {name=l294 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 340 2910 0 0 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2880 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2880 0 0 {name=MPK1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2880 0 0 {name=MPK1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2880 0 0 {name=l297 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 660 2910 0 0 {name=l298 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 660 2850 0 0 {name=l299 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 2880 0 0 {name=l300 sig_type=std_logic lab=vdd}
 T {pulls the crossings together} 680 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2880 0 0 {name=MNK1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2880 0 0 {name=MNK1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 2880 0 0 {name=l301 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 980 2850 0 0 {name=l302 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 980 2910 0 0 {name=l303 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2880 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2880 0 0 {name=MPK2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2880 0 0 {name=MPK2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2880 0 0 {name=l305 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1300 2910 0 0 {name=l306 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1300 2850 0 0 {name=l307 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 2880 0 0 {name=l308 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2880 0 0 {name=MNK2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2880 0 0 {name=MNK2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 2880 0 0 {name=l309 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1620 2850 0 0 {name=l310 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1620 2910 0 0 {name=l311 sig_type=std_logic lab=vss}

@@ -1,8 +1,12 @@
 .subckt fullrate_stage ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb vdd vss
 
 * divide4
-xcount_a count_bb ck ckb count_a count_ab vdd vss dff
-xcount_b count_a ck ckb count_b count_bb vdd vss dff
+* the loop's inversion is a pair of inverters, because a dff's own qb was too weak for two flop inputs
+xcount_a count_bb ck ckb count_a vdd vss flop
+xcount_b count_a ck ckb count_b vdd vss flop
+xcount_invert1 count_b count_bb vdd vss inv
+xcount_invert2 count_b count_bb vdd vss inv
+xcount_complement count_a count_ab vdd vss inv
 
 * shadow counter
 * four copies of the counter flops, in both phases, carry the first rank and ck4
@@ -55,8 +59,12 @@ xdata_4 d0 ck4 ck4b data_4 data_4b vdd vss output_flop
 * selector and retiming
 xselect data_1 data_2 data_3 data_4 select_1 select_2 select_3 select_4 serial vdd vss selector4
 * the retime flops take ck one inverter late, from ckb, to centre the capture on the shared node's slow rise
-xretime_ck ckb retime_ck vdd vss inv
-xretime_ckb ck retime_ckb vdd vss inv
+xretime_ck1 ckb retime_ck vdd vss inv
+xretime_ck2 ckb retime_ck vdd vss inv
+xretime_ck3 ckb retime_ck vdd vss inv
+xretime_ckb1 ck retime_ckb vdd vss inv
+xretime_ckb2 ck retime_ckb vdd vss inv
+xretime_ckb3 ck retime_ckb vdd vss inv
 xretime_main serial retime_ck retime_ckb main mainb vdd vss output_flop
 xretime_post main retime_ck retime_ckb post postb vdd vss output_flop
 .ends
