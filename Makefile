@@ -8,9 +8,9 @@ SCHEMATICS := $(wildcard cells/*.sch)
 RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel synth lane cal model test clean lane-step crossed replica-mismatch
+.PHONY: all setup netlist channel synth layout lane cal model test clean lane-step crossed replica-mismatch
 
-all: netlist channel synth
+all: netlist channel synth layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -37,6 +37,38 @@ synth: build/synth/romux_logic.json
 build/synth/romux_logic.json: $(RTL)
 	@mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
+
+# full-rate stage, drawn in magic and matched in netgen against the hand-written netlist
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+PYTHON_EXE ?= python3
+STAGE_LEAVES := inv nor2 selector4 output_flop flop inverting_flop dff
+
+layout: build/layout/lvs.out doc/fullrate_stage_layout.png
+
+build/layout/fullrate_stage.gds: layout/fullrate_stage.tcl layout/gates.tcl layout/flops.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/fullrate_stage.tcl < /dev/null > draw.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/draw.log; echo "no layout written, see build/layout/draw.log"; exit 1; }
+
+build/layout/fullrate_stage.spice: build/layout/fullrate_stage.gds layout/extract.tcl
+	rm -f $@ build/layout/fullrate_stage_lvs.spice
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	@test -s $@ -a -s build/layout/fullrate_stage_lvs.spice || { tail -n 20 build/layout/extract.log; exit 1; }
+
+# netgen exits 0 on a mismatch, so the verdict line decides
+build/layout/lvs.out: build/layout/fullrate_stage.spice spice/fullrate_stage.spice $(STAGE_LEAVES:%=build/xschem/%.spice)
+	cat $(STAGE_LEAVES:%=build/xschem/%.spice) spice/fullrate_stage.spice > build/layout/schematic.spice
+	rm -f $@
+	cd build/layout && netgen -batch lvs "fullrate_stage_lvs.spice fullrate_stage" \
+	  "schematic.spice fullrate_stage" $(NETGEN_SETUP) lvs.report > netgen.log 2>&1
+	@grep -q "Final result: Circuits match uniquely" build/layout/lvs.report || \
+	  { grep -i -A3 "mismatch\|do not match\|final result" build/layout/lvs.report | head -n 40; exit 1; }
+	cp build/layout/lvs.report $@
+
+doc/fullrate_stage_layout.png: build/layout/fullrate_stage.gds layout/image.py
+	$(PYTHON_EXE) layout/image.py $< $@
 
 cal:
 	$(PYTHON) -m dv.bench --folder build/logic

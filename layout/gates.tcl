@@ -1,0 +1,263 @@
+namespace eval gates {}
+
+# drawing helpers, coordinates in um from the cell origin
+proc gates::rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc gates::pin {name layer x1 y1 x2 y2 {direction ""}} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    port make
+    if {$direction ne ""} {port class $direction}
+}
+
+# mcon with its li1 and met1 pads, centred at x y
+proc gates::mcon {x y} {
+    gates::rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    gates::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# poly contact with its poly pad, centred at x y
+proc gates::polycontact {x y} {
+    gates::rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    gates::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    gates::rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# empty cell of the leaf's name, rails, wells and taps
+proc gates::start {name width} {
+    variable previous [cellname list self]
+    load $name -silent
+    box values 0 0 0 0
+    select top cell
+    erase *
+    box values -10um -10um [expr {$width + 10}]um 20um
+    erase labels
+    select clear
+
+    gates::rect nwell 0 3.70 $width 7.40
+    gates::rect metal1 0 0 $width 0.48
+    gates::rect metal1 0 6.92 $width 7.40
+
+    gates::rect psubdiff 0.14 0.07 [expr {$width - 0.14}] 0.41
+    gates::rect psubdiffcont 0.26 0.155 [expr {$width - 0.26}] 0.325
+    gates::rect locali 0.18 0.155 [expr {$width - 0.18}] 0.325
+    gates::rect mcon 0.26 0.155 [expr {$width - 0.26}] 0.325
+
+    gates::rect nsubdiff 0.20 6.88 [expr {$width - 0.20}] 7.22
+    gates::rect nsubdiffcont 0.32 6.965 [expr {$width - 0.32}] 7.135
+    gates::rect locali 0.24 6.965 [expr {$width - 0.24}] 7.135
+    gates::rect mcon 0.32 6.965 [expr {$width - 0.32}] 7.135
+}
+
+proc gates::finish {width} {
+    gates::pin vdd metal1 0 6.92 $width 7.40 inout
+    gates::pin vss metal1 0 0 $width 0.48 inout
+    select clear
+    if {$::gates::previous ne "" && $::gates::previous ne "(UNNAMED)"} {
+        load $::gates::previous -silent
+    }
+}
+
+# width 1.38, a (0.23, 3.10), y (1.15, 3.50)
+proc inv {} {
+    gates::start inv 1.38
+
+    # nfet 0.84
+    gates::rect ndiff 0.325 0.70 1.055 1.54
+    gates::rect nfetlvt 0.615 0.70 0.765 1.54
+    gates::rect ndiffc 0.385 0.76 0.555 1.48
+    gates::rect ndiffc 0.825 0.76 0.995 1.48
+
+    # pfet 1.68
+    gates::rect pdiff 0.325 3.88 1.055 5.56
+    gates::rect pfet 0.615 3.88 0.765 5.56
+    gates::rect pdiffc 0.385 3.94 0.555 5.50
+    gates::rect pdiffc 0.825 3.94 0.995 5.50
+
+    # gate
+    gates::rect poly 0.615 0.57 0.765 5.69
+    gates::polycontact 0.25 3.10
+    gates::rect poly 0.25 2.935 0.615 3.265
+
+    # sources to rails
+    gates::rect locali 0.385 0.155 0.555 1.56
+    gates::rect locali 0.385 3.86 0.555 7.135
+
+    # output
+    gates::rect locali 0.825 0.68 0.995 5.58
+    gates::rect locali 0.825 3.415 1.235 3.585
+    gates::mcon 1.15 3.50
+
+    # pins
+    gates::mcon 0.25 3.10
+    gates::pin a metal1 0.07 2.85 0.39 3.35 input
+    gates::pin y metal1 0.99 3.25 1.31 3.75 output
+
+    gates::finish 1.38
+}
+
+# width 2.76, a (0.69, 3.40), b (2.07, 3.15), y (1.15, 2.60)
+proc nor2 {} {
+    gates::start nor2 2.76
+
+    # nfets 0.84, vss a y b vss
+    gates::rect ndiff 0.355 0.70 1.525 1.54
+    gates::rect nfetlvt 0.645 0.70 0.795 1.54
+    gates::rect nfetlvt 1.085 0.70 1.235 1.54
+    foreach x {0.415 0.855 1.295} {
+        gates::rect ndiffc $x 0.76 [expr {$x + 0.17}] 1.48
+    }
+    gates::rect locali 0.415 0.155 0.585 1.56
+    gates::rect locali 1.295 0.155 1.465 1.56
+
+    # pfets 3.36 as two fingers of 1.68, vdd a stack b y b stack a vdd
+    gates::rect pdiff 0.355 3.88 2.405 5.56
+    foreach x {0.645 1.085 1.525 1.965} {
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 5.56
+    }
+    foreach x {0.415 0.855 1.295 1.735 2.175} {
+        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 5.50
+    }
+    gates::rect locali 0.415 3.86 0.585 7.135
+    gates::rect locali 2.175 3.86 2.345 7.135
+
+    # stack nodes joined above the pfets
+    gates::rect locali 0.855 3.86 1.025 5.92
+    gates::rect locali 1.735 3.86 1.905 5.92
+    gates::rect locali 0.855 5.75 1.905 5.92
+
+    # gate a, both outer pfet fingers joined above the stack strap
+    gates::rect poly 0.645 0.57 0.795 6.05
+    gates::rect poly 1.965 3.75 2.115 6.05
+    gates::rect poly 0.645 5.90 2.115 6.05
+    gates::polycontact 0.72 3.40
+    gates::mcon 0.72 3.40
+
+    # gate b
+    gates::rect poly 1.085 0.57 1.235 5.69
+    gates::rect poly 1.525 2.985 1.675 5.69
+    gates::rect poly 1.085 2.985 2.07 3.315
+    gates::polycontact 2.07 3.15
+    gates::mcon 2.07 3.15
+
+    # output, nfet drain up to the middle pfet contact
+    gates::rect locali 0.855 0.68 1.025 2.75
+    gates::rect locali 0.855 2.45 1.465 2.75
+    gates::rect locali 1.295 2.45 1.465 5.58
+    gates::mcon 1.15 2.60
+
+    # pins
+    gates::pin a metal1 0.53 3.15 0.85 3.65 input
+    gates::pin b metal1 1.91 2.90 2.23 3.40 input
+    gates::pin y metal1 0.99 2.35 1.31 2.85 output
+
+    gates::finish 2.76
+}
+
+# width 7.82, s1 (0.69, 2.75), d1 (1.61, 4.40), y (2.07, 4.40), d2 (2.53, 4.40), s2 (3.45, 2.75), s3 (4.37, 2.75), d3 (5.29, 4.40), d4 (6.21, 4.40), s4 (7.13, 2.75)
+proc selector4 {} {
+    gates::start selector4 7.82
+
+    # nfets, vss s1 s1b | d1 s1 y s2 d2 | s2b s2 vss s3 s3b | d3 s3 y s4 d4 | s4b s4 vss
+    foreach {left right} {0.255 1.195 1.465 2.675 2.945 4.875 5.145 6.355 6.625 7.565} {
+        gates::rect ndiff $left 0.70 $right 1.54
+    }
+    foreach x {0.555 1.765 2.225 3.435 4.235 5.445 5.905 7.115} {
+        gates::rect nfetlvt $x 0.70 [expr {$x + 0.15}] 1.54
+    }
+    foreach x {0.315 0.965 1.525 1.985 2.445 3.005 3.825 4.645 5.205 5.665 6.125 6.685 7.335} {
+        gates::rect ndiffc $x 0.76 [expr {$x + 0.17}] 1.48
+    }
+    foreach x {0.315 3.825 7.335} {
+        gates::rect locali $x 0.155 [expr {$x + 0.17}] 1.56
+    }
+
+    # pfets, pass 2.1 and inverter 0.84
+    foreach {left right} {0.255 1.195 2.945 4.875 6.625 7.565} {
+        gates::rect pdiff $left 3.88 $right 4.72
+    }
+    foreach {left right} {1.465 2.675 5.145 6.355} {
+        gates::rect pdiff $left 3.88 $right 5.98
+    }
+    foreach x {0.555 3.435 4.235 7.115} {
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 4.72
+    }
+    foreach x {1.765 2.225 5.445 5.905} {
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 5.98
+    }
+    foreach x {0.315 0.965 3.005 3.825 4.645 6.685 7.335} {
+        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 4.66
+    }
+    foreach x {1.525 1.985 2.445 5.205 5.665 6.125} {
+        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 5.92
+    }
+    foreach x {0.315 3.825 7.335} {
+        gates::rect locali $x 3.86 [expr {$x + 0.17}] 7.135
+    }
+
+    # select gates, inverter and pass nfet joined below the middle
+    foreach x {0.555 3.435 4.235 7.115} {
+        gates::rect poly $x 0.57 [expr {$x + 0.15}] 4.85
+    }
+    foreach x {1.765 2.225 5.445 5.905} {
+        gates::rect poly $x 0.57 [expr {$x + 0.15}] 1.765
+    }
+    gates::rect poly 0.555 1.615 1.915 1.765
+    gates::rect poly 2.225 1.615 3.585 1.765
+    gates::rect poly 4.235 1.615 5.595 1.765
+    gates::rect poly 5.905 1.615 7.265 1.765
+    foreach {x pin} {0.63 0.69 3.51 3.45 4.31 4.37 7.19 7.13} {
+        gates::polycontact $x 2.75
+        gates::rect locali [expr {min($x, $pin) - 0.085}] 2.585 [expr {max($x, $pin) + 0.085}] 2.915
+        gates::mcon $pin 2.75
+    }
+
+    # inverse selects, inverter outputs to the pass pfet gates
+    foreach x {0.965 3.005 4.645 6.685} {
+        gates::rect locali $x 0.68 [expr {$x + 0.17}] 4.74
+        gates::polycontact [expr {$x + 0.085}] 3.40
+    }
+    foreach x {1.765 2.225 5.445 5.905} {
+        gates::rect poly $x 3.415 [expr {$x + 0.15}] 6.11
+    }
+    gates::rect poly 0.915 3.415 1.915 3.565
+    gates::rect poly 2.225 3.415 3.225 3.565
+    gates::rect poly 4.595 3.415 5.595 3.565
+    gates::rect poly 5.905 3.415 6.905 3.565
+
+    # data inputs, nfet to pfet, held off the output strips in the middle
+    foreach {x jog} {1.525 -0.20 2.445 0.20 5.205 -0.20 6.125 0.20} {
+        gates::rect locali $x 0.68 [expr {$x + 0.17}] 1.56
+        gates::rect locali $x 3.86 [expr {$x + 0.17}] 6.00
+        set middle [expr {$x + $jog}]
+        gates::rect locali [expr {min($x, $middle)}] 1.39 [expr {max($x, $middle) + 0.17}] 1.56
+        gates::rect locali $middle 1.39 [expr {$middle + 0.17}] 4.03
+        gates::rect locali [expr {min($x, $middle)}] 3.86 [expr {max($x, $middle) + 0.17}] 4.03
+        gates::mcon [expr {$x + 0.085}] 4.40
+    }
+
+    # shared output, one strap above the pfets
+    foreach x {1.985 5.665} {
+        gates::rect locali $x 0.68 [expr {$x + 0.17}] 6.385
+        gates::mcon [expr {$x + 0.085}] 6.30
+    }
+    gates::rect metal1 1.925 6.185 5.895 6.415
+    gates::mcon 2.07 4.40
+
+    # pins
+    gates::pin d1 metal1 1.45 4.15 1.77 4.65 input
+    gates::pin d2 metal1 2.37 4.15 2.69 4.65 input
+    gates::pin d3 metal1 5.13 4.15 5.45 4.65 input
+    gates::pin d4 metal1 6.05 4.15 6.37 4.65 input
+    gates::pin s1 metal1 0.53 2.50 0.85 3.00 input
+    gates::pin s2 metal1 3.29 2.50 3.61 3.00 input
+    gates::pin s3 metal1 4.21 2.50 4.53 3.00 input
+    gates::pin s4 metal1 6.97 2.50 7.29 3.00 input
+    gates::pin y metal1 1.91 4.15 2.23 4.65 output
+
+    gates::finish 7.82
+}
