@@ -42,7 +42,7 @@ build/synth/romux_logic.json: $(RTL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 PYTHON_EXE ?= python3
-STAGE_LEAVES := inv nor2 selector4 output_flop flop inverting_flop dff
+STAGE_LEAVES := inv nor2 selector4 output_flop flop dff
 
 layout: build/layout/lvs.out doc/fullrate_stage_layout.png
 
@@ -57,14 +57,15 @@ build/layout/fullrate_stage.spice: build/layout/fullrate_stage.gds layout/extrac
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1
 	@test -s $@ -a -s build/layout/fullrate_stage_lvs.spice || { tail -n 20 build/layout/extract.log; exit 1; }
 
-# netgen exits 0 on a mismatch, so the verdict line decides
+# netgen exits 0 on a mismatch, so its report decides
 build/layout/lvs.out: build/layout/fullrate_stage.spice spice/fullrate_stage.spice $(STAGE_LEAVES:%=build/xschem/%.spice)
 	cat $(STAGE_LEAVES:%=build/xschem/%.spice) spice/fullrate_stage.spice > build/layout/schematic.spice
 	rm -f $@
 	cd build/layout && netgen -batch lvs "fullrate_stage_lvs.spice fullrate_stage" \
 	  "schematic.spice fullrate_stage" $(NETGEN_SETUP) lvs.report > netgen.log 2>&1
-	@grep -q "Final result: Circuits match uniquely" build/layout/lvs.report || \
-	  { grep -i -A3 "mismatch\|do not match\|final result" build/layout/lvs.report | head -n 40; exit 1; }
+	@grep -q "Final result: Circuits match uniquely" build/layout/lvs.report && \
+	  ! grep -q "property errors" build/layout/lvs.report || \
+	  { grep -i -A3 "mismatch\|do not match\|property errors\|final result" build/layout/lvs.report | head -n 40; exit 1; }
 	cp build/layout/lvs.report $@
 
 doc/fullrate_stage_layout.png: build/layout/fullrate_stage.gds layout/image.py
