@@ -51,6 +51,7 @@ build/layout/fullrate_stage.gds: layout/fullrate_stage.tcl layout/gates.tcl layo
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/fullrate_stage.tcl < /dev/null > draw.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/draw.log; echo "no layout written, see build/layout/draw.log"; exit 1; }
+	@for cell in $(STAGE_LEAVES); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; exit 1; }; done
 
 build/layout/fullrate_stage.spice: build/layout/fullrate_stage.gds layout/extract.tcl
 	rm -f $@ build/layout/fullrate_stage_lvs.spice

@@ -280,4 +280,10 @@ stage::terminal vss metal2 0 0 0.80 $height
 stage::terminal vdd metal2 1.10 0 1.90 $height
 
 gds write fullrate_stage.gds
+
+# each leaf alone, for the benches that place leaves beside the stage
+foreach cell {inv nor2 selector4 output_flop flop dff} {
+    load $cell
+    gds write $cell.gds
+}
 quit -noprompt
