@@ -70,10 +70,6 @@ proc stage::via2 {x y} {
     stage::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc stage::via3 {x y} {
-    stage::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # met2 from a pin to height y, returns the pin's x
 proc stage::drop {instance name y} {
     lassign [stage::pin $instance $name] x ypin
@@ -107,13 +103,6 @@ proc stage::link {first firstpin second secondpin} {
     lassign [stage::pin $second $secondpin] x y
     stage::drop $first $firstpin $y
     stage::via1 $x $y
-}
-
-# met3 to met4 at x y
-proc stage::up {x y} {
-    stage::rect metal3 [expr {$x - 0.37}] [expr {$y - 0.17}] [expr {$x + 0.37}] [expr {$y + 0.17}]
-    stage::via3 $x $y
-    stage::rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
 # leaves
@@ -188,14 +177,12 @@ foreach row {0 1} {
     stage::net [expr {$base($row) + 3.37}] $ckbpins
 }
 
-# rows joined at the middle of the clock span, fed on met4 from the clock side
+# rows joined at the middle of the clock span, where the pair enters from the clock side below
 foreach {name low high x} [list ck [track 0 1] [track 1 1] 25.53 ckb 3.37 [expr {$base(1) + 3.37}] 26.45] {
-    stage::rect metal2 [expr {$x - 0.14}] [expr {$low - 0.20}] [expr {$x + 0.14}] [expr {$high + 0.20}]
+    stage::rect metal2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] [expr {$high + 0.20}]
     stage::via2 $x $low
     stage::via2 $x $high
-    set feed [expr {$x - 0.46}]
-    stage::up $feed $low
-    stage::terminal $name metal4 0 [expr {$low - 0.17}] [expr {$feed + 0.17}] [expr {$low + 0.17}]
+    stage::terminal $name metal2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 0.50
 }
 
 # counter into the shadow flops, shadow flops into the first rank
