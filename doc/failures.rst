@@ -145,6 +145,26 @@ Retime pair at its limit
    ckb), which centres the capture on the shared node's slow rise. main then changes up to 215 ps after
    the ck edge at 125%, so the fullrate bench reads main and post at 0.9 UI into each bit instead of 0.75.
 
+fullrate_stage layout
+---------------------
+
+ck and ckb at minimum spacing
+   The first floorplan ran ck and ckb on neighbouring met3 tracks along two 66 um rows, with the count
+   nets on the next tracks. ck carried 75 fF, 27 fF of it to ckb, and count_a 26 fF, and the first-rank
+   clock-to-Q rose from 87 to 158 ps at tt (extracted). ckb now runs at its pins' height and ck on a track
+   of its own about 2 um below it, in each of two rows of a four-row stage.
+
+Met3 stub under the minimum area
+   A net whose two pins fell in one column got a 0.34 um met3 square (met3.6). Pins in one column are now
+   joined on met2 alone, and every met3 segment is at least 0.74 um long.
+
+Extracted stage misses the line rate at ss and ss_cold
+   On the drawn stage the fullrate bench counts 41 errors at ss and 50 at ss_cold, where the counter
+   divides by five. ck and ckb carry 51 and 52 fF (31 and 34 fF of it inside the flops), ck4 and ck4b 23
+   and 24 fF. With the leaves' own wiring alone the row holds at ss_cold (0 errors, also at 110%), and with
+   every wiring capacitance scaled to 0.6 it holds at the line rate, not at 0.8. Not mended yet, and the
+   row stands on the pending list.
+
 driver
 ------
 

@@ -26,8 +26,9 @@ in the background, takes the de-emphasis code from a register, generates PRBS7 a
 words to mux16to4 through an asynchronous FIFO and a 32:16 gearbox on clk_par. The link model picks the
 de-emphasis code for the channel and stands in for the analog blocks in the logic's testbench.
 
-The OpenROAD flow of the logic, the layout of fullrate_stage, the idle deck and the datasheet are not built
-yet. Every row that depends on them stands on the pending list (`signoff/pending`).
+The OpenROAD flow of the logic, the idle deck and the datasheet are not built yet. The full-rate stage is
+drawn and matches its netlist, but its extracted netlist misses the fullrate row at ss and ss_cold and is not
+yet in the lane. Every row that depends on them stands on the pending list (`signoff/pending`).
 
 ## Results
 
@@ -95,6 +96,71 @@ clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench
 run of the stage, the driver impedances from the zcal bench at mid code, and the impedance_cal
 currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The CML swing, duty
 and gating hold at all five corners in the clock_input deck (1035 mVppd and 48.1 to 50.6% at worst).
+
+## Full-rate stage layout
+
+The full-rate stage is drawn in Magic by `layout/fullrate_stage.tcl`, which sources the leaf procedures
+(`layout/flops.tcl`, `layout/gates.tcl`), places the leaves in four rows and draws every wire on explicit
+tracks. Leaves are 7.40 um tall, abut left to right and are never mirrored, and the rows are 0.28 um apart.
+Each pin leaves on met2, vertically, to a met3 track of a 0.64 um pitch, and two pins in one column are
+joined on met2 alone. met2 straps of 0.80 um at both ends tie the rails of every row to vdd and vss.
+
+![Full-rate stage layout](doc/fullrate_stage_layout.png)
+
+| Row, from the bottom | Cells |
+|---|---|
+| 0 | xcount_a and xcount_b, then the eight first-rank flops in their pairs |
+| 1 | the four shadow flops, then each nor2 and its second-rank flop above the nor's first-rank pair |
+| 2 | the ck4 buffers under the data flops, xretime_ck and xretime_ckb, selector4 centred over the second rank, xretime_main |
+| 3 | the four data flops, and xretime_post above xretime_main |
+
+The clock pair runs along rows 0 and 1, ckb at the height of its pins and ck on a track of its own about
+2 um below, so the pair does not couple at minimum spacing. Both rows are joined on met2 at the middle of
+the clock span, which is also where ck and ckb enter, so the branches to either end are equal. selector4's
+output goes straight into xretime_main's d over 5.5 um of met3.
+
+| Port | Edge | Layer |
+|---|---|---|
+| ck, ckb | bottom (clock side), at the middle of the clock span | met2 |
+| d3, d2, d1, d0, ck4, ck4b | top (mux16to4) | met2 |
+| main, mainb, post, postb | right (driver) | met3 |
+| vdd, vss | straps at the left end, also tied at the right end | met2 |
+
+`make layout` draws the stage and writes `build/layout/fullrate_stage.gds` and each leaf alone, extracts the
+stage flat with capacitance only (`build/layout/fullrate_stage.spice`), runs netgen against
+`spice/fullrate_stage.spice` with the leaves' xschem netlists and fails on any mismatch or size error, and
+writes the picture above. `signoff run signoff/fullrate_stage.toml` checks the stage and every leaf alone
+with Magic's full rules and the kit's KLayout deck, matches them in netgen, and runs the fullrate bench on
+the extracted stage at every corner.
+
+The stage is 54.28 by 30.44 um (1652 um2). Magic DRC, the kit's KLayout DRC and LVS pass for the stage and
+for each leaf. The wiring capacitance below is from that run's extraction of the stage (capacitance only).
+The part inside the leaves is the sum of the pin nets' capacitance in each leaf extracted alone, and the
+routing is the rest. The estimates are the wire loads that the stage's netlist carried before it was drawn.
+
+| Net | Extracted (fF) | Inside the leaves (fF) | Routing (fF) | Estimate (fF) |
+|---|---|---|---|---|
+| ck | 50.7 | 31.4 | 19.3 | 12 |
+| ckb | 51.6 | 34.0 | 17.6 | 12 |
+| serial | 3.5 | 2.4 | 1.2 | 2 |
+| count_a | 6.0 | 3.5 | 2.4 | 5 |
+| count_ab | 3.8 | 1.4 | 2.4 | |
+| count_b | 5.5 | 2.8 | 2.7 | 4 |
+| count_bb | 6.6 | 2.1 | 4.5 | 1 |
+| shadow_a | 8.9 | 3.6 | 5.4 | |
+| shadow_an | 11.3 | 3.6 | 7.7 | |
+| shadow_b | 10.6 | 2.9 | 7.7 | |
+| shadow_bn | 13.3 | 2.9 | 10.4 | |
+| ck4 | 23.3 | 12.0 | 11.3 | 4 |
+| ck4b | 24.0 | 12.0 | 12.0 | 4 |
+
+On the extracted stage the fullrate bench counts 0 errors at tt, ff and ff_cold, 41 at ss and 50 at
+ss_cold, where the counter divides by five, and the first-rank clock-to-Q is 147 ps at tt against 83 ps
+on the schematic. The bench's driver_inverter loads are not drawn and stay schematic. The leaves' own
+wiring alone keeps ss_cold at 0 errors, and the line rate holds at ss_cold with all wiring capacitance
+scaled to 0.6, not at 0.8. The planted layout fault `tests/faults/selector_node_detour.patch` takes serial
+out to the left end of the stage, which raises its capacitance from 3.55 to 7.99 fF and still matches in
+LVS. It gets its `[[fault]]` entry once the row passes on the extracted stage.
 
 ## Impedance calibration
 
@@ -371,7 +437,7 @@ make setup test
 the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
 corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs pytest, then `signoff run` on every configuration in
 `signoff/`. Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
-`make replica-mismatch`, `make lane-step` and `make crossed` (recorded sweeps outside CI).
+`make layout` (the full-rate stage in Magic and netgen), `make replica-mismatch`, `make lane-step` and `make crossed` (recorded sweeps outside CI).
 
 ## Benchmark
 
@@ -422,6 +488,7 @@ No compliance with a standard is claimed.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, netlisted by `make netlist` into `build/xschem/` |
+| `layout/` | the full-rate stage in Magic Tcl with its leaves, the extraction script and the layout picture |
 | `spice/` | hand-written SPICE levels above the leaf cells, one block a file, and behavioural stand-ins for the debug lane |
 | `benches/` | ngspice decks for signoff and for block development |
 | `channel/` | the channel's RLGC table |
