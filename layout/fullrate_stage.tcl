@@ -159,7 +159,7 @@ proc track {row k} {
     return [expr {7.68 * $row + 0.32 + 0.64 * $k}]
 }
 
-# ckb runs at its pins' height and ck two tracks lower, so the pair does not couple at minimum spacing
+# ckb runs at its pins' height and ck on a track of its own about 2 um below, so the pair does not couple at minimum spacing
 set clocked(0) {xcount_a xcount_b xfirst_1a xfirst_1b xfirst_2a xfirst_2b xfirst_3a xfirst_3b xfirst_4a xfirst_4b}
 set clocked(1) {xshadow_bn xshadow_b xshadow_a xshadow_an xsecond_1 xsecond_2 xsecond_3 xsecond_4}
 foreach row {0 1} {
