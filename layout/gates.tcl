@@ -99,3 +99,61 @@ proc inv {} {
 
     gates::finish 1.38
 }
+
+# width 2.76, a (0.69, 3.40), b (2.07, 3.15), y (1.15, 2.60)
+proc nor2 {} {
+    gates::start nor2 2.76
+
+    # nfets 0.84, vss a y b vss
+    gates::rect ndiff 0.355 0.70 1.525 1.54
+    gates::rect nfetlvt 0.645 0.70 0.795 1.54
+    gates::rect nfetlvt 1.085 0.70 1.235 1.54
+    foreach x {0.415 0.855 1.295} {
+        gates::rect ndiffc $x 0.76 [expr {$x + 0.17}] 1.48
+    }
+    gates::rect locali 0.415 0.155 0.585 1.56
+    gates::rect locali 1.295 0.155 1.465 1.56
+
+    # pfets 3.36 as two fingers of 1.68, vdd a stack b y b stack a vdd
+    gates::rect pdiff 0.355 3.88 2.405 5.56
+    foreach x {0.645 1.085 1.525 1.965} {
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 5.56
+    }
+    foreach x {0.415 0.855 1.295 1.735 2.175} {
+        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 5.50
+    }
+    gates::rect locali 0.415 3.86 0.585 7.135
+    gates::rect locali 2.175 3.86 2.345 7.135
+
+    # stack nodes joined above the pfets
+    gates::rect locali 0.855 3.86 1.025 5.92
+    gates::rect locali 1.735 3.86 1.905 5.92
+    gates::rect locali 0.855 5.75 1.905 5.92
+
+    # gate a, both outer pfet fingers joined above the stack strap
+    gates::rect poly 0.645 0.57 0.795 6.05
+    gates::rect poly 1.965 3.75 2.115 6.05
+    gates::rect poly 0.645 5.90 2.115 6.05
+    gates::polycontact 0.72 3.40
+    gates::mcon 0.72 3.40
+
+    # gate b
+    gates::rect poly 1.085 0.57 1.235 5.69
+    gates::rect poly 1.525 2.985 1.675 5.69
+    gates::rect poly 1.085 2.985 2.07 3.315
+    gates::polycontact 2.07 3.15
+    gates::mcon 2.07 3.15
+
+    # output, nfet drain up to the middle pfet contact
+    gates::rect locali 0.855 0.68 1.025 2.75
+    gates::rect locali 0.855 2.45 1.465 2.75
+    gates::rect locali 1.295 2.45 1.465 5.58
+    gates::mcon 1.15 2.60
+
+    # pins
+    gates::pin a metal1 0.53 3.15 0.85 3.65 input
+    gates::pin b metal1 1.91 2.90 2.23 3.40 input
+    gates::pin y metal1 0.99 2.35 1.31 2.85 output
+
+    gates::finish 2.76
+}
