@@ -157,3 +157,107 @@ proc nor2 {} {
 
     gates::finish 2.76
 }
+
+# width 7.82, s1 (0.69, 2.75), d1 (1.61, 4.40), y (2.07, 4.40), d2 (2.53, 4.40), s2 (3.45, 2.75), s3 (4.37, 2.75), d3 (5.29, 4.40), d4 (6.21, 4.40), s4 (7.13, 2.75)
+proc selector4 {} {
+    gates::start selector4 7.82
+
+    # nfets, vss s1 s1b | d1 s1 y s2 d2 | s2b s2 vss s3 s3b | d3 s3 y s4 d4 | s4b s4 vss
+    foreach {left right} {0.255 1.195 1.465 2.675 2.945 4.875 5.145 6.355 6.625 7.565} {
+        gates::rect ndiff $left 0.70 $right 1.54
+    }
+    foreach x {0.555 1.765 2.225 3.435 4.235 5.445 5.905 7.115} {
+        gates::rect nfetlvt $x 0.70 [expr {$x + 0.15}] 1.54
+    }
+    foreach x {0.315 0.965 1.525 1.985 2.445 3.005 3.825 4.645 5.205 5.665 6.125 6.685 7.335} {
+        gates::rect ndiffc $x 0.76 [expr {$x + 0.17}] 1.48
+    }
+    foreach x {0.315 3.825 7.335} {
+        gates::rect locali $x 0.155 [expr {$x + 0.17}] 1.56
+    }
+
+    # pfets, pass 2.1 and inverter 0.84
+    foreach {left right} {0.255 1.195 2.945 4.875 6.625 7.565} {
+        gates::rect pdiff $left 3.88 $right 4.72
+    }
+    foreach {left right} {1.465 2.675 5.145 6.355} {
+        gates::rect pdiff $left 3.88 $right 5.98
+    }
+    foreach x {0.555 3.435 4.235 7.115} {
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 4.72
+    }
+    foreach x {1.765 2.225 5.445 5.905} {
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 5.98
+    }
+    foreach x {0.315 0.965 3.005 3.825 4.645 6.685 7.335} {
+        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 4.66
+    }
+    foreach x {1.525 1.985 2.445 5.205 5.665 6.125} {
+        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 5.92
+    }
+    foreach x {0.315 3.825 7.335} {
+        gates::rect locali $x 3.86 [expr {$x + 0.17}] 7.135
+    }
+
+    # select gates, inverter and pass nfet joined below the middle
+    foreach x {0.555 3.435 4.235 7.115} {
+        gates::rect poly $x 0.57 [expr {$x + 0.15}] 4.85
+    }
+    foreach x {1.765 2.225 5.445 5.905} {
+        gates::rect poly $x 0.57 [expr {$x + 0.15}] 1.765
+    }
+    gates::rect poly 0.555 1.615 1.915 1.765
+    gates::rect poly 2.225 1.615 3.585 1.765
+    gates::rect poly 4.235 1.615 5.595 1.765
+    gates::rect poly 5.905 1.615 7.265 1.765
+    foreach {x pin} {0.63 0.69 3.51 3.45 4.31 4.37 7.19 7.13} {
+        gates::polycontact $x 2.75
+        gates::rect locali [expr {min($x, $pin) - 0.085}] 2.585 [expr {max($x, $pin) + 0.085}] 2.915
+        gates::mcon $pin 2.75
+    }
+
+    # inverse selects, inverter outputs to the pass pfet gates
+    foreach x {0.965 3.005 4.645 6.685} {
+        gates::rect locali $x 0.68 [expr {$x + 0.17}] 4.74
+        gates::polycontact [expr {$x + 0.085}] 3.40
+    }
+    foreach x {1.765 2.225 5.445 5.905} {
+        gates::rect poly $x 3.415 [expr {$x + 0.15}] 6.11
+    }
+    gates::rect poly 0.915 3.415 1.915 3.565
+    gates::rect poly 2.225 3.415 3.225 3.565
+    gates::rect poly 4.595 3.415 5.595 3.565
+    gates::rect poly 5.905 3.415 6.905 3.565
+
+    # data inputs, nfet to pfet, held off the output strips in the middle
+    foreach {x jog} {1.525 -0.20 2.445 0.20 5.205 -0.20 6.125 0.20} {
+        gates::rect locali $x 0.68 [expr {$x + 0.17}] 1.56
+        gates::rect locali $x 3.86 [expr {$x + 0.17}] 6.00
+        set middle [expr {$x + $jog}]
+        gates::rect locali [expr {min($x, $middle)}] 1.39 [expr {max($x, $middle) + 0.17}] 1.56
+        gates::rect locali $middle 1.39 [expr {$middle + 0.17}] 4.03
+        gates::rect locali [expr {min($x, $middle)}] 3.86 [expr {max($x, $middle) + 0.17}] 4.03
+        gates::mcon [expr {$x + 0.085}] 4.40
+    }
+
+    # shared output, one strap above the pfets
+    foreach x {1.985 5.665} {
+        gates::rect locali $x 0.68 [expr {$x + 0.17}] 6.385
+        gates::mcon [expr {$x + 0.085}] 6.30
+    }
+    gates::rect metal1 1.925 6.185 5.895 6.415
+    gates::mcon 2.07 4.40
+
+    # pins
+    gates::pin d1 metal1 1.45 4.15 1.77 4.65 input
+    gates::pin d2 metal1 2.37 4.15 2.69 4.65 input
+    gates::pin d3 metal1 5.13 4.15 5.45 4.65 input
+    gates::pin d4 metal1 6.05 4.15 6.37 4.65 input
+    gates::pin s1 metal1 0.53 2.50 0.85 3.00 input
+    gates::pin s2 metal1 3.29 2.50 3.61 3.00 input
+    gates::pin s3 metal1 4.21 2.50 4.53 3.00 input
+    gates::pin s4 metal1 6.97 2.50 7.29 3.00 input
+    gates::pin y metal1 1.91 4.15 2.23 4.65 output
+
+    gates::finish 7.82
+}
