@@ -261,3 +261,171 @@ proc selector4 {} {
 
     gates::finish 7.82
 }
+
+# width 9.20, ckb (0.23, 3.00), ck (0.69, 4.10), d (1.15, 3.30), q (6.67, 4.40), qb (8.97, 4.40)
+proc output_flop {} {
+    gates::start output_flop 9.20
+
+    # nfets, top edge at 1.96: d ckb master ck mnhold masterb vss master masterb ck slave ckb snhold slaveb vss slave slaveb
+    gates::rect ndiff 1.005 1.12 1.705 1.96
+    gates::rect ndiff 1.455 1.54 2.825 1.96
+    gates::rect ndiff 2.52 0.70 3.76 1.96
+    gates::rect ndiff 3.48 1.54 4.96 1.96
+    gates::rect ndiff 4.545 0.70 5.41 1.96
+    foreach {left right bottom} {
+        1.305 1.455 1.12  1.78 1.93 1.54  2.295 2.445 1.54  2.825 2.975 0.70
+        3.33 3.48 0.70  3.835 3.985 1.54  4.32 4.47 1.54  4.96 5.11 0.70
+    } {
+        gates::rect nfetlvt $left $bottom $right 1.96
+    }
+
+    # pfets, bottom edge at 3.88, same order with vdd
+    gates::rect pdiff 1.005 3.88 1.705 4.72
+    gates::rect pdiff 1.455 3.88 2.825 4.30
+    gates::rect pdiff 2.52 3.88 3.255 6.40
+    gates::rect pdiff 2.975 3.88 3.76 5.14
+    gates::rect pdiff 3.48 3.88 4.96 4.30
+    gates::rect pdiff 4.545 3.88 5.41 6.40
+    foreach {left right top} {
+        1.305 1.455 4.72  1.78 1.93 4.30  2.295 2.445 4.30  2.825 2.975 6.40
+        3.33 3.48 5.14  3.835 3.985 4.30  4.32 4.47 4.30  4.96 5.11 6.40
+    } {
+        gates::rect pfet $left 3.88 $right $top
+    }
+
+    # output stage: q slave vss slave q qb vss q qb slaveb vss slaveb qb
+    gates::rect ndiff 5.68 0.70 6.87 1.96
+    gates::rect ndiff 6.59 1.54 7.98 1.96
+    gates::rect ndiff 7.70 0.70 8.89 1.96
+    gates::rect pdiff 5.68 3.88 6.87 6.40
+    gates::rect pdiff 6.59 3.88 7.98 4.72
+    gates::rect pdiff 7.70 3.88 8.89 6.40
+    foreach x {5.98 6.44 7.98 8.44} {
+        gates::rect nfetlvt $x 0.70 [expr {$x + 0.15}] 1.96
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 6.40
+    }
+    foreach x {6.945 7.475} {
+        gates::rect nfetlvt $x 1.54 [expr {$x + 0.15}] 1.96
+        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 4.72
+    }
+
+    # diffusion contacts
+    foreach {x nbottom ntop pbottom ptop} {
+        1.065 1.18 1.90 3.94 4.66  1.525 1.60 1.90 3.94 4.24  2.585 0.76 1.90 3.94 6.34
+        3.045 0.76 1.90 3.94 6.34  3.55 0.76 1.90 3.94 5.08  4.72 0.76 1.90 3.94 6.34
+        5.18 0.76 1.90 3.94 6.34  5.74 0.76 1.90 3.94 6.34  6.20 0.76 1.90 3.94 6.34
+        6.66 0.76 1.90 3.94 6.34  7.20 1.60 1.90 4.02 4.66  7.74 0.76 1.90 3.94 6.34
+        8.20 0.76 1.82 3.94 6.34  8.66 0.76 1.90 3.94 6.34
+    } {
+        gates::rect ndiffc $x $nbottom [expr {$x + 0.17}] $ntop
+        gates::rect pdiffc $x $pbottom [expr {$x + 0.17}] $ptop
+    }
+
+    # rails
+    foreach {x ntop pbottom} {2.585 1.98 3.86 4.72 1.98 3.86 6.20 1.98 3.86 7.20 1.98 3.94 8.20 1.90 3.86} {
+        gates::rect locali $x 0.155 [expr {$x + 0.17}] $ntop
+        gates::rect locali $x $pbottom [expr {$x + 0.17}] 7.135
+    }
+
+    # storage and data strips, nfet to pfet
+    foreach {x nbottom ptop} {
+        1.065 1.10 4.74  1.525 1.52 4.32  3.045 0.68 6.42  3.55 0.68 5.16
+        5.18 0.68 6.42  5.74 0.68 6.42  6.66 0.68 6.42  7.74 0.68 6.42
+        8.66 0.68 6.42
+    } {
+        gates::rect locali $x $nbottom [expr {$x + 0.17}] $ptop
+    }
+
+    # gates that run from nfet to pfet
+    foreach {left bottom top} {
+        2.295 1.41 4.43  2.825 0.57 6.53  4.32 1.41 4.43  4.96 0.57 6.53
+        5.98 0.57 6.53  6.44 0.57 6.53  6.945 1.41 4.85  7.475 1.41 4.85
+        7.98 0.57 6.53  8.44 0.57 6.53
+    } {
+        gates::rect poly $left $bottom [expr {$left + 0.15}] $top
+    }
+
+    # master latch: inverter input and feedback gate
+    gates::polycontact 2.79 2.995
+    gates::rect locali 1.525 2.91 2.875 3.08
+    gates::polycontact 2.37 3.535
+    gates::rect locali 2.205 3.45 3.215 3.62
+
+    # slave latch, output inverter inputs on bridges over their rails
+    gates::polycontact 4.925 2.995
+    gates::rect locali 3.55 2.91 5.01 3.08
+    gates::polycontact 4.395 3.535
+    gates::rect locali 4.23 3.45 5.35 3.62
+    gates::rect poly 5.98 2.83 6.59 3.16
+    gates::polycontact 6.165 2.995
+    gates::rect poly 7.98 2.07 8.59 2.40
+    gates::polycontact 8.285 2.235
+    gates::rect locali 8.12 2.15 8.45 2.32
+
+    # output keeper, q and qb crossed over the middle rail
+    gates::polycontact 7.44 2.995
+    gates::rect locali 6.66 2.91 7.525 3.08
+    gates::polycontact 7.13 3.535
+    gates::rect locali 5.74 3.45 6.83 3.62
+    gates::rect locali 7.045 3.45 8.83 3.62
+
+    # master clocks: both input gates out to the margin, feedback gates offset into the hold node
+    gates::rect poly 1.305 0.99 1.455 2.22
+    gates::rect poly 0.25 2.07 1.455 2.22
+    gates::polycontact 0.25 2.235
+    gates::rect locali 0.145 2.07 0.335 5.72
+    gates::rect poly 1.305 3.45 1.455 4.85
+    gates::rect poly 0.69 3.45 1.455 3.60
+    gates::polycontact 0.69 3.535
+    gates::rect locali 0.605 3.37 0.775 5.13
+    gates::rect poly 1.78 1.41 1.93 2.40
+    gates::polycontact 1.95 2.235
+    gates::rect poly 1.78 3.75 1.93 5.72
+    gates::rect poly 1.78 5.39 2.105 5.72
+    gates::polycontact 2.105 5.555
+
+    # slave clocks: pass nfet joined to the feedback pfet under the slave strip
+    gates::rect poly 3.33 0.57 3.48 2.76
+    gates::rect poly 3.33 2.61 3.985 2.76
+    gates::rect poly 3.835 2.61 3.985 5.13
+    gates::rect poly 3.835 4.80 4.1525 5.13
+    gates::polycontact 4.155 4.965
+    gates::rect poly 3.33 3.75 3.48 5.72
+    gates::rect poly 3.33 5.39 3.635 5.72
+    gates::polycontact 3.635 5.555
+    gates::rect poly 3.835 1.41 3.985 2.40
+    gates::polycontact 3.975 2.235
+    gates::rect locali 3.89 2.15 4.64 2.32
+
+    # clock lines above the pfets, ck below ckb
+    foreach {x y} {0.69 4.965 1.95 2.235 4.155 4.965 0.23 5.555 2.105 5.555 3.635 5.555 4.555 2.235} {
+        gates::mcon $x $y
+    }
+    gates::rect metal1 0.545 4.85 4.30 5.08
+    gates::rect metal1 1.835 2.09 2.065 5.08
+    gates::rect metal1 0.085 5.44 4.67 5.67
+    gates::rect metal1 4.44 2.09 4.67 5.67
+
+    # slave to the q inverter in the band, slaveb to the qb inverter under it
+    foreach {x y} {4.925 2.995 6.165 2.995 5.265 2.235 8.285 2.235} {
+        gates::mcon $x $y
+    }
+    gates::rect metal1 4.81 2.85 6.28 3.14
+    gates::rect metal1 5.12 2.12 8.43 2.35
+
+    # pins
+    gates::mcon 0.23 3.00
+    gates::mcon 0.69 4.10
+    gates::mcon 1.15 3.30
+    gates::rect locali 6.585 4.315 6.83 4.485
+    gates::mcon 6.67 4.40
+    gates::rect locali 8.66 4.315 9.055 4.485
+    gates::mcon 8.97 4.40
+    gates::pin d metal1 0.99 3.05 1.31 3.55 input
+    gates::pin ck metal1 0.53 3.85 0.85 4.35 input
+    gates::pin ckb metal1 0.07 2.75 0.39 3.25 input
+    gates::pin q metal1 6.51 4.15 6.83 4.65 output
+    gates::pin qb metal1 8.81 4.15 9.13 4.65 output
+
+    gates::finish 9.20
+}
