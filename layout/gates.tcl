@@ -6,6 +6,13 @@ proc gates::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# rectangle and its mirror image about the centre of the current cell
+proc gates::mirrored {layer x1 y1 x2 y2} {
+    variable width
+    gates::rect $layer $x1 $y1 $x2 $y2
+    gates::rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
+}
+
 proc gates::pin {name layer x1 y1 x2 y2 {direction ""}} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -30,6 +37,7 @@ proc gates::polycontact {x y} {
 # empty cell of the leaf's name, rails, wells and taps
 proc gates::start {name width} {
     variable previous [cellname list self]
+    set ::gates::width $width
     load $name -silent
     box values 0 0 0 0
     select top cell
@@ -158,108 +166,116 @@ proc nor2 {} {
     gates::finish 2.76
 }
 
-# width 7.82, s1 (0.69, 2.75), d1 (1.61, 4.40), y (2.07, 4.40), d2 (2.53, 4.40), s2 (3.45, 2.75), s3 (4.37, 2.75), d3 (5.29, 4.40), d4 (6.21, 4.40), s4 (7.13, 2.75)
+# width 7.36, s2 (0.69, 2.75), s1 (1.15, 2.75), d1 (2.53, 4.40), y (2.99, 4.40), d2 (3.45, 4.40), d3 (3.91, 4.40), d4 (4.83, 4.40), s4 (6.21, 2.75), s3 (6.67, 2.75)
 proc selector4 {} {
-    gates::start selector4 7.82
+    gates::start selector4 7.36
 
-    # nfets, vss s1 s1b | d1 s1 y s2 d2 | s2b s2 vss s3 s3b | d3 s3 y s4 d4 | s4b s4 vss
-    foreach {left right} {0.255 1.195 1.465 2.675 2.945 4.875 5.145 6.355 6.625 7.565} {
-        gates::rect ndiff $left 0.70 $right 1.54
+    # left half: s2b s2 vss s1 s1b | d1 s1 y s2 d2, the right half is its mirror
+    foreach {left right} {0.205 2.065 2.335 3.545} {
+        gates::mirrored ndiff $left 1.10 $right 1.94
     }
-    foreach x {0.555 1.765 2.225 3.435 4.235 5.445 5.905 7.115} {
-        gates::rect nfetlvt $x 0.70 [expr {$x + 0.15}] 1.54
+    foreach x {0.505 1.425 2.635 3.095} {
+        gates::mirrored nfetlvt $x 1.10 [expr {$x + 0.15}] 1.94
     }
-    foreach x {0.315 0.965 1.525 1.985 2.445 3.005 3.825 4.645 5.205 5.665 6.125 6.685 7.335} {
-        gates::rect ndiffc $x 0.76 [expr {$x + 0.17}] 1.48
+    foreach x {0.265 0.955 1.835 2.395 2.855 3.315} {
+        gates::mirrored ndiffc $x 1.16 [expr {$x + 0.17}] 1.88
     }
-    foreach x {0.315 3.825 7.335} {
-        gates::rect locali $x 0.155 [expr {$x + 0.17}] 1.56
+    gates::mirrored locali 0.955 0.155 1.125 1.96
+
+    gates::mirrored pdiff 0.205 3.88 2.065 4.72
+    gates::mirrored pdiff 2.335 3.88 3.545 5.98
+    foreach x {0.505 1.425} {
+        gates::mirrored pfet $x 3.88 [expr {$x + 0.15}] 4.72
+    }
+    foreach x {2.635 3.095} {
+        gates::mirrored pfet $x 3.88 [expr {$x + 0.15}] 5.98
+    }
+    foreach x {0.265 0.955 1.835} {
+        gates::mirrored pdiffc $x 3.94 [expr {$x + 0.17}] 4.66
+    }
+    foreach x {2.395 2.855 3.315} {
+        gates::mirrored pdiffc $x 3.94 [expr {$x + 0.17}] 5.92
+    }
+    gates::mirrored locali 0.955 3.86 1.125 7.135
+
+    # local select s1: inverter gate, pass nfet joined under the strips, pass pfet from the inverter output
+    gates::mirrored poly 1.425 0.97 1.575 4.85
+    gates::mirrored poly 2.635 0.97 2.785 2.165
+    gates::mirrored poly 1.425 2.015 2.785 2.165
+    gates::mirrored locali 1.835 1.08 2.005 4.74
+    gates::mirrored poly 2.635 3.415 2.785 6.11
+    gates::mirrored poly 1.785 3.415 2.785 3.565
+    gates::mirrored poly 1.785 3.235 2.055 3.565
+    gates::mirrored polycont 1.835 3.315 2.005 3.485
+    gates::mirrored poly 1.365 2.585 1.635 2.915
+    gates::mirrored polycont 1.415 2.665 1.585 2.835
+    gates::mirrored locali 1.065 2.665 1.585 2.835
+    gates::mirrored locali 1.415 2.585 1.585 2.915
+
+    # far select s2: inverter at the cell end, reached by met1 under the nfets and over the pfets
+    gates::mirrored poly 0.505 0.57 0.655 4.85
+    gates::mirrored poly 0.335 0.57 0.655 0.90
+    gates::mirrored polycont 0.385 0.65 0.555 0.82
+    gates::mirrored locali 0.385 0.57 0.555 0.90
+    gates::mirrored poly 0.505 2.585 0.825 2.915
+    gates::mirrored polycont 0.605 2.665 0.775 2.835
+    gates::mirrored locali 0.605 2.585 0.775 2.915
+    gates::mirrored poly 3.035 0.57 3.305 0.90
+    gates::mirrored poly 3.095 0.57 3.245 2.07
+    gates::mirrored polycont 3.085 0.65 3.255 0.82
+    gates::mirrored locali 3.085 0.57 3.255 0.90
+    gates::mirrored metal1 0.325 0.62 3.315 0.85
+    gates::mirrored poly 3.095 3.75 3.245 6.465
+    gates::mirrored poly 3.035 6.135 3.305 6.465
+    gates::mirrored polycont 3.085 6.215 3.255 6.385
+    gates::mirrored locali 3.005 6.215 3.335 6.385
+    gates::mirrored locali 0.265 1.08 0.435 6.385
+    gates::mirrored metal1 0.205 6.185 3.315 6.415
+    foreach {x y} {0.47 0.735 3.17 0.735 0.35 6.30 3.17 6.30} {
+        gates::mirrored mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
 
-    # pfets, pass 2.1 and inverter 0.84
-    foreach {left right} {0.255 1.195 2.945 4.875 6.625 7.565} {
-        gates::rect pdiff $left 3.88 $right 4.72
-    }
-    foreach {left right} {1.465 2.675 5.145 6.355} {
-        gates::rect pdiff $left 3.88 $right 5.98
-    }
-    foreach x {0.555 3.435 4.235 7.115} {
-        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 4.72
-    }
-    foreach x {1.765 2.225 5.445 5.905} {
-        gates::rect pfet $x 3.88 [expr {$x + 0.15}] 5.98
-    }
-    foreach x {0.315 0.965 3.005 3.825 4.645 6.685 7.335} {
-        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 4.66
-    }
-    foreach x {1.525 1.985 2.445 5.205 5.665 6.125} {
-        gates::rect pdiffc $x 3.94 [expr {$x + 0.17}] 5.92
-    }
-    foreach x {0.315 3.825 7.335} {
-        gates::rect locali $x 3.86 [expr {$x + 0.17}] 7.135
-    }
-
-    # select gates, inverter and pass nfet joined below the middle
-    foreach x {0.555 3.435 4.235 7.115} {
-        gates::rect poly $x 0.57 [expr {$x + 0.15}] 4.85
-    }
-    foreach x {1.765 2.225 5.445 5.905} {
-        gates::rect poly $x 0.57 [expr {$x + 0.15}] 1.765
-    }
-    gates::rect poly 0.555 1.615 1.915 1.765
-    gates::rect poly 2.225 1.615 3.585 1.765
-    gates::rect poly 4.235 1.615 5.595 1.765
-    gates::rect poly 5.905 1.615 7.265 1.765
-    foreach {x pin} {0.63 0.69 3.51 3.45 4.31 4.37 7.19 7.13} {
-        gates::polycontact $x 2.75
-        gates::rect locali [expr {min($x, $pin) - 0.085}] 2.585 [expr {max($x, $pin) + 0.085}] 2.915
-        gates::mcon $pin 2.75
-    }
-
-    # inverse selects, inverter outputs to the pass pfet gates
-    foreach x {0.965 3.005 4.645 6.685} {
-        gates::rect locali $x 0.68 [expr {$x + 0.17}] 4.74
-        gates::polycontact [expr {$x + 0.085}] 3.40
-    }
-    foreach x {1.765 2.225 5.445 5.905} {
-        gates::rect poly $x 3.415 [expr {$x + 0.15}] 6.11
-    }
-    gates::rect poly 0.915 3.415 1.915 3.565
-    gates::rect poly 2.225 3.415 3.225 3.565
-    gates::rect poly 4.595 3.415 5.595 3.565
-    gates::rect poly 5.905 3.415 6.905 3.565
-
-    # data inputs, nfet to pfet, held off the output strips in the middle
-    foreach {x jog} {1.525 -0.20 2.445 0.20 5.205 -0.20 6.125 0.20} {
-        gates::rect locali $x 0.68 [expr {$x + 0.17}] 1.56
-        gates::rect locali $x 3.86 [expr {$x + 0.17}] 6.00
+    # data strips, held off the output strips in the middle
+    foreach {x jog} {2.395 -0.20 3.315 0.11} {
         set middle [expr {$x + $jog}]
-        gates::rect locali [expr {min($x, $middle)}] 1.39 [expr {max($x, $middle) + 0.17}] 1.56
-        gates::rect locali $middle 1.39 [expr {$middle + 0.17}] 4.03
-        gates::rect locali [expr {min($x, $middle)}] 3.86 [expr {max($x, $middle) + 0.17}] 4.03
-        gates::mcon [expr {$x + 0.085}] 4.40
+        gates::mirrored locali $x 1.08 [expr {$x + 0.17}] 1.96
+        gates::mirrored locali $x 3.86 [expr {$x + 0.17}] 6.00
+        gates::mirrored locali [expr {min($x, $middle)}] 1.79 [expr {max($x, $middle) + 0.17}] 1.96
+        gates::mirrored locali $middle 1.79 [expr {$middle + 0.17}] 4.03
+        gates::mirrored locali [expr {min($x, $middle)}] 3.86 [expr {max($x, $middle) + 0.17}] 4.03
     }
 
-    # shared output, one strap above the pfets
-    foreach x {1.985 5.665} {
-        gates::rect locali $x 0.68 [expr {$x + 0.17}] 6.385
-        gates::mcon [expr {$x + 0.085}] 6.30
-    }
-    gates::rect metal1 1.925 6.185 5.895 6.415
-    gates::mcon 2.07 4.40
+    # output strips and the strap between the two pairs, under the pin band
+    gates::mirrored locali 2.855 1.08 3.025 6.00
+    gates::mirrored mcon 2.855 2.00 3.025 2.17
+    gates::rect metal1 2.795 1.97 4.565 2.20
 
     # pins
-    gates::pin d1 metal1 1.45 4.15 1.77 4.65 input
-    gates::pin d2 metal1 2.37 4.15 2.69 4.65 input
-    gates::pin d3 metal1 5.13 4.15 5.45 4.65 input
-    gates::pin d4 metal1 6.05 4.15 6.37 4.65 input
-    gates::pin s1 metal1 0.53 2.50 0.85 3.00 input
-    gates::pin s2 metal1 3.29 2.50 3.61 3.00 input
-    gates::pin s3 metal1 4.21 2.50 4.53 3.00 input
-    gates::pin s4 metal1 6.97 2.50 7.29 3.00 input
-    gates::pin y metal1 1.91 4.15 2.23 4.65 output
+    foreach {left right} {2.445 2.615 2.905 3.075 3.365 3.535} {
+        gates::mirrored locali [expr {min($left, $right - 0.17)}] 4.315 $right 4.485
+    }
+    gates::rect locali 2.395 4.315 2.615 4.485
+    gates::rect locali 2.855 4.315 3.075 4.485
+    gates::rect locali 3.315 4.315 3.535 4.485
+    gates::rect locali 3.825 4.315 4.045 4.485
+    gates::rect locali 4.745 4.315 4.965 4.485
+    foreach x {0.69 1.15 6.21 6.67} {
+        gates::mcon $x 2.75
+    }
+    foreach x {2.53 2.99 3.45 3.91 4.83} {
+        gates::mcon $x 4.40
+    }
+    gates::pin s2 metal1 0.53 2.50 0.85 3.00 input
+    gates::pin s1 metal1 0.99 2.50 1.31 3.00 input
+    gates::pin d1 metal1 2.37 4.15 2.69 4.65 input
+    gates::pin y metal1 2.83 4.15 3.15 4.65 output
+    gates::pin d2 metal1 3.29 4.15 3.61 4.65 input
+    gates::pin d3 metal1 3.75 4.15 4.07 4.65 input
+    gates::pin d4 metal1 4.67 4.15 4.99 4.65 input
+    gates::pin s4 metal1 6.05 2.50 6.37 3.00 input
+    gates::pin s3 metal1 6.51 2.50 6.83 3.00 input
 
-    gates::finish 7.82
+    gates::finish 7.36
 }
 
 # width 9.20, ckb (0.23, 3.00), ck (0.69, 4.10), d (1.15, 3.30), q (6.67, 4.40), qb (8.97, 4.40)
