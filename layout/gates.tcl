@@ -36,7 +36,8 @@ proc gates::polycontact {x y} {
 
 # empty cell of the leaf's name, rails, wells and taps
 proc gates::start {name width} {
-    variable previous [cellname list self]
+    select clear
+    variable previous [cellname list window]
     set ::gates::width $width
     load $name -silent
     box values 0 0 0 0
@@ -65,9 +66,7 @@ proc gates::finish {width} {
     gates::pin vdd metal1 0 6.92 $width 7.40 inout
     gates::pin vss metal1 0 0 $width 0.48 inout
     select clear
-    if {$::gates::previous ne "" && $::gates::previous ne "(UNNAMED)"} {
-        load $::gates::previous -silent
-    }
+    load $::gates::previous -silent
 }
 
 # width 1.38, a (0.23, 3.10), y (1.15, 3.50)
