@@ -6,11 +6,11 @@ proc gates::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# rectangle and its mirror image about the centre of the current cell
+# rectangle and its mirror image about the centre of the cell being drawn
 proc gates::mirrored {layer x1 y1 x2 y2} {
-    variable width
+    variable cellwidth
     gates::rect $layer $x1 $y1 $x2 $y2
-    gates::rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
+    gates::rect $layer [expr {$cellwidth - $x2}] $y1 [expr {$cellwidth - $x1}] $y2
 }
 
 proc gates::pin {name layer x1 y1 x2 y2 {direction ""}} {
@@ -21,29 +21,28 @@ proc gates::pin {name layer x1 y1 x2 y2 {direction ""}} {
     if {$direction ne ""} {port class $direction}
 }
 
-# mcon with its li1 and met1 pads, centred at x y
+# mcon on a li1 pad, centred at x y
 proc gates::mcon {x y} {
     gates::rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     gates::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# poly contact with its poly pad, centred at x y
+# poly contact with its poly and li1 pads, centred at x y
 proc gates::polycontact {x y} {
     gates::rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     gates::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     gates::rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
-# empty cell of the leaf's name, rails, wells and taps
+# empty cell of the leaf's name with rails, well and taps
 proc gates::start {name width} {
+    variable previous
+    variable cellwidth $width
     select clear
-    variable previous [cellname list window]
-    set ::gates::width $width
+    set previous [cellname list window]
     load $name -silent
-    box values 0 0 0 0
     select top cell
     erase *
-    box values -10um -10um [expr {$width + 10}]um 20um
     erase labels
     select clear
 
@@ -62,11 +61,13 @@ proc gates::start {name width} {
     gates::rect mcon 0.32 6.965 [expr {$width - 0.32}] 7.135
 }
 
+# supply ports, then back to the cell that was loaded before
 proc gates::finish {width} {
+    variable previous
     gates::pin vdd metal1 0 6.92 $width 7.40 inout
     gates::pin vss metal1 0 0 $width 0.48 inout
     select clear
-    load $::gates::previous -silent
+    load $previous -silent
 }
 
 # width 1.38, a (0.23, 3.10), y (1.15, 3.50)
@@ -249,10 +250,7 @@ proc selector4 {} {
     gates::mirrored mcon 2.855 2.00 3.025 2.17
     gates::rect metal1 2.795 1.97 4.565 2.20
 
-    # pins
-    foreach {left right} {2.445 2.615 2.905 3.075 3.365 3.535} {
-        gates::mirrored locali [expr {min($left, $right - 0.17)}] 4.315 $right 4.485
-    }
+    # pins, data and output pads stepped onto their tracks
     gates::rect locali 2.395 4.315 2.615 4.485
     gates::rect locali 2.855 4.315 3.075 4.485
     gates::rect locali 3.315 4.315 3.535 4.485
