@@ -123,6 +123,39 @@ main and mainb skewed
    A retime flop whose qb is an inverter after q gave 63 to 86 ps of skew and a late main at ss_cold. The
    retime flops take each output from its own slave node, with a weak cross-coupled pair between them.
 
+fullrate_stage layout, gate cells
+---------------------------------
+
+Figures in this section are wiring capacitance from Magic's extraction of the drawn cell (capacitance
+only), read from `signoff extract` on a configuration of kind analog that names the cell.
+
+Selector output strap over the pfets
+   The first selector4 drew the two pass pairs 3.7 um apart with the inner select inverters between them,
+   and joined their output diffusions with met1 above the pfets. The output y carried 2.30 fF of wiring,
+   and 2.17 fF once the data strips were stepped away from it, against the 2 fF that the schematic
+   assumes. The pass pairs now sit side by side and the two inner select inverters sit at the cell ends,
+   reached by met1 under the nfets and over the pfets, so the strap is 1.8 um long and y carries 1.77 fF.
+
+Poly contacts too close to p+ diffusion
+   The far select gates of selector4 were contacted 0.17 um above the substrate tap and 0.19 um above the
+   pass pfets, where a poly contact needs 0.235 um from p+ diffusion (licon.9 with psdm.5a). The nfets
+   were raised by 0.05 um and both contacts now keep 0.235 um.
+
+Short drain at a width step
+   In output_flop the master node is shared between a 0.84 um and a 0.42 um device, so its wide part had
+   to stop 0.075 um short of the narrow gate and left a 0.235 um drain beside the wide gate, under the
+   0.25 um minimum (poly.7). The narrow gate was moved 0.015 um outwards.
+
+Notches beside the bridge contacts
+   The poly bridges that join the two fingers of each output inverter were narrower than the contact pads
+   on them, which left notches under the 0.21 um poly spacing (poly.2). The bridges are drawn at the full
+   pad height.
+
+Procedure returned to the placed leaf
+   Magic's `cellname list self` names the selected instance's cell while anything is selected, so a cell
+   procedure called just after `getcell` loaded the leaf instead of the top when it finished. The
+   procedures now clear the selection and record `cellname list window` before drawing.
+
 driver
 ------
 
