@@ -306,14 +306,14 @@ proc output_flop {} {
         gates::rect pfet $left 3.88 $right $top
     }
 
-    # output stage: q slave vss slave q qb vss q qb slaveb vss slaveb qb
-    gates::rect ndiff 5.68 0.70 6.87 1.96
+    # output stage: vss slave q qb vss q qb slaveb vss
+    gates::rect ndiff 6.14 0.70 6.87 1.96
     gates::rect ndiff 6.59 1.54 7.98 1.96
-    gates::rect ndiff 7.70 0.70 8.89 1.96
-    gates::rect pdiff 5.68 3.88 6.87 6.40
+    gates::rect ndiff 7.70 0.70 8.43 1.96
+    gates::rect pdiff 6.14 3.88 6.87 6.40
     gates::rect pdiff 6.59 3.88 7.98 4.72
-    gates::rect pdiff 7.70 3.88 8.89 6.40
-    foreach x {5.98 6.44 7.98 8.44} {
+    gates::rect pdiff 7.70 3.88 8.43 6.40
+    foreach x {6.44 7.98} {
         gates::rect nfetlvt $x 0.70 [expr {$x + 0.15}] 1.96
         gates::rect pfet $x 3.88 [expr {$x + 0.15}] 6.40
     }
@@ -326,9 +326,8 @@ proc output_flop {} {
     foreach {x nbottom ntop pbottom ptop} {
         1.065 1.18 1.90 3.94 4.66  1.525 1.60 1.90 3.94 4.24  2.585 0.76 1.90 3.94 6.34
         3.045 0.76 1.90 3.94 6.34  3.55 0.76 1.90 3.94 5.08  4.72 0.76 1.90 3.94 6.34
-        5.18 0.76 1.90 3.94 6.34  5.74 0.76 1.90 3.94 6.34  6.20 0.76 1.90 3.94 6.34
-        6.66 0.76 1.90 3.94 6.34  7.20 1.60 1.90 4.02 4.66  7.74 0.76 1.90 3.94 6.34
-        8.20 0.76 1.82 3.94 6.34  8.66 0.76 1.90 3.94 6.34
+        5.18 0.76 1.90 3.94 6.34  6.20 0.76 1.90 3.94 6.34  6.66 0.76 1.90 3.94 6.34
+        7.20 1.60 1.90 4.02 4.66  7.74 0.76 1.90 3.94 6.34  8.20 0.76 1.82 3.94 6.34
     } {
         gates::rect ndiffc $x $nbottom [expr {$x + 0.17}] $ntop
         gates::rect pdiffc $x $pbottom [expr {$x + 0.17}] $ptop
@@ -343,8 +342,7 @@ proc output_flop {} {
     # storage and data strips, nfet to pfet
     foreach {x nbottom ptop} {
         1.065 1.10 4.74  1.525 1.52 4.32  3.045 0.68 6.42  3.55 0.68 5.16
-        5.18 0.68 6.42  5.74 0.68 6.42  6.66 0.68 6.42  7.74 0.68 6.42
-        8.66 0.68 6.42
+        5.18 0.68 6.42  6.66 0.68 6.42  7.74 0.68 6.42
     } {
         gates::rect locali $x $nbottom [expr {$x + 0.17}] $ptop
     }
@@ -352,8 +350,7 @@ proc output_flop {} {
     # gates that run from nfet to pfet
     foreach {left bottom top} {
         2.295 1.41 4.43  2.825 0.57 6.53  4.32 1.41 4.43  4.96 0.57 6.53
-        5.98 0.57 6.53  6.44 0.57 6.53  6.945 1.41 4.85  7.475 1.41 4.85
-        7.98 0.57 6.53  8.44 0.57 6.53
+        6.44 0.57 6.53  6.945 1.41 4.85  7.475 1.41 4.85  7.98 0.57 6.53
     } {
         gates::rect poly $left $bottom [expr {$left + 0.15}] $top
     }
@@ -369,9 +366,9 @@ proc output_flop {} {
     gates::rect locali 3.55 2.91 5.01 3.08
     gates::polycontact 4.395 3.535
     gates::rect locali 4.23 3.45 5.35 3.62
-    gates::rect poly 5.98 2.83 6.59 3.16
+    gates::rect poly 6.03 2.83 6.59 3.16
     gates::polycontact 6.165 2.995
-    gates::rect poly 7.98 2.07 8.59 2.40
+    gates::rect poly 7.98 2.07 8.42 2.40
     gates::polycontact 8.285 2.235
     gates::rect locali 8.12 2.15 8.45 2.32
 
@@ -379,8 +376,8 @@ proc output_flop {} {
     gates::polycontact 7.44 2.995
     gates::rect locali 6.66 2.91 7.525 3.08
     gates::polycontact 7.13 3.535
-    gates::rect locali 5.74 3.45 6.83 3.62
     gates::rect locali 7.045 3.45 8.83 3.62
+    gates::rect locali 8.66 3.45 8.83 4.485
 
     # master clocks: both input gates out to the margin, feedback gates offset into the hold node
     gates::rect poly 1.305 0.99 1.455 2.22
