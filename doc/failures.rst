@@ -157,18 +157,13 @@ Procedure returned to the placed leaf
    procedures now clear the selection and record `cellname list window` before drawing.
 
 Drawn retime flops below the overspeed floor (open)
-   With the extracted output_flop and selector4 in the fullrate bench and every other cell from its
-   schematic, the stage was error-free only up to 100% of the line rate at ss_cold and 110% at ss, where the
-   schematic is error-free up to 130% at ss_cold (`signoff sim` of the fullrate bench with `--at
-   overspeed`). The loss is in the two retime flops alone, and it is wiring, not device geometry. Without
-   their wiring the extracted devices are 9% faster than the schematic, two thirds of it because the
-   extraction carries no nrd and nrs and the rest because shared drains hold less junction than the symbol's
-   formula. The wiring of slave (2.05 fF) and slaveb (2.28 fF) is enough to fail. Without those two nets'
-   wiring the stage is error-free at 110%, and with half of it one bit still fails. The met1 between the
-   slave latch and the output inverters is only 0.61 fF of the two nets, the rest being li1 strips and gate
-   poly across the 1.9 um between the nfets and pfets, so no local redraw reaches the floor. The flop needs
-   either those 2 fF budgeted in its schematic with the slave stage sized for them, or a layout with the
-   nfets raised against the n-well.
+   With the extracted output_flop in the fullrate bench, the stage was error-free only up to 100% of the
+   line rate at ss_cold, against 130% on the schematic, and the loss is in the two retime flops. The cause
+   is the wiring of slave (2.05 fF) and slaveb (2.28 fF), mostly li1 strips and gate poly across the 1.9 um
+   between the nfets and pfets, because the stage is error-free at 110% without it and still fails a bit
+   with half of it. The extracted devices alone are 9% faster than the schematic (no nrd and nrs, and shared
+   drains), so the flop needs those 2 fF budgeted in its schematic or a layout with the nfets raised against
+   the n-well.
 
 driver
 ------
