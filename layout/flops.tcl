@@ -1,0 +1,328 @@
+namespace eval flops {
+    variable base 0.71
+    variable top 6.69
+}
+
+proc flops::paint {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    magic::paint $layer
+}
+
+proc flops::poly_contact {x y} {
+    paint poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    paint pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc flops::via {x y} {
+    paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc flops::pin {name index x y} {
+    paint metal1 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+    label $name c metal1
+    port make $index
+}
+
+# one diffusion island: gates are {x nwidth pwidth}, contacts hold one x or "" per
+# source/drain gap; a contacted gap between unequal widths must be 0.34 wide
+proc flops::island {kind left right gates contacts} {
+    variable base
+    variable top
+    if {$kind eq "n"} {
+        set diffusion ndiff
+        set channel nfetlvt
+        set contact ndc
+        set column 1
+    } else {
+        set diffusion pdiff
+        set channel pfet
+        set contact pdc
+        set column 2
+    }
+    set count [llength $gates]
+    for {set j 0} {$j <= $count} {incr j} {
+        if {$j == 0} {
+            set x1 $left
+            set wleft 0
+        } else {
+            set gate [lindex $gates [expr {$j - 1}]]
+            set x1 [expr {[lindex $gate 0] + 0.075}]
+            set wleft [lindex $gate $column]
+        }
+        if {$j == $count} {
+            set x2 $right
+            set wright 0
+        } else {
+            set gate [lindex $gates $j]
+            set x2 [expr {[lindex $gate 0] - 0.075}]
+            set wright [lindex $gate $column]
+        }
+        set low [expr {min($wleft, $wright)}]
+        set high [expr {max($wleft, $wright)}]
+        if {$low == 0} {set low $high}
+        set inner1 $x1
+        set inner2 $x2
+        if {$wleft > $wright && $wright > 0} {set inner2 [expr {$x2 - 0.075}]}
+        if {$wright > $wleft && $wleft > 0} {set inner1 [expr {$x1 + 0.075}]}
+        if {$kind eq "n"} {
+            paint $diffusion $x1 $base $x2 [expr {$base + $low}]
+            paint $diffusion $inner1 $base $inner2 [expr {$base + $high}]
+            set y1 [expr {$base + 0.06}]
+            set y2 [expr {$base + $high - 0.06}]
+        } else {
+            paint $diffusion $x1 [expr {$top - $low}] $x2 $top
+            paint $diffusion $inner1 [expr {$top - $high}] $inner2 $top
+            set y1 [expr {$top - $high + 0.06}]
+            set y2 [expr {$top - 0.06}]
+        }
+        set x [lindex $contacts $j]
+        if {$x ne ""} {
+            paint $contact [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+            paint locali [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+        }
+    }
+    foreach gate $gates {
+        set x [lindex $gate 0]
+        set width [lindex $gate $column]
+        if {$kind eq "n"} {
+            paint $channel [expr {$x - 0.075}] $base [expr {$x + 0.075}] [expr {$base + $width}]
+            paint poly [expr {$x - 0.075}] [expr {$base - 0.13}] [expr {$x + 0.075}] $base
+        } else {
+            paint $channel [expr {$x - 0.075}] [expr {$top - $width}] [expr {$x + 0.075}] $top
+            paint poly [expr {$x - 0.075}] $top [expr {$x + 0.075}] [expr {$top + 0.13}]
+        }
+    }
+}
+
+# poly from the top of an nfet or the bottom of a pfet to a given height
+proc flops::gate_line {x width kind y} {
+    variable base
+    variable top
+    if {$kind eq "n"} {
+        paint poly [expr {$x - 0.075}] [expr {$base + $width}] [expr {$x + 0.075}] $y
+    } else {
+        paint poly [expr {$x - 0.075}] $y [expr {$x + 0.075}] [expr {$top - $width}]
+    }
+}
+
+proc flops::gate_full {gate} {
+    variable base
+    variable top
+    lassign $gate x nwidth pwidth
+    paint poly [expr {$x - 0.075}] [expr {$base + $nwidth}] [expr {$x + 0.075}] [expr {$top - $pwidth}]
+}
+
+# li1 from diffusion contacts at x to the vss tap or the vdd tap
+proc flops::to_rail {x nheight pheight} {
+    variable base
+    variable top
+    paint locali [expr {$x - 0.085}] 0.225 [expr {$x + 0.085}] [expr {$base + $nheight}]
+    paint locali [expr {$x - 0.085}] [expr {$top - $pheight}] [expr {$x + 0.085}] 7.175
+}
+
+# met1 joining the n and p contacts of a node at x
+proc flops::strap {x left right} {
+    via $x 0.985
+    via $x 6.285
+    paint metal1 [expr {$x - 0.115}] 0.84 [expr {$x + 0.115}] 1.13
+    paint metal1 [expr {$x - 0.115}] 6.14 [expr {$x + 0.115}] 6.43
+    paint metal1 $left 0.84 $right 6.43
+}
+
+proc flops::draw {cell} {
+    set previous [cellname list window]
+    load $cell -silent
+    box values -10um -10um 20um 20um
+    erase *
+    erase labels
+
+    # x of the master half; the slave half moves right by shift
+    set c0 0.305
+    set g0 0.525
+    set c1 0.74
+    set g1 1.015
+    set g2 1.475
+    set c3 1.75
+    set g3 1.965
+    set c4 2.18
+    set shift 0.0
+    set width 4.60
+    if {$cell eq "inverting_flop"} {
+        set shift 0.95
+        set width 5.98
+    }
+    if {$cell eq "dff"} {
+        set width 5.98
+    }
+    set g4 [expr {2.455 + $shift}]
+    set c5 [expr {2.67 + $shift}]
+    set g5 [expr {2.945 + $shift}]
+    set g6 [expr {3.405 + $shift}]
+    set c7 [expr {3.68 + $shift}]
+    set g7 [expr {3.895 + $shift}]
+    set c8 [expr {4.235 + $shift}]
+
+    # gate columns: x, nfet width, pfet width
+    set master [list [list $g0 0.84 0.84] [list $g1 0.42 0.42] [list $g2 0.42 0.42] [list $g3 0.84 1.26]]
+    set slave [list [list $g4 0.84 0.84] [list $g5 0.42 0.42] [list $g6 0.42 0.42] [list $g7 1.26 2.52]]
+
+    # rails, taps and well
+    paint nwell 0 3.70 $width 7.40
+    paint metal1 0 0 $width 0.48
+    paint metal1 0 6.92 $width 7.40
+    paint psd 0.14 0.18 [expr {$width - 0.14}] 0.44
+    paint psc 0.30 0.225 [expr {$width - 0.30}] 0.395
+    paint nsd 0.18 6.96 [expr {$width - 0.18}] 7.22
+    paint nsc 0.30 7.005 [expr {$width - 0.30}] 7.175
+    paint locali 0.22 0.225 [expr {$width - 0.22}] 0.395
+    paint locali 0.22 7.005 [expr {$width - 0.22}] 7.175
+    paint mcon 0.30 0.225 [expr {$width - 0.30}] 0.395
+    paint mcon 0.30 7.005 [expr {$width - 0.30}] 7.175
+
+    # devices
+    set right [expr {$c8 + 0.125}]
+    if {$cell eq "inverting_flop"} {
+        set copy [list 2.915 0.84 1.68]
+        set cv 2.70
+        set cm 3.13
+        foreach kind {n p} {
+            island $kind 0.18 2.305 $master [list $c0 $c1 "" $c3 $c4]
+            island $kind 2.575 $right [concat [list $copy] $slave] [list $cv $cm $c5 "" $c7 $c8]
+        }
+        gate_full $copy
+        poly_contact 2.915 1.91
+        to_rail $cv 0.84 1.68
+    } else {
+        foreach kind {n p} {
+            island $kind 0.18 $right [concat $master $slave] [list $c0 $c1 "" $c3 $c4 $c5 "" $c7 $c8]
+        }
+    }
+    if {$cell eq "dff"} {
+        set inverter [list 4.97 0.84 1.68]
+        foreach kind {n p} {
+            island $kind 4.63 5.435 [list $inverter] [list 4.755 5.31]
+        }
+        gate_full $inverter
+        poly_contact 4.97 3.00
+        to_rail 4.755 0.84 1.68
+    }
+
+    # master clocks: ck jogs from the pfet of column 0 to the nfet of column 1
+    gate_line $g0 0.84 n 2.075
+    poly_contact $g0 1.91
+    gate_line $g0 0.84 p 2.845
+    paint poly [expr {$g0 - 0.075}] 2.845 [expr {$g1 + 0.075}] 2.995
+    gate_line $g1 0.42 n 2.995
+    poly_contact $g1 2.47
+    gate_line $g1 0.42 p 3.205
+    poly_contact $g1 3.37
+
+    # slave clocks: ck jogs from the nfet of column 4 to the pfet of column 5
+    gate_line $g4 0.84 n 2.995
+    poly_contact $g4 2.47
+    paint poly [expr {$g4 - 0.075}] 2.845 [expr {$g5 + 0.075}] 2.995
+    gate_line $g4 0.84 p 3.205
+    poly_contact $g4 3.37
+    gate_line $g5 0.42 n 2.075
+    poly_contact $g5 1.91
+    gate_line $g5 0.42 p 2.845
+
+    # feedback and inverter gates
+    foreach gate [list [lindex $master 2] [lindex $master 3] [lindex $slave 2] [lindex $slave 3]] {
+        gate_full $gate
+    }
+    poly_contact $g2 1.91
+    poly_contact $g3 3.71
+    poly_contact $g6 3.00
+    poly_contact $g7 3.71
+
+    # clock wiring in li1
+    paint locali [expr {$g0 - 0.085}] 1.745 [expr {$g0 + 0.085}] 3.455
+    paint locali [expr {$g5 - 0.085}] 1.745 [expr {$g5 + 0.085}] 3.455
+    paint locali [expr {$g0 - 0.085}] 3.285 [expr {$g5 + 0.085}] 3.455
+    paint locali [expr {$g1 - 0.165}] 2.385 [expr {$g4 + 0.165}] 2.555
+
+    # master node to its inverter, masterb to the feedback gate
+    paint locali 0.65 3.625 [expr {$g3 + 0.165}] 3.795
+    via 0.735 3.71
+    set end [expr {$c4 + 0.085}]
+    if {$cell eq "inverting_flop"} {set end 3.08}
+    paint locali [expr {$g2 - 0.165}] 1.825 $end 1.995
+    paint locali [expr {$c4 - 0.085}] 1.50 [expr {$c4 + 0.085}] 1.995
+
+    # slave node to the output stage, output to the slave feedback
+    paint locali [expr {$c5 - 0.085}] 3.625 [expr {$g7 + 0.085}] 3.795
+    paint locali [expr {$g7 - 0.085}] 3.545 [expr {$g7 + 0.085}] 3.875
+    via $c5 3.71
+    set end [expr {$c8 + 0.085}]
+    if {$cell eq "dff"} {
+        set end 5.055
+        paint locali 4.885 2.835 5.055 3.165
+    }
+    paint locali [expr {$g6 - 0.165}] 2.915 $end 3.085
+
+    # input and output straps in li1, inner nodes in met1; d steps left past
+    # the clock riser of column 0
+    paint locali 0.22 0.69 0.39 1.57
+    paint locali 0.09 1.40 0.27 3.80
+    paint locali 0.22 3.625 0.39 6.71
+    paint locali [expr {$c8 - 0.085}] 0.69 [expr {$c8 + 0.085}] 6.71
+    to_rail $c3 0.84 1.26
+    to_rail $c7 1.26 2.52
+    strap $c1 0.62 0.85
+    strap $c4 [expr {$c4 - 0.115}] [expr {$c4 + 0.115}]
+    strap $c5 [expr {$c5 - 0.115}] [expr {$c5 + 0.115}]
+    if {$cell eq "inverting_flop"} {
+        strap 3.13 3.015 3.245
+    }
+
+    # ports in the order of the schematic
+    pin d 1 0.23 3.00
+    via 0.185 3.00
+    pin ck 2 1.15 2.60
+    via 1.15 2.47
+    pin ckb 3 1.61 3.37
+    via 1.61 3.37
+    if {$cell eq "inverting_flop"} {
+        pin qb 4 5.29 3.00
+        paint locali [expr {$c8 - 0.085}] 2.915 5.355 3.085
+        via 5.255 3.00
+        set index 5
+    } else {
+        pin q 4 4.37 3.00
+        paint locali [expr {$c8 - 0.085}] 2.915 4.445 3.085
+        via 4.345 3.00
+        set index 5
+    }
+    if {$cell eq "dff"} {
+        paint locali 5.225 0.69 5.395 6.71
+        paint locali 5.225 3.625 5.835 3.795
+        pin qb 5 5.75 3.71
+        via 5.75 3.71
+        set index 6
+    }
+    paint metal1 0 6.92 $width 7.40
+    label vdd c metal1
+    port make $index
+    paint metal1 0 0 $width 0.48
+    label vss c metal1
+    port make [expr {$index + 1}]
+
+    box values 0um 0um [format %.3fum $width] 7.4um
+    if {$previous ne "" && $previous ne $cell} {
+        load $previous -silent
+    }
+}
+
+# flop: width 4.60, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), q (4.37, 3.00)
+proc flop {} {
+    flops::draw flop
+}
+
+proc inverting_flop {} {
+    flops::draw inverting_flop
+}
+
+proc dff {} {
+    flops::draw dff
+}
