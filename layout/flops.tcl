@@ -131,8 +131,20 @@ proc flops::strap {x left right} {
 
 proc flops::draw {cell} {
     set previous [cellname list window]
+
+    # the kit's search path holds an unrelated dff (an SRAM macro part), so the cell
+    # is created in memory first and any GDS reference left on it is dropped
+    if {[cellname list exists $cell] eq "0"} {
+        cellname create $cell
+    }
     load $cell -silent
+    foreach key {GDS_FILE GDS_START GDS_END FIXED_BBOX} {
+        property $key ""
+    }
     box values -10um -10um 20um 20um
+    select area
+    delete
+    select clear
     erase *
     erase labels
 
@@ -319,10 +331,12 @@ proc flop {} {
     flops::draw flop
 }
 
+# inverting_flop: width 5.98, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), qb (5.29, 3.00)
 proc inverting_flop {} {
     flops::draw inverting_flop
 }
 
+# dff: width 5.98, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), q (4.37, 3.00), qb (5.75, 3.71)
 proc dff {} {
     flops::draw dff
 }
