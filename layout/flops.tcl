@@ -1,6 +1,6 @@
 namespace eval flops {
-    variable base 0.71
-    variable top 6.69
+    variable nfet_bottom 0.71
+    variable pfet_top 6.69
 }
 
 proc flops::paint {layer x1 y1 x2 y2} {
@@ -17,17 +17,21 @@ proc flops::via {x y} {
     paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-proc flops::pin {name index x y} {
-    paint metal1 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+proc flops::port {name index x1 y1 x2 y2} {
+    paint metal1 $x1 $y1 $x2 $y2
     label $name c metal1
-    port make $index
+    magic::port make $index
+}
+
+proc flops::pin {name index x y} {
+    port $name $index [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
 }
 
 # one diffusion island: gates are {x nwidth pwidth}, contacts hold one x or "" per
 # source/drain gap; a contacted gap between unequal widths must be 0.34 wide
 proc flops::island {kind left right gates contacts} {
-    variable base
-    variable top
+    variable nfet_bottom
+    variable pfet_top
     if {$kind eq "n"} {
         set diffusion ndiff
         set channel nfetlvt
@@ -43,37 +47,37 @@ proc flops::island {kind left right gates contacts} {
     for {set j 0} {$j <= $count} {incr j} {
         if {$j == 0} {
             set x1 $left
-            set wleft 0
+            set left_width 0
         } else {
             set gate [lindex $gates [expr {$j - 1}]]
             set x1 [expr {[lindex $gate 0] + 0.075}]
-            set wleft [lindex $gate $column]
+            set left_width [lindex $gate $column]
         }
         if {$j == $count} {
             set x2 $right
-            set wright 0
+            set right_width 0
         } else {
             set gate [lindex $gates $j]
             set x2 [expr {[lindex $gate 0] - 0.075}]
-            set wright [lindex $gate $column]
+            set right_width [lindex $gate $column]
         }
-        set low [expr {min($wleft, $wright)}]
-        set high [expr {max($wleft, $wright)}]
+        set low [expr {min($left_width, $right_width)}]
+        set high [expr {max($left_width, $right_width)}]
         if {$low == 0} {set low $high}
         set inner1 $x1
         set inner2 $x2
-        if {$wleft > $wright && $wright > 0} {set inner2 [expr {$x2 - 0.075}]}
-        if {$wright > $wleft && $wleft > 0} {set inner1 [expr {$x1 + 0.075}]}
+        if {$left_width > $right_width && $right_width > 0} {set inner2 [expr {$x2 - 0.075}]}
+        if {$right_width > $left_width && $left_width > 0} {set inner1 [expr {$x1 + 0.075}]}
         if {$kind eq "n"} {
-            paint $diffusion $x1 $base $x2 [expr {$base + $low}]
-            paint $diffusion $inner1 $base $inner2 [expr {$base + $high}]
-            set y1 [expr {$base + 0.06}]
-            set y2 [expr {$base + $high - 0.06}]
+            paint $diffusion $x1 $nfet_bottom $x2 [expr {$nfet_bottom + $low}]
+            paint $diffusion $inner1 $nfet_bottom $inner2 [expr {$nfet_bottom + $high}]
+            set y1 [expr {$nfet_bottom + 0.06}]
+            set y2 [expr {$nfet_bottom + $high - 0.06}]
         } else {
-            paint $diffusion $x1 [expr {$top - $low}] $x2 $top
-            paint $diffusion $inner1 [expr {$top - $high}] $inner2 $top
-            set y1 [expr {$top - $high + 0.06}]
-            set y2 [expr {$top - 0.06}]
+            paint $diffusion $x1 [expr {$pfet_top - $low}] $x2 $pfet_top
+            paint $diffusion $inner1 [expr {$pfet_top - $high}] $inner2 $pfet_top
+            set y1 [expr {$pfet_top - $high + 0.06}]
+            set y2 [expr {$pfet_top - 0.06}]
         }
         set x [lindex $contacts $j]
         if {$x ne ""} {
@@ -85,39 +89,39 @@ proc flops::island {kind left right gates contacts} {
         set x [lindex $gate 0]
         set width [lindex $gate $column]
         if {$kind eq "n"} {
-            paint $channel [expr {$x - 0.075}] $base [expr {$x + 0.075}] [expr {$base + $width}]
-            paint poly [expr {$x - 0.075}] [expr {$base - 0.13}] [expr {$x + 0.075}] $base
+            paint $channel [expr {$x - 0.075}] $nfet_bottom [expr {$x + 0.075}] [expr {$nfet_bottom + $width}]
+            paint poly [expr {$x - 0.075}] [expr {$nfet_bottom - 0.13}] [expr {$x + 0.075}] $nfet_bottom
         } else {
-            paint $channel [expr {$x - 0.075}] [expr {$top - $width}] [expr {$x + 0.075}] $top
-            paint poly [expr {$x - 0.075}] $top [expr {$x + 0.075}] [expr {$top + 0.13}]
+            paint $channel [expr {$x - 0.075}] [expr {$pfet_top - $width}] [expr {$x + 0.075}] $pfet_top
+            paint poly [expr {$x - 0.075}] $pfet_top [expr {$x + 0.075}] [expr {$pfet_top + 0.13}]
         }
     }
 }
 
 # poly from the top of an nfet or the bottom of a pfet to a given height
 proc flops::gate_line {x width kind y} {
-    variable base
-    variable top
+    variable nfet_bottom
+    variable pfet_top
     if {$kind eq "n"} {
-        paint poly [expr {$x - 0.075}] [expr {$base + $width}] [expr {$x + 0.075}] $y
+        paint poly [expr {$x - 0.075}] [expr {$nfet_bottom + $width}] [expr {$x + 0.075}] $y
     } else {
-        paint poly [expr {$x - 0.075}] $y [expr {$x + 0.075}] [expr {$top - $width}]
+        paint poly [expr {$x - 0.075}] $y [expr {$x + 0.075}] [expr {$pfet_top - $width}]
     }
 }
 
 proc flops::gate_full {gate} {
-    variable base
-    variable top
+    variable nfet_bottom
+    variable pfet_top
     lassign $gate x nwidth pwidth
-    paint poly [expr {$x - 0.075}] [expr {$base + $nwidth}] [expr {$x + 0.075}] [expr {$top - $pwidth}]
+    paint poly [expr {$x - 0.075}] [expr {$nfet_bottom + $nwidth}] [expr {$x + 0.075}] [expr {$pfet_top - $pwidth}]
 }
 
 # li1 from diffusion contacts at x to the vss tap or the vdd tap
 proc flops::to_rail {x nheight pheight} {
-    variable base
-    variable top
-    paint locali [expr {$x - 0.085}] 0.225 [expr {$x + 0.085}] [expr {$base + $nheight}]
-    paint locali [expr {$x - 0.085}] [expr {$top - $pheight}] [expr {$x + 0.085}] 7.175
+    variable nfet_bottom
+    variable pfet_top
+    paint locali [expr {$x - 0.085}] 0.225 [expr {$x + 0.085}] [expr {$nfet_bottom + $nheight}]
+    paint locali [expr {$x - 0.085}] [expr {$pfet_top - $pheight}] [expr {$x + 0.085}] 7.175
 }
 
 # met1 joining the n and p contacts of a node at x
@@ -148,7 +152,7 @@ proc flops::draw {cell} {
     erase *
     erase labels
 
-    # x of the master half; the slave half moves right by shift
+    # contact (c) and gate (g) columns of the master half; the slave half moves right by shift
     set c0 0.305
     set g0 0.525
     set c1 0.74
@@ -178,10 +182,8 @@ proc flops::draw {cell} {
     set master [list [list $g0 0.84 0.84] [list $g1 0.42 0.42] [list $g2 0.42 0.42] [list $g3 0.84 1.26]]
     set slave [list [list $g4 0.84 0.84] [list $g5 0.42 0.42] [list $g6 0.42 0.42] [list $g7 1.26 2.52]]
 
-    # rails, taps and well
+    # taps and well
     paint nwell 0 3.70 $width 7.40
-    paint metal1 0 0 $width 0.48
-    paint metal1 0 6.92 $width 7.40
     paint psd 0.14 0.18 [expr {$width - 0.14}] 0.44
     paint psc 0.30 0.225 [expr {$width - 0.30}] 0.395
     paint nsd 0.18 6.96 [expr {$width - 0.18}] 7.22
@@ -195,15 +197,15 @@ proc flops::draw {cell} {
     set right [expr {$c8 + 0.125}]
     if {$cell eq "inverting_flop"} {
         set copy [list 2.915 0.84 1.68]
-        set cv 2.70
-        set cm 3.13
+        set copy_rail 2.70
+        set copy_output 3.13
         foreach kind {n p} {
             island $kind 0.18 2.305 $master [list $c0 $c1 "" $c3 $c4]
-            island $kind 2.575 $right [concat [list $copy] $slave] [list $cv $cm $c5 "" $c7 $c8]
+            island $kind 2.575 $right [concat [list $copy] $slave] [list $copy_rail $copy_output $c5 "" $c7 $c8]
         }
         gate_full $copy
         poly_contact 2.915 1.91
-        to_rail $cv 0.84 1.68
+        to_rail $copy_rail 0.84 1.68
     } else {
         foreach kind {n p} {
             island $kind 0.18 $right [concat $master $slave] [list $c0 $c1 "" $c3 $c4 $c5 "" $c7 $c8]
@@ -285,7 +287,7 @@ proc flops::draw {cell} {
     strap $c4 [expr {$c4 - 0.115}] [expr {$c4 + 0.115}]
     strap $c5 [expr {$c5 - 0.115}] [expr {$c5 + 0.115}]
     if {$cell eq "inverting_flop"} {
-        strap 3.13 3.015 3.245
+        strap $copy_output [expr {$copy_output - 0.115}] [expr {$copy_output + 0.115}]
     }
 
     # ports in the order of the schematic
@@ -295,16 +297,15 @@ proc flops::draw {cell} {
     via 1.15 2.47
     pin ckb 3 1.61 3.37
     via 1.61 3.37
+    set index 5
     if {$cell eq "inverting_flop"} {
         pin qb 4 5.29 3.00
         paint locali [expr {$c8 - 0.085}] 2.915 5.355 3.085
         via 5.255 3.00
-        set index 5
     } else {
         pin q 4 4.37 3.00
         paint locali [expr {$c8 - 0.085}] 2.915 4.445 3.085
         via 4.345 3.00
-        set index 5
     }
     if {$cell eq "dff"} {
         paint locali 5.225 0.69 5.395 6.71
@@ -313,12 +314,8 @@ proc flops::draw {cell} {
         via 5.75 3.71
         set index 6
     }
-    paint metal1 0 6.92 $width 7.40
-    label vdd c metal1
-    port make $index
-    paint metal1 0 0 $width 0.48
-    label vss c metal1
-    port make [expr {$index + 1}]
+    port vdd $index 0 6.92 $width 7.40
+    port vss [expr {$index + 1}] 0 0 $width 0.48
 
     box values 0um 0um [format %.3fum $width] 7.4um
     if {$previous ne "" && $previous ne $cell} {
