@@ -123,6 +123,26 @@ main and mainb skewed
    A retime flop whose qb is an inverter after q gave 63 to 86 ps of skew and a late main at ss_cold. The
    retime flops take each output from its own slave node, with a weak cross-coupled pair between them.
 
+Flop layouts
+------------
+
+Every device drawn at twice its size
+   The first flop layout passed DRC but LVS found every transistor at W 1.68 and L 0.30 against 0.84 and
+   0.15, because Magic's ``box values`` reads plain numbers in lambda (0.01 um) and the script had scaled
+   microns to the 5 nm internal grid. Coordinates now go to Magic with the ``um`` suffix.
+
+The kit's SRAM dff written in place of the flop
+   Magic's sky130A search path holds the SRAM macros' own ``dff``, whose GDS reference points into the SRAM
+   macro, so ``load dff`` read that cell and GDS output copied its shapes (missing ports, tap area
+   errors). The cell is now created in memory before it is loaded, its GDS reference properties are
+   dropped, and its paint is cleared with ``erase *``, because ``select area`` and ``delete`` left some of
+   it behind.
+
+li1 notch where the d strap steps aside
+   The d strap steps left past the clock riser of the first gate column, and the two rectangles
+   overlapped by only 0.10 um in y, which left a stub under the 0.17 um li1 width in both DRC decks. The
+   overlap is now 0.175 um.
+
 driver
 ------
 
