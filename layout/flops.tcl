@@ -1,6 +1,6 @@
 namespace eval flops {
     variable nfet_bottom 0.71
-    variable pfet_top 6.69
+    variable pfet_bottom 4.17
 }
 
 proc flops::paint {layer x1 y1 x2 y2} {
@@ -31,17 +31,19 @@ proc flops::pin {name index x y} {
 # source/drain gap; a contacted gap between unequal widths must be 0.34 wide
 proc flops::island {kind left right gates contacts} {
     variable nfet_bottom
-    variable pfet_top
+    variable pfet_bottom
     if {$kind eq "n"} {
         set diffusion ndiff
         set channel nfetlvt
         set contact ndc
         set column 1
+        set bottom $nfet_bottom
     } else {
         set diffusion pdiff
         set channel pfet
         set contact pdc
         set column 2
+        set bottom $pfet_bottom
     }
     set count [llength $gates]
     for {set j 0} {$j <= $count} {incr j} {
@@ -68,17 +70,10 @@ proc flops::island {kind left right gates contacts} {
         set inner2 $x2
         if {$left_width > $right_width && $right_width > 0} {set inner2 [expr {$x2 - 0.075}]}
         if {$right_width > $left_width && $left_width > 0} {set inner1 [expr {$x1 + 0.075}]}
-        if {$kind eq "n"} {
-            paint $diffusion $x1 $nfet_bottom $x2 [expr {$nfet_bottom + $low}]
-            paint $diffusion $inner1 $nfet_bottom $inner2 [expr {$nfet_bottom + $high}]
-            set y1 [expr {$nfet_bottom + 0.06}]
-            set y2 [expr {$nfet_bottom + $high - 0.06}]
-        } else {
-            paint $diffusion $x1 [expr {$pfet_top - $low}] $x2 $pfet_top
-            paint $diffusion $inner1 [expr {$pfet_top - $high}] $inner2 $pfet_top
-            set y1 [expr {$pfet_top - $high + 0.06}]
-            set y2 [expr {$pfet_top - 0.06}]
-        }
+        paint $diffusion $x1 $bottom $x2 [expr {$bottom + $low}]
+        paint $diffusion $inner1 $bottom $inner2 [expr {$bottom + $high}]
+        set y1 [expr {$bottom + 0.06}]
+        set y2 [expr {$bottom + $high - 0.06}]
         set x [lindex $contacts $j]
         if {$x ne ""} {
             paint $contact [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
@@ -88,12 +83,11 @@ proc flops::island {kind left right gates contacts} {
     foreach gate $gates {
         set x [lindex $gate 0]
         set width [lindex $gate $column]
+        paint $channel [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] [expr {$bottom + $width}]
         if {$kind eq "n"} {
-            paint $channel [expr {$x - 0.075}] $nfet_bottom [expr {$x + 0.075}] [expr {$nfet_bottom + $width}]
-            paint poly [expr {$x - 0.075}] [expr {$nfet_bottom - 0.13}] [expr {$x + 0.075}] $nfet_bottom
+            paint poly [expr {$x - 0.075}] [expr {$bottom - 0.13}] [expr {$x + 0.075}] $bottom
         } else {
-            paint $channel [expr {$x - 0.075}] [expr {$pfet_top - $width}] [expr {$x + 0.075}] $pfet_top
-            paint poly [expr {$x - 0.075}] $pfet_top [expr {$x + 0.075}] [expr {$pfet_top + 0.13}]
+            paint poly [expr {$x - 0.075}] [expr {$bottom + $width}] [expr {$x + 0.075}] [expr {$bottom + $width + 0.13}]
         }
     }
 }
@@ -101,36 +95,39 @@ proc flops::island {kind left right gates contacts} {
 # poly from the top of an nfet or the bottom of a pfet to a given height
 proc flops::gate_line {x width kind y} {
     variable nfet_bottom
-    variable pfet_top
+    variable pfet_bottom
     if {$kind eq "n"} {
         paint poly [expr {$x - 0.075}] [expr {$nfet_bottom + $width}] [expr {$x + 0.075}] $y
     } else {
-        paint poly [expr {$x - 0.075}] $y [expr {$x + 0.075}] [expr {$pfet_top - $width}]
+        paint poly [expr {$x - 0.075}] $y [expr {$x + 0.075}] $pfet_bottom
     }
 }
 
 proc flops::gate_full {gate} {
     variable nfet_bottom
-    variable pfet_top
-    lassign $gate x nwidth pwidth
-    paint poly [expr {$x - 0.075}] [expr {$nfet_bottom + $nwidth}] [expr {$x + 0.075}] [expr {$pfet_top - $pwidth}]
+    variable pfet_bottom
+    lassign $gate x nwidth
+    paint poly [expr {$x - 0.075}] [expr {$nfet_bottom + $nwidth}] [expr {$x + 0.075}] $pfet_bottom
 }
 
-# li1 from diffusion contacts at x to the vss tap or the vdd tap
-proc flops::to_rail {x nheight pheight} {
+# li1 from the diffusion contacts at x to the vss tap or the vdd tap
+proc flops::to_rail {x} {
     variable nfet_bottom
-    variable pfet_top
-    paint locali [expr {$x - 0.085}] 0.225 [expr {$x + 0.085}] [expr {$nfet_bottom + $nheight}]
-    paint locali [expr {$x - 0.085}] [expr {$pfet_top - $pheight}] [expr {$x + 0.085}] 7.175
+    variable pfet_bottom
+    paint locali [expr {$x - 0.085}] 0.225 [expr {$x + 0.085}] [expr {$nfet_bottom + 0.2}]
+    paint locali [expr {$x - 0.085}] [expr {$pfet_bottom + 0.2}] [expr {$x + 0.085}] 7.175
 }
 
-# met1 joining the n and p contacts of a node at x
-proc flops::strap {x left right} {
-    via $x 0.985
-    via $x 6.285
-    paint metal1 [expr {$x - 0.115}] 0.84 [expr {$x + 0.115}] 1.13
-    paint metal1 [expr {$x - 0.115}] 6.14 [expr {$x + 0.115}] 6.43
-    paint metal1 $left 0.84 $right 6.43
+# met1 joining the n and p contacts of a node at x, 0.14 wide between its vias;
+# more vias can be listed to land li1 on the strap
+proc flops::strap {x args} {
+    variable pfet_bottom
+    set pfet_via [expr {$pfet_bottom + 0.325}]
+    foreach y [concat 0.985 $pfet_via $args] {
+        via $x $y
+        paint metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    }
+    paint metal1 [expr {$x - 0.07}] 0.84 [expr {$x + 0.07}] [expr {$pfet_via + 0.145}]
 }
 
 proc flops::draw {cell} {
@@ -205,7 +202,7 @@ proc flops::draw {cell} {
         }
         gate_full $copy
         poly_contact 2.915 1.91
-        to_rail $copy_rail 0.84 1.68
+        to_rail $copy_rail
     } else {
         foreach kind {n p} {
             island $kind 0.18 $right [concat $master $slave] [list $c0 $c1 "" $c3 $c4 $c5 "" $c7 $c8]
@@ -218,7 +215,7 @@ proc flops::draw {cell} {
         }
         gate_full $inverter
         poly_contact 4.97 3.00
-        to_rail 4.755 0.84 1.68
+        to_rail 4.755
     }
 
     # master clocks: ck jogs from the pfet of column 0 to the nfet of column 1
@@ -258,7 +255,6 @@ proc flops::draw {cell} {
 
     # master node to its inverter, masterb to the feedback gate
     paint locali 0.65 3.625 [expr {$g3 + 0.165}] 3.795
-    via 0.735 3.71
     set end [expr {$c4 + 0.085}]
     if {$cell eq "inverting_flop"} {set end 3.08}
     paint locali [expr {$g2 - 0.165}] 1.825 $end 1.995
@@ -267,7 +263,6 @@ proc flops::draw {cell} {
     # slave node to the output stage, output to the slave feedback
     paint locali [expr {$c5 - 0.085}] 3.625 [expr {$g7 + 0.085}] 3.795
     paint locali [expr {$g7 - 0.085}] 3.545 [expr {$g7 + 0.085}] 3.875
-    via $c5 3.71
     set end [expr {$c8 + 0.085}]
     if {$cell eq "dff"} {
         set end 5.055
@@ -279,15 +274,15 @@ proc flops::draw {cell} {
     # the clock riser of column 0
     paint locali 0.22 0.69 0.39 1.57
     paint locali 0.09 1.40 0.27 3.80
-    paint locali 0.22 3.625 0.39 6.71
-    paint locali [expr {$c8 - 0.085}] 0.69 [expr {$c8 + 0.085}] 6.71
-    to_rail $c3 0.84 1.26
-    to_rail $c7 1.26 2.52
-    strap $c1 0.62 0.85
-    strap $c4 [expr {$c4 - 0.115}] [expr {$c4 + 0.115}]
-    strap $c5 [expr {$c5 - 0.115}] [expr {$c5 + 0.115}]
+    paint locali 0.22 3.625 0.39 4.30
+    paint locali [expr {$c8 - 0.085}] 0.69 [expr {$c8 + 0.085}] 4.30
+    to_rail $c3
+    to_rail $c7
+    strap $c1 3.71
+    strap $c4
+    strap $c5 3.71
     if {$cell eq "inverting_flop"} {
-        strap $copy_output [expr {$copy_output - 0.115}] [expr {$copy_output + 0.115}]
+        strap $copy_output
     }
 
     # ports in the order of the schematic
@@ -308,7 +303,7 @@ proc flops::draw {cell} {
         via 4.345 3.00
     }
     if {$cell eq "dff"} {
-        paint locali 5.225 0.69 5.395 6.71
+        paint locali 5.225 0.69 5.395 4.30
         paint locali 5.225 3.625 5.835 3.795
         pin qb 5 5.75 3.71
         via 5.75 3.71
