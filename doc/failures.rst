@@ -138,6 +138,17 @@ The kit's SRAM dff written in place of the flop
    dropped, and its paint is cleared with ``erase *``, because ``select area`` and ``delete`` left some of
    it behind.
 
+Drawn flops too slow for the divider at ss and ss_cold
+   With the pfets hung from the vdd rail, master, masterb, slave and q carried 1.8 to 2.5 fF of wiring,
+   and the fullrate bench, run by ``signoff sim`` with only flop, inverting_flop and dff extracted and the
+   rest of the stage on the schematic, missed 31 bits at ss_cold. The pfets now sit on the routing channel
+   and the straps are 0.14 um wide between vias, which brought that wiring down to 1.4 to 1.8 fF, but the
+   same run still misses 36 bits at ss and 42 at ss_cold and is error-free at tt. The misses come from count_a and count_b, each of which drives four or five
+   first-rank d inputs and the master nodes behind them. With the counter and the first rank left on the
+   schematic and every other flop drawn, ss is error-free, and with no wiring at all on the d and master
+   nodes the first-rank clock-to-Q at ss is still 174 ps against 134 ps on the schematic. The stage
+   schematic still lacks the buffers between the counter and the first rank, so this failure is open.
+
 li1 notch where the d strap steps aside
    The d strap steps left past the clock riser of the first gate column, and the two rectangles
    overlapped by only 0.10 um in y, which left a stub under the 0.17 um li1 width in both DRC decks. The
