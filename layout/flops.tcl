@@ -27,8 +27,9 @@ proc flops::pin {name index x y} {
     port $name $index [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
 }
 
-# one diffusion island: gates are {x nwidth pwidth}, contacts hold one x or "" per
-# source/drain gap; a contacted gap between unequal widths must be 0.34 wide
+# one diffusion island, gates as {x nwidth pwidth} and one contact x or "" per gap.
+# A contacted gap between unequal widths must be 0.34 wide, because the taller
+# diffusion steps back 0.075 from the narrower gate.
 proc flops::island {kind left right gates contacts} {
     variable nfet_bottom
     variable pfet_bottom
@@ -118,8 +119,7 @@ proc flops::to_rail {x} {
     paint locali [expr {$x - 0.085}] [expr {$pfet_bottom + 0.2}] [expr {$x + 0.085}] 7.175
 }
 
-# met1 joining the n and p contacts of a node at x, 0.14 wide between its vias;
-# more vias can be listed to land li1 on the strap
+# met1 joining the n and p contacts of a node at x, with extra vias where li1 lands
 proc flops::strap {x args} {
     variable pfet_bottom
     set pfet_via [expr {$pfet_bottom + 0.325}]
@@ -133,8 +133,8 @@ proc flops::strap {x args} {
 proc flops::draw {cell} {
     set previous [cellname list window]
 
-    # the kit's search path holds an unrelated dff (an SRAM macro part), so the cell
-    # is created in memory first and any GDS reference left on it is dropped
+    # create the cell in memory and drop any GDS reference on it, because the kit's
+    # search path holds an unrelated dff (part of the SRAM macros)
     if {[cellname list exists $cell] eq "0"} {
         cellname create $cell
     }
@@ -270,9 +270,10 @@ proc flops::draw {cell} {
     }
     paint locali [expr {$g6 - 0.165}] 2.915 $end 3.085
 
-    # input and output straps in li1, inner nodes in met1; d steps left past
-    # the clock riser of column 0
+    # input and output straps in li1, inner nodes in met1
     paint locali 0.22 0.69 0.39 1.57
+
+    # d steps left past the clock riser of column 0
     paint locali 0.09 1.40 0.27 3.80
     paint locali 0.22 3.625 0.39 4.30
     paint locali [expr {$c8 - 0.085}] 0.69 [expr {$c8 + 0.085}] 4.30
