@@ -149,7 +149,7 @@ proc flops::draw {cell} {
     erase *
     erase labels
 
-    # contact (c) and gate (g) columns of the master half; the slave half moves right by shift
+    # contact (c) and gate (g) columns
     set c0 0.305
     set g0 0.525
     set c1 0.74
@@ -158,22 +158,17 @@ proc flops::draw {cell} {
     set c3 1.75
     set g3 1.965
     set c4 2.18
-    set shift 0.0
+    set g4 2.455
+    set c5 2.67
+    set g5 2.945
+    set g6 3.405
+    set c7 3.68
+    set g7 3.895
+    set c8 4.235
     set width 4.60
-    if {$cell eq "inverting_flop"} {
-        set shift 0.95
-        set width 5.98
-    }
     if {$cell eq "dff"} {
         set width 5.98
     }
-    set g4 [expr {2.455 + $shift}]
-    set c5 [expr {2.67 + $shift}]
-    set g5 [expr {2.945 + $shift}]
-    set g6 [expr {3.405 + $shift}]
-    set c7 [expr {3.68 + $shift}]
-    set g7 [expr {3.895 + $shift}]
-    set c8 [expr {4.235 + $shift}]
 
     # gate columns: x, nfet width, pfet width
     set master [list [list $g0 0.84 0.84] [list $g1 0.42 0.42] [list $g2 0.42 0.42] [list $g3 0.84 1.26]]
@@ -192,21 +187,8 @@ proc flops::draw {cell} {
 
     # devices
     set right [expr {$c8 + 0.125}]
-    if {$cell eq "inverting_flop"} {
-        set copy [list 2.915 0.84 1.68]
-        set copy_rail 2.70
-        set copy_output 3.13
-        foreach kind {n p} {
-            island $kind 0.18 2.305 $master [list $c0 $c1 "" $c3 $c4]
-            island $kind 2.575 $right [concat [list $copy] $slave] [list $copy_rail $copy_output $c5 "" $c7 $c8]
-        }
-        gate_full $copy
-        poly_contact 2.915 1.91
-        to_rail $copy_rail
-    } else {
-        foreach kind {n p} {
-            island $kind 0.18 $right [concat $master $slave] [list $c0 $c1 "" $c3 $c4 $c5 "" $c7 $c8]
-        }
+    foreach kind {n p} {
+        island $kind 0.18 $right [concat $master $slave] [list $c0 $c1 "" $c3 $c4 $c5 "" $c7 $c8]
     }
     if {$cell eq "dff"} {
         set inverter [list 4.97 0.84 1.68]
@@ -255,9 +237,7 @@ proc flops::draw {cell} {
 
     # master node to its inverter, masterb to the feedback gate
     paint locali 0.65 3.625 [expr {$g3 + 0.165}] 3.795
-    set end [expr {$c4 + 0.085}]
-    if {$cell eq "inverting_flop"} {set end 3.08}
-    paint locali [expr {$g2 - 0.165}] 1.825 $end 1.995
+    paint locali [expr {$g2 - 0.165}] 1.825 [expr {$c4 + 0.085}] 1.995
     paint locali [expr {$c4 - 0.085}] 1.50 [expr {$c4 + 0.085}] 1.995
 
     # slave node to the output stage, output to the slave feedback
@@ -282,9 +262,6 @@ proc flops::draw {cell} {
     strap $c1 3.71
     strap $c4
     strap $c5 3.71
-    if {$cell eq "inverting_flop"} {
-        strap $copy_output
-    }
 
     # ports in the order of the schematic
     pin d 1 0.23 3.00
@@ -293,16 +270,10 @@ proc flops::draw {cell} {
     via 1.15 2.47
     pin ckb 3 1.61 3.37
     via 1.61 3.37
+    pin q 4 4.37 3.00
+    paint locali [expr {$c8 - 0.085}] 2.915 4.445 3.085
+    via 4.345 3.00
     set index 5
-    if {$cell eq "inverting_flop"} {
-        pin qb 4 5.29 3.00
-        paint locali [expr {$c8 - 0.085}] 2.915 5.355 3.085
-        via 5.255 3.00
-    } else {
-        pin q 4 4.37 3.00
-        paint locali [expr {$c8 - 0.085}] 2.915 4.445 3.085
-        via 4.345 3.00
-    }
     if {$cell eq "dff"} {
         paint locali 5.225 0.69 5.395 4.30
         paint locali 5.225 3.625 5.835 3.795
@@ -322,11 +293,6 @@ proc flops::draw {cell} {
 # flop: width 4.60, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), q (4.37, 3.00)
 proc flop {} {
     flops::draw flop
-}
-
-# inverting_flop: width 5.98, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), qb (5.29, 3.00)
-proc inverting_flop {} {
-    flops::draw inverting_flop
 }
 
 # dff: width 5.98, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), q (4.37, 3.00), qb (5.75, 3.71)
