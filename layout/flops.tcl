@@ -164,7 +164,9 @@ proc flops::draw {cell} {
     set g6 3.405
     set c7 3.68
     set g7 3.895
-    set c8 4.235
+    # the output contact sits at the minimum spacing from its gate to keep the q drains small
+    set c8 4.11
+    set output 4.235
     set width 4.60
     if {$cell eq "dff"} {
         set width 5.98
@@ -243,7 +245,7 @@ proc flops::draw {cell} {
     # slave node to the output stage, output to the slave feedback
     paint locali [expr {$c5 - 0.085}] 3.625 [expr {$g7 + 0.085}] 3.795
     paint locali [expr {$g7 - 0.085}] 3.545 [expr {$g7 + 0.085}] 3.875
-    set end [expr {$c8 + 0.085}]
+    set end [expr {$output + 0.085}]
     if {$cell eq "dff"} {
         set end 5.055
         paint locali 4.885 2.835 5.055 3.165
@@ -256,7 +258,7 @@ proc flops::draw {cell} {
     # d steps left past the clock riser of column 0
     paint locali 0.09 1.40 0.27 3.80
     paint locali 0.22 3.625 0.39 4.30
-    paint locali [expr {$c8 - 0.085}] 0.69 [expr {$c8 + 0.085}] 4.30
+    paint locali [expr {$output - 0.085}] 0.69 [expr {$output + 0.085}] 4.40
     to_rail $c3
     to_rail $c7
     strap $c1 3.71
@@ -271,7 +273,7 @@ proc flops::draw {cell} {
     pin ckb 3 1.61 3.37
     via 1.61 3.37
     pin q 4 4.37 3.00
-    paint locali [expr {$c8 - 0.085}] 2.915 4.445 3.085
+    paint locali [expr {$output - 0.085}] 2.915 4.445 3.085
     via 4.345 3.00
     set index 5
     if {$cell eq "dff"} {
