@@ -140,14 +140,27 @@ The kit's SRAM dff written in place of the flop
 
 Drawn flops too slow for the divider at ss and ss_cold
    With the pfets hung from the vdd rail, master, masterb, slave and q carried 1.8 to 2.5 fF of wiring,
-   and the fullrate bench, run by ``signoff sim`` with only flop, inverting_flop and dff extracted and the
-   rest of the stage on the schematic, missed 31 bits at ss_cold. The pfets now sit on the routing channel
-   and the straps are 0.14 um wide between vias, which brought that wiring down to 1.4 to 1.8 fF, but the
-   same run still misses 36 bits at ss and 42 at ss_cold and is error-free at tt. The misses come from count_a and count_b, each of which drives four or five
-   first-rank d inputs and the master nodes behind them. With the counter and the first rank left on the
-   schematic and every other flop drawn, ss is error-free, and with no wiring at all on the d and master
-   nodes the first-rank clock-to-Q at ss is still 174 ps against 134 ps on the schematic. The stage
-   schematic still lacks the buffers between the counter and the first rank, so this failure is open.
+   and the fullrate bench, run by ``signoff sim`` with only the flop cells extracted and the rest of the
+   stage on the schematic, missed 31 bits at ss_cold. The pfets now sit on the routing channel and the
+   straps are 0.14 um wide between vias, which brought that wiring down to 1.4 to 1.8 fF. With the
+   stage's present netlist, whose shadow counter flops stand between the counter and the first rank, the
+   same run is error-free at the line rate at ss and ss_cold.
+
+Drawn flops too slow for the overspeed rows at ss and ss_cold
+   With flop and dff extracted and the rest of the stage on the schematic, the fullrate bench is error-free
+   at the line rate, but it misses 34 bits at 115% of the line rate at ss and 38 bits at 110% at ss_cold,
+   where the schematic is error-free to 125%. The first-rank clock-to-q at ss is 185 ps against 134 ps. The
+   junctions are not the cause, because every drawn device keeps the schematic's W, L and nf, and the shared
+   diffusions leave master, masterb and slave with less drain area and perimeter than the formula of the
+   kit's symbols. Only q had more (0.49 and 0.98 um2 against 0.37 and 0.73), until its contact was moved
+   against the gate. The cause is wiring of 1.5 to 1.9 fF on each of master, masterb, slave, q, ck and ckb,
+   which comes from the gate columns and straps that cross the 2.6 um channel between the nfet and pfet
+   rows, as field poly over the substrate and as coupling to each other. In a scratch bench at ss with one
+   extracted flop among twenty on the clocks, the wiring on ck and ckb alone slows the clock edge from 33 to
+   55 ps (20 to 80%) and adds 21 ps to the slow clock-to-q, the wiring of the other nodes adds 17 ps, and
+   both together add 38 ps, while the drawn junctions alone are 8 ps faster than the schematic's. This
+   failure is open, because cutting that wiring needs a new drawing of the cell with a shorter channel and
+   fewer columns across it.
 
 li1 notch where the d strap steps aside
    The d strap steps left past the clock riser of the first gate column, and the two rectangles
