@@ -61,10 +61,11 @@ cwire_d0 d0 0 5f
 xdut ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb stage_vdd 0 fullrate_stage
 
 * driver inputs and the clock pins of mux16to4
-xload_main main load_main vdd 0 driver_inverter m=2
-xload_mainb mainb load_mainb vdd 0 driver_inverter m=2
-xload_post post load_post vdd 0 driver_inverter m=2
-xload_postb postb load_postb vdd 0 driver_inverter m=2
+* kit inverters of about the gate width of the driver's first stage, so that every load is a drawn cell
+xload_main main 0 0 vdd vdd load_main sky130_fd_sc_hd__inv_2
+xload_mainb mainb 0 0 vdd vdd load_mainb sky130_fd_sc_hd__inv_2
+xload_post post 0 0 vdd vdd load_post sky130_fd_sc_hd__inv_2
+xload_postb postb 0 0 vdd vdd load_postb sky130_fd_sc_hd__inv_2
 cwire_main main 0 5f
 cwire_mainb mainb 0 5f
 cwire_post post 0 5f
