@@ -70,22 +70,24 @@ def level_file(block, standins):
     return ROOT / folder / f"{block}.spice"
 
 
-def drawn_blocks():
-    """Blocks whose extracted netlist signoff gives in place of the hand-written level."""
+def signoff_netlist():
+    """The text of signoff's cell netlist inside its bench runs, in lower case, else an empty string."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
-        return set()
+        return ""
     try:
-        text = Path(netlist).read_text(errors="replace").lower()
+        return Path(netlist).read_text(errors="replace").lower()
     except OSError as error:
         raise LaneError(f"signoff's netlist {netlist} can't be read ({error})") from None
-    return {block for block in BLOCKS if f".subckt {block} " in text}
 
 
-def initial_state(block, instance, drawn):
-    nodes = INITIAL_STATE[block]
-    names = {node: node.replace(".", "_") if drawn else node for node in nodes}
-    return " ".join(f"v({instance}.{names[node]})={value}" for node, value in nodes.items())
+def initial_state(block, instance, netlist):
+    """.ic nodes of a block; an extracted netlist is flat, and the schematic's x1.n is x1_n in it."""
+    names = []
+    for node, value in INITIAL_STATE[block].items():
+        flat = node.replace(".", "_")
+        names.append(f"v({instance}.{flat if flat in netlist else node})={value}")
+    return " ".join(names)
 
 
 def bench_clock(vdd):
@@ -183,9 +185,11 @@ def cells_include(standins):
 def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP, codes=None):
     parts = [f"romux lane at {corner}\n", corners.model_lines(corner), cells_include(standins)]
     blocks = BLOCKS if full else {name: BLOCKS[name] for name in ("clock_input", "mux16to4", "fullrate_stage")}
-    drawn = drawn_blocks() - set(standins)
+    # signoff's netlist holds the blocks that it lists, drawn or not, in place of the hand-written level
+    netlist = signoff_netlist()
+    listed = {block for block in blocks if f".subckt {block} " in netlist} - set(standins)
     for block in blocks:
-        if block not in drawn:
+        if block not in listed:
             parts.append(f".include {level_file(block, standins)}\n")
     if full:
         parts.append(f".include {ROOT / 'build' / 'channel' / 'channel.spice'}\n")
@@ -200,7 +204,7 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
     for block, (instance, ports) in blocks.items():
         parts.append(f"{instance} {ports} {SUPPLIES[block]} 0 {block}\n")
         if block in INITIAL_STATE and block not in standins:
-            parts.append(f".ic {initial_state(block, instance, block in drawn)}\n")
+            parts.append(f".ic {initial_state(block, instance, netlist)}\n")
 
     parts.append("\n* top-level wires\n")
     for net, load in TOP_WIRES.items():
