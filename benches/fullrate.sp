@@ -77,8 +77,9 @@ cnext_postb load_postb 0 10f
 cload_ck4 ck4 0 30f
 cload_ck4b ck4b 0 30f
 
-* divider start state, ck4 high
+* divider start state, ck4 high, and the shadow flops agreeing with it
 .ic v(xdut.xcount_a.slave)=0 v(xdut.xcount_b.slave)={vdd}
++ v(xdut.xshadow_a.slave)=0 v(xdut.xshadow_an.slave)={vdd} v(xdut.xshadow_b.slave)={vdd} v(xdut.xshadow_bn.slave)=0
 
 * lone second-rank flops behind a nor, with setup falling from half a ui at successive edges
 vsetup_a setup_a_in 0 pwl(

@@ -49,7 +49,8 @@ PROBES = ["v(rxp)", "v(rxn)", "v(clk_par)", "v(drv_en)"] + [f"i(v{supply})" for 
 # divider start states, so that the pre-run and the lane start alike
 # a drawn block's netlist is flat, where the schematic's x1.n becomes x1_n
 INITIAL_STATE = {
-    "fullrate_stage": {"xcount_a.slave": "0", "xcount_b.slave": "{vdd}"},
+    "fullrate_stage": {"xcount_a.slave": "0", "xcount_b.slave": "{vdd}", "xshadow_a.slave": "0",
+                       "xshadow_an.slave": "{vdd}", "xshadow_b.slave": "{vdd}", "xshadow_bn.slave": "0"},
     "mux16to4": {"xdivider1.slaveb": "0", "xdivider2.slaveb": "0"},
 }
 

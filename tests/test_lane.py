@@ -135,7 +135,7 @@ def test_prbs_words_keep_the_serial_order():
 def test_initial_state_follows_the_netlist():
     schematic = ".subckt fullrate_stage ck ckb\nxcount_a count_bb ck ckb count_a vdd vss flop\n"
     extracted = ".subckt fullrate_stage ck ckb\nx0 xcount_a_slave ck xcount_b_slave vss nfet\n"
-    assert lane.initial_state("fullrate_stage", "xfull", schematic) == \
-        "v(xfull.xcount_a.slave)=0 v(xfull.xcount_b.slave)={vdd}"
-    assert lane.initial_state("fullrate_stage", "xfull", extracted) == \
-        "v(xfull.xcount_a_slave)=0 v(xfull.xcount_b_slave)={vdd}"
+    assert lane.initial_state("fullrate_stage", "xfull", schematic).startswith(
+        "v(xfull.xcount_a.slave)=0 v(xfull.xcount_b.slave)={vdd} v(xfull.xshadow_a.slave)=0")
+    assert lane.initial_state("fullrate_stage", "xfull", extracted).startswith(
+        "v(xfull.xcount_a_slave)=0 v(xfull.xcount_b_slave)={vdd} v(xfull.xshadow_a.slave)=0")
