@@ -42,7 +42,7 @@ build/synth/romux_logic.json: $(RTL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 PYTHON_EXE ?= python3
-STAGE_LEAVES := inv nor2 selector4 output_flop flop dff
+STAGE_LEAVES := inv nor2 selector4 output_flop flop
 
 layout: build/layout/lvs.out doc/fullrate_stage_layout.png
 

@@ -7,6 +7,8 @@ namespace eval stage {
     variable pins
     variable origin
     variable leaf
+    variable wires {}
+    variable current {}
 }
 
 proc stage::rect {layer x1 y1 x2 y2} {
@@ -37,11 +39,21 @@ proc stage::learn {cell} {
     select clear
 }
 
-# leaves abut left to right from x, returns the row's right end
-proc stage::row {x y instances} {
+# leaves sit on a 0.46 column grid, rows 7.68 apart
+proc stage::column {k} {
+    return [expr {2.30 + 0.46 * $k}]
+}
+
+proc stage::track {row y} {
+    return [expr {7.68 * $row + $y}]
+}
+
+proc stage::place {row k instances} {
     variable width
     variable origin
     variable leaf
+    set x [stage::column $k]
+    set y [expr {7.68 * $row}]
     foreach {instance cell} $instances {
         box values ${x}um ${y}um ${x}um ${y}um
         getcell $cell child 0 0 parent ${x}um ${y}um
@@ -50,7 +62,6 @@ proc stage::row {x y instances} {
         set leaf($instance) $cell
         set x [expr {$x + $width($cell)}]
     }
-    return $x
 }
 
 proc stage::pin {instance name} {
@@ -70,21 +81,30 @@ proc stage::via2 {x y} {
     stage::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# met2 column, kept for the overlap check
+proc stage::vertical {x low high} {
+    variable wires
+    variable current
+    stage::rect metal2 [expr {$x - 0.14}] $low [expr {$x + 0.14}] $high
+    lappend wires [list metal2 $current $x $low $high]
+}
+
 # met2 from a pin to height y, returns the pin's x
 proc stage::drop {instance name y} {
     lassign [stage::pin $instance $name] x ypin
     stage::via1 $x $ypin
-    set low [expr {min($ypin, $y) - 0.20}]
-    set high [expr {max($ypin, $y) + 0.20}]
-    stage::rect metal2 [expr {$x - 0.14}] $low [expr {$x + 0.14}] $high
+    stage::vertical $x [expr {min($ypin, $y) - 0.20}] [expr {max($ypin, $y) + 0.20}]
     return $x
 }
 
 # one net on a met3 track at height y, every pin dropping to it
-proc stage::net {y pins {extend {}}} {
+proc stage::net {name y pins {extend {}}} {
+    variable wires
+    variable current
+    set current $name
     set xs $extend
-    foreach {instance name} $pins {
-        set x [stage::drop $instance $name $y]
+    foreach {instance pin} $pins {
+        set x [stage::drop $instance $pin $y]
         stage::via2 $x $y
         lappend xs $x
     }
@@ -95,18 +115,39 @@ proc stage::net {y pins {extend {}}} {
         set x2 [expr {$x1 + 0.74}]
     }
     stage::rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    lappend wires [list metal3 $name $y $x1 $x2]
     return [list $x1 $x2]
 }
 
 # two pins in one column joined on met2
-proc stage::link {first firstpin second secondpin} {
+proc stage::link {name first firstpin second secondpin} {
+    variable current
+    set current $name
     lassign [stage::pin $second $secondpin] x y
     stage::drop $first $firstpin $y
     stage::via1 $x $y
 }
 
+# wires of different nets that would touch, written to the log
+proc stage::check {} {
+    variable wires
+    set count [llength $wires]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $wires $i] layer name position low high
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $wires $j] other othername otherposition otherlow otherhigh
+            if {$other ne $layer || $othername eq $name} continue
+            set pitch [expr {$layer eq "metal2" ? 0.42 : 0.63}]
+            set near [expr {abs($position - $otherposition) < $pitch}]
+            if {$near && $low < $otherhigh + 0.30 && $otherlow < $high + 0.30} {
+                puts "overlap $layer $name $othername at $position $otherposition ([format %.2f $low]..[format %.2f $high] / [format %.2f $otherlow]..[format %.2f $otherhigh])"
+            }
+        }
+    }
+}
+
 # leaves
-foreach cell {inv nor2 selector4 output_flop flop dff} {
+foreach cell {inv nor2 selector4 output_flop flop} {
     $cell
     stage::learn $cell
 }
@@ -115,151 +156,161 @@ cellname create fullrate_stage
 load fullrate_stage
 box values 0 0 0 0
 
-# four rows between the supply straps, 0.28 apart
-set left 2.30
-foreach row {0 1 2 3} {
-    set base($row) [expr {7.68 * $row}]
+# five rows, the counter in the middle with a shadow row on either side
+stage::place 0 50 {xck4b_first inv}
+stage::place 0 53 {xnor_3 nor2  xsecond_3 flop}
+stage::place 0 117 {xretime_post output_flop}
+stage::place 1 11 {
+    xshadow_b flop  xfirst_2b flop  xfirst_3b flop
+    xshadow_an flop  xfirst_4a flop  xfirst_3a flop
 }
-
-# counter and first rank
-set end(0) [stage::row $left $base(0) {
-    xcount_a dff  xcount_b dff
-    xfirst_1a flop  xfirst_1b flop  xfirst_2a flop  xfirst_2b flop
-    xfirst_3a flop  xfirst_3b flop  xfirst_4a flop  xfirst_4b flop
-}]
-
-# shadow counter, nors each above its first-rank pair, second rank
-set end(1) [stage::row $left $base(1) {
-    xshadow_bn flop  xshadow_b flop  xshadow_a flop  xshadow_an flop
-    xnor_1 nor2  xsecond_1 flop  xnor_2 nor2  xsecond_2 flop
-    xnor_3 nor2  xsecond_3 flop  xnor_4 nor2  xsecond_4 flop
-}]
-
-# ck4 buffers under the data flops, selector centred over the second rank
-stage::row 14.72 $base(2) {
-    xck4_first inv  xck4_out1 inv  xck4_out2 inv  xck4_out3 inv
-    xck4b_first inv  xck4b_out1 inv  xck4b_out2 inv  xck4b_out3 inv
+stage::place 1 82 {
+    xdata_3 output_flop  xck4b_out1 inv  xck4b_out2 inv  xck4b_out3 inv  xdata_4 output_flop
 }
-set end(2) [stage::row 32.66 $base(2) {
-    xretime_ck inv  xretime_ckb inv  xselect selector4  xretime_main output_flop
-}]
+stage::place 2 1 {
+    xcount_a flop  xcount_b flop  xcount_invert1 inv  xcount_invert2 inv  xcount_complement inv
+}
+stage::place 2 31 {xnor_2 nor2  xsecond_2 flop  xnor_4 nor2  xsecond_4 flop}
+stage::place 2 63 {
+    xretime_ckb1 inv  xretime_ckb2 inv  xretime_ckb3 inv  xretime_ck1 inv  xretime_ck2 inv  xretime_ck3 inv
+}
+stage::place 2 89 {xselect selector4}
+stage::place 2 105 {xretime_main output_flop}
+stage::place 3 1 {
+    xshadow_a flop  xfirst_1a flop  xfirst_2a flop
+    xshadow_bn flop  xfirst_1b flop  xfirst_4b flop
+}
+stage::place 3 80 {
+    xdata_1 output_flop  xck4_out1 inv  xck4_out2 inv  xck4_out3 inv  xdata_2 output_flop
+}
+stage::place 4 10 {xck4_first inv}
+stage::place 4 33 {xnor_1 nor2  xsecond_1 flop}
 
-# data flops facing mux16to4, second retime flop above the first
-set end(3) [stage::row 5.98 $base(3) {
-    xdata_1 output_flop  xdata_2 output_flop  xdata_3 output_flop  xdata_4 output_flop
-    xretime_post output_flop
-}]
-
-set right [expr {max($end(0), $end(1), $end(2), $end(3)) + 0.40}]
+set right [expr {[stage::column 137] + 0.40}]
 set width [expr {$right + 1.90}]
-set height [expr {$base(3) + 7.40}]
+set height [expr {7.68 * 4 + 7.40}]
 
-# met3 tracks on a 0.64 pitch in every row
-proc track {row k} {
-    return [expr {7.68 * $row + 0.32 + 0.64 * $k}]
+# clock pair, ck on a track 2.4 um below ckb in every row, spines nine columns apart
+set spine(ck) [expr {[stage::column 36] + 0.23}]
+set spine(ckb) [expr {[stage::column 45] + 0.23}]
+set clocked {
+    0 {xsecond_3}
+    1 {xshadow_b xfirst_2b xfirst_3b xshadow_an xfirst_4a xfirst_3a}
+    2 {xcount_a xcount_b xsecond_2 xsecond_4}
+    3 {xshadow_a xfirst_1a xfirst_2a xshadow_bn xfirst_1b xfirst_4b}
+    4 {xsecond_1}
 }
-
-# ckb runs at its pins' height and ck on a track of its own about 2 um below, so the pair does not couple at minimum spacing
-set clocked(0) {xcount_a xcount_b xfirst_1a xfirst_1b xfirst_2a xfirst_2b xfirst_3a xfirst_3b xfirst_4a xfirst_4b}
-set clocked(1) {xshadow_bn xshadow_b xshadow_a xshadow_an xsecond_1 xsecond_2 xsecond_3 xsecond_4}
-foreach row {0 1} {
+foreach {row instances} $clocked {
     set ckpins {}
     set ckbpins {}
-    foreach instance $clocked($row) {
+    foreach instance $instances {
         lappend ckpins $instance ck
         lappend ckbpins $instance ckb
     }
-    if {$row == 1} {
-        lappend ckpins xretime_ckb a
-        lappend ckbpins xretime_ck a
+    if {$row == 2} {
+        lappend ckpins xretime_ckb1 a xretime_ckb2 a xretime_ckb3 a
+        lappend ckbpins xretime_ck1 a xretime_ck2 a xretime_ck3 a
     }
-    stage::net [track $row 1] $ckpins
-    stage::net [expr {$base($row) + 3.37}] $ckbpins
+    stage::net ck [stage::track $row 0.96] $ckpins $spine(ck)
+    stage::via2 $spine(ck) [stage::track $row 0.96]
+    stage::net ckb [stage::track $row 3.37] $ckbpins $spine(ckb)
+    stage::via2 $spine(ckb) [stage::track $row 3.37]
 }
-
-# rows joined at the middle of the clock span, where the pair enters from the clock side below
-foreach {name low high x} [list ck [track 0 1] [track 1 1] 25.53 ckb 3.37 [expr {$base(1) + 3.37}] 26.45] {
-    stage::rect metal2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] [expr {$high + 0.20}]
-    stage::via2 $x $low
-    stage::via2 $x $high
+foreach name {ck ckb} y [list [stage::track 4 0.96] [stage::track 4 3.37]] {
+    set stage::current $name
+    stage::vertical $spine($name) 0 [expr {$y + 0.20}]
+    set x $spine($name)
     stage::terminal $name metal2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 0.50
 }
 
-# counter into the shadow flops, shadow flops into the first rank
-stage::net [track 0 6] {xcount_a q xcount_b d xshadow_b d}
-stage::net [track 0 6] {xshadow_b q xfirst_2b d xfirst_3b d}
-stage::net [track 0 7] {xcount_b qb xcount_a d xshadow_a d}
-stage::net [track 0 8] {xcount_a qb xshadow_bn d}
-stage::net [track 0 8] {xcount_b q xshadow_an d}
-stage::net [track 0 9] {xshadow_a q xfirst_1a d xfirst_2a d}
-stage::net [track 0 10] {xshadow_an q xfirst_3a d xfirst_4a d}
-stage::net [track 0 11] {xshadow_bn q xfirst_1b d xfirst_4b d}
+# counter loop
+stage::net count_a [stage::track 2 2.24] {xcount_a q xcount_b d xcount_complement a xshadow_b d}
+stage::net count_bb [stage::track 2 4.80] {xcount_invert1 y xcount_invert2 y xcount_a d xshadow_a d}
+stage::net count_b [stage::track 2 5.44] {xcount_b q xcount_invert1 a xcount_invert2 a xshadow_an d}
+stage::net count_ab [stage::track 3 2.24] {xcount_complement y xshadow_bn d}
+
+# shadows into the first rank beside them
+stage::net shadow_a [stage::track 3 4.80] {xshadow_a q xfirst_1a d xfirst_2a d xck4_first a}
+stage::net shadow_bn [stage::track 3 4.80] {xshadow_bn q xfirst_1b d xfirst_4b d}
+stage::net shadow_b [stage::track 1 4.80] {xshadow_b q xfirst_2b d xfirst_3b d}
+stage::net shadow_an [stage::track 1 4.80] {xshadow_an q xfirst_4a d xfirst_3a d xck4b_first a}
 
 # first rank into the nors, nors into the second rank
-foreach group {1 2 3 4} a {7 7 8 8} b {8 8 7 7} {
-    stage::net [track 0 $a] [list xfirst_${group}a q xnor_$group a]
-    stage::net [track 0 $b] [list xfirst_${group}b q xnor_$group b]
-    stage::net [track 1 6] [list xnor_$group y xsecond_$group d]
-}
+stage::net timing_1a [stage::track 4 2.24] {xfirst_1a q xnor_1 a}
+stage::net timing_1b [stage::track 4 2.24] {xfirst_1b q xnor_1 b}
+stage::net timing_2a [stage::track 2 6.72] {xfirst_2a q xnor_2 a}
+stage::net timing_2b [stage::track 2 1.60] {xfirst_2b q xnor_2 b}
+stage::net timing_3a [stage::track 0 5.44] {xfirst_3a q xnor_3 a}
+stage::net timing_3b [stage::track 0 4.80] {xfirst_3b q xnor_3 b}
+stage::net timing_4a [stage::track 2 1.60] {xfirst_4a q xnor_4 a}
+stage::net timing_4b [stage::track 2 6.08] {xfirst_4b q xnor_4 b}
+stage::net decode_1 [stage::track 4 4.16] {xnor_1 y xsecond_1 d}
+stage::net decode_2 [stage::track 2 4.16] {xnor_2 y xsecond_2 d}
+stage::net decode_3 [stage::track 0 2.24] {xnor_3 y xsecond_3 d}
+stage::net decode_4 [stage::track 2 4.16] {xnor_4 y xsecond_4 d}
 
-# shadow flops into the ck4 buffers, second rank into the selector
-stage::net [track 1 8] {xshadow_a q xck4_first a}
-stage::link xshadow_an q xck4b_first a
-stage::net [track 1 8] {xsecond_1 q xselect s1}
-stage::net [track 1 8] {xsecond_4 q xselect s4}
-stage::net [track 1 9] {xsecond_2 q xselect s2}
-stage::net [track 1 9] {xsecond_3 q xselect s3}
+# second rank into the selector
+stage::net select_1 [stage::track 4 4.80] {xsecond_1 q xselect s1}
+stage::net select_2 [stage::track 2 6.72] {xsecond_2 q xselect s2}
+stage::net select_3 [stage::track 0 6.08] {xsecond_3 q xselect s3}
+stage::net select_4 [stage::track 2 7.36] {xsecond_4 q xselect s4}
 
-# ck4 buffers, retime clocks and the selector's shared node, each clock a track away from serial
-stage::net [track 2 2] {xretime_ckb y xretime_main ckb xretime_post ckb}
-stage::net [track 2 5] {xck4_first y xck4_out1 a xck4_out2 a xck4_out3 a}
-stage::net [track 2 5] {xck4b_first y xck4b_out1 a xck4b_out2 a xck4b_out3 a}
-stage::net [track 2 5] {xselect y xretime_main d}
-stage::net [track 2 7] {xretime_ck y xretime_main ck xretime_post ck}
-
-# ck4 and ck4b to the data flops and out through the top over xdata_2, d3 and d2 taken on the falling edge
-set ck4 {xck4_out1 y xck4_out2 y xck4_out3 y xdata_1 ckb xdata_2 ckb xdata_3 ck xdata_4 ck}
-set ck4b {xck4b_out1 y xck4b_out2 y xck4b_out3 y xdata_1 ck xdata_2 ck xdata_3 ckb xdata_4 ckb}
-foreach name {ck4 ck4b} k {8 10} x {18.17 19.09} {
-    stage::net [track 2 $k] [set $name] $x
-    stage::via2 $x [track 2 $k]
-    stage::rect metal2 [expr {$x - 0.14}] [expr {[track 2 $k] - 0.20}] [expr {$x + 0.14}] $height
+# ck4 buffers between their data flops, d3 and d2 taken on the falling edge
+stage::net ck4_inverted [stage::track 4 6.08] {xck4_first y xck4_out1 a xck4_out2 a xck4_out3 a}
+stage::net ck4b_inverted [stage::track 0 6.72] {xck4b_first y xck4b_out1 a xck4b_out2 a xck4b_out3 a}
+set ports(ck4) [list 3 6.08 101 {xck4_out1 y xck4_out2 y xck4_out3 y xdata_1 ckb xdata_2 ckb xdata_3 ck xdata_4 ck}]
+set ports(ck4b) [list 1 6.08 86 {xck4b_out1 y xck4b_out2 y xck4b_out3 y xdata_1 ck xdata_2 ck xdata_3 ckb xdata_4 ckb}]
+foreach name {ck4 ck4b} {
+    lassign $ports($name) row y k pins
+    set x [expr {[stage::column $k] + 0.23}]
+    stage::net $name [stage::track $row $y] $pins $x
+    stage::via2 $x [stage::track $row $y]
+    stage::vertical $x [expr {[stage::track $row $y] - 0.20}] $height
     stage::terminal $name metal2 [expr {$x - 0.14}] [expr {$height - 0.50}] [expr {$x + 0.14}] $height
 }
 
-# data into the selector
-stage::net [track 2 9] {xdata_1 q xselect d1}
-stage::net [track 2 11] {xdata_2 q xselect d2}
-stage::net [track 3 0] {xdata_3 q xselect d3}
-stage::link xdata_4 q xselect d4
+# data flops into the selector
+stage::link data_1 xdata_1 q xselect d1
+stage::net data_2 [stage::track 2 5.44] {xdata_2 q xselect d2}
+stage::net data_3 [stage::track 2 2.24] {xdata_3 q xselect d3}
+stage::net data_4 [stage::track 2 2.24] {xdata_4 q xselect d4}
 
 # data inputs facing mux16to4
 foreach {instance name} {xdata_1 d3 xdata_2 d2 xdata_3 d1 xdata_4 d0} {
+    set stage::current $name
     lassign [stage::pin $instance d] x y
     stage::via1 $x $y
-    stage::rect metal2 [expr {$x - 0.14}] [expr {$y - 0.20}] [expr {$x + 0.14}] $height
+    stage::vertical $x [expr {$y - 0.20}] $height
     stage::terminal $name metal2 [expr {$x - 0.14}] [expr {$height - 0.50}] [expr {$x + 0.14}] $height
 }
 
-# retime pair to the driver side
-foreach {pins name row k} {{xretime_main q xretime_post d} main 3 1 {xretime_main qb} mainb 2 9
-        {xretime_post q} post 3 8 {xretime_post qb} postb 3 9} {
-    set y [track $row $k]
-    stage::net $y $pins [expr {$width - 0.17}]
+# retime clocks, serial and the retime pair
+stage::net retime_ckb [stage::track 2 4.80] {xretime_ckb1 y xretime_ckb2 y xretime_ckb3 y xretime_main ckb xretime_post ckb}
+stage::net retime_ck [stage::track 2 6.08] {xretime_ck1 y xretime_ck2 y xretime_ck3 y xretime_main ck xretime_post ck}
+stage::net serial [stage::track 2 4.16] {xselect y xretime_main d}
+stage::link main xretime_main q xretime_post d
+foreach {pins name row y} {{xretime_main q} main 2 1.60 {xretime_main qb} mainb 2 7.36
+        {xretime_post q} post 0 2.24 {xretime_post qb} postb 0 5.44} {
+    set y [stage::track $row $y]
+    stage::net $name $y $pins [expr {$width - 0.17}]
     stage::terminal $name metal3 [expr {$width - 0.50}] [expr {$y - 0.17}] $width [expr {$y + 0.17}]
 }
 
+stage::check
+
 # rails and wells across each row, supply straps at both ends
-foreach row {0 1 2 3} {
-    stage::rect nwell $left [expr {$base($row) + 3.70}] [expr {$right - 0.40}] [expr {$base($row) + 7.40}]
-    foreach y [list $base($row) [expr {$base($row) + 6.92}]] {
+set left 2.30
+foreach row {0 1 2 3 4} {
+    set base [expr {7.68 * $row}]
+    stage::rect nwell $left [expr {$base + 3.70}] [expr {$right - 0.40}] [expr {$base + 7.40}]
+    foreach y [list $base [expr {$base + 6.92}]] {
         stage::rect metal1 0 $y $width [expr {$y + 0.48}]
     }
 }
 foreach {net x1 x2} [list vss 0 0.80 vdd 1.10 1.90 vdd $right [expr {$right + 0.80}] vss [expr {$right + 1.10}] $width] {
     stage::rect metal2 $x1 0 $x2 $height
-    foreach row {0 1 2 3} {
-        set y [expr {$net eq "vss" ? $base($row) : $base($row) + 6.92}]
+    foreach row {0 1 2 3 4} {
+        set y [expr {$net eq "vss" ? 7.68 * $row : 7.68 * $row + 6.92}]
         stage::rect via1 [expr {$x1 + 0.06}] [expr {$y + 0.06}] [expr {$x2 - 0.06}] [expr {$y + 0.42}]
     }
 }
@@ -269,7 +320,7 @@ stage::terminal vdd metal2 1.10 0 1.90 $height
 gds write fullrate_stage.gds
 
 # each leaf alone, for the benches that place leaves beside the stage
-foreach cell {inv nor2 selector4 output_flop flop dff} {
+foreach cell {inv nor2 selector4 output_flop flop} {
     load $cell
     gds write $cell.gds
 }
