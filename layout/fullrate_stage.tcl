@@ -156,49 +156,45 @@ cellname create fullrate_stage
 load fullrate_stage
 box values 0 0 0 0
 
-# five rows, the counter in the middle with a shadow row on either side
-stage::place 0 50 {xck4b_first inv}
-stage::place 0 53 {xnor_3 nor2  xsecond_3 flop}
-stage::place 0 117 {xretime_post output_flop}
-stage::place 1 11 {
-    xshadow_b flop  xfirst_2b flop  xfirst_3b flop
-    xshadow_an flop  xfirst_4a flop  xfirst_3a flop
-}
-stage::place 1 82 {
+# five rows, the counter in the middle with each shadow right above or below the counter pin it copies
+stage::place 0 20 {xfirst_2b flop  xfirst_3b flop  xnor_3 nor2}
+stage::place 0 46 {xsecond_3 flop}
+stage::place 0 119 {xretime_post output_flop}
+stage::place 1 11 {xshadow_b flop  xck4b_first inv  xshadow_an flop  xfirst_3a flop  xfirst_4a flop}
+stage::place 1 84 {
     xdata_3 output_flop  xck4b_out1 inv  xck4b_out2 inv  xck4b_out3 inv  xdata_4 output_flop
 }
 stage::place 2 1 {
-    xcount_a flop  xcount_b flop  xcount_invert1 inv  xcount_invert2 inv  xcount_complement inv
+    xcount_a flop  xcount_complement inv  xcount_b flop  xcount_invert1 inv  xcount_invert2 inv
 }
-stage::place 2 31 {xnor_2 nor2  xsecond_2 flop  xnor_4 nor2  xsecond_4 flop}
-stage::place 2 63 {
+stage::place 2 31 {xnor_2 nor2  xsecond_2 flop}
+stage::place 2 47 {xnor_4 nor2}
+stage::place 2 54 {xsecond_4 flop}
+stage::place 2 64 {
     xretime_ckb1 inv  xretime_ckb2 inv  xretime_ckb3 inv  xretime_ck1 inv  xretime_ck2 inv  xretime_ck3 inv
 }
-stage::place 2 89 {xselect selector4}
-stage::place 2 105 {xretime_main output_flop}
-stage::place 3 1 {
-    xshadow_a flop  xfirst_1a flop  xfirst_2a flop
-    xshadow_bn flop  xfirst_1b flop  xfirst_4b flop
-}
-stage::place 3 80 {
+stage::place 2 91 {xselect selector4}
+stage::place 2 107 {xretime_main output_flop}
+stage::place 3 1 {xshadow_a flop}
+stage::place 3 13 {xshadow_bn flop  xfirst_1b flop  xfirst_4b flop}
+stage::place 3 82 {
     xdata_1 output_flop  xck4_out1 inv  xck4_out2 inv  xck4_out3 inv  xdata_2 output_flop
 }
-stage::place 4 10 {xck4_first inv}
-stage::place 4 33 {xnor_1 nor2  xsecond_1 flop}
+stage::place 4 7 {xck4_first inv  xfirst_2a flop  xfirst_1a flop  xnor_1 nor2  xsecond_1 flop}
 
-set right [expr {[stage::column 137] + 0.40}]
+set right [expr {[stage::column 139] + 0.40}]
 set width [expr {$right + 1.90}]
 set height [expr {7.68 * 4 + 7.40}]
 
 # clock pair, ck on a track 2.4 um below ckb in every row, spines nine columns apart
-set spine(ck) [expr {[stage::column 36] + 0.23}]
-set spine(ckb) [expr {[stage::column 45] + 0.23}]
+set spine(ck) [expr {[stage::column 38] + 0.23}]
+set spine(ckb) [expr {[stage::column 47] + 0.23}]
 set clocked {
-    0 {xsecond_3}
-    1 {xshadow_b xfirst_2b xfirst_3b xshadow_an xfirst_4a xfirst_3a}
+    0 {xfirst_2b xfirst_3b xsecond_3}
+    1 {xshadow_b xshadow_an xfirst_3a xfirst_4a}
     2 {xcount_a xcount_b xsecond_2 xsecond_4}
-    3 {xshadow_a xfirst_1a xfirst_2a xshadow_bn xfirst_1b xfirst_4b}
-    4 {xsecond_1}
+    3 {xshadow_a xshadow_bn xfirst_1b xfirst_4b}
+    4 {xfirst_2a xfirst_1a xsecond_1}
 }
 foreach {row instances} $clocked {
     set ckpins {}
@@ -223,30 +219,30 @@ foreach name {ck ckb} y [list [stage::track 4 0.96] [stage::track 4 3.37]] {
     stage::terminal $name metal2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 0.50
 }
 
-# counter loop
-stage::net count_a [stage::track 2 2.24] {xcount_a q xcount_b d xcount_complement a xshadow_b d}
+# counter loop, each shadow on a straight drop from the counter
+stage::net count_a [stage::track 2 2.24] {xcount_a q xcount_complement a xcount_b d xshadow_b d}
+stage::net count_b [stage::track 2 2.24] {xcount_b q xcount_invert1 a xcount_invert2 a xshadow_an d}
 stage::net count_bb [stage::track 2 4.80] {xcount_invert1 y xcount_invert2 y xcount_a d xshadow_a d}
-stage::net count_b [stage::track 2 5.44] {xcount_b q xcount_invert1 a xcount_invert2 a xshadow_an d}
-stage::net count_ab [stage::track 3 2.24] {xcount_complement y xshadow_bn d}
+stage::link count_ab xcount_complement y xshadow_bn d
 
-# shadows into the first rank beside them
-stage::net shadow_a [stage::track 3 4.80] {xshadow_a q xfirst_1a d xfirst_2a d xck4_first a}
+# shadows into the first rank beside or above them
+stage::net shadow_a [stage::track 4 2.24] {xshadow_a q xfirst_2a d xfirst_1a d xck4_first a}
 stage::net shadow_bn [stage::track 3 4.80] {xshadow_bn q xfirst_1b d xfirst_4b d}
-stage::net shadow_b [stage::track 1 4.80] {xshadow_b q xfirst_2b d xfirst_3b d}
-stage::net shadow_an [stage::track 1 4.80] {xshadow_an q xfirst_4a d xfirst_3a d xck4b_first a}
+stage::net shadow_b [stage::track 0 4.80] {xshadow_b q xfirst_2b d xfirst_3b d}
+stage::net shadow_an [stage::track 1 4.80] {xshadow_an q xfirst_3a d xfirst_4a d xck4b_first a}
 
 # first rank into the nors, nors into the second rank
-stage::net timing_1a [stage::track 4 2.24] {xfirst_1a q xnor_1 a}
-stage::net timing_1b [stage::track 4 2.24] {xfirst_1b q xnor_1 b}
-stage::net timing_2a [stage::track 2 6.72] {xfirst_2a q xnor_2 a}
-stage::net timing_2b [stage::track 2 1.60] {xfirst_2b q xnor_2 b}
+stage::net timing_1a [stage::track 4 4.80] {xfirst_1a q xnor_1 a}
+stage::net timing_1b [stage::track 3 6.08] {xfirst_1b q xnor_1 b}
+stage::net timing_2a [stage::track 2 6.08] {xfirst_2a q xnor_2 a}
+stage::net timing_2b [stage::track 1 2.24] {xfirst_2b q xnor_2 b}
 stage::net timing_3a [stage::track 0 5.44] {xfirst_3a q xnor_3 a}
-stage::net timing_3b [stage::track 0 4.80] {xfirst_3b q xnor_3 b}
-stage::net timing_4a [stage::track 2 1.60] {xfirst_4a q xnor_4 a}
+stage::net timing_3b [stage::track 0 2.24] {xfirst_3b q xnor_3 b}
+stage::net timing_4a [stage::track 2 2.24] {xfirst_4a q xnor_4 a}
 stage::net timing_4b [stage::track 2 6.08] {xfirst_4b q xnor_4 b}
 stage::net decode_1 [stage::track 4 4.16] {xnor_1 y xsecond_1 d}
 stage::net decode_2 [stage::track 2 4.16] {xnor_2 y xsecond_2 d}
-stage::net decode_3 [stage::track 0 2.24] {xnor_3 y xsecond_3 d}
+stage::net decode_3 [stage::track 0 4.16] {xnor_3 y xsecond_3 d}
 stage::net decode_4 [stage::track 2 4.16] {xnor_4 y xsecond_4 d}
 
 # second rank into the selector
@@ -257,9 +253,9 @@ stage::net select_4 [stage::track 2 7.36] {xsecond_4 q xselect s4}
 
 # ck4 buffers between their data flops, d3 and d2 taken on the falling edge
 stage::net ck4_inverted [stage::track 4 6.08] {xck4_first y xck4_out1 a xck4_out2 a xck4_out3 a}
-stage::net ck4b_inverted [stage::track 0 6.72] {xck4b_first y xck4b_out1 a xck4b_out2 a xck4b_out3 a}
-set ports(ck4) [list 3 6.08 101 {xck4_out1 y xck4_out2 y xck4_out3 y xdata_1 ckb xdata_2 ckb xdata_3 ck xdata_4 ck}]
-set ports(ck4b) [list 1 6.08 86 {xck4b_out1 y xck4b_out2 y xck4b_out3 y xdata_1 ck xdata_2 ck xdata_3 ckb xdata_4 ckb}]
+stage::net ck4b_inverted [stage::track 1 5.44] {xck4b_first y xck4b_out1 a xck4b_out2 a xck4b_out3 a}
+set ports(ck4) [list 3 6.08 103 {xck4_out1 y xck4_out2 y xck4_out3 y xdata_1 ckb xdata_2 ckb xdata_3 ck xdata_4 ck}]
+set ports(ck4b) [list 1 6.08 88 {xck4b_out1 y xck4b_out2 y xck4b_out3 y xdata_1 ck xdata_2 ck xdata_3 ckb xdata_4 ckb}]
 foreach name {ck4 ck4b} {
     lassign $ports($name) row y k pins
     set x [expr {[stage::column $k] + 0.23}]
