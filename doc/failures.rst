@@ -161,14 +161,17 @@ Met3 stub under the minimum area
 Counter routing costs the overspeed margin
    On the five-row drawing the fullrate bench counts no errors at the line rate at every corner, but it holds
    only to 110% at ss and 105% at ss_cold (``signoff sim signoff/fullrate_stage.toml fullrate``, extracted
-   layout). At 110% at ss_cold the counter divides by five. The counter flops' q crosses half supply 120 to
-   170 ps after ck and finishes its swing on the slave's keeper after ck has fallen, so count_bb reaches
-   count_a's d too late. count_b carries 4.2 fF of routing (a track across the counter row and a 10 um drop
-   to shadow_an), count_bb 3.4, count_a 2.3 and count_ab 1.8. In a scratch copy of the extracted deck with
-   every net's capacitance scaled down to the leaves' own, the bench is clean at 115% at ss_cold. Restoring
-   the counter's routing alone gives 38 errors there, and restoring half of it gives none. The retime clocks
-   together with main and the data nets give 29. Not mended yet, and the overspeed margin stands on the
-   pending list.
+   layout). At 110% at ss_cold the counter divides by five. count_b falls 163 ps after ck, count_bb crosses
+   half supply 100 ps later, and count_a then takes the count one edge late. A first drawing with the counter
+   complement at the end of the counter row and shadow_an four columns away carried 4.2 fF of routing on
+   count_b, 3.4 on count_bb, 2.3 on count_a and 1.8 on count_ab. In a scratch copy of its extracted deck with
+   every net's capacitance scaled down to the leaves' own, the bench was clean at 115% at ss_cold. Restoring
+   the counter's routing alone gave 38 errors there, restoring half of it gave none, and the retime clocks
+   together with main and the data nets gave 29. The counter complement now sits between the counter flops
+   and every shadow hangs on a straight drop from the counter pin it copies, which brought count_b to 1.8 fF,
+   count_a to 1.5, count_bb to 3.0 and count_ab to 1.2, and ss to 110% clean with 21 errors at 115% (41
+   before). ss_cold did not move, because count_bb, the loop's return across the counter row, still carries
+   3.0 fF. Not mended yet, and the overspeed margin stands on the pending list.
 
 driver
 ------
