@@ -170,8 +170,9 @@ Counter routing costs the overspeed margin
    together with main and the data nets gave 29. The counter complement now sits between the counter flops
    and every shadow hangs on a straight drop from the counter pin it copies, which brought count_b to 1.8 fF,
    count_a to 1.5, count_bb to 3.0 and count_ab to 1.2, and ss to 110% clean with 21 errors at 115% (41
-   before). ss_cold did not move, because count_bb, the loop's return across the counter row, still carries
-   3.0 fF. Not mended yet, and the overspeed margin stands on the pending list.
+   before). ss_cold did not move. On this drawing at 115% at ss_cold, scaling the counter's routing out of
+   the deck leaves 41 errors, the clock pair's 35 and both 33, so the shortfall is shared by the counter, the
+   clock pair and the output block. Not mended yet, and the overspeed margin stands on the pending list.
 
 driver
 ------
