@@ -193,8 +193,9 @@ updated and read once more against the specification.
        divide-by-4 counter rather than the pipelined path.
      - The counter's loop carries only its own flops' inputs, and the first rank and the ck4 buffers take
        the count through buffers outside it.
-     - overspeed sweep of the fullrate bench at ss and ss_cold, and row fullrate on the drawn stage
-       (not yet run)
+     - ``make overspeed`` (doc/overspeed.rst), the fullrate bench from 100 to 140% at ss and ss_cold on
+       the schematic and the extracted stage, and row fullrate on the extracted stage in the CI run that
+       the README names
    * - L5
      - The bench receiver reported a healthy eye for a record missing one UI of time points and for a far
        end stuck at the threshold for one UI.
@@ -224,7 +225,8 @@ updated and read once more against the specification.
        no load, because the stage's own estimates held the whole wire.
      - The route's estimate moves to the level above both blocks in the lane before the stage's estimates
        go.
-     - lane rows at ss_cold on the drawn stage (not yet run)
+     - the lane deck's top-level wire list (12 fF on each of ck and ckb) and the fullrate bench's clock
+       route, with every lane row at ss_cold on the extracted stage in the CI run that the README names
    * - U5
      - With res_high_po's mismatch, two 8-unit replicas differ by 3.0% at 3 sigma against 1% budgeted.
      - 16-unit replicas of 250 ohm and rext of 250 ohm, with the budget redone.
@@ -232,7 +234,8 @@ updated and read once more against the specification.
    * - U6
      - A layout fault that only lengthens a clock wire cannot fail, because extraction is capacitance only.
      - The layout fault must change a node that a row can see.
-     - the layout fault (not yet run)
+     - the layout fault selector_node_detour, which routes the selector's shared node out to the end of
+       the stage, in the CI run that the README names
    * - U7
      - The flow's output constraint left out the clk_par wire from mux16to4 to the logic.
      - The constraint includes it.

@@ -161,8 +161,9 @@ Met3 stub under the minimum area
 Counter routing costs the overspeed margin
    On the five-row drawing the fullrate bench counts no errors at the line rate at every corner, but it holds
    only to 110% at ss and 105% at ss_cold (``signoff sim signoff/fullrate_stage.toml fullrate``, extracted
-   layout). At 110% at ss_cold the counter divides by five. count_b falls 163 ps after ck, count_bb crosses
-   half supply 100 ps later, and count_a then takes the count one edge late. A first drawing with the counter
+   layout), and to 105% at both once the bench's loads became kit inverters (``make overspeed``). At 110%
+   at ss_cold the counter divides by five. count_b falls 163 ps after ck, count_bb crosses half supply
+   100 ps later, and count_a then takes the count one edge late. A first drawing with the counter
    complement at the end of the counter row and shadow_an four columns away carried 4.2 fF of routing on
    count_b, 3.4 on count_bb, 2.3 on count_a and 1.8 on count_ab. In a scratch copy of its extracted deck with
    every net's capacitance scaled down to the leaves' own, the bench was clean at 115% at ss_cold. Restoring
@@ -172,7 +173,94 @@ Counter routing costs the overspeed margin
    count_a to 1.5, count_bb to 3.0 and count_ab to 1.2, and ss to 110% clean with 21 errors at 115% (41
    before). ss_cold did not move. On this drawing at 115% at ss_cold, scaling the counter's routing out of
    the deck leaves 41 errors, the clock pair's 35 and both 33, so the shortfall is shared by the counter, the
-   clock pair and the output block. Not mended yet, and the overspeed margin stands on the pending list.
+   clock pair and the output block. Not mended yet (doc/overspeed_attempts.rst), and the shortfall
+   stands on the pending list.
+
+fullrate_stage layout, gate cells
+---------------------------------
+
+Figures in this section are wiring capacitance from Magic's extraction of the drawn cell (capacitance
+only), read from `signoff extract` on a configuration of kind analog that names the cell.
+
+Selector output strap over the pfets
+   The first selector4 drew the two pass pairs 3.7 um apart with the inner select inverters between them,
+   and joined their output diffusions with met1 above the pfets. The output y carried 2.30 fF of wiring,
+   and 2.17 fF once the data strips were stepped away from it, against the 2 fF that the schematic
+   assumes. The pass pairs now sit side by side and the two inner select inverters sit at the cell ends,
+   reached by met1 under the nfets and over the pfets, so the strap is 1.8 um long and y carries 1.77 fF.
+
+Poly contacts too close to p+ diffusion
+   The far select gates of selector4 were contacted 0.17 um above the substrate tap and 0.19 um above the
+   pass pfets, where a poly contact needs 0.235 um from p+ diffusion (licon.9 with psdm.5a). The nfets
+   were raised by 0.05 um and both contacts now keep 0.235 um.
+
+Short drain at a width step
+   In output_flop the master node is shared between a 0.84 um and a 0.42 um device, so its wide part had
+   to stop 0.075 um short of the narrow gate and left a 0.235 um drain beside the wide gate, under the
+   0.25 um minimum (poly.7). The narrow gate was moved 0.015 um outwards.
+
+Notches beside the bridge contacts
+   The poly bridges that join the two fingers of each output inverter were narrower than the contact pads
+   on them, which left notches under the 0.21 um poly spacing (poly.2). The bridges are drawn at the full
+   pad height.
+
+Procedure returned to the placed leaf
+   Magic's `cellname list self` names the selected instance's cell while anything is selected, so a cell
+   procedure called just after `getcell` loaded the leaf instead of the top when it finished. The
+   procedures now clear the selection and record `cellname list window` before drawing.
+
+Drawn retime flops slow at overspeed
+   With the extracted output_flop in the fullrate bench, the stage was error-free only up to 100% of the
+   line rate at ss_cold, against 130% on the schematic, and the loss was in the two retime flops. The cause
+   is the wiring of slave (2.05 fF) and slaveb (2.28 fF), mostly li1 strips and gate poly across the 1.9 um
+   between the nfets and pfets, because the stage is error-free at 110% without it and still fails a bit
+   with half of it. The extracted devices alone are 9% faster than the schematic (no nrd and nrs, and shared
+   drains). The retime clock inverters are now three wide and clock_gate's output stage twice as strong,
+   and the drawn stage's remaining overspeed shortfall is recorded in doc/overspeed_attempts.rst.
+
+Flop layouts
+------------
+
+Every device drawn at twice its size
+   The first flop layout passed DRC but LVS found every transistor at W 1.68 and L 0.30 against 0.84 and
+   0.15, because Magic's ``box values`` reads plain numbers in lambda (0.01 um) and the script had scaled
+   microns to the 5 nm internal grid. Coordinates now go to Magic with the ``um`` suffix.
+
+The kit's SRAM dff written in place of the flop
+   Magic's sky130A search path holds the SRAM macros' own ``dff``, whose GDS reference points into the SRAM
+   macro, so ``load dff`` read that cell and GDS output copied its shapes (missing ports, tap area
+   errors). The cell is now created in memory before it is loaded, its GDS reference properties are
+   dropped, and its paint is cleared with ``erase *``, because ``select area`` and ``delete`` left some of
+   it behind.
+
+Drawn flops too slow for the divider at ss and ss_cold
+   With the pfets hung from the vdd rail, master, masterb, slave and q carried 1.8 to 2.5 fF of wiring,
+   and the fullrate bench, run by ``signoff sim`` with only the flop cells extracted and the rest of the
+   stage on the schematic, missed 31 bits at ss_cold. The pfets now sit on the routing channel and the
+   straps are 0.14 um wide between vias, which brought that wiring down to 1.4 to 1.8 fF. With the
+   stage's present netlist, whose shadow counter flops stand between the counter and the first rank, the
+   same run is error-free at the line rate at ss and ss_cold.
+
+Drawn flops too slow for the overspeed rows at ss and ss_cold
+   With flop and dff extracted and the rest of the stage on the schematic, the fullrate bench is error-free
+   at the line rate, but it misses 34 bits at 115% of the line rate at ss and 38 bits at 110% at ss_cold,
+   where the schematic is error-free to 125%. The first-rank clock-to-q at ss is 185 ps against 134 ps. The
+   junctions are not the cause, because every drawn device keeps the schematic's W, L and nf, and the shared
+   diffusions leave master, masterb and slave with less drain area and perimeter than the formula of the
+   kit's symbols. Only q had more (0.49 and 0.98 um2 against 0.37 and 0.73), until its contact was moved
+   against the gate. The cause is wiring of 1.5 to 1.9 fF on each of master, masterb, slave, q, ck and ckb,
+   which comes from the gate columns and straps that cross the 2.6 um channel between the nfet and pfet
+   rows, as field poly over the substrate and as coupling to each other. In a scratch bench at ss with one
+   extracted flop among twenty on the clocks, the wiring on ck and ckb alone slows the clock edge from 33 to
+   55 ps (20 to 80%) and adds 21 ps to the slow clock-to-q, the wiring of the other nodes adds 17 ps, and
+   both together add 38 ps, while the drawn junctions alone are 8 ps faster than the schematic's. This
+   failure is open, because cutting that wiring needs a new drawing of the cell with a shorter channel and
+   fewer columns across it (doc/overspeed_attempts.rst).
+
+li1 notch where the d strap steps aside
+   The d strap steps left past the clock riser of the first gate column, and the two rectangles
+   overlapped by only 0.10 um in y, which left a stub under the 0.17 um li1 width in both DRC decks. The
+   overlap is now 0.175 um.
 
 driver
 ------
@@ -296,6 +384,15 @@ Model eye above the transistors' with edges from kit inverters
    transistor lane at ss_cold. The retime flop's mainb comes 25 to 43 ps after main (tt to ss), so the
    lane's falling far-end crossings come 26 ps after its rising ones at tt. The edge run now drives the
    driver through the retime flops, and the model takes rising and falling edges separately.
+
+Model eye above the lane on the extracted stage
+   With the stage extracted, the lane's eye at ss_cold fell from 316 to 293 mV while the model's stayed at
+   340 mV, and the agreement was 15.9% against 15%, because the edge run still stepped schematic retime
+   flops clocked straight from the bench clock. The drawn retime flop is slower (its slave and slaveb carry
+   about 2 fF of wiring each) and the stage clocks it one inverter late. The edge run now uses the drawn
+   output_flop, extracted alone (its layout key in the slice's configuration), behind the stage's three-wide
+   retime clock inverters with the drawn stage's 10 fF of routing on them, and the agreement at ss_cold is
+   9.1% (``signoff sim signoff/romux.toml lane --corner ss_cold``, extracted stage).
 
 Levels from separate operating points at ff_cold
    Every operating point of the driver needed dynamic gmin stepping at ff_cold, about 4 s each and 270 s

@@ -241,8 +241,16 @@ def edges_deck(corner, vdd, up_code, down_code):
                  f"{ui / 2 - INPUT_EDGE:.6g} {ui:.6g})\n"
                  f"vclockb clockb_in 0 pulse(0 {vdd} {ui - INPUT_EDGE / 2:.6g} {INPUT_EDGE:.6g} {INPUT_EDGE:.6g} "
                  f"{ui / 2 - INPUT_EDGE:.6g} {ui:.6g})\n"
-                 "xck_drive clock_in 0 0 vdd_bench vdd_bench ck sky130_fd_sc_hd__clkinv_16\n"
-                 "xckb_drive clockb_in 0 0 vdd_bench vdd_bench ckb sky130_fd_sc_hd__clkinv_16\n")
+                 "xck_drive1 clock_in 0 0 vdd_bench vdd_bench ck sky130_fd_sc_hd__clkinv_16\n"
+                 "xck_drive2 clock_in 0 0 vdd_bench vdd_bench ck sky130_fd_sc_hd__clkinv_16\n"
+                 "xckb_drive1 clockb_in 0 0 vdd_bench vdd_bench ckb sky130_fd_sc_hd__clkinv_16\n"
+                 "xckb_drive2 clockb_in 0 0 vdd_bench vdd_bench ckb sky130_fd_sc_hd__clkinv_16\n")
+
+    # the stage's retime clock, one inverter late from the opposite phase, with the drawn stage's routing
+    parts.append("\n* retime clock as in the full-rate stage\n"
+                 + "".join(f"xretime_ck{index} ckb retime_ck vdd_bench 0 inv\n"
+                           f"xretime_ckb{index} ck retime_ckb vdd_bench 0 inv\n" for index in (1, 2, 3))
+                 + "cw_retime_ck retime_ck 0 10f\ncw_retime_ckb retime_ckb 0 10f\n")
 
     # data change half a UI ahead of the capturing edge
     main_changes, post_changes = [], []
@@ -256,11 +264,11 @@ def edges_deck(corner, vdd, up_code, down_code):
                  f"vpost_data post_data_in 0 {pwl(vdd, 1, [(t, 1 - level) for t, level in post_changes])}\n"
                  "xserial_drive serial_in 0 0 vdd_bench vdd_bench serial sky130_fd_sc_hd__inv_4\n"
                  "xpost_data_drive post_data_in 0 0 vdd_bench vdd_bench post_data sky130_fd_sc_hd__inv_4\n"
-                 "xretime_main serial ck ckb main mainb vdd_bench 0 output_flop\n"
-                 "xretime_post post_data ck ckb post postb vdd_bench 0 output_flop\n"
+                 "xretime_main serial retime_ck retime_ckb main mainb vdd_bench 0 output_flop\n"
+                 "xretime_post post_data retime_ck retime_ckb post postb vdd_bench 0 output_flop\n"
                  "* main also loads the post flop's input in the lane\n"
-                 "xmain_load main ck ckb main_load_q main_load_qb vdd_bench 0 output_flop\n"
-                 "cw_main main 0 2f\ncw_serial serial 0 2f\ncw_post_data post_data 0 2f\n")
+                 "xmain_load main retime_ck retime_ckb main_load_q main_load_qb vdd_bench 0 output_flop\n"
+                 "cw_main main 0 5f\ncw_serial serial 0 2f\ncw_post_data post_data 0 2f\n")
 
     dem = "".join(f"vdem{bit} dem{bit} 0 {vdd * ((EDGE_CODE >> bit) & 1):.6g}\n" for bit in range(5))
     parts.append(deck_driver(vdd, up_code, down_code, dem))

@@ -26,9 +26,10 @@ in the background, takes the de-emphasis code from a register, generates PRBS7 a
 words to mux16to4 through an asynchronous FIFO and a 32:16 gearbox on clk_par. The link model picks the
 de-emphasis code for the channel and stands in for the analog blocks in the logic's testbench.
 
-The OpenROAD flow of the logic, the idle deck and the datasheet are not built yet. The full-rate stage is
-drawn and matches its netlist, but its extracted netlist misses the fullrate row at ss and ss_cold and is not
-yet in the lane. Every row that depends on them stands on the pending list (`signoff/pending`).
+The full-rate stage is drawn in Magic, and every lane, full-rate and model figure is taken on its
+extracted netlist, with the other blocks still on their schematics. The OpenROAD flow of the logic, the idle
+deck and the datasheet are not built yet. Every row that depends on them, and the drawn stage's overspeed
+margin, stand on the pending list (`signoff/pending`).
 
 ## Results
 
@@ -100,67 +101,59 @@ and gating hold at all five corners in the clock_input deck (1035 mVppd and 48.1
 ## Full-rate stage layout
 
 The full-rate stage is drawn in Magic by `layout/fullrate_stage.tcl`, which sources the leaf procedures
-(`layout/flops.tcl`, `layout/gates.tcl`), places the leaves in four rows and draws every wire on explicit
-tracks. Leaves are 7.40 um tall, abut left to right and are never mirrored, and the rows are 0.28 um apart.
-Each pin leaves on met2, vertically, to a met3 track of a 0.64 um pitch, and two pins in one column are
-joined on met2 alone. met2 straps of 0.80 um at both ends tie the rails of every row to vdd and vss.
+(`layout/flops.tcl`, `layout/gates.tcl`), places the leaves in five rows and draws every wire on explicit
+tracks. Leaves are 7.40 um tall, abut left to right on a 0.46 um column grid and are never mirrored, and
+the rows are 7.68 um apart. Each pin leaves on met2, vertically, to a met3 track, and two pins in one column
+are joined on met2 alone. met2 straps at both ends tie the rails of every row to vdd and vss.
 
 ![Full-rate stage layout](doc/fullrate_stage_layout.png)
 
-| Row, from the bottom | Cells |
-|---|---|
-| 0 | xcount_a and xcount_b, then the eight first-rank flops in their pairs |
-| 1 | the four shadow flops, then each nor2 and its second-rank flop above the nor's first-rank pair |
-| 2 | the ck4 buffers under the data flops, xretime_ck and xretime_ckb, selector4 centred over the second rank, xretime_main |
-| 3 | the four data flops, and xretime_post above xretime_main |
-
-The clock pair runs along rows 0 and 1, ckb at the height of its pins and ck on a track of its own about
-2 um below, so the pair does not couple at minimum spacing. Both rows are joined on met2 at the middle of
-the clock span, which is also where ck and ckb enter, so the branches to either end are equal. selector4's
-output goes straight into xretime_main's d over 5.5 um of met3.
+The counter sits in the middle row with its inverters, each shadow flop straight above or below the
+counter pin that it copies, and each shadow's first-rank flops beside it or in the next row. The nors sit
+between their two first-rank flops with the second rank beside them. The output block is on the right:
+each pair of data flops has its ck4 buffers between them, selector4 sits between the data rows, and its
+output goes straight into xretime_main's d. The clock pair runs in every clocked row with ck 2.4 um below
+ckb, and the two spines are nine columns apart, so that ck and ckb never share neighbouring tracks.
 
 | Port | Edge | Layer |
 |---|---|---|
-| ck, ckb | bottom (clock side), at the middle of the clock span | met2 |
+| ck, ckb | bottom (clock side) | met2 |
 | d3, d2, d1, d0, ck4, ck4b | top (mux16to4) | met2 |
 | main, mainb, post, postb | right (driver) | met3 |
-| vdd, vss | straps at the left end, also tied at the right end | met2 |
+| vdd, vss | straps at both ends | met2 |
 
 `make layout` draws the stage and writes `build/layout/fullrate_stage.gds` and each leaf alone, extracts the
 stage flat with capacitance only (`build/layout/fullrate_stage.spice`), runs netgen against
 `spice/fullrate_stage.spice` with the leaves' xschem netlists and fails on any mismatch or size error, and
 writes the picture above. `signoff run signoff/fullrate_stage.toml` checks the stage and every leaf alone
-with Magic's full rules and the kit's KLayout deck, matches them in netgen, and runs the fullrate bench on
-the extracted stage at every corner.
+with Magic's full rules and the kit's KLayout deck, matches them in netgen, runs the fullrate bench on the
+extracted stage at every corner, and plants the layout fault (selector_node_detour, which takes serial
+out to the left end of the stage and adds about 4.4 fF to it).
 
-The stage is 54.28 by 30.44 um (1652 um2). Magic DRC, the kit's KLayout DRC and LVS pass for the stage and
-for each leaf. The wiring capacitance below is from that run's extraction of the stage (capacitance only).
-The part inside the leaves is the sum of the pin nets' capacitance in each leaf extracted alone, and the
-routing is the rest. The estimates are the wire loads that the stage's netlist carried before it was drawn.
+The stage is about 68.5 by 38.1 um (2616.5 um2, the figure fullrate_stage.area_um2). The wiring
+capacitance below is from the extraction of the final drawing (capacitance only). The part inside the
+leaves is the sum of the pin nets' capacitance in each leaf extracted alone, and the routing is the rest.
+The estimates are the wire loads that the stage's netlist carried before it was drawn; nets added since
+then had none.
 
 | Net | Extracted (fF) | Inside the leaves (fF) | Routing (fF) | Estimate (fF) |
 |---|---|---|---|---|
-| ck | 50.7 | 31.4 | 19.3 | 12 |
-| ckb | 51.6 | 34.0 | 17.6 | 12 |
-| serial | 3.5 | 2.4 | 1.2 | 2 |
-| count_a | 6.0 | 3.5 | 2.4 | 5 |
-| count_ab | 3.8 | 1.4 | 2.4 | |
-| count_b | 5.5 | 2.8 | 2.7 | 4 |
-| count_bb | 6.6 | 2.1 | 4.5 | 1 |
-| shadow_a | 8.9 | 3.6 | 5.4 | |
-| shadow_an | 11.3 | 3.6 | 7.7 | |
-| shadow_b | 10.6 | 2.9 | 7.7 | |
-| shadow_bn | 13.3 | 2.9 | 10.4 | |
-| ck4 | 23.3 | 12.0 | 11.3 | 4 |
-| ck4b | 24.0 | 12.0 | 12.0 | 4 |
+| ck | 53.8 | 32.7 | 21.1 | 12 (12 more on the route, now in the lane deck) |
+| ckb | 55.7 | 35.3 | 20.4 | 12 (12 more on the route, now in the lane deck) |
+| serial (selector4's shared node) | 4.1 | 2.4 | 1.7 | 2 |
+| count_a | 5.0 | 3.6 | 1.5 | 5 |
+| count_b | 5.2 | 3.5 | 1.8 | 4 |
+| count_bb | 5.7 | 2.7 | 3.0 | 1 |
+| count_ab | 2.5 | 1.4 | 1.2 | |
+| shadow_a, shadow_an, shadow_b, shadow_bn | 5.9, 6.8, 5.1, 4.3 | 3.6, 3.6, 2.9, 2.9 | 2.3, 3.2, 2.2, 1.4 | |
+| ck4, ck4b | 26.1, 25.6 | 12.0, 12.0 | 14.1, 13.6 | 4, 4 |
+| retime_ck, retime_ckb | 16.8, 16.3 | 6.7, 7.3 | 10.1, 9.0 | |
+| main | 6.7 | 2.0 | 4.6 | 2 |
 
-On the extracted stage the fullrate bench counts 0 errors at tt, ff and ff_cold, 41 at ss and 50 at
-ss_cold, where the counter divides by five, and the first-rank clock-to-Q is 147 ps at tt against 83 ps
-on the schematic. The bench's driver_inverter loads are not drawn and stay schematic. The leaves' own
-wiring alone keeps ss_cold at 0 errors, and the line rate holds at ss_cold with all wiring capacitance
-scaled to 0.6, not at 0.8. The planted layout fault `tests/faults/selector_node_detour.patch` takes serial
-out to the left end of the stage, which raises its capacitance from 3.55 to 7.99 fF and still matches in
-LVS. It gets its `[[fault]]` entry once the row passes on the extracted stage.
+The clock spine carries four to five times its estimate, most of it inside the flops (1.7 to 1.9 fF on
+each clock pin of each flop), so clock_gate's output stage was doubled after the first extraction
+(doc/failures.rst, fullrate_stage layout). Results on the extracted stage are in Results and in
+doc/overspeed.rst.
 
 ## Impedance calibration
 
@@ -421,8 +414,8 @@ at -40 C.
 
 ## Running it
 
-The project needs the tools of this machine on PATH: ngspice 45, xschem, Icarus Verilog, Yosys, the SKY130
-PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a run whose last line is
+The project needs the tools of this machine on PATH: ngspice 45, xschem, Magic, Netgen, KLayout (its Python
+module under `$PYTHON_EXE`), Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list. Python
 packages are listed in `requirements.txt`.
 
@@ -437,7 +430,8 @@ make setup test
 the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
 corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs pytest, then `signoff run` on every configuration in
 `signoff/`. Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
-`make layout` (the full-rate stage in Magic and netgen), `make replica-mismatch`, `make lane-step` and `make crossed` (recorded sweeps outside CI).
+`make layout` (the full-rate stage in Magic and netgen), and the recorded sweeps outside CI: `make overspeed`,
+`make replica-mismatch`, `make lane-step` and `make crossed`.
 
 ## Benchmark
 
