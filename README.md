@@ -34,23 +34,27 @@ margin, stand on the pending list (`signoff/pending`).
 ## Results
 
 Every row of the locked limits (`signoff/romux.limits.toml`) is listed. The figures come from one run of
-`.ci/run` on a clean clone of commit 385c24b on this machine, which ended ``SIGNOFF OPEN` with every failure on the pending list, in 1639 s of wall time`. Transistor figures are
-from the schematic (no block is drawn yet), model figures from the link model built on schematic block runs
-of the same corner, and logic figures from the RTL in Icarus. Rows marked stretch gate nothing.
+`.ci/run` on a clean clone of commit de527d9 on this machine, which ended `SIGNOFF OPEN` for the slice, with
+every failure on the pending list, and `SIGNOFF PASS` for the drawn full-rate stage, in 1835 s of wall
+time. Every lane, full-rate and model figure is taken on the extracted full-rate stage (Magic, capacitance
+only); the clock input, mux16to4, driver, impedance_cal and the bench's own lone flops stay on their
+schematics, which is why signoff labels these rows "on the schematic". Model figures come from the link
+model built on block runs of the same corner, whose edge run steps the drawn retime flop, and logic figures
+from the RTL in Icarus. Rows marked stretch gate nothing.
 
 | Row | Limit | tt | ss | ss_cold | ff | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|---|
-| prbs_typical | at most 0 | 0 |  |  |  |  | schematic | met |
-| prbs_bits_typical | at least 127 | 127 |  |  |  |  | schematic | met |
-| prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | schematic | met |
-| eye_height | at least 150 mV | 350.12 | 307.21 | 302.80 | 378.78 | 381.80 | schematic | met |
-| eye_height_stretch | at least 200 mV | 350.12 | 307.21 | 302.80 | 378.78 | 381.80 | schematic | stretch |
-| eye_width_stretch | at least 0.6 UI | 0.844 | 0.781 | 0.766 | 0.891 | 0.891 | schematic | stretch |
-| energy | at most 28 pJ/bit | 20.31 |  |  |  |  | schematic | met |
-| model_agreement | at most 15 % | 3.26 | 6.76 | 9.74 | 2.13 | 1.95 | schematic and model | met |
-| fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| fullrate_overspeed | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | stretch |
+| prbs_typical | at most 0 | 0 |  |  |  |  | extracted stage | met |
+| prbs_bits_typical | at least 127 | 127 |  |  |  |  | extracted stage | met |
+| prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
+| prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | extracted stage | met |
+| eye_height | at least 150 mV | 344.92 | 305.17 | 296.22 | 375.11 | 377.05 | extracted stage | met |
+| eye_height_stretch | at least 200 mV | 344.92 | 305.17 | 296.22 | 375.11 | 377.05 | extracted stage | stretch |
+| eye_width_stretch | at least 0.6 UI | 0.844 | 0.781 | 0.734 | 0.875 | 0.875 | extracted stage | stretch |
+| energy | at most 28 pJ/bit | 21.93 |  |  |  |  | extracted stage | met |
+| model_agreement | at most 15 % | 3.33 | 4.92 | 9.06 | 2.10 | 2.02 | extracted stage and model | met |
+| fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
+| fullrate_overspeed | at most 0 | 0 | 0 | 24 | 0 | 0 | extracted stage | stretch, missed at ss_cold |
 | deemph_zero | at most 0.1 dB | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | schematic | met |
 | deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.87 | schematic | met |
 | deemph_step | at most 1 dB | 0.91 | 0.90 | 0.91 | 0.92 | 0.92 | schematic | met |
@@ -60,8 +64,8 @@ of the same corner, and logic figures from the RTL in Icarus. Rows marked stretc
 | z_raw_down | reported (ohm) | 50.36 | 60.60 | 52.71 | 46.75 | 41.76 | schematic | stretch |
 | comparator_offset | -15 to 15 mV, 3 sigma of 30 samples | -7.55 to 3.95 | -6.91 to 4.56 | -6.01 to 4.26 | -9.21 to 3.56 | -8.35 to 3.17 | schematic | met |
 | idle_current | at most 150 uA | not yet built |  |  |  |  |  | pending |
-| model_eye_height | at least 150 mV | 322.53 | 295.36 | 299.27 | 347.64 | 350.71 | model | met |
-| model_ber | at most -12 | -586 | -454 | -477 | -584 | -560 | model | met |
+| model_eye_height | at least 150 mV | 318.15 | 286.69 | 285.42 | 343.49 | 345.30 | model | met |
+| model_ber | at most -12 | -542 | -465 | -402 | -533 | -552 | model | met |
 | model_noise | at least 2 mV | 2 | 2 | 2 | 2 | 2 | model | met |
 | model_jitter | at least 4 ps | 4 | 4 | 4 | 4 | 4 | model | met |
 | model_bits | at least 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | model | met |
@@ -85,18 +89,18 @@ model figures at each corner are in the lane and model sections below.
 
 | Block | Contents | Figures at tt (schematic) |
 |---|---|---|
-| clock_input | 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled common mode, cml_bias, two NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos, clock_gate with a two-flop enable synchroniser on ungated ck | 1128 mVppd after the second stage, ck duty 48.6%, 8.0 mW, no runt on gating |
+| clock_input | 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled common mode, cml_bias, two NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos, clock_gate with a two-flop enable synchroniser on ungated ck | 1128 mVppd after the second stage, ck duty 48.3%, 9.3 mW, no runt on gating |
 | mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
-| fullrate_stage | divide4, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, transmission-gate selector4, retime flops for main and post | first-rank clock-to-Q 87 ps, NOR 52 ps, second-rank setup 72 ps, 1.7 mW |
+| fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 102 ps, NOR 51 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic) |
 | driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
 | impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on |
 | logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 1457 generic cells, 459 flops, in Yosys (`make synth`) |
 
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
-clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench and its power from a hand
-run of the stage, the driver impedances from the zcal bench at mid code, and the impedance_cal
+clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench at tt in the CI run named in
+Results (extracted) and from `signoff sim signoff/romux.toml fullrate --schematic` (schematic), the driver impedances from the zcal bench at mid code, and the impedance_cal
 currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The CML swing, duty
-and gating hold at all five corners in the clock_input deck (1035 mVppd and 48.1 to 50.6% at worst).
+and gating hold at all five corners in the clock_input deck (1035 mVppd and 47.1 to 51.0% at worst).
 
 ## Full-rate stage layout
 
@@ -127,8 +131,10 @@ stage flat with capacitance only (`build/layout/fullrate_stage.spice`), runs net
 `spice/fullrate_stage.spice` with the leaves' xschem netlists and fails on any mismatch or size error, and
 writes the picture above. `signoff run signoff/fullrate_stage.toml` checks the stage and every leaf alone
 with Magic's full rules and the kit's KLayout deck, matches them in netgen, runs the fullrate bench on the
-extracted stage at every corner, and plants the layout fault (selector_node_detour, which takes serial
-out to the left end of the stage and adds about 4.4 fF to it).
+extracted stage at every corner, and plants the layout fault selector_node_detour, which takes serial out to
+the left end of the stage. On a patched copy the fullrate row then counts 1 error at the line rate at
+ss_cold (`signoff sim signoff/fullrate_stage.toml fullrate`), and the fault passed in the CI run named in
+Results.
 
 The stage is about 68.5 by 38.1 um (2616.5 um2, the figure fullrate_stage.area_um2). The wiring
 capacitance below is from the extraction of the final drawing (capacitance only). The part inside the
@@ -152,8 +158,26 @@ then had none.
 
 The clock spine carries four to five times its estimate, most of it inside the flops (1.7 to 1.9 fF on
 each clock pin of each flop), so clock_gate's output stage was doubled after the first extraction
-(doc/failures.rst, fullrate_stage layout). Results on the extracted stage are in Results and in
-doc/overspeed.rst.
+(doc/failures.rst, fullrate_stage layout).
+
+The fullrate bench on the extracted stage, from the CI run named in Results, against the schematic
+(`signoff sim signoff/romux.toml fullrate --schematic`, same netlist and bench):
+
+| Corner | Errors at the line rate, extracted | Errors at 110%, extracted | First-rank clock-to-Q, NOR, second-rank setup (ps), extracted | Same, schematic |
+|---|---|---|---|---|
+| tt | 0 | 0 | 102, 51, 76 | 79, 48, 76 |
+| ss | 0 | 0 | 160, 61, 81 | 115, 57, 106 |
+| ss_cold | 0 | 24 | 150, 73, 107 | 116, 62, 109 |
+| ff | 0 | 0 | 77, 42, 56 | 61, 35, 60 |
+| ff_cold | 0 | 0 | 71, 45, 59 | 55, 39, 59 |
+
+The overspeed sweep (`make overspeed`, doc/overspeed.rst) finds the schematic error-free to 140% at ss and
+135% at ss_cold, above the 125% that the divide-by-4 counter's repair had to reach. The extracted stage is
+error-free to 105% at ss and ss_cold, short of the 115% it must hold. The drawn flop's internal wiring slows
+its clock-to-Q by about a quarter at ss and limits the counter's loop first. Three attempts are recorded in
+doc/overspeed_attempts.rst, and the shortfall stands on the pending list as overspeed_extracted. The stage's
+own configuration (`signoff/fullrate_stage.toml`), whose lone bench flops are drawn as well, counts 0
+errors at the line rate at every corner and, at 110%, 4 at ss and 38 at ss_cold in the same CI run.
 
 ## Impedance calibration
 
@@ -388,19 +412,24 @@ picoohm series resistance of the plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 33, 33 | 350.12 | 361.53 | 20.31 | 166 | 606 | 2.45 | 3.11 |
-| ss | 28 | 48, 55 | 307.21 | 327.99 | 18.61 | 148 | 576 | 2.32 | 2.92 |
-| ss_cold | 28 | 45, 39 | 302.80 | 332.29 | 17.83 | 157 | 586 | 2.36 | 3.00 |
-| ff | 27 | 24, 26 | 378.78 | 386.85 | 23.94 | 153 | 613 | 2.47 | 3.09 |
-| ff_cold | 27 | 20, 16 | 381.80 | 389.25 | 22.26 | 189 | 673 | 2.71 | 3.48 |
+| tt | 27 | 33, 33 | 344.92 | 356.41 | 21.93 | 154 | 632 | 2.55 | 3.17 |
+| ss | 28 | 48, 55 | 305.17 | 320.18 | 20.04 | 144 | 613 | 2.47 | 3.05 |
+| ss_cold | 28 | 45, 39 | 296.22 | 323.06 | 19.19 | 164 | 619 | 2.50 | 3.16 |
+| ff | 27 | 24, 26 | 375.11 | 382.97 | 25.61 | 147 | 647 | 2.61 | 3.20 |
+| ff_cold | 27 | 20, 16 | 377.05 | 384.68 | 24.35 | 185 | 710 | 2.86 | 3.61 |
 
-The figures are from the lane bench of the CI run named in Results, on the schematic. The block runs include the clock-path run whose first clk_par edge also sets the data
-source's phase, so the whole bench stays within the budget of 4 CPU s a UI at every corner.
+The figures are from the lane bench of the CI run named in Results, on the extracted full-rate stage with
+the other blocks on their schematics. The block runs include the clock-path run whose first clk_par edge
+also sets the data source's phase, so the whole bench stays within the budget of 4 CPU s a UI at every
+corner. Energy at tt rose from 20.31 pJ/bit on the schematic stage: clock_gate's output stage, doubled for
+the drawn stage's clock load, brought it to 21.10 pJ/bit with the schematic stage (`signoff sim
+signoff/romux.toml lane --corner tt --schematic`), and the drawn stage's wiring adds the rest.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-The eye above is the far end of the lane bench at tt in that CI run (schematic, 127 compared bits, de-emphasis code 27,
-impedance codes 33 and 33), which the lane writes into its run folder.
+The eye above is the far end of the lane bench at tt in that CI run (extracted full-rate stage, other
+blocks on their schematics, 127 compared bits, de-emphasis code 27, impedance codes 33 and 33), which the
+lane writes into its run folder.
 
 ## Crossed corners
 
@@ -435,11 +464,13 @@ corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs pytest, then `signoff r
 
 ## Benchmark
 
-The CI run named in Results (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1639 s of wall
-time: 1075 s for the specification's benches at every corner and 529 s for the three planted faults, with
-pytest and the netlists before them. The lane alone ran at 2.32 to 2.71 CPU s a UI, and the whole lane bench,
-with its replica sweep, block runs, model and logic, at 2.92 to 3.48 CPU s a UI (table in Lane bench). These
-are measurements of one run on this machine and gate nothing.
+The CI run named in Results (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1835 s of wall
+time: for the slice, 1090 s for the specification's benches at every corner and 560 s for its three planted
+faults; for the drawn full-rate stage, a few seconds of DRC, LVS and extraction, 76 s for its fullrate row
+and 73 s for its layout fault; with pytest, the netlists and `make layout` before them. The lane alone ran
+at 2.47 to 2.86 CPU s a UI on the extracted stage, and the whole lane bench, with its replica sweep, block
+runs, model and logic, at 3.05 to 3.61 CPU s a UI (table in Lane bench). These are measurements of one run
+on this machine and gate nothing.
 
 ## Bit order
 
