@@ -133,8 +133,8 @@ proc flops::strap {x args} {
 proc flops::draw {cell} {
     set previous [cellname list window]
 
-    # create the cell in memory and drop any GDS reference on it, because the kit's
-    # search path holds an unrelated dff (part of the SRAM macros)
+    # create the cell in memory and drop any GDS reference on it, so that a cell of the same
+    # name on the kit's search path (the SRAM macros hold a dff) is never read in its place
     if {[cellname list exists $cell] eq "0"} {
         cellname create $cell
     }
@@ -168,9 +168,6 @@ proc flops::draw {cell} {
     set c8 4.11
     set output 4.235
     set width 4.60
-    if {$cell eq "dff"} {
-        set width 5.98
-    }
 
     # gate columns: x, nfet width, pfet width
     set master [list [list $g0 0.84 0.84] [list $g1 0.42 0.42] [list $g2 0.42 0.42] [list $g3 0.84 1.26]]
@@ -191,15 +188,6 @@ proc flops::draw {cell} {
     set right [expr {$c8 + 0.125}]
     foreach kind {n p} {
         island $kind 0.18 $right [concat $master $slave] [list $c0 $c1 "" $c3 $c4 $c5 "" $c7 $c8]
-    }
-    if {$cell eq "dff"} {
-        set inverter [list 4.97 0.84 1.68]
-        foreach kind {n p} {
-            island $kind 4.63 5.435 [list $inverter] [list 4.755 5.31]
-        }
-        gate_full $inverter
-        poly_contact 4.97 3.00
-        to_rail 4.755
     }
 
     # master clocks: ck jogs from the pfet of column 0 to the nfet of column 1
@@ -245,12 +233,7 @@ proc flops::draw {cell} {
     # slave node to the output stage, output to the slave feedback
     paint locali [expr {$c5 - 0.085}] 3.625 [expr {$g7 + 0.085}] 3.795
     paint locali [expr {$g7 - 0.085}] 3.545 [expr {$g7 + 0.085}] 3.875
-    set end [expr {$output + 0.085}]
-    if {$cell eq "dff"} {
-        set end 5.055
-        paint locali 4.885 2.835 5.055 3.165
-    }
-    paint locali [expr {$g6 - 0.165}] 2.915 $end 3.085
+    paint locali [expr {$g6 - 0.165}] 2.915 [expr {$output + 0.085}] 3.085
 
     # input and output straps in li1, inner nodes in met1
     paint locali 0.22 0.69 0.39 1.57
@@ -275,16 +258,8 @@ proc flops::draw {cell} {
     pin q 4 4.37 3.00
     paint locali [expr {$output - 0.085}] 2.915 4.445 3.085
     via 4.345 3.00
-    set index 5
-    if {$cell eq "dff"} {
-        paint locali 5.225 0.69 5.395 4.30
-        paint locali 5.225 3.625 5.835 3.795
-        pin qb 5 5.75 3.71
-        via 5.75 3.71
-        set index 6
-    }
-    port vdd $index 0 6.92 $width 7.40
-    port vss [expr {$index + 1}] 0 0 $width 0.48
+    port vdd 5 0 6.92 $width 7.40
+    port vss 6 0 0 $width 0.48
 
     box values 0um 0um [format %.3fum $width] 7.4um
     if {$previous ne "" && $previous ne $cell} {
@@ -295,9 +270,4 @@ proc flops::draw {cell} {
 # flop: width 4.60, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), q (4.37, 3.00)
 proc flop {} {
     flops::draw flop
-}
-
-# dff: width 5.98, d (0.23, 3.00), ck (1.15, 2.60), ckb (1.61, 3.37), q (4.37, 3.00), qb (5.75, 3.71)
-proc dff {} {
-    flops::draw dff
 }
