@@ -8,7 +8,8 @@ SCHEMATICS := $(wildcard cells/*.sch)
 RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel synth layout lane cal model test clean lane-step crossed replica-mismatch overspeed
+.PHONY: all setup netlist channel synth layout lane cal model test clean lane-step crossed replica-mismatch overspeed \
+  datasheet
 
 all: netlist channel synth layout
 
@@ -106,3 +107,10 @@ replica-mismatch: netlist
 
 overspeed: all
 	$(PYTHON) -m romux.overspeed --jobs 4
+
+# from the last signoff run in build/signoff, so run `make test` (or signoff) first
+datasheet: layout doc/channel_loss.png
+	$(PYTHON) -m romux.datasheet
+
+doc/channel_loss.png: channel/backplane.toml romux/channel.py
+	$(PYTHON) -m romux.channel --plot $@

@@ -1,6 +1,7 @@
 """Logic bench: the RTL in Icarus under cocotb, closed around the replica, wake and link stand-ins."""
 
 import argparse
+import itertools
 import math
 import os
 import sys
@@ -88,6 +89,53 @@ def summarise(results):
     }
 
 
+def plot_trace(results, path, bring_up="calibration_tt", drift="temperature_drift", shown=40):
+    """Replica codes of the first comparisons at bring-up, and the driver codes through the drift case."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    traces = {result["case"]: result.get("trace") or [] for result in results}
+    if not traces.get(bring_up) or not traces.get(drift):
+        return False
+    figure, (first, second) = plt.subplots(2, 1, figsize=(6, 6), dpi=100)
+
+    # successive approximation, pull-up on rext then pull-down on the stack
+    steps = list(enumerate(traces[bring_up][:shown]))
+    styles = {0: ("pull-up replica", 3, "tab:red"), 1: ("pull-down replica", 4, "tab:blue")}
+    labelled = set()
+    for select, run in itertools.groupby(steps, key=lambda item: item[1][2]):
+        name, column, colour = styles[select]
+        points = [(index, step[column], step[5]) for index, step in run]
+        index, code, _ = zip(*points)
+        first.plot(index, code, ".-", color=colour, label=None if select in labelled else name)
+        labelled.add(select)
+        for x, y, answer in points:
+            first.annotate(str(answer), (x, y), textcoords="offset points", xytext=(0, 4), fontsize=6, ha="center")
+    first.set_xlabel("comparison")
+    first.set_ylabel("replica code")
+    first.set_title(f"{bring_up}: codes under test, comparator answer above each", fontsize=9)
+    first.legend(fontsize=8)
+    first.grid(True, alpha=0.4)
+
+    # background loop following the temperature
+    clocks = [step[0] for step in traces[drift]]
+    second.step(clocks, [step[6] for step in traces[drift]], where="post", color="tab:red", label="driver pu")
+    second.step(clocks, [step[7] for step in traces[drift]], where="post", color="tab:blue", label="driver pd")
+    second.set_xlabel("word clock")
+    second.set_ylabel("driver code")
+    second.legend(loc="upper left", fontsize=8)
+    second.grid(True, alpha=0.4)
+    temperature = second.twinx()
+    temperature.plot(clocks, [step[1] for step in traces[drift]], color="0.5", linewidth=0.8)
+    temperature.set_ylabel("temperature (C)")
+    second.set_title(f"{drift}: background calibration, tt curves", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default build/logic)")
@@ -120,6 +168,8 @@ def main(argv=None):
     if errors:
         return 1
 
+    if not plot_trace(results, folder / "calibration_trace.png"):
+        print("logic: no calibration trace to plot, because a case broke off", file=sys.stderr)
     summary = summarise(results)
     missing = [name for name, value in summary.items() if value is None]
     if missing:

@@ -80,6 +80,7 @@ class Bench:
         self.offered = []
         self.samples = []
         self.comparisons = 0
+        self.trace = []
         self.replica_clocks = 0
         self.word_hooks = []
         self.recording = True
@@ -228,6 +229,8 @@ class Bench:
                 level = self.curves.v_rext(up, self.temp_c)
             decision = self.comparator.decide(level, self.curves.v_reference())
             self.comparisons += 1
+            self.trace.append((self.word_clock, round(self.temp_c, 2), self.value(tb.cmp_sel), up, down,
+                               int(decision)) + self.driver_codes()[1:])
             await Timer(COMPARATOR_DELAY_NS, unit="ns")
             tb.cmp_out.value = decision
 
@@ -340,4 +343,4 @@ class Bench:
             self.check(min(self.occupancy) >= 2 and max(self.occupancy) <= 3,
                        f"FIFO held {min(self.occupancy)} to {max(self.occupancy)} words at a read")
         self.check(self.unsettled_reads == 0, f"{self.unsettled_reads} FIFO reads of a word written at the same edge")
-        write_result({"case": name, "failures": self.failures, "figures": self.figures})
+        write_result({"case": name, "failures": self.failures, "figures": self.figures, "trace": self.trace})

@@ -345,8 +345,9 @@ def measure(folder, vdd, max_step=MAX_STEP, reference=None):
     reference = standin_inputs().reference_bits() if reference is None else reference
     result = far_end_eye(data["time"], vdiff, reference)
     start = (DRIVER_ENABLE_UI + PREAMBLE_BITS) * UI
-    currents = [data[f"i(v{SUPPLIES[block]})"] for block in BLOCKS]
-    energy = receiver.energy_pj_per_bit(data["time"], currents, vdd, start, data["time"][-1], BIT_RATE)
+    energy = {block: receiver.energy_pj_per_bit(data["time"], [data[f"i(v{SUPPLIES[block]})"]], vdd, start,
+                                                data["time"][-1], BIT_RATE)
+              for block in BLOCKS}
     return result, energy, data["time"], vdiff
 
 
@@ -399,7 +400,9 @@ def main(argv=None):
     print(f"errors = {result.errors}")
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
     print(f"eye_width_ui = {result.eye_width_ui:.3f}")
-    print(f"energy_pj_per_bit = {energy:.2f}")
+    print(f"energy_pj_per_bit = {sum(energy.values()):.2f}")
+    for block, part in energy.items():
+        print(f"energy_{block}_pj_per_bit = {part:.2f}")
     if link is not None:
         print(f"model_error_pct = {model_error:.2f}")
         print(f"model_eye_height_mv = {model_result.eye_height_mv:.2f}")

@@ -58,6 +58,10 @@ MODEL_BITS = 1_000_000
 
 # the sampling phase is searched in steps of 1/PHASES UI, first every COARSE of them
 PHASES = 64
+
+# bathtub scan step in 1/PHASES UI, and the lowest rate drawn
+BATHTUB_STEP = 2
+BATHTUB_FLOOR = -40
 COARSE = 4
 PERIOD_UI = 512
 BAND_HZ = 30e9
@@ -149,6 +153,29 @@ def log10_error_rate(margins, spreads):
         raise ModelError("margins must be finite and spreads positive")
     logs = special.log_ndtr(-margins / spreads)
     return float((special.logsumexp(logs) - math.log(margins.size)) / math.log(10))
+
+
+def opening(offsets, logs, target=-12.0):
+    """Width (in offsets' units) of the run of offsets around the lowest rate that stays at or below target.
+
+    The width counts one offset step for every offset in the run, so a lone passing offset is one step wide.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    logs = np.asarray(logs, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != logs.shape or offsets.size < 2:
+        raise ModelError("a scan needs at least two offsets, one rate each")
+    steps = np.diff(offsets)
+    if np.any(~np.isfinite(logs)) or not np.all(steps > 0) or not np.allclose(steps, steps[0]):
+        raise ModelError("a scan needs evenly increasing offsets and finite rates")
+    centre = int(np.argmin(logs))
+    if logs[centre] > target:
+        return 0.0
+    low = high = centre
+    while low > 0 and logs[low - 1] <= target:
+        low -= 1
+    while high < logs.size - 1 and logs[high + 1] <= target:
+        high += 1
+    return float((high - low + 1) * steps[0])
 
 
 def best(eyes, offsets):
@@ -354,6 +381,16 @@ class Link:
                          log10_ber=log10_error_rate(margins, bit_spread(slopes)),
                          worst_bit=worst_bit(margins) + first)
 
+    def bathtub(self, bits, code, offsets, enable=0, first=0):
+        """log10 of the error-rate estimate at every sampling offset, at one code."""
+        ones = symbols(bits)[first:] > 0
+        logs = []
+        for offset in offsets:
+            values = self.samples(bits, code, offset, enable)[first:]
+            slopes = self.samples(bits, code, offset, enable, slope=True)[first:]
+            logs.append(log10_error_rate(np.where(ones, values, -values), bit_spread(slopes)))
+        return np.array(logs)
+
     # checkers for the lane and the logic bench
 
     def sampling(self):
@@ -405,6 +442,26 @@ def build_link(corner, folder, up_code, down_code):
     return Link(blocks.measure_driver(corner, folder, up_code, down_code))
 
 
+def plot_bathtub(path, scan, logs, corner, code):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.plot(scan, np.maximum(logs, BATHTUB_FLOOR), "b.-", markersize=4)
+    axes.axhline(-12, color="r", linewidth=0.8)
+    axes.set_ylim(BATHTUB_FLOOR, 0)
+    axes.set_xlim(-0.5, 0.5)
+    axes.set_xlabel("sampling phase from the model's pick (UI)")
+    axes.set_ylabel("log10 bit-error rate (estimate)")
+    axes.set_title(f"model bathtub, {corner}, de-emphasis code {code}, "
+                   f"{NOISE_V_RMS * 1e3:g} mV and {JITTER_S_RMS * 1e12:g} ps rms", fontsize=9)
+    axes.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bit-by-bit link model at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -425,6 +482,15 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # bathtub over one UI centred on the sampling phase
+    centre = round(result.sample_ui * PHASES)
+    offsets = np.arange(centre - PHASES // 2, centre + PHASES // 2 + 1, BATHTUB_STEP)
+    logs = link.bathtub(bits, result.code, offsets, first=PREAMBLE_BITS)
+    scan = (offsets - centre) / PHASES
+    np.savetxt(folder / "bathtub.csv", np.column_stack([scan, logs]), fmt="%.4f", delimiter=",",
+               header="sampling phase from the picked one (UI),log10 error rate", comments="")
+    plot_bathtub(folder / "bathtub.png", scan, logs, args.corner, result.code)
+
     measured = link.measurement
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
     print(f"log10_ber = {result.log10_ber:.2f}")
@@ -432,6 +498,7 @@ def main(argv=None):
     print(f"rj_ps_rms = {JITTER_S_RMS * 1e12:.2f}")
     print(f"bits = {result.bits}")
     print(f"deemphasis_code = {result.code}")
+    print(f"bathtub_opening_ui = {opening(scan, logs):.3f}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime

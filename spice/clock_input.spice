@@ -7,7 +7,7 @@ xconvert stage2_p stage2_n cmos_p cmos_n vdd vss cml_to_cmos
 xgate cmos_p cmos_n ck_en ck ckb vdd vss clock_gate
 
 * est. wire
-* ck and ckb carry no estimate here, because the full-rate stage holds the wire of its clock spine
+* ck and ckb carry no estimate here, because their route to the full-rate stage is estimated at the level above both blocks
 cw_clk_p clk_p vss 4f
 cw_clk_n clk_n vss 4f
 cw_nbias nbias vss 6f

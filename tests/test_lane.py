@@ -65,6 +65,8 @@ def test_known_answer(clean_waves, capsys):
     assert 0.6 < result["eye_width_ui"] <= 1.0
     expected = 1.8 * DRIVER_CURRENT / lane.BIT_RATE * 1e12
     assert result["energy_pj_per_bit"] == pytest.approx(expected, rel=2e-3)
+    assert result["energy_driver_pj_per_bit"] == pytest.approx(expected, rel=2e-3)
+    assert result["energy_clock_input_pj_per_bit"] == 0.0
 
 
 def test_compared_bits_follow_the_preamble(clean_waves):

@@ -285,6 +285,37 @@ def test_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert 100 < float(figures["eye_height_mv"]) < 900
     assert float(figures["log10_ber"]) < -12
     assert 20 <= int(figures["deemphasis_code"]) <= 31
+    assert 0.3 < float(figures["bathtub_opening_ui"]) < 1.0
+    scan = np.loadtxt(tmp_path / "bathtub.csv", delimiter=",", skiprows=1)
+    assert scan[:, 0].min() == -0.5 and scan[:, 0].max() == 0.5
+    assert scan[:, 1].min() < -12 < scan[0, 1]
+    assert (tmp_path / "bathtub.png").stat().st_size > 0
+
+
+def test_opening_of_a_known_scan():
+    offsets = np.arange(-4, 5) * 0.125
+    logs = np.array([-1, -5, -13, -20, -30, -25, -12, -11, -2], dtype=float)
+    assert model.opening(offsets, logs) == pytest.approx(5 * 0.125)
+    assert model.opening(offsets, logs[::-1]) == pytest.approx(5 * 0.125)
+    assert model.opening(offsets, logs, target=-26) == pytest.approx(0.125)
+    assert model.opening(offsets, np.full(9, -3.0)) == 0.0
+
+
+def test_opening_keeps_to_the_run_around_the_lowest_rate():
+    offsets = np.arange(7, dtype=float)
+    logs = np.array([-20, -3, -14, -15, -30, -2, -40], dtype=float)
+    # -40 at the end is the lowest, so only that offset counts
+    assert model.opening(offsets, logs) == 1.0
+    assert model.opening(offsets[:6], logs[:6]) == 3.0
+
+
+def test_opening_refuses_a_garbled_scan():
+    with pytest.raises(model.ModelError):
+        model.opening([0.0, 0.1, 0.3], [-20.0, -30.0, -20.0])
+    with pytest.raises(model.ModelError):
+        model.opening([0.0, 0.1, 0.2], [-20.0, float("nan"), -20.0])
+    with pytest.raises(model.ModelError):
+        model.opening([0.0], [-20.0])
 
 
 # streams
