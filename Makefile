@@ -8,9 +8,9 @@ SCHEMATICS := $(wildcard cells/*.sch)
 RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist channel synth layout lane cal model test clean lane-step crossed replica-mismatch overspeed
+.PHONY: all setup netlist channel synth layout flow latch-timing lane cal model test clean lane-step crossed replica-mismatch overspeed
 
-all: netlist channel synth layout
+all: netlist channel synth layout flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -71,6 +71,27 @@ build/layout/lvs.out: build/layout/fullrate_stage.spice spice/fullrate_stage.spi
 
 doc/fullrate_stage_layout.png: build/layout/fullrate_stage.gds layout/image.py
 	$(PYTHON_EXE) layout/image.py $< $@
+
+# logic through the stock OpenROAD flow, every output under build/flow; the outer make's variables are
+# kept from the flow's own make, which has a CORNER of its own
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_MAKE := env -u MAKEFLAGS -u MFLAGS make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk \
+  WORK_HOME=$(FLOW_WORK) RESULTS_DIR=$(FLOW_WORK)/results LOG_DIR=$(FLOW_WORK)/logs \
+  REPORTS_DIR=$(FLOW_WORK)/reports OBJECTS_DIR=$(FLOW_WORK)/objects
+
+flow: build/flow/results/6_final.odb
+
+build/flow/results/6_final.odb: $(RTL) flow/config.mk flow/romux_logic.sdc flow/mux16to4_timing.sdc flow/post_cts.tcl
+	rm -rf build/flow
+	@mkdir -p build/flow
+	/usr/bin/time -f "%e s wall, %U s user, %S s system" -o build/flow/time.txt $(FLOW_MAKE) finish > build/flow/flow.log 2>&1 || \
+	  { tail -n 30 build/flow/flow.log; exit 1; }
+	@test -s $@ -a -s build/flow/results/6_final.spef || { echo "no routed result, see build/flow/flow.log"; exit 1; }
+	@echo "flow: $$(cat build/flow/time.txt)"
+
+# setup and hold of mux16to4's inputs, written into the flow's constraints
+latch-timing: netlist
+	$(PYTHON) -m romux.latch_timing --jobs 3 --write
 
 cal:
 	$(PYTHON) -m dv.bench --folder build/logic

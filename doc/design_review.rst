@@ -152,7 +152,9 @@ that reading.
      - data[15:0] is constrained in the flow against the opposite clk_par edge at mux16to4, counting clock
        insertion delay, wire delay and the latch's simulated setup and hold, and the flow bench fails on
        any unconstrained output.
-     - flow bench (not yet run)
+     - flow bench (``signoff sim signoff/romux.toml flow`` on the routed logic, Logic flow and
+       constraints), and the planted case tests/faults/flow_output_constraint.patch, which leaves
+       data[15:0] unconstrained and fails the bench in tests/test_flow_fault.py
 
 Review of the landed lane
 -------------------------
@@ -239,4 +241,5 @@ updated and read once more against the specification.
    * - U7
      - The flow's output constraint left out the clk_par wire from mux16to4 to the logic.
      - The constraint includes it.
-     - row flow_setup_slow (not yet run)
+     - row flow_setup_slow, met in ``signoff sim signoff/romux.toml flow`` with the wire in the output delay
+       (Logic flow and constraints, Data to mux16to4)

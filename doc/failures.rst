@@ -421,3 +421,38 @@ Pulse tail folded into the period
    With a 128-UI period the first frequency bin (19.4 MHz) was 5% below the DC transfer of the channel,
    whose skin-effect tail had not decayed, so long runs of PRBS31 were off by several millivolts. The
    period is 512 UI and the DC bin is taken from the channel at 1 kHz.
+
+Logic flow
+----------
+
+FIFO read path short of setup at the slow library
+   Mapped against the typical library and the kit's full adders, the read enable of the gearbox (Gray
+   decode of the synchronised write pointer, level compare, enable into the 49 read-side flops) reached
+   the data flops 0.28 ns late after global routing at the slow library, and timing repair could not close
+   it. Synthesis now maps against the slow library without the full adders, and the path has positive
+   slack from placement on.
+
+Comparator synchroniser left unconstrained
+   A max delay from an input port without an input delay gave OpenSTA no start for the path, so the D pin
+   of cmp_out's first synchroniser flop was reported unconstrained. cmp_out and rst_n are now referenced to
+   clk_word with zero input delay and keep the same bound.
+
+Detailed route held by one spacing violation
+   A met2 spacing violation between the route of data[3]'s pin and a VDD via stack at the top edge of the
+   die stayed through 20 iterations and took detailed routing to 4.5 minutes of wall time. A core margin
+   of 4 um keeps the pins clear of the rails.
+
+Flop setup of 1.43 ns at ff
+   The characterised flop closes on latch_clock, one driver ahead of clk_par, and at ff its output switched
+   2 ps before clk_par crossed half supply at mux16to4's pin. The 10% pushout rule on that negative
+   clock-to-output delay rejected every point of the bisection. Clock-to-output is now taken from
+   latch_clock's rising edge, while setup and hold stay referenced to clk_par at the pin.
+
+Flop reference run without an edge
+   The tested flops close for the first time at the characterised edge, and their operating point could
+   already hold the new value, so the reference run saw no output edge. Each tested flop now starts from
+   an initial condition holding its data's first value.
+
+Timing run stopped by a segmentation fault
+   The paths of one find_timing_paths search are freed by the next search, and the timing script read a
+   list after a later search had run. Each list is now read before the next search.
