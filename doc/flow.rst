@@ -350,6 +350,7 @@ result of that run. Cell counts and areas are the flow's own reports.
 The worst setup path at the slow library is pd[5] into its 200 fF load. The worst hold check at the fast
 library is the removal of the synchronised clk_word reset at the FIFO's storage flops. Synthesis gives
 1752 cells of 20895 um2, 459 of them flops. The routed logic has 1937 cells and 773 tap cells, 25059 um2
-with the taps, on a die of 252.3 by 252.3 um (42.5% of the core). The flow took 291.0 s of wall time and
-580.7 CPU s on three threads, and the bench's two timing runs 3.0 CPU s. Two runs of the flow whose sources
-differed only in a comment gave the same figures.
+with the taps, on a die of 252.3 by 252.3 um (42.5% of the core). The flow took 323.1 s of wall time and
+639.9 CPU s on three threads, and the bench's two timing runs 3.0 CPU s. Three runs of the flow, whose
+sources differed only in comments and line breaks of the constraints, gave the same figures, and took
+291.0 to 323.1 s of wall time on this shared machine.
