@@ -106,3 +106,7 @@ replica-mismatch: netlist
 
 overspeed: all
 	$(PYTHON) -m romux.overspeed --jobs 4
+
+.PHONY: idle-slice
+idle-slice: all
+	$(PYTHON) -m romux.idle_slice --jobs 3

@@ -421,3 +421,22 @@ Pulse tail folded into the period
    With a 128-UI period the first frequency bin (19.4 MHz) was 5% below the DC transfer of the channel,
    whose skin-effect tail had not decayed, so long runs of PRBS31 were off by several millivolts. The
    period is 512 UI and the DC bin is taken from the channel at 1 kHz.
+
+Idle
+----
+
+Cold idle current set by the simulator's gmin
+   With ngspice's default gmin of 1e-12 S across every junction, the idle deck read 3.9 nA at ss_cold,
+   where the devices' own leakage is 0.33 nA, and 34 nA against 30 nA at ff_cold. The deck sets gmin to
+   1e-15 S. A further step to 1e-17 S moves the ss_cold figure by 1%, and the change moved the figure at ff
+   by 4 nA of 30.9 uA.
+
+Cold idle figures taken for a unit slip
+   At 0.0039 uA (ss_cold) and 0.034 uA (ff_cold) against a limit of 150 uA, the figure looked as if it had
+   been printed without its unit's prefix, so the row was not measured there. The idle bench names
+   current_ua in as_printed.
+
+Whole-slice idle run too slow for CI
+   With the input clock running, the stopped blocks' MOSFETs are still evaluated at every time step of the
+   clock, so 240 UI of the whole slice took 526 CPU s at tt. That run is the make idle-slice target,
+   recorded in doc/idle_slice.rst, and CI keeps the static idle deck of the driver and the stage.
