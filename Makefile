@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all setup netlist channel synth layout flow latch-timing lane cal model test clean lane-step crossed \
-  replica-mismatch overspeed datasheet
+  replica-mismatch overspeed datasheet idle-slice
 
 all: netlist channel synth layout flow
 
@@ -135,3 +135,6 @@ datasheet: layout doc/channel_loss.png
 
 doc/channel_loss.png: channel/backplane.toml romux/channel.py
 	$(PYTHON) -m romux.channel --plot $@
+
+idle-slice: all
+	$(PYTHON) -m romux.idle_slice --jobs 3
