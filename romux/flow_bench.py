@@ -35,6 +35,11 @@ CHECK_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.*)\.$")
 ROUTE_FINAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
 
+METRICS = ROOT / "build" / "flow" / "logs" / "6_report.json"
+FLOW_TIME = ROOT / "build" / "flow" / "time.txt"
+FLOW_TIME_LINE = re.compile(r"^([\d.]+) s wall, ([\d.]+) s user, ([\d.]+) s system$")
+
+
 class FlowError(Exception):
     """A missing or failed tool run or report, from which no figure can be taken."""
 
@@ -200,6 +205,25 @@ def time_corner(corner, folder, sdc=SDC, odb=ODB, spef=SPEF):
     return timing
 
 
+def size_and_cost():
+    """Cells and their area without tap and fill cells, flops, die area, and the flow's wall and CPU time."""
+    import json
+    try:
+        metrics = json.loads(METRICS.read_text())
+        cells = metrics["finish__design__instance__count__stdcell"] - metrics["finish__design__instance__count__class:tap_cell"]
+        area = metrics["finish__design__instance__area__stdcell"] - metrics["finish__design__instance__area__class:tap_cell"]
+        flops = metrics["finish__design__instance__count__class:sequential_cell"]
+        die = metrics["finish__design__die__area"]
+    except (OSError, ValueError, KeyError) as error:
+        raise FlowError(f"no size from {METRICS}: {error}") from None
+    match = FLOW_TIME_LINE.match(FLOW_TIME.read_text().strip()) if FLOW_TIME.is_file() else None
+    if not match:
+        raise FlowError(f"no flow time in {FLOW_TIME}")
+    wall, user, system = (float(value) for value in match.groups())
+    return {"cells": cells, "cell_area_um2": area, "flops": flops, "die_area_um2": die,
+            "flow_wall_s": wall, "flow_cpu_s": user + system}
+
+
 def faults(timing):
     """What makes a corner's timing run unusable for sign-off, one line each."""
     lines = [f"{timing.corner}: unconstrained endpoint {name}" for name in timing.unconstrained]
@@ -218,6 +242,7 @@ def main(argv=None):
     try:
         violations = route_violations()
         timings = [time_corner(corner, args.folder, sdc=Path(args.sdc)) for corner in CORNERS]
+        size = size_and_cost()
     except FlowError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
@@ -237,6 +262,10 @@ def main(argv=None):
     print(f"hold_slack_fast_ns = {fast.hold_slack_ns:.4f}")
     print(f"derate_pct = {min(timing.derate_pct for timing in timings):.2f}")
     print(f"unconstrained_endpoints = {unconstrained}")
+    print(f"data_setup_slack_slow_ns = {slow.data_setup_slack_ns:.4f}")
+    print(f"data_hold_slack_fast_ns = {fast.data_hold_slack_ns:.4f}")
+    for name, value in size.items():
+        print(f"{name} = {value:g}")
 
     problems = [line for timing in timings for line in faults(timing)]
     for line in problems:

@@ -138,3 +138,39 @@ def test_library_from_the_configuration(tmp_path, monkeypatch):
     assert flow_bench.library("slow", config) == folder / "slow.lib"
     with pytest.raises(flow_bench.FlowError):
         flow_bench.library("fast", config)
+
+
+def size_files(tmp_path, monkeypatch, time_line="300.00 s wall, 590.50 s user, 9.50 s system"):
+    metrics = tmp_path / "6_report.json"
+    metrics.write_text('{"finish__design__instance__count__stdcell": 2710, '
+                       '"finish__design__instance__count__class:tap_cell": 773, '
+                       '"finish__design__instance__area__stdcell": 25059.0, '
+                       '"finish__design__instance__area__class:tap_cell": 967.0, '
+                       '"finish__design__instance__count__class:sequential_cell": 459, '
+                       '"finish__design__die__area": 63673}')
+    (tmp_path / "time.txt").write_text(time_line + "\n")
+    monkeypatch.setattr(flow_bench, "METRICS", metrics)
+    monkeypatch.setattr(flow_bench, "FLOW_TIME", tmp_path / "time.txt")
+
+
+def test_size_leaves_out_tap_cells(tmp_path, monkeypatch):
+    size_files(tmp_path, monkeypatch)
+    size = flow_bench.size_and_cost()
+    assert size["cells"] == 1937
+    assert size["cell_area_um2"] == pytest.approx(24092.0)
+    assert size["flops"] == 459
+    assert size["flow_wall_s"] == 300.0
+    assert size["flow_cpu_s"] == pytest.approx(600.0)
+
+
+def test_garbled_flow_time_fails(tmp_path, monkeypatch):
+    size_files(tmp_path, monkeypatch, time_line="Command exited with non-zero status 2")
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.size_and_cost()
+
+
+def test_missing_metrics_fail(tmp_path, monkeypatch):
+    size_files(tmp_path, monkeypatch)
+    (tmp_path / "6_report.json").unlink()
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.size_and_cost()
