@@ -113,6 +113,7 @@ test: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+	$(PYTHON) -m romux.datasheet --out build/datasheet/datasheet.md
 
 clean:
 	rm -rf build

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification and working concrete
 cases through it. Each fault below was shown by a failing case, and the plan was changed to remove it. No
-limit was eased. The last column names the run or test that covers the case. A run marked "not yet run"
-belongs to a part that is not built yet, and its case stands in ``signoff/pending`` until then.
+limit was eased. The last column names the run or test that covers the case.
 
 Serious
 -------
@@ -91,7 +90,7 @@ Minor
        compared bits, and needed about 235 UI instead of 200.
      - The driver is held at high impedance until the preamble, the model starts the same way, and a run is
        240 UI.
-     - the lane bench, and row model_agreement (model not yet built)
+     - the lane bench, and row model_agreement
    * - m6
      - A FIFO from clk_word to clk_par that starts reading with one word in hand slips a word when a
        synchroniser resolves late at an exact 2:1 clock ratio.
@@ -112,7 +111,7 @@ Minor
      - Dynamic flops left floating while the clock is gated drift to mid-rail and draw short-circuit
        current far over the idle budget.
      - Static flops throughout, and the idle deck measures after at least 100 us gated.
-     - row idle_current (not yet run)
+     - row idle_current at every corner (idle bench), from a stopped state of every flop
 
 Second review
 -------------
@@ -177,8 +176,8 @@ updated and read once more against the specification.
        of numerical noise (2.18 V at ff against a 1.89 V supply).
      - The kit's ESD diode variants, which call the same junction without that resistance, with the drawn
        area divided by 1.54.
-     - rows prbs_corners, prbs_bits_corners and eye_height at ff in the lane bench, and the idle deck
-       (not yet run)
+     - rows prbs_corners, prbs_bits_corners and eye_height at ff in the lane bench, and row idle_current,
+       whose deck reads the pads at high impedance
    * - L2
      - The lane cost 10.3 CPU s a UI and CI 54 minutes with three benches, so the benches still to come
        would pass CI's 120-minute limit.
@@ -214,7 +213,8 @@ updated and read once more against the specification.
      - An idle deck with the bench clock running for 100 us costs about 200,000 CPU s a corner.
      - ck and ckb are held at their gated levels through the gate's output stage with no bench clock, and
        the whole slice's idle current comes from a separate short run.
-     - row idle_current (not yet run)
+     - row idle_current at every corner, the idle bench's CPU time in the README, and ``make idle-slice``
+       (doc/idle_slice.rst)
    * - U3
      - Background updates crossing a 6-bit code into clk_par bit by bit can apply any code for 16 UI when
        a clk_par edge falls inside the transition, and Icarus never shows it.

@@ -50,16 +50,20 @@ class DatasheetError(Exception):
     pass
 
 
-def figures_of(text):
-    """Every 'name = number' line of a bench's output, in order; a name printed twice keeps each value."""
+def figures_of(text, names=None):
+    """The 'name = number' lines of a bench's output, in order, or only those of the names given; a name
+    printed twice keeps each value."""
     figures = defaultdict(list)
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
-        if match:
+        if match and (names is None or match.group(1) in names):
             try:
                 figures[match.group(1)].append(float(match.group(2)))
             except ValueError:
                 raise DatasheetError(f"unreadable figure line: {line!r}") from None
+    missing = set(names or ()) - set(figures)
+    if missing:
+        raise DatasheetError(f"no figure {', '.join(sorted(missing))}")
     return figures
 
 
@@ -111,11 +115,16 @@ def spread(values):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
-def bench_log(run, config, bench, corner):
-    path = run / config / "spec" / bench / corner / "command.log"
-    if not path.is_file():
-        raise DatasheetError(f"no {path}")
-    return figures_of(path.read_text())
+def bench_log(run, config, bench, corner, names):
+    """Named figures of one bench run: a command bench's command.log or a deck's run.log."""
+    folder = run / config / "spec" / bench / corner
+    for log in ("command.log", "run.log"):
+        if (folder / log).is_file():
+            try:
+                return figures_of((folder / log).read_text(), names)
+            except DatasheetError as error:
+                raise DatasheetError(f"{folder / log}: {error}") from None
+    raise DatasheetError(f"no output of bench {bench} in {folder}")
 
 
 def table(header, lines):
@@ -185,10 +194,11 @@ def rows(limits, run):
 
 def lane_figures(limits, run):
     corners = corners_of(limits)
-    logs = {corner: bench_log(run, "romux", "lane", corner) for corner in corners}
     wanted = (("de-emphasis code", "deemphasis_code"), ("pull-up code", "up_code"),
               ("pull-down code", "down_code"), ("eye width (UI)", "eye_width_ui"),
               ("energy (pJ/bit)", "energy_pj_per_bit"))
+    names = [key for _, key in wanted] + [f"energy_{block}_pj_per_bit" for block in ENERGY_BUDGET_MW]
+    logs = {corner: bench_log(run, "romux", "lane", corner, names) for corner in corners}
     lines = []
     for label, key in wanted:
         lines.append([label] + [spread(logs[corner].get(key, [])) for corner in corners])
@@ -200,8 +210,6 @@ def energy(logs):
     lines, budget_total, measured_total = [], 0.0, 0.0
     for block, (label, budget) in ENERGY_BUDGET_MW.items():
         key = f"energy_{block}_pj_per_bit"
-        if key not in typical:
-            raise DatasheetError(f"the lane at tt printed no {key}")
         measured = typical[key][-1] * BIT_RATE_GBPS
         budget_total += budget
         measured_total += measured
@@ -211,13 +219,83 @@ def energy(logs):
     return table(("Part", "Budget (mW)", "Lane at tt (mW)"), lines)
 
 
+# the design's impedance budget of each side, % at 3 sigma, with the source of each measured line
+IMPEDANCE_BUDGET = (
+    ("code step (a successive approximation truncates by up to one step)", 1.5, 1.5, "step"),
+    ("pull-up code error inherited", None, 1.5, None),
+    ("comparator offset, 15 mV at 1.71 mV/ohm (250 ohm bridge at 1.71 V)", 3.5, "cancels", "offset"),
+    ("divider ratio, doubled by the bridge", 1.0, "cancels", "divider ratio, doubled by the bridge"),
+    ("replica copies against each other", None, 2.1, "first pull-up replica against the second"),
+    ("replica against driver (bias point and mismatch)", 2.5, 2.5, "replica against driver, mismatch part"),
+    ("rext", 0.1, 0.1, None),
+    ("drift between background updates", 1.0, 1.0, None),
+)
+
+
+def mismatch(path):
+    """3-sigma spreads at code 32 from the recorded replica mismatch run, {quantity: text}."""
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; run make replica-mismatch")
+    spreads, quantity, column = {}, None, 0
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\*)?\s*- (.*)", line)
+        if not match:
+            continue
+        if match.group(1):
+            quantity, column = match.group(2).strip(), 0
+        else:
+            column += 1
+            if column == 2:
+                spreads[quantity] = match.group(2).strip()
+    return spreads
+
+
+def impedance(limits, run, values):
+    corners = corners_of(limits)
+    steps = [value for corner in corners
+             for value in bench_log(run, "romux", "zcal", corner, ["step_up_max_pct", "step_down_max_pct"])
+             .values() for value in value]
+    offsets = [value for found in values["comparator_offset"].values() for value in found]
+    spreads = mismatch(ROOT / "doc" / "replica_mismatch.rst")
+    measured = {"step": f"{number(max(steps))}% at most over the reached codes (zcal)",
+                "offset": f"offset within {number(round(min(offsets), 2))} to {number(round(max(offsets), 2))} mV "
+                          f"(comparator, 3 sigma)"}
+    lines, up_total, down_total = [], 0.0, 0.0
+    for label, up, down, source in IMPEDANCE_BUDGET:
+        if source in measured:
+            found = measured[source]
+        elif source is not None:
+            if source not in spreads:
+                raise DatasheetError(f"doc/replica_mismatch.rst has no line {source!r}")
+            part = ", mismatch part" if "mismatch part" in source else ""
+            found = f"{spreads[source]} at 3 sigma{part} (replica mismatch run)"
+        else:
+            found = ""
+        up_total += up if isinstance(up, float) else 0.0
+        down_total += down if isinstance(down, float) else 0.0
+        cell = lambda share: "" if share is None else share if isinstance(share, str) else f"{number(share)}%"
+        lines.append((label, cell(up), cell(down), found))
+
+    def worst(row):
+        found = [value for values_at in values[row].values() for value in values_at]
+        return max(abs(value - 50.0) for value in found) / 50.0 * 100
+
+    lines.append(("total, against 10%", f"{number(round(up_total, 1))}%", f"{number(round(down_total, 1))}%",
+                  f"calibrated: pull-up {spread(values_flat(values, 'z_cal_up'))} ohm "
+                  f"({number(round(worst('z_cal_up'), 2))}% at worst), pull-down "
+                  f"{spread(values_flat(values, 'z_cal_down'))} ohm ({number(round(worst('z_cal_down'), 2))}%)"))
+    return table(("Impedance error, per side", "Pull-up", "Pull-down", "Measured (schematic)"), lines)
+
+
+def values_flat(values, row):
+    return [value for found in values[row].values() for value in found]
+
+
 def bathtub(limits, run, values):
     """The model corner with the smallest eye, and the caption of its bathtub."""
     eyes = {corner: min(found) for corner, found in values["model_eye_height"].items()}
     corner = min(eyes, key=eyes.get)
-    opening = bench_log(run, "romux", "model", corner).get("bathtub_opening_ui")
-    if not opening:
-        raise DatasheetError(f"the model at {corner} printed no bathtub_opening_ui")
+    opening = bench_log(run, "romux", "model", corner, ["bathtub_opening_ui"])["bathtub_opening_ui"]
     source = run / "romux" / "spec" / "model" / corner / "bathtub.png"
     caption = (f"Bathtub of the link model at {corner}, the corner with the smallest model eye "
                f"({number(eyes[corner])} mV): the error-rate estimate against the sampling phase, over 1,000,000 "
@@ -235,7 +313,7 @@ def layout_caption(gds):
         raise DatasheetError(f"no {gds}; run make layout")
     layout = db.Layout()
     layout.read(str(gds))
-    box = layout.top_cell().dbbbox()
+    box = layout.top_cell().dbbox()
     return (f"The full-rate stage drawn in Magic, {box.width():.1f} by {box.height():.1f} um "
             f"({box.width() * box.height():.1f} um2), clean in DRC and LVS in the run above.")
 
@@ -273,7 +351,7 @@ def pending():
     return "These items of `signoff/pending` still stand:\n\n" + table(("Item", "Reason"), items)
 
 
-def build(run, out, extra):
+def build(run, out):
     limits = tomllib.loads(LIMITS.read_text())
     values, _, _ = read_values(run / "romux" / "spec" / "values.csv")
     lane, logs = lane_figures(limits, run)
@@ -284,7 +362,7 @@ def build(run, out, extra):
     fields = {
         "run": (f"Every figure comes from the signoff run of commit {commit()} on this project, whose results "
                 f"are in build/signoff/: " + "; ".join(verdicts(run)) + "."),
-        "deemph_range": spread([min(found) for found in deemph.values()]),
+        "deemph_range": number(min(min(found) for found in deemph.values())),
         "wake": spread(wake),
         "diagram": readme_part(ROOT / "README.md", "# romux", "```"),
         "registers": readme_part(ROOT / "README.md", "## Logic", "| Address"),
@@ -292,12 +370,13 @@ def build(run, out, extra):
         "rows": rows(limits, run),
         "lane": lane,
         "energy": energy(logs),
-        "impedance": readme_part(ROOT / "README.md", "## Impedance calibration", "| Impedance error"),
+        "impedance": impedance(limits, run, values),
         "bathtub": bathtub_caption,
         "layout": layout_caption(ROOT / "build" / "layout" / "fullrate_stage.gds"),
+        "idle": idle(limits, run),
+        "logic": logic(run),
         "pending": pending(),
     }
-    fields.update(extra(limits, run, values))
     text = Template(TEMPLATE.read_text()).substitute(fields)
 
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -313,8 +392,73 @@ def copy(source, target):
     shutil.copyfile(source, target)
 
 
-def no_extra(limits, run, values):
-    return {}
+def idle(limits, run):
+    corners = corners_of(limits)
+    parts = (("driver and full-rate stage (row)", "current_ua"), ("driver", "driver_ua"),
+             ("full-rate stage", "stage_ua"), ("clock_gate, not counted", "clock_gate_ua"))
+    logs = {corner: bench_log(run, "romux", "idle", corner, [key for _, key in parts]) for corner in corners}
+    static = table(["Idle current (uA)"] + corners,
+                   [[label] + [spread(logs[corner][key]) for corner in corners] for label, key in parts])
+    recorded = idle_slice(ROOT / "doc" / "idle_slice.rst", corners)
+    slice_table = table(["Whole slice, clock running (uA)"] + corners,
+                        [[label] + [number(recorded[corner][index]) for corner in corners]
+                         for index, label in enumerate(SLICE_PARTS)])
+    return (f"In idle the logic lowers ck_en and drv_en and holds every code. clock_gate stops ck low and ckb "
+            f"high behind its own synchroniser, the full-rate stage and mux16to4 stop with every flop static, "
+            f"and the driver holds every unit off, so the pads are held only by leakage and the far-end "
+            f"termination. The row idle_current is the supply current of the driver and the full-rate stage "
+            f"after 100 us with ck and ckb held through clock_gate's own output stage and no clock running "
+            f"(idle bench of the run above, extracted stage and schematic driver).\n\n{static}\n\n"
+            f"With the input clock running, clock_input and the gate's synchroniser draw the slice's idle "
+            f"current. These figures come from `make idle-slice`, recorded in doc/idle_slice.rst (240 UI at each "
+            f"corner, extracted stage, other blocks on their schematics), and leave out the logic's own "
+            f"power.\n\n{slice_table}")
+
+
+SLICE_PARTS = ("slice", "clock_input", "mux16to4 and stage", "driver", "impedance_cal")
+
+
+def idle_slice(path, corners):
+    """The recorded whole-slice idle run, {corner: [slice, clock_input, mux16to4 and stage, driver, impedance_cal]}."""
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; run make idle-slice")
+    records, current = {}, None
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\*)?\s*- (.*)", line)
+        if not match:
+            continue
+        if match.group(1):
+            current = match.group(2).strip()
+            records[current] = []
+        elif current is not None:
+            records[current].append(match.group(2).strip())
+    result = {}
+    for corner in corners:
+        cells = records.get(corner)
+        if not cells or len(cells) < len(SLICE_PARTS):
+            raise DatasheetError(f"{path}: no whole-slice figures at {corner}")
+        try:
+            result[corner] = [float(cell) for cell in cells[:len(SLICE_PARTS)]]
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable figures at {corner}") from None
+    return result
+
+
+def logic(run):
+    names = ("cells", "cell_area_um2", "flops", "die_area_um2", "flow_wall_s", "flow_cpu_s",
+             "data_setup_slack_slow_ns", "data_hold_slack_fast_ns")
+    flow = {key: values[-1] for key, values in bench_log(run, "romux", "flow", "tt", names).items()}
+    return (f"The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the "
+            f"stock sky130hd OpenROAD flow (`make flow`) into {number(flow['cells'])} cells of "
+            f"{number(round(flow['cell_area_um2']))} um2 without tap cells, {number(flow['flops'])} of them flops, "
+            f"on a die of {number(round(flow['die_area_um2']))} um2, in {number(round(flow['flow_wall_s']))} s of "
+            f"wall time and {number(round(flow['flow_cpu_s']))} CPU s. data[15:0] are timed against the falling "
+            f"edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and "
+            f"mux16to4's simulated setup and hold, and have {number(flow['data_setup_slack_slow_ns'])} ns of setup "
+            f"slack at the slow library and {number(flow['data_hold_slack_fast_ns'])} ns of hold slack at the "
+            f"fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and "
+            f"crossings are in doc/flow.rst.")
+
 
 
 def main(argv=None):
@@ -323,7 +467,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
     try:
-        build(Path(args.run), Path(args.out), no_extra)
+        build(Path(args.run), Path(args.out))
     except (DatasheetError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -26,10 +26,11 @@ in the background, takes the de-emphasis code from a register, generates PRBS7 a
 words to mux16to4 through an asynchronous FIFO and a 32:16 gearbox on clk_par. The link model picks the
 de-emphasis code for the channel and stands in for the analog blocks in the logic's testbench.
 
-The full-rate stage is drawn in Magic, and every lane, full-rate and model figure is taken on its
-extracted netlist, with the other blocks still on their schematics. The OpenROAD flow of the logic, the idle
-deck and the datasheet are not built yet. Every row that depends on them, and the drawn stage's overspeed
-margin, stand on the pending list (`signoff/pending`).
+The full-rate stage is drawn in Magic, and every lane, full-rate, model and idle figure is taken on its
+extracted netlist, with the other blocks on their schematics. The logic is placed and routed by the kit's
+stock OpenROAD flow. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row of the
+specification at every corner from the last signoff run. The drawn stage's overspeed margin is the one
+item on the pending list (`signoff/pending`).
 
 ## Results
 
@@ -94,7 +95,7 @@ model figures at each corner are in the lane and model sections below.
 | fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 102 ps, NOR 51 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic) |
 | driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
 | impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on |
-| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 1457 generic cells, 459 flops, in Yosys (`make synth`) |
+| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 1937 sky130hd cells of 24092 um2 after routing, 459 of them flops (`make flow`) |
 
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
 clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench at tt in the CI run named in
@@ -215,26 +216,15 @@ differential input.
 | comparator offset, mean and 3 sigma, 30 samples | -9.21 to 4.56 mV | comparator bench, CI run, every corner |
 | replica copies, replica against driver, divider, 3 sigma at tt | 1.79%, 1.44%, 0.50% | `make replica-mismatch` (doc/replica_mismatch.rst) |
 
-The impedance budget below is per side against the specification's 10%. The code step line uses the
-largest step that calibration can reach at any corner (1.21%) rounded up to the 1.5% that the driver reaches
-at the high-impedance end of its range, and the replica lines are backed by the 30-sample mismatch run.
-
-| Impedance error, per side | Pull-up | Pull-down | Measured |
-|---|---|---|---|
-| code step (a successive approximation truncates by up to one step) | 1.5% | 1.5% | 1.21% at most over the reached codes |
-| pull-up code error inherited | | 1.5% | |
-| comparator offset, 15 mV at 1.71 mV/ohm (250 ohm bridge at 1.71 V) | 3.5% | cancels | offset within 9.3 mV |
-| divider ratio, doubled by the bridge | 1.0% | cancels | 0.50% at 3 sigma |
-| replica copies against each other | | 2.1% | 1.79% at 3 sigma |
-| replica against driver (bias point and mismatch) | 2.5% | 2.5% | mismatch part 1.44% at 3 sigma |
-| rext | 0.1% | 0.1% | |
-| drift between background updates | 1.0% | 1.0% | one code step per update |
-| total, against 10% | 9.6% | 8.7% | zcal rows: pull-up 46.9 to 51.1 ohm, pull-down 49.1 to 50.2 ohm |
+The impedance budget, per side against the specification's 10%, is in the datasheet (Budgets) with the
+measured figure of each line. The code step line uses the largest step that calibration can reach at any
+corner (1.21%) rounded up to the 1.5% that the driver reaches at the high-impedance end of its range, and
+the replica lines are backed by the 30-sample mismatch run.
 
 The replicas draw about 6.7 mA at tt while rep_en is high, and the background loop keeps them on 12.5% of
 the time, which is about 1.5 mW against the 0.5 mW that the plan's energy budget gives them. The divider
 draws 37 to 57 uA at all times. impedance_cal is not part of the lane, so its energy row leaves them out;
-at tt they would add about 0.6 pJ/bit to the 20.31 pJ/bit of the lane.
+at tt they would add about 0.6 pJ/bit to the lane's energy.
 
 With the codes held, the pull-down would drift to 42.7 ohm at ss and -40 C and to 56.6 ohm at ss_cold and
 85 C (zcal bench), so the background calibration is what holds the impedance over temperature. In the
@@ -350,6 +340,38 @@ de-emphasis 0 and impedance 32 and 32.
 | 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error | |
 | 0x6 | codes | read | [5:0] loop pull-up code, [13:8] loop pull-down code | 0x2020 |
 
+### Logic flow
+
+`make flow` runs the logic through the stock sky130hd OpenROAD flow in `$FLOW_HOME` (`flow/config.mk`,
+constraints in `flow/romux_logic.sdc`) and writes every result under `build/flow`. The flow repairs timing
+with the slow library (ss, -40 C, 1.60 V) and the fast library (ff, -40 C, 1.95 V) loaded together and a 5%
+derate on cell and net delays, early and late. Synthesis maps against the slow library without the kit's
+full adders. The flow bench (`python3 -m romux.flow_bench`, bench `flow`) reads the routed result and its
+parasitics, times it with one library loaded at a time, and fails on any unconstrained endpoint, any
+crossing timed as a synchronous path, a loaded net without parasitics or a tool warning. Clocks, budgets and
+crossings are in doc/flow.rst.
+
+data[15:0] are timed against the falling edge of clk_par at mux16to4, on which mux16to4 stores them. The
+output delay holds the clk_par wire from mux16to4 to the logic, the data wire back, and the setup and hold of
+mux16to4's latches and flops, which `make latch-timing` (`python3 -m romux.latch_timing`) bisects on
+mux16to4's schematic at ss, ss_cold, ff and ff_cold and writes into `flow/mux16to4_timing.sdc`. The tree's
+insertion delay is counted by the timer, because the clock is propagated. Every crossing between clk_word
+and clk_par, and the asynchronous inputs cmp_out and rst_n, are held to one clk_par period with the clocks'
+insertion delays left out, and have no hold check, because the two clocks have no fixed phase.
+
+| Figure | Value | Run |
+|---|---|---|
+| cells without tap cells, area | 1937, 24092 um2 (459 flops) | `make flow`, routed layout |
+| die | 252.3 by 252.3 um | same |
+| flow time | 316 s of wall time, 631 CPU s on three threads | same |
+| setup slack, slow and fast library | 0.205 and 2.150 ns | `signoff sim signoff/romux.toml flow` |
+| hold slack, slow and fast library | 0.235 and 0.133 ns | same |
+| setup slack of data[15:0] at mux16to4, slow library | 0.414 ns | same |
+| mux16to4 setup and hold, slow and fast (schematic) | 322.6 and -92.9 ps, 205.8 and -50.9 ps | `make latch-timing` |
+
+The planted case `tests/faults/flow_output_constraint.patch` drops the output delays of data[15:0], and
+`tests/test_flow_fault.py` checks that the flow bench then reports sixteen unconstrained outputs and fails.
+
 ### Logic bench
 
 `make cal` (`python3 -m dv.bench`, bench `logic`) runs the RTL in Icarus under cocotb, two cases at a time,
@@ -431,6 +453,44 @@ The eye above is the far end of the lane bench at tt in that CI run (extracted f
 blocks on their schematics, 127 compared bits, de-emphasis code 27, impedance codes 33 and 33), which the
 lane writes into its run folder.
 
+## Idle
+
+In idle the logic lowers ck_en and drv_en and holds every code at its calibrated value. clock_gate stops
+ck low and ckb high behind its own synchroniser, so mux16to4 and the full-rate stage stop with every flop
+static, while the input clock, clock_input and the gate's synchroniser keep running. With drv_en low the
+predrivers hold every SST unit and trim leg off, so the pads are held only by leakage and the far-end
+termination. impedance_cal's divider keeps drawing its current, and the replicas stay off because no
+comparison runs.
+
+The idle deck (`benches/idle.sp`, bench `idle`) gives row idle_current, the supply current of the driver and
+the drawn full-rate stage. ck and ckb are held by clock_gate itself, with ck_en low and the gate's inputs at
+the levels of a stopped input clock, and carry the lane's 12 fF route estimates. No bench clock runs.
+d[3:0] is held at 1010, the codes at the lane's calibrated values at tt (de-emphasis 27, pull-up and
+pull-down 33), and the far end is 100 ohm across the pads with 200 fF a side. The channel is left out,
+because at DC it only adds 31 ohm to the loop and both pads idle at one voltage. Every flop of the stage,
+and the gate's synchroniser and enable latches, start from a stopped state set by `.ic`, because an
+operating point can leave a latch at its metastable point. The transient runs for 110 us with no maximum
+step, and the figure is the mean over the last 10 us. gmin is 1e-15 S, because at the default 1e-12 S its
+currents exceed the devices' own leakage at ss_cold. clock_gate's own supply is printed but is not part of
+the row.
+
+| Corner | Driver and stage (uA) | Driver (uA) | Full-rate stage (uA) | clock_gate, not counted (uA) | ngspice CPU s |
+|---|---|---|---|---|---|
+| tt | 0.172 | 0.149 | 0.0238 | 0.0082 | 6.5 |
+| ss | 0.490 | 0.426 | 0.0636 | 0.0172 | 6.1 |
+| ss_cold | 0.000326 | 0.000266 | 0.0000594 | 0.0000189 | 10.4 |
+| ff | 30.92 | 26.69 | 4.23 | 2.43 | 6.0 |
+| ff_cold | 0.0296 | 0.0253 | 0.00434 | 0.0020 | 36.9 |
+
+These figures come from `signoff sim signoff/romux.toml idle --corner CORNER` at each corner, with the
+full-rate stage extracted and the driver and clock_gate on their schematics. The operating point at
+ff_cold needs gmin stepping, which is why that corner costs more.
+
+The idle current of the whole slice, with the input clock running, comes from `make idle-slice`, which runs
+one deck of every block (`benches/idle_slice.sp`) for 240 UI at each locked corner, about 410 to 580 CPU s a
+corner, and records the results in doc/idle_slice.rst. It is 2.39 to 4.13 mA, almost all of it clock_input's
+CML stages and bias, with 37 to 57 uA in impedance_cal's divider. The logic's own power is not included.
+
 ## Crossed corners
 
 Each block's shortest bench was run once, outside CI, with `make crossed` at ff transistors at 1.71 V and
@@ -444,7 +504,7 @@ at -40 C.
 ## Running it
 
 The project needs the tools of this machine on PATH: ngspice 45, xschem, Magic, Netgen, KLayout (its Python
-module under `$PYTHON_EXE`), Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a run whose last line is
+module under `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list. Python
 packages are listed in `requirements.txt`.
 
@@ -459,8 +519,11 @@ make setup test
 the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
 corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs pytest, then `signoff run` on every configuration in
 `signoff/`. Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
-`make layout` (the full-rate stage in Magic and netgen), and the recorded sweeps outside CI: `make overspeed`,
-`make replica-mismatch`, `make lane-step` and `make crossed`.
+`make layout` (the full-rate stage in Magic and netgen), `make flow` (the logic in OpenROAD), `make datasheet`
+(doc/datasheet.md from the last signoff run in `build/signoff`), and the recorded runs outside CI: `make
+overspeed`, `make replica-mismatch`, `make lane-step`, `make crossed`, `make latch-timing` and `make
+idle-slice`. `make test` ends by building the datasheet into `build/datasheet`, so a run that leaves a figure
+out fails there.
 
 ## Benchmark
 
@@ -518,8 +581,9 @@ No compliance with a standard is claimed.
 | `benches/` | ngspice decks for signoff and for block development |
 | `channel/` | the channel's RLGC table |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file |
+| `flow/` | the logic's OpenROAD configuration, constraints and timing script |
 | `dv/` | the logic's cocotb testbench, its bench command and the logic run that feeds the lane |
-| `romux/` | the lane, the link model and its block runs, the replica sweep, the bench receiver, the channel model and the PRBS sources |
+| `romux/` | the lane, the link model and its block runs, the replica sweep, the bench receiver, the channel model, the PRBS sources, the flow bench and the datasheet generator |
 | `tests/` | pytest, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossed-corner configuration |
 | `doc/` | design review, design failures, recorded sweeps, plots |
