@@ -34,57 +34,37 @@ item on the pending list (`signoff/pending`).
 
 ## Results
 
-Every row of the locked limits (`signoff/romux.limits.toml`) is listed. The figures come from one run of
-`.ci/run` on a clean clone of commit de527d9 on this machine, which ended `SIGNOFF OPEN` for the slice, with
-every failure on the pending list, and `SIGNOFF PASS` for the drawn full-rate stage, in 1835 s of wall
-time. Every lane, full-rate and model figure is taken on the extracted full-rate stage (Magic, capacitance
-only); the clock input, mux16to4, driver, impedance_cal and the bench's own lone flops stay on their
-schematics, which is why signoff labels these rows "on the schematic". Model figures come from the link
-model built on block runs of the same corner, whose edge run steps the drawn retime flop, and logic figures
-from the RTL in Icarus. Rows marked stretch gate nothing.
+The figures come from one run of `.ci/run` on a clean clone of commit 4b35681 on this machine (empty HOME,
+8 cores), which ended `SIGNOFF PASS` for the slice (`signoff/romux.toml`) and for the drawn full-rate stage
+(`signoff/fullrate_stage.toml`) in 2259 s of wall time. The datasheet (doc/datasheet.md), built by `make
+datasheet` from that run, gives every row of the locked limits with its figure at each corner and what was
+simulated for it. Lane, full-rate and idle figures are taken on the extracted full-rate stage (Magic,
+capacitance only) with the clock input, mux16to4, driver, impedance_cal and the bench's own lone flops on
+their schematics, which is why signoff labels these rows "on the schematic". Model figures come from the
+link model built on block runs of the same corner, logic figures from the RTL in Icarus, and flow figures
+from the routed logic.
 
-| Row | Limit | tt | ss | ss_cold | ff | ff_cold | Source | State |
-|---|---|---|---|---|---|---|---|---|
-| prbs_typical | at most 0 | 0 |  |  |  |  | extracted stage | met |
-| prbs_bits_typical | at least 127 | 127 |  |  |  |  | extracted stage | met |
-| prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
-| prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | extracted stage | met |
-| eye_height | at least 150 mV | 344.92 | 305.17 | 296.22 | 375.11 | 377.05 | extracted stage | met |
-| eye_height_stretch | at least 200 mV | 344.92 | 305.17 | 296.22 | 375.11 | 377.05 | extracted stage | stretch |
-| eye_width_stretch | at least 0.6 UI | 0.844 | 0.781 | 0.734 | 0.875 | 0.875 | extracted stage | stretch |
-| energy | at most 28 pJ/bit | 21.93 |  |  |  |  | extracted stage | met |
-| model_agreement | at most 15 % | 3.33 | 4.92 | 9.06 | 2.10 | 2.02 | extracted stage and model | met |
-| fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
-| fullrate_overspeed | at most 0 | 0 | 0 | 24 | 0 | 0 | extracted stage | stretch, missed at ss_cold |
-| deemph_zero | at most 0.1 dB | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | schematic | met |
-| deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.87 | schematic | met |
-| deemph_step | at most 1 dB | 0.91 | 0.90 | 0.91 | 0.92 | 0.92 | schematic | met |
-| z_cal_up | 45 to 55 ohm | 47.62 to 51.06 | 47.42 to 50.85 | 46.93 to 50.45 | 47.58 to 50.85 | 47.51 to 50.92 | schematic | met |
-| z_cal_down | 45 to 55 ohm | 49.36 | 49.06 | 49.21 | 49.13 to 49.67 | 49.64 to 50.15 | schematic | met |
-| z_raw_up | reported (ohm) | 50.03 | 57.04 | 55.08 | 45.18 | 43.18 | schematic | stretch |
-| z_raw_down | reported (ohm) | 50.36 | 60.60 | 52.71 | 46.75 | 41.76 | schematic | stretch |
-| comparator_offset | -15 to 15 mV, 3 sigma of 30 samples | -7.55 to 3.95 | -6.91 to 4.56 | -6.01 to 4.26 | -9.21 to 3.56 | -8.35 to 3.17 | schematic | met |
-| idle_current | at most 150 uA | not yet built |  |  |  |  |  | pending |
-| model_eye_height | at least 150 mV | 318.15 | 286.69 | 285.42 | 343.49 | 345.30 | model | met |
-| model_ber | at most -12 | -542 | -465 | -402 | -533 | -552 | model | met |
-| model_noise | at least 2 mV | 2 | 2 | 2 | 2 | 2 | model | met |
-| model_jitter | at least 4 ps | 4 | 4 | 4 | 4 | 4 | model | met |
-| model_bits | at least 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | model | met |
-| logic_bench | at most 0 | 0 (one run) |  |  |  |  | RTL | met |
-| logic_cal_fail_case | at least 1 | 2 (one run) |  |  |  |  | RTL | met |
-| logic_reset | at most 0 | 0 (one run) |  |  |  |  | RTL | met |
-| wake | at most 16 | 13 (one run) |  |  |  |  | RTL | met |
-| wake_codes | at most 0 | 0 (one run) |  |  |  |  | RTL | met |
-| flow_routing | at most 0 | not yet built |  |  |  |  |  | pending |
-| flow_setup_slow | at least 0 ns | not yet built |  |  |  |  |  | pending |
-| flow_hold_slow | at least 0 ns | not yet built |  |  |  |  |  | pending |
-| flow_setup_fast | at least 0 ns | not yet built |  |  |  |  |  | pending |
-| flow_hold_fast | at least 0 ns | not yet built |  |  |  |  |  | pending |
-| flow_derate | at least 5 % | not yet built |  |  |  |  |  | pending |
+| Figure | Worst over the corners | Limit |
+|---|---|---|
+| PRBS7 errors, transistor lane | 0 of 127 at every corner | at most 0 |
+| far-end inner eye height | 296.22 mV (ss_cold) | at least 150 mV |
+| far-end eye width (stretch) | 0.734 UI (ss_cold) | at least 0.6 UI |
+| energy at tt | 21.93 pJ/bit | at most 28 pJ/bit |
+| model against transistors, eye height | 9.06% (ss_cold) | at most 15% |
+| full-rate stage alone, line rate | 0 errors at every corner | at most 0 |
+| full-rate stage alone, 110% (stretch) | 24 errors (ss_cold), 0 elsewhere | at most 0 |
+| de-emphasis range and largest step | 12.82 dB (ss_cold), 0.92 dB (ff_cold) | at least 6 dB, at most 1 dB |
+| calibrated impedance, pull-up and pull-down | 46.93 to 51.06 ohm, 49.06 to 50.15 ohm | 45 to 55 ohm |
+| comparator offset, 3 sigma of 30 samples | -9.21 to 4.56 mV (ff) | -15 to 15 mV |
+| idle current of driver and full-rate stage | 30.92 uA (ff) | at most 150 uA |
+| model eye and log10 error rate, 1,000,000 bits | 285.42 mV and -402 (ss_cold) | at least 150 mV, at most -12 |
+| logic bench failures, reset unknowns, wake | 0, 0, 13 word clocks with 0 codes changed | 0, 0, 16 |
+| flow: route violations, setup and hold slack, derate | 0, 0.205 ns (slow), 0.133 ns (fast hold), 5% | 0, at least 0, at least 5% |
 
-The logic rows come from one run of the logic bench, which has no transistor corner of its own but closes
-its loops around the replica curves, wake latency and link of every locked corner. The lane's codes and
-model figures at each corner are in the lane and model sections below.
+The one item on the pending list is the drawn stage's overspeed margin (`overspeed_extracted`). The
+extracted stage is error-free to 105% of the line rate at ss and ss_cold, where the design review asks for
+115%, and three attempts are recorded in doc/overspeed_attempts.rst. It is no row of the specification,
+so signoff does not judge it.
 
 ## Blocks
 
@@ -254,20 +234,24 @@ the edges through the retime flops, and the clock path's wake latency. The model
 the replica curves of its corner, so the model runs at the codes the logic would reach.
 
 `make model BITS=1000000 CORNER=x` prints the error-rate estimate with the noise and jitter it assumes, the
-eye and the code it picked.
+eye and the code it picked. It then scans the sampling phase over one UI at that code and prints the
+bathtub's opening at 1e-12.
 
-| Corner | Eye (mV) | log10 BER estimate | Code picked | Impedance codes (ohm) | Pad (fF) | CPU s |
-|---|---|---|---|---|---|---|
-| tt | 322.53 | -585.6 | 27 (9.67 dB) | 33 and 33 (49.5, 49.8) | 542 | 89 |
-| ss | 295.36 | -454.2 | 28 (10.33 dB) | 48 and 55 (49.1, 49.1) | 451 | 69 |
-| ss_cold | 299.27 | -477.5 | 28 (10.32 dB) | 45 and 39 (48.6, 49.2) | 490 | 69 |
-| ff | 347.64 | -584.4 | 27 (9.68 dB) | 24 and 26 (49.2, 49.7) | 562 | 81 |
-| ff_cold | 350.71 | -559.8 | 27 (9.68 dB) | 20 and 16 (49.2, 49.6) | 598 | 91 |
+| Corner | Eye (mV) | log10 BER estimate | Opening at 1e-12 (UI) | Code picked | Impedance codes (ohm) | Pad (fF) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 318.15 | -541.8 | 0.656 | 27 (9.67 dB) | 33 and 33 (49.5, 49.8) | 542 | 105 |
+| ss | 286.69 | -464.9 | 0.625 | 28 (10.33 dB) | 48 and 55 (49.1, 49.1) | 451 | 95 |
+| ss_cold | 285.42 | -402.1 | 0.562 | 28 (10.32 dB) | 45 and 39 (48.6, 49.2) | 490 | 88 |
+| ff | 343.49 | -532.9 | 0.688 | 27 (9.68 dB) | 24 and 26 (49.2, 49.7) | 562 | 85 |
+| ff_cold | 345.30 | -552.2 | 0.688 | 27 (9.68 dB) | 20 and 16 (49.2, 49.6) | 598 | 99 |
 
 The table comes from the model bench of the CI run named in Results: the model over 1,000,000 bits of
-PRBS31 after a 64-bit preamble, at 2 mV rms of noise and 4 ps rms of jitter, built on schematic block runs
-of each corner. The pad capacitance is the effective value at 1.244 GHz, which includes the driver's own
-units and trim legs as well as pad_esd. The CPU column includes the replica sweep and the block runs.
+PRBS31 after a 64-bit preamble, at 2 mV rms of noise and 4 ps rms of jitter, built on block runs of each
+corner whose edge run steps the drawn retime flop. The opening is the width of sampling phase over which
+the estimate stays at or below 1e-12, from a bathtub scan in steps of 1/32 UI (`bathtub.png` and
+`bathtub.csv` in the run folder; the datasheet shows the one at ss_cold). The pad capacitance is the
+effective value at 1.244 GHz, which includes the driver's own units and trim legs as well as pad_esd. The
+CPU column includes the replica sweep, the block runs and the bathtub scan.
 
 ## Logic
 
@@ -398,6 +382,10 @@ These results come from the logic bench of the CI run named in Results (RTL in I
 schematic runs). The planted fault `tests/faults/pull_down_sense.patch` reads the comparator with the
 pull-up sense in the pull-down step, and turns logic_bench into a miss.
 
+The bench records every comparator decision with the codes under test and the driver's codes, and draws
+the bring-up search of calibration_tt and the background loop of temperature_drift into
+`calibration_trace.png` in its run folder, which the datasheet shows.
+
 ## Lane bench
 
 The lane bench (`python3 -m romux.lane`, bench `lane` in `signoff/romux.toml`) runs the whole data path on
@@ -420,7 +408,11 @@ the compared bits, and counts a sample within 1 mV of the threshold as an error.
 model's eye on exactly its own 127 bits at the same codes and prints the difference as model_error_pct.
 
 Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage and driver over the
-compared bits, divided by the bit rate, and includes the termination current.
+compared bits, divided by the bit rate, and includes the termination current. The bench also prints each
+block's share (energy_BLOCK_pj_per_bit). At tt in the CI run named in Results the driver with the
+termination took 41.1 mW against the 34 mW of its budget share, while clock_input (10.4 mW against 16),
+mux16to4 (0.3 against 3) and the full-rate stage (2.8 against 6) stayed under theirs, so the lane's 54.5 mW
+is inside the 59 mW budgeted for these blocks. The datasheet sets each share against the budget.
 
 The stand-in lane (bench `lane_standin`, `python3 -m romux.lane --standin all`) runs behavioural stand-ins
 (`spice/standin/`) at fixed codes, from bring-up, and no row uses it.
@@ -434,11 +426,11 @@ picoohm series resistance of the plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 33, 33 | 344.92 | 356.41 | 21.93 | 154 | 632 | 2.55 | 3.17 |
-| ss | 28 | 48, 55 | 305.17 | 320.18 | 20.04 | 144 | 613 | 2.47 | 3.05 |
-| ss_cold | 28 | 45, 39 | 296.22 | 323.06 | 19.19 | 164 | 619 | 2.50 | 3.16 |
-| ff | 27 | 24, 26 | 375.11 | 382.97 | 25.61 | 147 | 647 | 2.61 | 3.20 |
-| ff_cold | 27 | 20, 16 | 377.05 | 384.68 | 24.35 | 185 | 710 | 2.86 | 3.61 |
+| tt | 27 | 33, 33 | 344.92 | 356.41 | 21.93 | 168 | 644 | 2.60 | 3.27 |
+| ss | 28 | 48, 55 | 305.17 | 320.18 | 20.04 | 147 | 614 | 2.47 | 3.07 |
+| ss_cold | 28 | 45, 39 | 296.22 | 323.06 | 19.19 | 160 | 622 | 2.51 | 3.15 |
+| ff | 27 | 24, 26 | 375.11 | 382.97 | 25.61 | 151 | 655 | 2.64 | 3.25 |
+| ff_cold | 27 | 20, 16 | 377.05 | 384.68 | 24.35 | 207 | 735 | 2.96 | 3.80 |
 
 The figures are from the lane bench of the CI run named in Results, on the extracted full-rate stage with
 the other blocks on their schematics. The block runs include the clock-path run whose first clk_par edge
@@ -483,7 +475,8 @@ the row.
 | ff_cold | 0.0296 | 0.0253 | 0.00434 | 0.0020 | 36.9 |
 
 These figures come from `signoff sim signoff/romux.toml idle --corner CORNER` at each corner, with the
-full-rate stage extracted and the driver and clock_gate on their schematics. The operating point at
+full-rate stage extracted and the driver and clock_gate on their schematics, and the idle bench of the CI
+run named in Results printed the same row figures. The operating point at
 ff_cold needs gmin stepping, which is why that corner costs more.
 
 The idle current of the whole slice, with the input clock running, comes from `make idle-slice`, which runs
@@ -527,12 +520,13 @@ out fails there.
 
 ## Benchmark
 
-The CI run named in Results (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1835 s of wall
-time: for the slice, 1090 s for the specification's benches at every corner and 560 s for its three planted
-faults; for the drawn full-rate stage, a few seconds of DRC, LVS and extraction, 76 s for its fullrate row
-and 73 s for its layout fault; with pytest, the netlists and `make layout` before them. The lane alone ran
-at 2.47 to 2.86 CPU s a UI on the extracted stage, and the whole lane bench, with its replica sweep, block
-runs, model and logic, at 3.05 to 3.61 CPU s a UI (table in Lane bench). These are measurements of one run
+The CI run named in Results (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2259 s of wall
+time. Before signoff, `make all` built the netlists, the channel, the stage's layout and the logic's flow
+(260 s of wall time, 518 CPU s on three threads), and pytest ran. For the drawn full-rate stage, DRC, LVS
+and extraction took a few seconds, its fullrate row 77 s and its layout fault 90 s. For the slice, the
+specification's benches at every corner took 1179 s and its three planted faults 611 s. The lane alone ran
+at 2.47 to 2.96 CPU s a UI on the extracted stage, and the whole lane bench, with its replica sweep, block
+runs, model and logic, at 3.07 to 3.80 CPU s a UI (table in Lane bench). These are measurements of one run
 on this machine and gate nothing.
 
 ## Bit order
