@@ -66,6 +66,16 @@ extracted stage is error-free to 105% of the line rate at ss and ss_cold, where 
 115%, and three attempts are recorded in doc/overspeed_attempts.rst. It is no row of the specification,
 so signoff does not judge it.
 
+### Release check
+
+`signoff run --release` was run once on each configuration, in the clone of the CI run named above. Both
+ended `SIGNOFF PASS`: `signoff/fullrate_stage.toml` with DRC, LVS, extraction, its fullrate row and its
+layout fault, and `signoff/romux.toml` with every row of the specification (31 of 31 items) and its three
+faults. Two items still stand, and the release bars judge neither. The stretch row fullrate_overspeed
+reads 24 errors at 110% of the line rate at ss_cold, and gates nothing. The project's own pending item
+overspeed_extracted (105% against the 115% of the design review) is no row of the specification, so
+signoff does not judge it.
+
 ## Blocks
 
 | Block | Contents | Figures at tt (schematic) |
