@@ -14,8 +14,9 @@ from string import Template
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = Path(__file__).with_name("datasheet_template.md")
-LIMITS = ROOT / "signoff" / "romux.limits.toml"
-CONFIGS = ("romux", "fullrate_stage")
+# each configuration and the file that holds its rows
+CONFIGS = {"romux": ROOT / "signoff" / "romux.limits.toml",
+           "fullrate_stage": ROOT / "signoff" / "fullrate_stage.toml"}
 BIT_RATE_GBPS = 2.48832
 
 # what each bench simulates
@@ -169,14 +170,10 @@ def conditions(limits):
 def rows(limits, run):
     corners = corners_of(limits)
     lines = []
-    for config in CONFIGS:
+    for config, path in CONFIGS.items():
         values, units, netlists = read_values(run / config / "spec" / "values.csv")
         described = read_table(run / config / "spec" / "table.md")
-        specs = limits["spec"] if config == "romux" else []
-        if config != "romux":
-            specs = [{"name": name, "figure": name, "about": about}
-                     for about, name in zip(described, values)]
-        for spec in specs:
+        for spec in tomllib.loads(path.read_text())["spec"]:
             name, bench = spec["name"], spec["figure"].split(".")[0]
             if spec["about"] not in described:
                 raise DatasheetError(f"{config}: row {name} is not in the run's table")
@@ -232,22 +229,27 @@ IMPEDANCE_BUDGET = (
 )
 
 
-def mismatch(path):
-    """3-sigma spreads at code 32 from the recorded replica mismatch run, {quantity: text}."""
+def list_table(path, what):
+    """An rst list-table as {first cell: [the other cells]}."""
     if not path.is_file():
-        raise DatasheetError(f"no {path}; run make replica-mismatch")
-    spreads, quantity, column = {}, None, 0
+        raise DatasheetError(f"no {path}; run {what}")
+    records, current = {}, None
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"\s*(\*)?\s*- (.*)", line)
         if not match:
             continue
         if match.group(1):
-            quantity, column = match.group(2).strip(), 0
-        else:
-            column += 1
-            if column == 2:
-                spreads[quantity] = match.group(2).strip()
-    return spreads
+            current = match.group(2).strip()
+            records[current] = []
+        elif current is not None:
+            records[current].append(match.group(2).strip())
+    return records
+
+
+def mismatch(path):
+    """3-sigma spreads at code 32 from the recorded replica mismatch run, {quantity: text}."""
+    return {quantity: cells[1] for quantity, cells in list_table(path, "make replica-mismatch").items()
+            if len(cells) > 1}
 
 
 def impedance(limits, run, values):
@@ -255,7 +257,7 @@ def impedance(limits, run, values):
     steps = [value for corner in corners
              for value in bench_log(run, "romux", "zcal", corner, ["step_up_max_pct", "step_down_max_pct"])
              .values() for value in value]
-    offsets = [value for found in values["comparator_offset"].values() for value in found]
+    offsets = values_flat(values, "comparator_offset")
     spreads = mismatch(ROOT / "doc" / "replica_mismatch.rst")
     measured = {"step": f"{number(max(steps))}% at most over the reached codes (zcal)",
                 "offset": f"offset within {number(round(min(offsets), 2))} to {number(round(max(offsets), 2))} mV "
@@ -273,18 +275,20 @@ def impedance(limits, run, values):
             found = ""
         up_total += up if isinstance(up, float) else 0.0
         down_total += down if isinstance(down, float) else 0.0
-        cell = lambda share: "" if share is None else share if isinstance(share, str) else f"{number(share)}%"
-        lines.append((label, cell(up), cell(down), found))
+        lines.append((label, share(up), share(down), found))
 
     def worst(row):
-        found = [value for values_at in values[row].values() for value in values_at]
-        return max(abs(value - 50.0) for value in found) / 50.0 * 100
+        return max(abs(value - 50.0) for value in values_flat(values, row)) / 50.0 * 100
 
     lines.append(("total, against 10%", f"{number(round(up_total, 1))}%", f"{number(round(down_total, 1))}%",
                   f"calibrated: pull-up {spread(values_flat(values, 'z_cal_up'))} ohm "
                   f"({number(round(worst('z_cal_up'), 2))}% at worst), pull-down "
                   f"{spread(values_flat(values, 'z_cal_down'))} ohm ({number(round(worst('z_cal_down'), 2))}%)"))
     return table(("Impedance error, per side", "Pull-up", "Pull-down", "Measured (schematic)"), lines)
+
+
+def share(part):
+    return "" if part is None else part if isinstance(part, str) else f"{number(part)}%"
 
 
 def values_flat(values, row):
@@ -352,7 +356,7 @@ def pending():
 
 
 def build(run, out):
-    limits = tomllib.loads(LIMITS.read_text())
+    limits = tomllib.loads(CONFIGS["romux"].read_text())
     values, _, _ = read_values(run / "romux" / "spec" / "values.csv")
     lane, logs = lane_figures(limits, run)
     bathtub_source, bathtub_caption = bathtub(limits, run, values)
@@ -420,18 +424,7 @@ SLICE_PARTS = ("slice", "clock_input", "mux16to4 and stage", "driver", "impedanc
 
 def idle_slice(path, corners):
     """The recorded whole-slice idle run, {corner: [slice, clock_input, mux16to4 and stage, driver, impedance_cal]}."""
-    if not path.is_file():
-        raise DatasheetError(f"no {path}; run make idle-slice")
-    records, current = {}, None
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\*)?\s*- (.*)", line)
-        if not match:
-            continue
-        if match.group(1):
-            current = match.group(2).strip()
-            records[current] = []
-        elif current is not None:
-            records[current].append(match.group(2).strip())
+    records = list_table(path, "make idle-slice")
     result = {}
     for corner in corners:
         cells = records.get(corner)
@@ -458,7 +451,6 @@ def logic(run):
             f"slack at the slow library and {number(flow['data_hold_slack_fast_ns'])} ns of hold slack at the "
             f"fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and "
             f"crossings are in doc/flow.rst.")
-
 
 
 def main(argv=None):
