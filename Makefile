@@ -11,7 +11,10 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 .PHONY: all setup netlist channel synth layout flow latch-timing lane cal model test clean lane-step crossed \
   replica-mismatch overspeed datasheet idle-slice
 
-all: netlist channel synth layout flow
+# what the simulations need; the logic's flow is only for its own bench
+SIMULATED := netlist channel synth layout
+
+all: $(SIMULATED) flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -99,7 +102,7 @@ cal:
 
 lane:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
-	@$(MAKE) --no-print-directory all
+	@$(MAKE) --no-print-directory $(SIMULATED)
 	$(PYTHON) -m romux.lane --corner $(CORNER) --eye build/lane/$(CORNER)/eye.png
 
 model:
@@ -118,16 +121,16 @@ test: all
 clean:
 	rm -rf build
 
-lane-step: all
+lane-step: $(SIMULATED)
 	$(PYTHON) -m romux.step_check --corner tt --run
 
-crossed: all
+crossed: $(SIMULATED)
 	$(PYTHON) -m romux.crossed --jobs 4
 
 replica-mismatch: netlist
 	$(PYTHON) -m romux.replica_mismatch --table doc/replica_mismatch.rst
 
-overspeed: all
+overspeed: $(SIMULATED)
 	$(PYTHON) -m romux.overspeed --jobs 4
 
 # from the last signoff run in build/signoff, so run `make test` (or signoff) first
@@ -137,5 +140,5 @@ datasheet: layout doc/channel_loss.png
 doc/channel_loss.png: channel/backplane.toml romux/channel.py
 	$(PYTHON) -m romux.channel --plot $@
 
-idle-slice: all
+idle-slice: $(SIMULATED)
 	$(PYTHON) -m romux.idle_slice --jobs 3

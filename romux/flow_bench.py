@@ -2,6 +2,7 @@
 fast libraries one at a time, with the committed constraints and the routed parasitics."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -207,7 +208,6 @@ def time_corner(corner, folder, sdc=SDC, odb=ODB, spef=SPEF):
 
 def size_and_cost():
     """Cells and their area without tap and fill cells, flops, die area, and the flow's wall and CPU time."""
-    import json
     try:
         metrics = json.loads(METRICS.read_text())
         cells = metrics["finish__design__instance__count__stdcell"] - metrics["finish__design__instance__count__class:tap_cell"]

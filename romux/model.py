@@ -58,11 +58,11 @@ MODEL_BITS = 1_000_000
 
 # the sampling phase is searched in steps of 1/PHASES UI, first every COARSE of them
 PHASES = 64
+COARSE = 4
 
 # bathtub scan step in 1/PHASES UI, and the lowest rate drawn
 BATHTUB_STEP = 2
 BATHTUB_FLOOR = -40
-COARSE = 4
 PERIOD_UI = 512
 BAND_HZ = 30e9
 DC_HZ = 1e3
@@ -383,13 +383,7 @@ class Link:
 
     def bathtub(self, bits, code, offsets, enable=0, first=0):
         """log10 of the error-rate estimate at every sampling offset, at one code."""
-        ones = symbols(bits)[first:] > 0
-        logs = []
-        for offset in offsets:
-            values = self.samples(bits, code, offset, enable)[first:]
-            slopes = self.samples(bits, code, offset, enable, slope=True)[first:]
-            logs.append(log10_error_rate(np.where(ones, values, -values), bit_spread(slopes)))
-        return np.array(logs)
+        return np.array([self.run(bits, code, offset, enable, first).log10_ber for offset in offsets])
 
     # checkers for the lane and the logic bench
 
@@ -477,16 +471,18 @@ def main(argv=None):
         link = build_link(args.corner, folder, up, down)
         bits = prbs.prbs31(PREAMBLE_BITS + args.bits)
         result = link.run(bits, first=PREAMBLE_BITS)
+
+        # bathtub over one UI centred on the sampling phase
+        centre = round(result.sample_ui * PHASES)
+        offsets = np.arange(centre - PHASES // 2, centre + PHASES // 2 + 1, BATHTUB_STEP)
+        logs = link.bathtub(bits, result.code, offsets, first=PREAMBLE_BITS)
+        scan = (offsets - centre) / PHASES
+        bathtub_opening = opening(scan, logs)
     except (blocks.BlockError, ModelError, channel.ChannelTableError, receiver.ReceiverError, zcal.ZcalError,
             calibration.CalibrationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # bathtub over one UI centred on the sampling phase
-    centre = round(result.sample_ui * PHASES)
-    offsets = np.arange(centre - PHASES // 2, centre + PHASES // 2 + 1, BATHTUB_STEP)
-    logs = link.bathtub(bits, result.code, offsets, first=PREAMBLE_BITS)
-    scan = (offsets - centre) / PHASES
     np.savetxt(folder / "bathtub.csv", np.column_stack([scan, logs]), fmt="%.4f", delimiter=",",
                header="sampling phase from the picked one (UI),log10 error rate", comments="")
     plot_bathtub(folder / "bathtub.png", scan, logs, args.corner, result.code)
@@ -498,7 +494,7 @@ def main(argv=None):
     print(f"rj_ps_rms = {JITTER_S_RMS * 1e12:.2f}")
     print(f"bits = {result.bits}")
     print(f"deemphasis_code = {result.code}")
-    print(f"bathtub_opening_ui = {opening(scan, logs):.3f}")
+    print(f"bathtub_opening_ui = {bathtub_opening:.3f}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
