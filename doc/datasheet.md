@@ -9,7 +9,7 @@ against one external resistor at bring-up and then tracked in the background. A 
 and an idle mode with the clocks gated and the pads at high impedance are built in. The process is SKY130
 at 1.8 V.
 
-Every figure comes from the signoff run of commit 4b35681 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF PASS; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
+Every figure comes from the signoff run of commit 45bef30 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF PASS; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
 
 ## Features
 
@@ -184,7 +184,7 @@ With the input clock running, clock_input and the gate's synchroniser draw the s
 
 ## Logic
 
-The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 1937 cells of 24092 um2 without tap cells, 459 of them flops, on a die of 63673 um2, in 260 s of wall time and 518 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.4137 ns of setup slack at the slow library and 3.876 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
+The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 1937 cells of 24092 um2 without tap cells, 459 of them flops, on a die of 63673 um2, in 310 s of wall time and 622 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.4137 ns of setup slack at the slow library and 3.876 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
 
 ## Plots
 
