@@ -121,13 +121,15 @@ that reading.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 8 32 27 27
 
    * - Case
+     - Severity
      - Failing case
      - Fix
      - Covered by
    * - s1
+     - serious
      - Idle entry resets the FIFO's read pointer but not its write pointer. Entered with the write pointer
        at 6, wake finds six words in a four-word FIFO, and reader and writer then share one slot, so a word
        can be sent half old and half new until the next idle. Write pointers of 4 or 5 recover, so a bench
@@ -136,6 +138,7 @@ that reading.
      - logic bench entering idle at each of the eight write-pointer values and checking the data after
        every wake
    * - s2
+     - serious
      - The transmission order of word[31:0], data[15:0] and d[3:0] was never stated. A framer sends the
        most significant bit first while a serialiser naturally sends data[0] first, so each half-word goes
        out reversed, and every row can still pass because no bench runs the logic and the serialiser on
@@ -145,6 +148,7 @@ that reading.
        logic's gearbox and compares the far end with the logic's original 32-bit words.
      - the lane bench at every corner (rows prbs_typical and prbs_corners)
    * - s3
+     - serious
      - The flow is constrained by clock period alone, yet mux16to4 latches data[15:0] half a clk_par
        period (3.2 ns) after the launching edge. Data arriving 4.0 ns after the edge at the slow corner
        still shows positive slack, and the latch takes the previous half-word or a mixture.
@@ -164,13 +168,15 @@ updated and read once more against the specification.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 8 32 27 27
 
    * - Case
+     - Severity
      - Failing case
      - Fix
      - Covered by
    * - L1
+     - serious
      - The lane stops at ff in its first time steps. The plain ESD diodes of pad_esd carry picoohms of
        internal series resistance, so a pad held only by leakage at high impedance gets an operating point
        of numerical noise (2.18 V at ff against a 1.89 V supply).
@@ -179,6 +185,7 @@ updated and read once more against the specification.
      - rows prbs_corners, prbs_bits_corners and eye_height at ff in the lane bench, and row idle_current,
        whose deck reads the pads at high impedance
    * - L2
+     - serious
      - The lane cost 10.3 CPU s a UI and CI 54 minutes with three benches, so the benches still to come
        would pass CI's 120-minute limit.
      - Fix L1, an explicit 10 ps maximum step, and a budget of 4 CPU s a UI at every corner, checked once
@@ -186,10 +193,12 @@ updated and read once more against the specification.
      - the lane's CPU s a UI at every corner and CI's wall time in the README, and the recorded 2.5 ps
        comparison
    * - L3
+     - minor
      - The driver's trim step reaches 1.5% at the high-impedance end against the 1% budgeted.
      - Budget redone with 1.5% steps.
      - rows z_cal_up and z_cal_down at every corner
    * - L4
+     - serious
      - At ss_cold the full-rate stage is error-free only to 110 to 112.5% of the line rate, set by its
        divide-by-4 counter rather than the pipelined path.
      - The counter's loop carries only its own flops' inputs, and the first rank and the ck4 buffers take
@@ -198,24 +207,28 @@ updated and read once more against the specification.
        the schematic and the extracted stage, and row fullrate on the extracted stage in the CI run that
        the README names
    * - L5
+     - minor
      - The bench receiver reported a healthy eye for a record missing one UI of time points and for a far
        end stuck at the threshold for one UI.
      - The reader rejects gaps of more than twice the maximum step, a sample within 1 mV of the threshold
        is an error, and the analysis checks arrays given to it.
      - tests of the reader, the receiver and the lane's measurement, each with its known answer
    * - U1
+     - serious
      - One reset for the clk_par domain cannot serve both idle and power-on: either wake restarts the
        driver at code 0, or data and codes stay unknown after power-on while clk_par is stopped.
      - An asynchronous power-on reset on every flop of both domains, and idle entry resets only the FIFO's
        pointers with their synchronisers and the 32:16 phase.
      - rows logic_reset and wake_codes, and the logic bench's case reading every code across idle and wake
    * - U2
+     - serious
      - An idle deck with the bench clock running for 100 us costs about 200,000 CPU s a corner.
      - ck and ckb are held at their gated levels through the gate's output stage with no bench clock, and
        the whole slice's idle current comes from a separate short run.
      - row idle_current at every corner, the idle bench's CPU time in the README, and ``make idle-slice``
        (doc/idle_slice.rst)
    * - U3
+     - serious
      - Background updates crossing a 6-bit code into clk_par bit by bit can apply any code for 16 UI when
        a clk_par edge falls inside the transition, and Icarus never shows it.
      - Codes cross as one bundle through a holding register and a synchronised load toggle, loaded at a
@@ -223,6 +236,7 @@ updated and read once more against the specification.
      - the logic bench's phase sweep with random resolution of late captures and its whole-bundle checker,
        and its count of code changes in steady data
    * - U4
+     - serious
      - Once the full-rate stage is drawn, the clock route from clock_gate to the stage's pins would carry
        no load, because the stage's own estimates held the whole wire.
      - The route's estimate moves to the level above both blocks in the lane before the stage's estimates
@@ -230,15 +244,18 @@ updated and read once more against the specification.
      - the lane deck's top-level wire list (12 fF on each of ck and ckb) and the fullrate bench's clock
        route, with every lane row at ss_cold on the extracted stage in the CI run that the README names
    * - U5
+     - minor
      - With res_high_po's mismatch, two 8-unit replicas differ by 3.0% at 3 sigma against 1% budgeted.
      - 16-unit replicas of 250 ohm and rext of 250 ohm, with the budget redone.
      - the 30-sample mismatch run of the replicas at tt, recorded in doc/
    * - U6
+     - minor
      - A layout fault that only lengthens a clock wire cannot fail, because extraction is capacitance only.
      - The layout fault must change a node that a row can see.
      - the layout fault selector_node_detour, which routes the selector's shared node out to the end of
        the stage, in the CI run that the README names
    * - U7
+     - minor
      - The flow's output constraint left out the clk_par wire from mux16to4 to the logic.
      - The constraint includes it.
      - row flow_setup_slow, met in ``signoff sim signoff/romux.toml flow`` with the wire in the output delay
