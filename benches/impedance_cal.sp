@@ -55,7 +55,7 @@ xcal rep_en cmp_clk sel pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 rext cmp
 xsync 0 cmp_out 0 0 vdd vdd cmp_sync sky130_fd_sc_hd__dfxtp_1
 
 .control
-* loop state, made before the first analysis so that it outlives every plot
+* loop state, made before the first analysis so that destroy all keeps it
 let vdd_level = 0
 let word = 12.86e-9
 let step = 0
@@ -130,8 +130,8 @@ let vdd_level = supply
 destroy all
 
 * one slot for each comparison
-* The run stops where the logic's first synchroniser flop samples cmp_out, one word clock after the
-* comparator clock rises, and the last point is the decision the logic sees.
+* each run stops where the logic's first synchroniser flop samples cmp_out, one word clock after the
+* comparator clock rises, so its last point is the decision that the logic sees
 let rise_end = start + 100e-12
 let clock_edge = start + 4*word
 let clock_width = 4*word
@@ -218,8 +218,9 @@ while step lt 2
   let step = step + 1
 end
 
-* sweep of each step's replica node against the threshold, replicas on and comparator idle
-* The crossing code is the last one at which the comparator should still ask for a higher code.
+* sweep of each step's replica node against the threshold
+* the crossing code is the last one at which an ideal comparator still asks for a higher code, which is
+* where the search lands without offset
 alter vrep_en dc = $&vdd_level
 let step = 0
 while step lt 2
@@ -301,8 +302,8 @@ echo pd_search_failed = $&failed_down
 echo pull-up sweep at code $&crossing_up and the code above: $&margin_low_up and $&margin_high_up mV
 echo pull-down sweep at code $&crossing_down and the code above: $&margin_low_down and $&margin_high_down mV
 
-* The error is withheld, so that the row fails, when a sweep does not cross exactly once inside the
-* range or a comparison left cmp_out undecided.
+* no error is printed when a sweep does not cross exactly once inside the range or a comparison left
+* cmp_out undecided, so the row fails
 let error = abs(found_up - crossing_up)
 if abs(found_down - crossing_down) gt error
   let error = abs(found_down - crossing_down)
