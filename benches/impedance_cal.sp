@@ -221,6 +221,9 @@ end
 * sweep of each step's replica node against the threshold
 * the crossing code is the last one at which an ideal comparator still asks for a higher code, which is
 * where the search lands without offset
+* plain Newton fails on the replicas at -40 C and spends its whole iteration limit before gmin
+* stepping, so the sweep starts with gmin stepping at every corner
+option noopiter
 alter vrep_en dc = $&vdd_level
 let step = 0
 while step lt 2
