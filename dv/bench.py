@@ -21,9 +21,13 @@ FINE_PHASES_PS = (-150, -80, -40, -15, 0, 15, 40, 80, 150)
 COARSE_PHASES_PS = tuple(range(400, 6430 - 300, 400))
 CLK_PAR_PS = 6430
 
+BRING_UP_FAILURES = ("rext_open", "rext_shorted", "pull_down_weak", "pull_down_strong")
+BACKGROUND_FAULTS = ("rext_open", "rext_shorted", "stuck_low", "stuck_high")
 
-def cases(folder):
-    """Every case as (name, cocotb test, parameters)."""
+
+def cases(folder, wanted=None):
+    """Every case as (name, cocotb test, parameters); with wanted, the stand-ins of other corners than tt
+    are not made."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plan = []
@@ -38,15 +42,24 @@ def cases(folder):
 
     typical = None
     for corner in CORNERS:
+        if wanted and corner != "tt" and f"calibration_{corner}" not in wanted:
+            continue
         curves = standins.impedance_curves(corner, folder / corner)
         wake = standins.clock_wake(corner, folder / corner)
         add(f"calibration_{corner}", "calibration_at_corner", curves, wake, corners.corner(corner)["temp"])
         if corner == "tt":
             typical, typical_wake = curves, wake
 
-    for name, rext in (("rext_open", math.inf), ("rext_shorted", 0.0)):
-        add(name, "calibration_fails", typical.with_rext(rext), typical_wake, 27.0,
-            mended_rext_ohm=typical.r_ext_ohm)
+    mended = folder / "mended.curves.json"
+    mended.write_text(typical.to_json())
+    broken = {"rext_open": typical.with_rext(math.inf), "rext_shorted": typical.with_rext(0.0),
+              "pull_down_weak": standins.pull_down_beyond(typical, 27.0, "high"),
+              "pull_down_strong": standins.pull_down_beyond(typical, 27.0, "low")}
+    for name, curves in broken.items():
+        add(name, "calibration_fails", curves, typical_wake, 27.0, mended_curves=str(mended))
+    for fault in BACKGROUND_FAULTS:
+        add(f"background_{fault}", "background_fault", typical, typical_wake, 27.0, fault=fault,
+            settle_clocks=512, fault_clocks=6144, frozen_clocks=2048)
     for end in ("low", "high"):
         add(f"end_step_{end}", "calibration_at_corner", standins.end_step(typical, 27.0, end), typical_wake, 27.0)
     add("temperature_drift", "temperature_drift", typical, typical_wake, -40.0,
@@ -76,10 +89,14 @@ def summarise(results):
         return None if values is None else sum(values)
 
     wakes = collect("wake_word_clocks", ("idle_write_pointer", "phase_sweep", "wake_patterns"))
+    held = collect("flagged_codes_held", BRING_UP_FAILURES)
+    caught = collect("background_caught", tuple(f"background_{fault}" for fault in BACKGROUND_FAULTS))
     drift = collect("worst_impedance_error_pct", ("temperature_drift",))
     return {
         "failures": sum(len(result["failures"]) for result in results),
         "cal_fail_flagged": total("flagged_codes_held", ("rext_open", "rext_shorted")),
+        "cal_fail_missed": None if held is None else len(held) - sum(held),
+        "background_fail_missed": None if caught is None else len(caught) - sum(caught),
         "reset_unknown_outputs": total("reset_unknown_outputs", ("reset",)),
         "wake_word_clocks": None if wakes is None else max(wakes),
         "codes_changed": total("codes_changed", ("idle_write_pointer", "wake_patterns")),
@@ -150,9 +167,9 @@ def main(argv=None):
     except simulate.SimulationError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-    plan = cases(folder / "cases")
-    if args.only:
-        wanted = set(args.only.split(","))
+    wanted = set(args.only.split(",")) if args.only else None
+    plan = cases(folder / "cases", wanted)
+    if wanted:
         plan = [case for case in plan if case[0] in wanted]
     results, errors = simulate.run_cases(build, plan, folder / "cases", jobs=args.jobs)
 

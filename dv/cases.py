@@ -1,5 +1,7 @@
 """Cases of the logic bench, one cocotb test each, with parameters from the file in ROMUX_CASE."""
 
+import math
+
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
@@ -8,6 +10,7 @@ from dv import standins, stream
 from dv.testbench import (CODES, CODES_AT_RESET, CONTROL, DATA, DEEMPH, OVERRIDE_DOWN, OVERRIDE_UP, PRBS7, PRBS31,
                           STATUS, Bench, CaseFailure, bundle_codes, case_parameters, write_result)
 from romux import calibration
+from romux.calibration import ImpedanceCurves
 
 OUTPUTS = ("reg_read_data", "data", "dem", "pu", "pd", "ck_en", "drv_en", "rep_en", "cmp_clk", "cmp_sel",
            "rep_pu", "rep_pd")
@@ -56,23 +59,54 @@ async def calibration_at_corner(tb):
     await run(tb, "calibration_at_corner", body)
 
 
+def watch_codes(bench, before):
+    """Counts word clocks on which a loop code, the holding register or the driver bundle left its value."""
+    moved = []
+
+    def look():
+        now = bench.code_registers()
+        if now != before:
+            moved.append((bench.word_clock, now))
+
+    bench.word_hooks.append(look)
+    return look, moved
+
+
+async def failed_bring_up(bench, what):
+    """Waits for the end of a bring-up that must fail, then checks the flag, the state and every code."""
+    before = bench.code_registers()
+    look, moved = watch_codes(bench, before)
+    await bench.until(lambda: bench.state() in ("data", "idle", "fail"), 1200, f"end of the {what}")
+    await bench.clocks(64)
+    bench.word_hooks.remove(look)
+    status = await bench.read(STATUS)
+    codes = await bench.read(CODES)
+    flagged = bool(status >> 5 & 1)
+    in_fail = bench.state() == "fail"
+    quiet = not any(bench.value(getattr(bench.tb, name)) for name in ("drv_en", "ck_en", "rep_en"))
+    read_back = (codes & 0x3F, codes >> 8 & 0x3F) == before["loop"]
+    bench.check(flagged, f"{what}: calibration not flagged")
+    bench.check(in_fail, f"{what}: sequencer in {bench.state()}")
+    bench.check(quiet, f"{what}: driver, clocks or replicas still enabled")
+    bench.check(not moved, f"{what}: codes left {before} on {len(moved)} word clocks, first {moved[:1]}")
+    bench.check(read_back, f"{what}: codes register reads {codes:#06x} against {before['loop']}")
+    return flagged and in_fail and quiet and not moved and read_back
+
+
 @cocotb.test()
 async def calibration_fails(tb):
-    """rext open or shorted: the search rails, bring-up ends flagged and every code is held."""
+    """A bring-up step that fails, at power-on and again on a recalibration from calibrated codes."""
     async def body(bench):
-        up, down, failed = await bench.bring_up()
-        await bench.clocks(64)
-        held = bench.driver_codes() == CODES_AT_RESET
-        quiet = not any(bench.value(getattr(bench.tb, name)) for name in ("drv_en", "ck_en", "rep_en"))
-        in_fail = bench.state() == "fail"
-        bench.check(failed, "calibration not flagged")
-        bench.check(held, f"driver codes {bench.driver_codes()} not held at {CODES_AT_RESET}")
-        bench.check(quiet, "driver, clocks or replicas still enabled after a failed calibration")
-        bench.check(in_fail, f"sequencer in {bench.state()}")
-        bench.figures["flagged_codes_held"] = int(failed and held and quiet and in_fail)
+        bench.figures["flagged_codes_held"] = 0
+        broken = bench.curves
+        mended = ImpedanceCurves.load(bench.parameters["mended_curves"])
+        await bench.start()
+        at_power_on = await failed_bring_up(bench, "bring-up at power-on")
+        bench.check(bench.driver_codes() == CODES_AT_RESET,
+                    f"driver codes {bench.driver_codes()} not held at {CODES_AT_RESET}")
 
-        # a recalibration once rext is mended must bring the slice up as at power-on
-        bench.curves = bench.curves.with_rext(float(bench.parameters["mended_rext_ohm"]))
+        # a recalibration once the fault is mended must bring the slice up as at power-on
+        bench.curves = mended
         await bench.write(CONTROL, 1)
         await bench.until(lambda: bench.state() == "data", 1200, "data after recalibration")
         codes = await bench.read(CODES)
@@ -80,7 +114,70 @@ async def calibration_fails(tb):
         expected = calibration.calibrate(bench.curves, bench.comparator, bench.temp_c)
         bench.check((codes & 0x3F, codes >> 8 & 0x3F, bool(status >> 5 & 1)) == expected,
                     f"recalibration reached {codes:#06x}, status {status:#04x}, against {expected}")
+        await bench.clocks(64)
+
+        # the same fault again: the calibrated codes must survive the failed recalibration
+        bench.curves = broken
+        await bench.write(CONTROL, 1)
+        await bench.until(lambda: bench.state() in ("reset", "bias"), 4, "recalibration start")
+        recalibrated = await failed_bring_up(bench, "recalibration")
+        bench.figures["flagged_codes_held"] = int(at_power_on and recalibrated)
     await run(tb, "calibration_fails", body)
+
+
+@cocotb.test()
+async def background_fault(tb):
+    """A fault in data mode: the loop must flag it, freeze inside the limit and leave the data running."""
+    async def body(bench):
+        bench.figures["background_caught"] = 0
+        fault = bench.parameters["fault"]
+        up, down, failed = await bench.bring_up()
+        await check_calibration(bench, up, down, failed)
+        await bench.clocks(int(bench.parameters["settle_clocks"]))
+        good = bench.curves
+
+        if fault == "rext_open":
+            bench.curves = good.with_rext(math.inf)
+        elif fault == "rext_shorted":
+            bench.curves = good.with_rext(0.0)
+        elif fault in ("stuck_low", "stuck_high"):
+            bench.stuck = int(fault == "stuck_high")
+        else:
+            raise CaseFailure(f"unknown fault {fault!r}")
+        begin = bench.word_clock
+        seen = {"flagged_at": None, "driver_off": 0, "farthest": 0}
+
+        def look():
+            if seen["flagged_at"] is None and bench.value(bench.logic.background_fail):
+                seen["flagged_at"] = bench.word_clock - begin
+            if not bench.value(bench.tb.drv_en):
+                seen["driver_off"] += 1
+            _, pu, pd = bench.driver_codes()
+            seen["farthest"] = max(seen["farthest"], abs(pu - up), abs(pd - down))
+
+        bench.word_hooks.append(look)
+        await bench.clocks(int(bench.parameters["fault_clocks"]))
+        frozen_at = bench.driver_codes()
+        comparisons = bench.comparisons
+        await bench.clocks(int(bench.parameters["frozen_clocks"]))
+        bench.word_hooks.remove(look)
+
+        status = await bench.read(STATUS)
+        flagged = bool(status >> 8 & 1)
+        frozen = bench.driver_codes() == frozen_at and bench.comparisons == comparisons
+        error = stream.impedance_error(good, frozen_at[1], frozen_at[2], bench.temp_c)
+        running = seen["driver_off"] == 0 and bench.state() == "data"
+        bench.figures.update(flagged_after=seen["flagged_at"], farthest_steps=seen["farthest"],
+                             frozen_up=frozen_at[1], frozen_down=frozen_at[2],
+                             impedance_error_pct=round(100 * error, 2))
+        bench.check(flagged, f"status {status:#06x} does not flag the background failure")
+        bench.check(frozen, "codes or comparisons still moving after the failure")
+        bench.check(error <= 0.10, f"codes frozen at {frozen_at[1:]}, {100 * error:.1f}% from 50 ohm")
+        bench.check(running, f"driver off on {seen['driver_off']} word clocks, sequencer in {bench.state()}")
+        running = bench.check_data() == 0 and running
+        check_stream_integrity(bench)
+        bench.figures["background_caught"] = int(flagged and frozen and error <= 0.10 and running)
+    await run(tb, "background_fault", body)
 
 
 @cocotb.test()
@@ -121,6 +218,9 @@ async def temperature_drift(tb):
         expected = calibration.calibrate(bench.curves, bench.comparator, end_c)
         bench.check(last[0][1:] == expected[:2], f"codes {last[0][1:]} at {end_c} C against {expected[:2]} "
                     "from a fresh calibration there")
+        status = await bench.read(STATUS)
+        bench.figures["background_fail"] = status >> 8 & 1
+        bench.check(status >> 8 & 1 == 0, "drift flagged as a background failure")
         bench.check_data()
         check_stream_integrity(bench)
     await run(tb, "temperature_drift", body)
@@ -153,6 +253,7 @@ async def steady_rest(tb):
         if bench.check(background >= clocks // 80, "the background loop made too few comparisons"):
             bench.figures["code_changes"] = changes[0]
         bench.check(changes[0] == 0, f"{changes[0]} code changes in steady data")
+        bench.check((await bench.read(STATUS)) >> 8 & 1 == 0, "steady data flagged as a background failure")
         bench.check_data()
     await run(tb, "steady_rest", body)
 

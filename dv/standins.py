@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from romux import blocks, model, zcal
-from romux.calibration import CODES, ImpedanceCurves
+from romux.calibration import CODES, Comparator, ImpedanceCurves, calibrate
 
 
 def impedance_curves(corner, folder):
@@ -44,5 +44,29 @@ def end_step(curves, temp_c, end):
     values["corner"] = f"{curves.corner}, {end} end step"
     for name, scale in (("replica_up_ohm", up_scale), ("driver_up_ohm", up_scale),
                         ("replica_down_ohm", down_scale), ("driver_down_ohm", down_scale)):
+        values[name] = getattr(curves, name) * scale
+    return ImpedanceCurves(**values)
+
+
+def pull_down_beyond(curves, temp_c, end, margin=1.25):
+    """The curves with the pull-down replica shifted past the range, so that the pull-down step fails.
+
+    At end = "high" even code 63 of the pull-down replica is weaker than the pull-up replica at the
+    code that the pull-up step finds, by the factor margin, and at end = "low" code 0 is stronger by
+    the same factor. The pull-down driver table moves with its replica.
+    """
+    if end not in ("low", "high"):
+        raise ValueError(f"end must be low or high, not {end!r}")
+    if not margin > 1:
+        raise ValueError(f"margin {margin} must exceed 1")
+    up = calibrate(curves, Comparator(), temp_c)[0]
+    target = curves.resistance("replica_up_ohm", up, temp_c)
+    if end == "high":
+        scale = margin * target / curves.resistance("replica_down_ohm", CODES - 1, temp_c)
+    else:
+        scale = target / margin / curves.resistance("replica_down_ohm", 0, temp_c)
+    values = {name: getattr(curves, name) for name in curves.__dataclass_fields__}
+    values["corner"] = f"{curves.corner}, pull-down beyond the {end} end"
+    for name in ("replica_down_ohm", "driver_down_ohm"):
         values[name] = getattr(curves, name) * scale
     return ImpedanceCurves(**values)

@@ -70,6 +70,7 @@ class Bench:
         self.wake = ClockWake(**parameters["wake"])
         self.temp_c = float(parameters["temp_c"])
         self.comparator = Comparator(parameters.get("offset_v", 0.0))
+        self.stuck = None
         self.random = random.Random(parameters["seed"])
         self.failures = []
         self.figures = {}
@@ -168,6 +169,13 @@ class Bench:
     def driver_codes(self):
         return self.value(self.tb.dem), self.value(self.tb.pu), self.value(self.tb.pd)
 
+    def code_registers(self):
+        """Loop codes, the clk_word holding register and the bundle at the driver pins."""
+        logic = self.logic
+        return {"loop": (self.value(logic.code_up), self.value(logic.code_down)),
+                "held": bundle_codes(self.value(logic.bundle_held)),
+                "driver": self.driver_codes()}
+
     # framer, code bundles and hooks on clk_word
     async def word_side(self):
         tb, logic = self.tb, self.logic
@@ -228,6 +236,8 @@ class Bench:
             else:
                 level = self.curves.v_rext(up, self.temp_c)
             decision = self.comparator.decide(level, self.curves.v_reference())
+            if self.stuck is not None:
+                decision = self.stuck
             self.comparisons += 1
             self.trace.append((self.word_clock, round(self.temp_c, 2), self.value(tb.cmp_sel), up, down,
                                int(decision)) + self.driver_codes()[1:])

@@ -16,7 +16,8 @@ module cal_loop #(
   output logic [5:0] code_up,
   output logic [5:0] code_down,
   output logic       step_done,
-  output logic       step_failed
+  output logic       step_failed,
+  output logic       background_fail
 );
 
   localparam logic [5:0] MID_CODE = 6'd32;
@@ -48,19 +49,30 @@ module cal_loop #(
   logic [3:0][1:0] agree;
   logic [$clog2(BACKGROUND_SLOTS)-1:0] slot;
 
+  // bracket checks, one after every round of the four tests
+  logic       bracket_turn;
+  logic [1:0] bracket;
+  logic       bracket_answer;
+
+  // last codes at which a code and the next one gave different answers
+  logic [5:0] good_up, good_down;
+  logic       low_answer;
+  logic [5:0] low_code;
+
   logic [5:0] trial;
   logic       go_higher;
   logic       at_limit;
   logic       want;
   logic       tracking;
-  logic       asks_move;
+  logic       pushes;
+  logic       at_rail;
 
   cdc_flop cmp_sync1 (
     .clk(clk), .rst_n(rst_n), .clear(1'b0), .enable(1'b1), .d(cmp_out), .q(cmp_first));
   cdc_flop cmp_sync2 (
     .clk(clk), .rst_n(rst_n), .clear(1'b0), .enable(1'b1), .d(cmp_first), .q(cmp_seen));
 
-  assign tracking = calibrated && background;
+  assign tracking = calibrated && background && !background_fail;
 
   // comparison of the next slot
   always_comb begin
@@ -81,10 +93,22 @@ module cal_loop #(
   // tests 0 and 2 ask whether a code is too high, tests 1 and 3 whether the code above it is still too low
   always_comb
     case (test)
-      2'd0:    asks_move = !go_higher && code_up != '0;
-      2'd1:    asks_move = go_higher && code_up != TOP_CODE;
-      2'd2:    asks_move = !go_higher && code_down != '0;
-      default: asks_move = go_higher && code_down != TOP_CODE;
+      2'd0: begin
+        pushes  = !go_higher;
+        at_rail = code_up == '0;
+      end
+      2'd1: begin
+        pushes  = go_higher;
+        at_rail = code_up == TOP_CODE;
+      end
+      2'd2: begin
+        pushes  = !go_higher;
+        at_rail = code_down == '0;
+      end
+      default: begin
+        pushes  = go_higher;
+        at_rail = code_down == TOP_CODE;
+      end
     endcase
 
   assign next_tick   = tick + 4'd1;
@@ -123,9 +147,15 @@ module cal_loop #(
           cmp_sel <= 1'b1;
         end
         default: begin
-          rep_pu  <= test == 2'd1 && code_up != TOP_CODE ? code_up + 6'd1 : code_up;
-          rep_pd  <= test == 2'd3 && code_down != TOP_CODE ? code_down + 6'd1 : code_down;
-          cmp_sel <= test[1];
+          if (bracket_turn) begin
+            rep_pu  <= bracket == 2'd0 ? '0 : bracket == 2'd1 ? TOP_CODE : code_up;
+            rep_pd  <= bracket == 2'd2 ? '0 : bracket == 2'd3 ? TOP_CODE : code_down;
+            cmp_sel <= bracket[1];
+          end else begin
+            rep_pu  <= test == 2'd1 && code_up != TOP_CODE ? code_up + 6'd1 : code_up;
+            rep_pd  <= test == 2'd3 && code_down != TOP_CODE ? code_down + 6'd1 : code_down;
+            cmp_sel <= test[1];
+          end
         end
       endcase
     end
@@ -133,18 +163,26 @@ module cal_loop #(
   // search and tracking
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      job           <= STOPPED;
-      code          <= '0;
-      bit_index     <= 3'd5;
-      final_compare <= 1'b0;
-      found_up      <= MID_CODE;
-      calibrated    <= 1'b0;
-      code_up       <= MID_CODE;
-      code_down     <= MID_CODE;
-      step_done     <= 1'b0;
-      step_failed   <= 1'b0;
-      test          <= '0;
-      agree         <= '0;
+      job             <= STOPPED;
+      code            <= '0;
+      bit_index       <= 3'd5;
+      final_compare   <= 1'b0;
+      found_up        <= MID_CODE;
+      calibrated      <= 1'b0;
+      code_up         <= MID_CODE;
+      code_down       <= MID_CODE;
+      step_done       <= 1'b0;
+      step_failed     <= 1'b0;
+      test            <= '0;
+      agree           <= '0;
+      bracket_turn    <= 1'b0;
+      bracket         <= '0;
+      bracket_answer  <= 1'b0;
+      good_up         <= MID_CODE;
+      good_down       <= MID_CODE;
+      low_answer      <= 1'b0;
+      low_code        <= '0;
+      background_fail <= 1'b0;
     end else begin
       step_done   <= 1'b0;
       step_failed <= 1'b0;
@@ -155,7 +193,10 @@ module cal_loop #(
         code          <= '0;
         bit_index     <= 3'd5;
         final_compare <= 1'b0;
-        if (start_up) calibrated <= 1'b0;
+        if (start_up) begin
+          calibrated      <= 1'b0;
+          background_fail <= 1'b0;
+        end
       end else if (decide && (job == SEARCH_UP || job == SEARCH_DOWN)) begin
         if (!final_compare) begin
           if (go_higher) code <= trial;
@@ -171,23 +212,55 @@ module cal_loop #(
           end else if (at_limit) begin
             job      <= STOPPED;
           end else begin
-            code_up    <= found_up;
-            code_down  <= code;
-            calibrated <= 1'b1;
-            job        <= TRACK;
-            test       <= '0;
-            agree      <= '0;
+            code_up      <= found_up;
+            code_down    <= code;
+            good_up      <= found_up;
+            good_down    <= code;
+            calibrated   <= 1'b1;
+            job          <= TRACK;
+            test         <= '0;
+            agree        <= '0;
+            bracket_turn <= 1'b0;
+            bracket      <= '0;
           end
         end
+      end else if (background_fail) begin
+        // walk back to the good codes one step a slot, only in data mode so that idle holds every code
+        if (background && tick == 4'd15) begin
+          if (code_up < good_up) code_up <= code_up + 6'd1;
+          else if (code_up > good_up) code_up <= code_up - 6'd1;
+          if (code_down < good_down) code_down <= code_down + 6'd1;
+          else if (code_down > good_down) code_down <= code_down - 6'd1;
+        end
       end else if (job == TRACK && !tracking) begin
-        agree <= '0;
+        agree      <= '0;
+        bracket[0] <= 1'b0;
+      end else if (decide && job == TRACK && bracket_turn) begin
+        // replica at code 0 and at code 63: the two answers must differ
+        bracket_turn <= 1'b0;
+        bracket      <= bracket + 2'd1;
+        if (!bracket[0]) bracket_answer <= cmp_seen;
+        else if (cmp_seen == bracket_answer) background_fail <= 1'b1;
       end else if (decide && job == TRACK) begin
-        // a code moves one step after four agreeing answers to the same test
         test <= test + 2'd1;
-        if (!asks_move) begin
+        if (test == 2'd3) bracket_turn <= 1'b1;
+
+        // answers of a code and the next one; a pull-down pair counts only on the good pull-up code
+        if (!test[0]) begin
+          low_answer <= go_higher;
+          low_code   <= test[1] ? rep_pd : rep_pu;
+        end else if (go_higher != low_answer) begin
+          if (!test[1] && rep_pu == low_code + 6'd1) good_up <= low_code;
+          if (test[1] && rep_pd == low_code + 6'd1 && rep_pu == good_up) good_down <= low_code;
+        end
+
+        // a code moves one step after four agreeing answers to the same test, and fails at a rail
+        if (!pushes) begin
           agree[test] <= '0;
         end else if (agree[test] != 2'd3) begin
           agree[test] <= agree[test] + 2'd1;
+        end else if (at_rail) begin
+          background_fail <= 1'b1;
         end else begin
           case (test)
             2'd0:    code_up   <= code_up - 6'd1;

@@ -21,6 +21,7 @@ module regs (
   input  logic        cal_fail,
   input  logic        wake_timeout,
   input  logic        fifo_error,
+  input  logic        background_fail,
   input  logic [5:0]  code_up,
   input  logic [5:0]  code_down
 );
@@ -63,7 +64,7 @@ module regs (
         DEEMPH:        read_data <= {11'd0, deemph};
         OVERRIDE_UP:   read_data <= {9'd0, override_up, override_up_code};
         OVERRIDE_DOWN: read_data <= {9'd0, override_down, override_down_code};
-        STATUS:        read_data <= {8'd0, fifo_error, wake_timeout, cal_fail, cal_done, 1'b0, state};
+        STATUS:        read_data <= {7'd0, background_fail, fifo_error, wake_timeout, cal_fail, cal_done, 1'b0, state};
         CODES:         read_data <= {2'd0, code_down, 2'd0, code_up};
         default:       read_data <= '0;
       endcase

@@ -42,7 +42,7 @@ module romux_logic (
   logic        cal_done, cal_fail, wake_timeout, fifo_error;
   logic [5:0]  code_up, code_down;
   logic        mode_clocks, mode_driver, long_pattern;
-  logic        start_up, start_down, step_done, step_failed, background;
+  logic        start_up, start_down, step_done, step_failed, background, background_fail;
   logic        par_running, reading, codes_pending, fifo_hold;
 
   regs registers (
@@ -50,7 +50,8 @@ module romux_logic (
     .request(reg_request), .write(reg_write), .address(reg_address),
     .write_data(reg_write_data), .read_data(reg_read_data),
     .mode, .deemph, .override_up, .override_up_code, .override_down, .override_down_code,
-    .recalibrate, .state, .cal_done, .cal_fail, .wake_timeout, .fifo_error, .code_up, .code_down);
+    .recalibrate, .state, .cal_done, .cal_fail, .wake_timeout, .fifo_error, .background_fail,
+    .code_up, .code_down);
 
   sequencer control (
     .clk(clk_word), .rst_n(rst_word_n), .recalibrate, .mode_clocks, .mode_driver,
@@ -60,7 +61,8 @@ module romux_logic (
 
   cal_loop calibration (
     .clk(clk_word), .rst_n(rst_word_n), .start_up, .start_down, .background, .cmp_out,
-    .rep_en, .cmp_clk, .cmp_sel, .rep_pu, .rep_pd, .code_up, .code_down, .step_done, .step_failed);
+    .rep_en, .cmp_clk, .cmp_sel, .rep_pu, .rep_pd, .code_up, .code_down, .step_done, .step_failed,
+    .background_fail);
 
   // word source
   logic [31:0] prbs_word, write_data;
