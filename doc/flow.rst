@@ -293,7 +293,16 @@ on latch_clock, one driver ahead of that pin, so hold comes out negative.
 
 The slow figures of the constraints are the worst of ss and ss_cold, and the fast ones the worst of ff
 and ff_cold. The four corners took 303 CPU s, and 2.4 minutes of wall time with three corners running
-side by side. A second run gave the same figures to the last digit.
+side by side. Two later runs gave the same figures to the last digit, the second with the digest below
+and 806 CPU s on one thread of a loaded machine.
+
+The fragment carries a SHA-256 digest of the netlists it was made from: ``spice/mux16to4.spice`` and the
+xschem netlist of every leaf cell that it instantiates, read without comments, blank lines or spacing, so
+that the schematic paths that xschem writes into its comments do not count. The flow bench computes the
+same digest from the current netlists before it times anything, and fails, naming the fragment, when the
+two differ or the fragment has no digest. A changed latch or flop therefore fails the flow rows until
+``make latch-timing`` has been run and its fragment committed. Rebuilding the fragment in CI instead would
+cost the four corners' 303 to 806 CPU s on every run for a block that rarely changes.
 
 Flow bench
 ----------
@@ -307,6 +316,9 @@ output is unconstrained, when a loaded net has no parasitics, or when a path bet
 timed as a synchronous path. The derate is read back from the timer, as the ratio of a
 register-to-register arrival with the derates applied to the same arrival without them, and the smaller
 of the late and early figures is printed.
+
+``tests/test_flow_bench.py`` checks that the bench stops on a fragment whose digest does not match the
+netlists, and ``tests/test_latch_timing.py`` that the digest follows a device size but not a comment.
 
 The planted case ``tests/faults/flow_output_constraint.patch`` leaves data[15:0] without their output
 delays. ``tests/test_flow_fault.py`` applies it to a copy of the constraints and runs the bench's timing

@@ -12,10 +12,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from romux import latch_timing
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "romux_logic.sdc"
 SCRIPT = ROOT / "flow" / "timing.tcl"
+LATCH_TIMING = latch_timing.FRAGMENT
 RESULTS = ROOT / "build" / "flow" / "results"
 REPORTS = ROOT / "build" / "flow" / "reports"
 ODB = RESULTS / "6_final.odb"
@@ -95,6 +98,19 @@ def route_violations(report=ROUTE_REPORT, log=ROUTE_LOG):
     if int(counts[-1]) != entries:
         raise FlowError(f"{report} lists {entries} violations where the route's log ends at {counts[-1]}")
     return entries
+
+
+def check_latch_timing(fragment=None, level=latch_timing.LEVEL, cells=latch_timing.CELLS):
+    """mux16to4's setup and hold in the constraints must come from its current netlist."""
+    fragment = Path(fragment or LATCH_TIMING)
+    try:
+        recorded = latch_timing.recorded_digest(fragment)
+        current = latch_timing.netlist_digest(level, cells)
+    except latch_timing.TimingError as error:
+        raise FlowError(str(error)) from None
+    if recorded != current:
+        raise FlowError(f"{fragment} was made from another mux16to4 netlist (sha256 {recorded[:12]}, now "
+                        f"{current[:12]}): run {latch_timing.COMMAND}")
 
 
 def parse_timing(corner, text):
@@ -240,6 +256,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        check_latch_timing()
         violations = route_violations()
         timings = [time_corner(corner, args.folder, sdc=Path(args.sdc)) for corner in CORNERS]
         size = size_and_cost()

@@ -174,3 +174,24 @@ def test_missing_metrics_fail(tmp_path, monkeypatch):
     (tmp_path / "6_report.json").unlink()
     with pytest.raises(flow_bench.FlowError):
         flow_bench.size_and_cost()
+
+
+def test_latch_timing_from_the_current_netlist_passes(tmp_path):
+    fragment = tmp_path / "mux16to4_timing.sdc"
+    fragment.write_text(f"# netlist sha256 {flow_bench.latch_timing.netlist_digest()}\nset x 1\n")
+    flow_bench.check_latch_timing(fragment)
+
+
+def test_latch_timing_from_another_netlist_fails_the_bench(tmp_path, monkeypatch, capsys):
+    fragment = tmp_path / "mux16to4_timing.sdc"
+    fragment.write_text(f"# netlist sha256 {'0' * 64}\nset x 1\n")
+    monkeypatch.setattr(flow_bench, "LATCH_TIMING", fragment)
+    assert flow_bench.main(["--folder", str(tmp_path / "bench")]) == 1
+    assert f"{fragment} was made from another mux16to4 netlist" in capsys.readouterr().err
+
+
+def test_latch_timing_without_a_digest_fails(tmp_path):
+    fragment = tmp_path / "mux16to4_timing.sdc"
+    fragment.write_text("set x 1\n")
+    with pytest.raises(flow_bench.FlowError, match="digest"):
+        flow_bench.check_latch_timing(fragment)
