@@ -169,7 +169,7 @@ async def background_fault(tb):
         running = seen["driver_off"] == 0 and bench.state() == "data"
         bench.figures.update(flagged_after=seen["flagged_at"], farthest_steps=seen["farthest"],
                              frozen_up=frozen_at[1], frozen_down=frozen_at[2],
-                             impedance_error_pct=round(100 * error, 2))
+                             frozen_error_pct=round(100 * error, 2))
         bench.check(flagged, f"status {status:#06x} does not flag the background failure")
         bench.check(frozen, "codes or comparisons still moving after the failure")
         bench.check(error <= 0.10, f"codes frozen at {frozen_at[1:]}, {100 * error:.1f}% from 50 ohm")

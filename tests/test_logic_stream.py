@@ -3,7 +3,7 @@ import pytest
 
 from dv import stream
 from dv.bench import summarise
-from dv.standins import end_step
+from dv.standins import end_step, pull_down_beyond
 from romux import calibration, prbs
 from romux.calibration import Comparator, ImpedanceCurves
 
@@ -99,6 +99,18 @@ def test_end_step_curves_calibrate_in_the_end_step(end, codes):
         end_step(curves(), 27.0, "middle")
 
 
+@pytest.mark.parametrize("end, down", [("low", 0), ("high", 63)])
+def test_pull_down_beyond_the_range_fails_the_pull_down_step_only(end, down):
+    table = pull_down_beyond(curves(), 27.0, end)
+    good = calibration.calibrate(curves(), Comparator(), 27.0)
+    assert calibration.calibrate(table, Comparator(), 27.0) == (good[0], down, True)
+    assert np.array_equal(table.replica_up_ohm, curves().replica_up_ohm)
+    with pytest.raises(ValueError):
+        pull_down_beyond(curves(), 27.0, "middle")
+    with pytest.raises(ValueError):
+        pull_down_beyond(curves(), 27.0, end, margin=0.9)
+
+
 def result(case, failures=(), **figures):
     return {"case": case, "failures": list(failures), "figures": figures}
 
@@ -119,3 +131,15 @@ def test_summary_of_a_missing_case_has_no_figure():
     summary = summarise([result("reset", reset_unknown_outputs=0)])
     assert summary["wake_word_clocks"] is None
     assert summary["drift_impedance_error_pct"] is None
+
+
+def test_summary_counts_the_missed_failure_cases():
+    held = [result(name, flagged_codes_held=value) for name, value in
+            (("rext_open", 1), ("rext_shorted", 0), ("pull_down_weak", 1), ("pull_down_strong", 0))]
+    caught = [result(f"background_{name}", background_caught=value) for name, value in
+              (("rext_open", 0), ("rext_shorted", 1), ("stuck_low", 1), ("stuck_high", 1))]
+    summary = summarise(held + caught)
+    assert summary["cal_fail_missed"] == 2 and summary["cal_fail_flagged"] == 1
+    assert summary["background_fail_missed"] == 1
+    assert summarise(held[:3] + caught[1:])["cal_fail_missed"] is None
+    assert summarise(held[:3] + caught[1:])["background_fail_missed"] is None
