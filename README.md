@@ -294,14 +294,29 @@ seen through two flops, releases the FIFO, waits until reading has started and n
 and raises drv_en.
 
 The calibration loop is a 6-bit successive approximation ended by one more comparison, which fails only
-when that comparison, at a code limit, still asks to go further. On a failure the driver codes keep their
-reset values and the sequencer stops in fail with ck_en, drv_en and rep_en low. Each comparison takes a slot
-of 16 word clocks: the replica codes and select are set at its start, rep_en is high for 8 word clocks, the
-comparator clock rises 4 word clocks after rep_en, and cmp_out passes two flops before it is used. In data
-mode the background loop runs one comparison in every four slots, so the replicas are on 12.5% of the time,
-and cycles through the pull-up and the pull-down each at its code and at that code plus one. A code moves
-one step only after four answers in a row from the same test call for it, at a word boundary. Background
-updates stop when idle is entered and resume when wake is complete.
+when that comparison, at a code limit, still asks to go further. When either step fails, the loop codes, the
+clk_word holding register and the driver codes keep the values they had before the step (the reset values
+at power-on, the calibrated codes on a recalibration), and the sequencer stops in fail with ck_en, drv_en
+and rep_en low. Each comparison takes a slot of 16 word clocks: the replica codes and select are set at its
+start, rep_en is high for 8 word clocks, the comparator clock rises 4 word clocks after rep_en, and cmp_out
+passes two flops before it is used.
+
+In data mode the background loop runs one comparison in every four slots, so the replicas are on 12.5% of
+the time. It cycles through four tests, the pull-up and the pull-down each at its code and at that code
+plus one, and after every round of four it takes one bracket comparison, with the pull-up replica at code 0,
+then at 63, then the pull-down replica at 0 and at 63. Both replicas are therefore bracketed once every 20
+comparisons (1280 word clocks), about the time that a code needs for one step. A code moves one step only
+after four answers in a row from the same test call for it, at a word boundary. Background updates stop
+when idle is entered and resume when wake is complete.
+
+A working replica and comparator answer differently at codes 0 and 63, while an open or shorted rext or a
+stuck comparator gives one answer at both. A step count could not tell such a fault from drift, because
+drift over the temperature range moves the pull-down 16 steps while the impedance leaves 10% about 10
+steps from mid code. When a bracket pair gives one answer, or four answers in a row ask to move a code past
+0 or 63, the loop raises status bit 8, stops comparing and walks both codes back, one step a slot, to the
+last codes at which a code and the next one gave different answers. A pull-down pair counts only when it
+was stacked on that pull-up code. The data keeps running with drv_en high, and the flag and the freeze are
+cleared when a recalibration starts.
 
 | Port | Direction | Width | Timing | Function |
 |---|---|---|---|---|
@@ -334,7 +349,7 @@ de-emphasis 0 and impedance 32 and 32.
 | 0x2 | override_up | read/write | [6] enable, [5:0] pull-up code to the driver | 0x20 |
 | 0x3 | override_down | read/write | [6] enable, [5:0] pull-down code to the driver | 0x20 |
 | 0x4 | control | write | [0] writing 1 recalibrates; reads as 0 | |
-| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error | |
+| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error, [8] background calibration failed, codes frozen | |
 | 0x6 | codes | read | [5:0] loop pull-up code, [13:8] loop pull-down code | 0x2020 |
 
 ### Logic flow
@@ -381,19 +396,24 @@ or three words and that the word read was not written inside the capture window.
 | Case | What it checks | Result |
 |---|---|---|
 | calibration_tt, _ss, _ss_cold, _ff, _ff_cold | codes equal the reference search, impedance within 10%, data correct | codes 33/33, 48/55, 45/39, 24/26, 20/16, at most 2.7% from 50 ohm |
-| rext_open, rext_shorted | flagged, codes held, outputs off, then recalibration after rext is mended | both flagged with codes held, recalibration passes |
+| rext_open, rext_shorted, pull_down_weak, pull_down_strong | a failed pull-up step (rext open or shorted) or pull-down step (pull-down replica 25% beyond code 63 or code 0) at power-on, a recalibration once mended, then the same failure on a recalibration; each failure must end flagged in fail with the outputs off, and the loop codes, holding register and driver bundle must keep their earlier values on every word clock | all four flagged with every code held at power-on and on the recalibration, recalibration passes |
+| background_rext_open, _rext_shorted, _stuck_low, _stuck_high | rext opened or shorted, or the comparator stuck at 0 or 1, 512 word clocks into data at 33/33; then 6144 and 2048 more word clocks | all four flagged after 99 to 1379 word clocks, at most 1 step away before the freeze, frozen at 33/33 (0.93% from 50 ohm), drv_en high and data correct throughout |
 | end_step_low, end_step_high | target in the first or last step, which must pass | codes 0/0 and 62/62, passed |
-| temperature_drift | -40 to 85 C over 16384 word clocks, then 4096 more | at most 2.0% from 50 ohm, 16 code moves, ends equal to a fresh calibration at 85 C |
-| steady, steady_offset (+15 mV) | 8192 word clocks at 27 C | 0 code changes in 128 background comparisons, replicas on 12.5% of the time |
+| temperature_drift | -40 to 85 C over 16384 word clocks, then 4096 more | at most 2.0% from 50 ohm, 16 code moves, ends equal to a fresh calibration at 85 C, not flagged |
+| steady, steady_offset (+15 mV) | 8192 word clocks at 27 C | 0 code changes in 128 background comparisons, replicas on 12.5% of the time, not flagged |
 | deemph_write | codes 24, 26, 31 and 18 written in data mode, far-end checker on every bit | 0 errors in 20704 bits |
 | idle_write_pointer | idle entered at all eight write-pointer values, codes and data after each wake | 8 of 8, wake in 11 word clocks, 0 codes changed |
-| phase_sweep | 24 clk_par phases, fine steps around edge coincidence, random code writes | 2748 random resolutions, no mixed bundle, wake in 13 word clocks |
+| phase_sweep | 24 clk_par phases, fine steps around edge coincidence, random code writes | 2670 random resolutions, no mixed bundle, wake in 13 word clocks |
 | wake_patterns | PRBS7, then idle and wake into PRBS31, then into PRBS7, each stream checked bit by bit | 0 PRBS errors, wake in 10 word clocks, 0 codes changed |
 | reset | every output bit during and after reset, clk_par stopped | 0 bits X or Z |
 
-These results come from the logic bench of the CI run named in Results (RTL in Icarus, stand-ins from
-schematic runs). The planted fault `tests/faults/pull_down_sense.patch` reads the comparator with the
-pull-up sense in the pull-down step, and turns logic_bench into a miss.
+These results come from one run of the bench with one case at a time (`python3 -m dv.bench --jobs 1`, RTL
+in Icarus, stand-ins from schematic runs), which took 2048 CPU s with its stand-ins. The bench prints
+cal_fail_missed (row logic_cal_fail_missed) and background_fail_missed (row logic_background_fail), the
+failure cases of each kind that did not end as their row requires. The planted fault
+`tests/faults/pull_down_sense.patch` reads the comparator with the pull-up sense in the pull-down step,
+and turns logic_bench into a miss. `tests/faults/pull_down_fail_ignored.patch` lets a failed pull-down
+step go on to wake, and turns logic_cal_fail_missed into a miss.
 
 The bench records every comparator decision with the codes under test and the driver's codes, and draws
 the bring-up search of calibration_tt and the background loop of temperature_drift into
