@@ -342,16 +342,16 @@ result of that run. Cell counts and areas are the flow's own reports.
      - 0 violations
    * - flow_setup_slow
      - at least 0 ns
-     - 0.2053
+     - 0.1627
    * - flow_hold_slow
      - at least 0 ns
-     - 0.2351
+     - 0.1840
    * - flow_setup_fast
      - at least 0 ns
-     - 2.1496
+     - 2.0844
    * - flow_hold_fast
      - at least 0 ns
-     - 0.1329
+     - 0.1521
    * - flow_derate
      - at least 5 %
      - 5.00
@@ -359,10 +359,9 @@ result of that run. Cell counts and areas are the flow's own reports.
      -
      - 0
 
-The worst setup path at the slow library is pd[5] into its 200 fF load. The worst hold check at the fast
-library is the removal of the synchronised clk_word reset at the FIFO's storage flops. Synthesis gives
-1752 cells of 20895 um2, 459 of them flops. The routed logic has 1937 cells and 773 tap cells, 25059 um2
-with the taps, on a die of 252.3 by 252.3 um (42.5% of the core). The flow took 323.1 s of wall time and
-639.9 CPU s on three threads, and the bench's two timing runs 3.0 CPU s. Three runs of the flow, whose
-sources differed only in comments and line breaks of the constraints, gave the same figures, and took
-291.0 to 323.1 s of wall time on this shared machine.
+The setup slack of data[15:0] at mux16to4 is 0.265 ns at the slow library, and their hold slack 3.882 ns
+at the fast library. Synthesis gives 2006 cells of 23371 um2. The routed logic has 2218 cells without tap
+cells (483 of them flops, 26997 um2) and 864 tap cells, 28078 um2 with the taps, on a die of 266.4 by
+266.4 um (42.6% of the core). On a machine loaded by other runs the flow took 1090.6 s of wall time and
+1911.1 CPU s on three threads, and the bench's two timing runs 3.4 and 3.3 CPU s. Earlier runs of the
+flow, before the bracket checks of the calibration loop were added, took 291.0 to 323.1 s of wall time.
