@@ -1,16 +1,24 @@
-clock input, cml buffer to gated cmos clock at 2.488 ghz
+clock input, cml buffer to gated cmos clock at 2.488 ghz, low and high swing at the pads
+
 .include spice/clock_input.spice
 
 .param period=401.9p
-.param enable_off=6.05n
-.param enable_on=10.13n
+.param edge=60p
+.param amplitude=0.05
+.param enable_off=9.05n
+.param enable_on=13.13n
 
-* bench clock
-* the 400 mvppd is the source emf, so the terminated pads see about half of it
-vclk_p source_p 0 pulse(1.1 1.3 0 40p 40p {period/2-40p} {period})
-vclk_n source_n 0 pulse(1.3 1.1 0 40p 40p {period/2-40p} {period})
-rsource_p source_p clk_p 50
-rsource_n source_n clk_n 50
+* bench clock, ac-coupled through the board
+* the waveform starts at its mean and the coupling capacitors at the bias, so nothing settles over microseconds
+* amplitude 0.05 is 200 mvppd of emf, which the terminated pads halve, and the control block reruns at 0.4
+vclk_p source_p 0 pwl(0 0 {edge/2} {amplitude} {period/2-edge/2} {amplitude} {period/2+edge/2} {-amplitude}
++ {period-edge/2} {-amplitude} {period+edge/2} {amplitude}) r={edge/2}
+vclk_n source_n 0 pwl(0 0 {edge/2} {-amplitude} {period/2-edge/2} {-amplitude} {period/2+edge/2} {amplitude}
++ {period-edge/2} {amplitude} {period+edge/2} {-amplitude}) r={edge/2}
+rsource_p source_p board_p 50
+rsource_n source_n board_n 50
+ccouple_p board_p clk_p 100n
+ccouple_n board_n clk_n 100n
 
 * enable from a kit buffer, asynchronous to the clock
 vbench bench 0 {vdd}
@@ -21,20 +29,53 @@ xenable enable_in 0 0 bench bench ck_en sky130_fd_sc_hd__clkbuf_4
 vblock supply 0 {vdd}
 xdut clk_p clk_n ck_en ck ckb supply 0 clock_input
 
-* full-rate stage clock pins and wire
-cload_ck ck 0 60f
-cload_ckb ckb 0 60f
+* clock route and the drawn full-rate stage
+cwire_ck ck 0 12f
+cwire_ckb ckb 0 12f
+vstage stage_vdd 0 {vdd}
+xstage ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb stage_vdd 0 fullrate_stage
+
+* stage data from kit inverters, 1010 for the most activity on main
+xd3_drive 0 0 0 bench bench d3 sky130_fd_sc_hd__inv_4
+xd2_drive bench 0 0 bench bench d2 sky130_fd_sc_hd__inv_4
+xd1_drive 0 0 0 bench bench d1 sky130_fd_sc_hd__inv_4
+xd0_drive bench 0 0 bench bench d0 sky130_fd_sc_hd__inv_4
+cwire_d3 d3 0 5f
+cwire_d2 d2 0 5f
+cwire_d1 d1 0 5f
+cwire_d0 d0 0 5f
+
+* driver inputs and the clock pins of mux16to4
+xload_main main 0 0 bench bench load_main sky130_fd_sc_hd__inv_2
+xload_mainb mainb 0 0 bench bench load_mainb sky130_fd_sc_hd__inv_2
+xload_post post 0 0 bench bench load_post sky130_fd_sc_hd__inv_2
+xload_postb postb 0 0 bench bench load_postb sky130_fd_sc_hd__inv_2
+cwire_main main 0 5f
+cwire_mainb mainb 0 5f
+cwire_post post 0 5f
+cwire_postb postb 0 5f
+cnext_main load_main 0 10f
+cnext_mainb load_mainb 0 10f
+cnext_post load_post 0 10f
+cnext_postb load_postb 0 10f
+cload_ck4 ck4 0 30f
+cload_ck4b ck4b 0 30f
 
 .control
 set num_threads=1
-tran 2p 14n 0 2p
 
-* checks start after the coupling capacitors settle from the operating point
+* low swing with the gating, then high swing alone, each from its own operating point
+* one run with a step in amplitude would show the step's own delay change as a short pulse
+tran 3p 16.5n 0 3p
+rusage trantime
+
+* window after the converter and the coupling have settled
 let period = 401.9e-12
-let enable_off = 6.05e-9
-let enable_on = 10.13e-9
-let start = 3e-9
-let stop = start + 7*period
+let enable_off = 9.05e-9
+let enable_on = 13.13e-9
+let start = 6e-9
+let cycles = 7
+let stop = start + cycles*period
 let vsup = mean(v(supply))
 let half = vsup/2
 let points = length(time)
@@ -42,15 +83,21 @@ let position = vector(points)
 let after = time[1,points-1]
 let next = position[1,points-1]
 
-* swing at the second stage, worst of seven cycles
-let stage2 = v(xdut.stage2_p) - v(xdut.stage2_n)
-let swing = 10
+* swings, worst cycle
+let stage3 = v(xdut.stage3_p) - v(xdut.stage3_n)
+let pads = v(clk_p) - v(clk_n)
+let cml_swing = 10
+let pad_swing = 10
 let k = 0
-while k < 7
+while k < cycles
   let cycle = (time ge start + k*period) and (time le start + (k + 1)*period)
-  let cycle_pp = vecmax(stage2 - 10*(1 - cycle)) - vecmin(stage2 + 10*(1 - cycle))
-  if cycle_pp < swing
-    let swing = cycle_pp
+  let cycle_pp = vecmax(stage3 - 10*(1 - cycle)) - vecmin(stage3 + 10*(1 - cycle))
+  if cycle_pp < cml_swing
+    let cml_swing = cycle_pp
+  end
+  let cycle_pp = vecmax(pads - 10*(1 - cycle)) - vecmin(pads + 10*(1 - cycle))
+  if cycle_pp < pad_swing
+    let pad_swing = cycle_pp
   end
   let k = k + 1
 end
@@ -63,6 +110,7 @@ let supply_current = (charge[last] - charge[first])/(time[last] - time[first])
 
 * first 20-80 rise and fall of ck
 let wave = v(ck)
+let missing = 0
 let rising = 0
 while rising < 2
   let mark = start
@@ -80,8 +128,12 @@ while rising < 2
     else
       let found = change lt 0
     end
-    let i = points - vecmax(found*(after ge mark)*(points - next))
-    let mark = time[i-1] + (time[i] - time[i-1])*(wave[i-1] - level)/(wave[i-1] - wave[i])
+    if vecmax(found*(after ge mark)) > 0
+      let i = points - vecmax(found*(after ge mark)*(points - next))
+      let mark = time[i-1] + (time[i] - time[i-1])*(wave[i-1] - level)/(wave[i-1] - wave[i])
+    else
+      let missing = 1
+    end
     if k = 0
       let edge_start = mark
     end
@@ -132,7 +184,6 @@ while pass < 2
           let cycle_sum = cycle_sum + later_rise - edge
           let cycle_count = cycle_count + 1
         end
-        let later_rise = edge
       end
       if edge > enable_off and edge < enable_on
         let stopped_edges = stopped_edges + 1
@@ -140,6 +191,7 @@ while pass < 2
       if edge > enable_on and edge < enable_on + 8*period
         let restart_edges = restart_edges + 1
       end
+      let later_rise = edge
     end
     let later_edge = edge
   end
@@ -161,18 +213,73 @@ if restart_edges < 4
   let errors = errors + 1
 end
 
-let cml_swing_mvppd = swing*1000
-let duty_pct = 100*(high_sum/high_count)/(cycle_sum/cycle_count)
+let cml_swing_mvppd = cml_swing*1000
+let pad_low_swing_mvppd = pad_swing*1000
 let ck_rise_ps = rise_time*1e12
 let ck_fall_ps = fall_time*1e12
 let power_mw = -supply_current*vsup*1000
 let gate_errors = errors
 echo "cml_swing_mvppd = $&cml_swing_mvppd"
-echo "duty_pct = $&duty_pct"
-echo "ck_rise_ps = $&ck_rise_ps"
-echo "ck_fall_ps = $&ck_fall_ps"
+echo "pad_low_swing_mvppd = $&pad_low_swing_mvppd"
+if missing = 0
+  echo "ck_rise_ps = $&ck_rise_ps"
+  echo "ck_fall_ps = $&ck_fall_ps"
+end
 echo "power_mw = $&power_mw"
 echo "gate_errors = $&gate_errors"
+if cycle_count > 0
+  let duty_low_swing_pct = 100*(high_sum/high_count)/(cycle_sum/cycle_count)
+  let duty_pct = duty_low_swing_pct
+  echo "duty_pct = $&duty_pct"
+  echo "duty_low_swing_pct = $&duty_low_swing_pct"
+end
+
+* high swing, same window
+alterparam amplitude=0.4
+reset
+tran 3p 8.9n 0 3p
+rusage trantime
+let period = 401.9e-12
+let start = 6e-9
+let stop = start + 7*period
+let vsup = mean(v(supply))
+let points = length(time)
+let next = vector(points - 1) + 1
+let pads = v(clk_p) - v(clk_n)
+let window = (time ge start) and (time le stop)
+let pad_high_swing_mvppd = 1000*(vecmax(pads - 10*(1 - window)) - vecmin(pads + 10*(1 - window)))
+echo "pad_high_swing_mvppd = $&pad_high_swing_mvppd"
+let wave = v(ck) - vsup/2
+let above = wave gt 0
+let change = above[1,points-1] - above[0,points-2]
+let edges = (change ne 0)*(next + 1)
+let high_sum = 0
+let high_count = 0
+let cycle_sum = 0
+let cycle_count = 0
+let later_edge = 0
+let later_rise = 0
+while vecmax(edges) > 0
+  let i = vecmax(edges)
+  let edges = edges*(edges ne i)
+  let edge = time[i-1] + (time[i] - time[i-1])*wave[i-1]/(wave[i-1] - wave[i])
+  if above[i] > 0
+    if edge ge start and edge le stop and later_edge > 0
+      let high_sum = high_sum + later_edge - edge
+      let high_count = high_count + 1
+      if later_rise > 0
+        let cycle_sum = cycle_sum + later_rise - edge
+        let cycle_count = cycle_count + 1
+      end
+    end
+    let later_rise = edge
+  end
+  let later_edge = edge
+end
+if cycle_count > 0
+  let duty_high_swing_pct = 100*(high_sum/high_count)/(cycle_sum/cycle_count)
+  echo "duty_high_swing_pct = $&duty_high_swing_pct"
+end
 .endc
 
 .end
