@@ -16,11 +16,14 @@ vstage stage_vdd 0 {vdd}
 vdriver driver_vdd 0 {vdd}
 vcal cal_vdd 0 {vdd}
 
-* bench clock, 400 mvppd of source emf at 1.2 v common mode, 50 ohm a side
-vclk_p source_p 0 pulse(1.1 1.3 0 40p 40p {ui/2-40p} {ui})
-vclk_n source_n 0 pulse(1.3 1.1 0 40p 40p {ui/2-40p} {ui})
-rsource_p source_p clk_p 50
-rsource_n source_n clk_n 50
+* bench clock, 400 mvppd of source emf, 50 ohm a side, ac-coupled through the board
+* the waveform starts at its mean and the coupling capacitors at the on-chip bias
+vclk_p source_p 0 pwl(0 0 20p 0.1 {ui/2-20p} 0.1 {ui/2+20p} -0.1 {ui-20p} -0.1 {ui+20p} 0.1) r=20p
+vclk_n source_n 0 pwl(0 0 20p -0.1 {ui/2-20p} -0.1 {ui/2+20p} 0.1 {ui-20p} 0.1 {ui+20p} -0.1) r=20p
+rsource_p source_p board_p 50
+rsource_n source_n board_n 50
+ccouple_p board_p clk_p 100n
+ccouple_n board_n clk_n 100n
 
 * clock input with ck_en low, its synchroniser clocked by the running clock
 vck_en ck_en_source 0 0

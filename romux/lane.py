@@ -91,15 +91,24 @@ def initial_state(block, instance, netlist):
     return " ".join(names)
 
 
+def clock_pwl(amplitude, edge):
+    """One side of the bench clock about 0 V, starting at its mean and repeating from the end of its first edge."""
+    points = [(0.0, 0.0), (edge / 2, amplitude), (UI / 2 - edge / 2, amplitude), (UI / 2 + edge / 2, -amplitude),
+              (UI - edge / 2, -amplitude), (UI + edge / 2, amplitude)]
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + f") r={edge / 2:.9g}"
+
+
 def bench_clock(vdd):
-    period = UI
+    # AC-coupled through the board. The source starts at its mean and the capacitors at the on-chip bias,
+    # so the operating point needs no microseconds of settling.
     edge = 40e-12
-    width = UI / 2 - edge
-    high, low = 1.3, 1.1
-    return (f"vclock_p clock_source_p 0 pulse({low} {high} 0 {edge} {edge} {width} {period})\n"
-            f"vclock_n clock_source_n 0 pulse({high} {low} 0 {edge} {edge} {width} {period})\n"
-            "rclock_p clock_source_p clk_p 50\n"
-            "rclock_n clock_source_n clk_n 50\n"
+    amplitude = 0.1
+    return (f"vclock_p clock_source_p 0 {clock_pwl(amplitude, edge)}\n"
+            f"vclock_n clock_source_n 0 {clock_pwl(-amplitude, edge)}\n"
+            "rclock_p clock_source_p clock_board_p 50\n"
+            "rclock_n clock_source_n clock_board_n 50\n"
+            "cclock_p clock_board_p clk_p 100n\n"
+            "cclock_n clock_board_n clk_n 100n\n"
             f"vclock_enable enable_source 0 pwl(0 0 {CLOCK_RELEASE} 0 {CLOCK_RELEASE + 200e-12} {vdd})\n"
             "rclock_enable enable_source ck_en 1k\n")
 
