@@ -28,7 +28,7 @@ $diagram
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk_p, clk_n | in | 2.488 GHz differential CML clock, 100 ohm terminated on chip |
+| clk_p, clk_n | in | 2.488 GHz differential clock, AC-coupled, 100 to 800 mVppd differential at the pads. Each pin has pad ESD and is terminated on chip by 50 ohm to a centre tap that an on-chip divider holds at 2/3 of vdd (1.2 V at 1.8 V), which is the input pair's common mode. DC coupling is not characterised. |
 | clk_word | in | 77.76 MHz word clock from the framer |
 | rst_n | in | asynchronous power-on reset, active low |
 | word[31:0] | in | framer word on clk_word |
