@@ -29,7 +29,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l13 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1620 30 0 0 {name=l14 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1620 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {replica of the first inverter, p 8 against 6 to lift the bias about 20 mv and centre the duty} 1640 40 0 0 0.2 0.2 {}
+T {replica of the first inverter, p 8 against 6 sets the bias 8 to 24 mv above its trip to centre the duty} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 240 0 0 {name=l17 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 20 210 0 0 {name=l18 sig_type=std_logic lab=trip}
