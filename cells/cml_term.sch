@@ -21,7 +21,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=R3 W=5.73 L=2.24 model=res_high
 C {lab_pin.sym} 0 210 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 270 0 0 {name=l10 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 240 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {one 200 ohm unit in front of the gates, 12 ps with them} 40 280 0 0 0.2 0.2 {}
+T {one 200 ohm unit in front of the gates} 40 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 240 0 0 {name=R4 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 210 0 0 {name=l12 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 270 0 0 {name=l13 sig_type=std_logic lab=outn}
