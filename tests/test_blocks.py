@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 
 import numpy as np
@@ -7,7 +6,7 @@ import pytest
 
 from romux import blocks, lane, model
 
-ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+ngspice = pytest.mark.usefixtures("ngspice_installed")
 VDD = 1.8
 CODES = np.arange(blocks.DEEMPHASIS_CODES)
 TRANSITION = np.full(CODES.size, 0.9)

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -7,7 +6,7 @@ import pytest
 
 from romux import channel
 
-ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+ngspice = pytest.mark.usefixtures("ngspice_installed")
 NYQUIST = 1.244e9
 
 
