@@ -110,11 +110,16 @@ model:
 	@$(MAKE) --no-print-directory netlist
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
+# signoff empties a configuration's run folder, so the commit taken before the run is moved in after it
 test: all
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	  name=$$(basename $$config .toml); \
+	  $(PYTHON) -m romux.datasheet --stamp build/signoff/$$name.commit || exit 1; \
+	  signoff run $$config; status=$$?; \
+	  mv build/signoff/$$name.commit build/signoff/$$name/commit.txt || exit 1; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 	$(PYTHON) -m romux.datasheet --out build/datasheet/datasheet.md
 
@@ -133,7 +138,7 @@ replica-mismatch: netlist
 overspeed: $(SIMULATED)
 	$(PYTHON) -m romux.overspeed --jobs 4
 
-# from the last signoff run in build/signoff, so run `make test` (or signoff) first
+# from the last signoff run in build/signoff, with the commit that `make test` recorded beside it
 datasheet: layout doc/channel_loss.png
 	$(PYTHON) -m romux.datasheet
 

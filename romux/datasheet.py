@@ -333,7 +333,12 @@ def verdicts(run):
     return lines
 
 
-def commit():
+COMMIT_FILE = "commit.txt"
+COMMIT_PATTERN = re.compile(r"[0-9a-f]{7,40}( with local changes)?")
+
+
+def head_commit():
+    """HEAD's short hash, marked when tracked files differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
@@ -342,6 +347,22 @@ def commit():
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git: {error}") from None
     return head + (" with local changes" if dirty else "")
+
+
+def run_commit(run):
+    """The commit that each configuration's run folder recorded when signoff ran on it."""
+    commits = {}
+    for config in CONFIGS:
+        path = run / config / COMMIT_FILE
+        if not path.is_file():
+            raise DatasheetError(f"no {path}; the commit is recorded by make test when signoff runs")
+        text = path.read_text().strip()
+        if not COMMIT_PATTERN.fullmatch(text):
+            raise DatasheetError(f"{path}: unreadable commit {text!r}")
+        commits[config] = text
+    if len(set(commits.values())) == 1:
+        return f"commit {next(iter(commits.values()))}"
+    return "commits " + " and ".join(f"{text} ({config})" for config, text in commits.items())
 
 
 def pending():
@@ -364,7 +385,7 @@ def build(run, out):
     wake = values["wake"]["tt"]
 
     fields = {
-        "run": (f"Every figure comes from the signoff run of commit {commit()} on this project, whose results "
+        "run": (f"Every figure comes from the signoff run of {run_commit(run)} on this project, whose results "
                 f"are in build/signoff/: " + "; ".join(verdicts(run)) + "."),
         "deemph_range": number(min(min(found) for found in deemph.values())),
         "wake": spread(wake),
@@ -457,7 +478,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff"), help="signoff's build folder")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--stamp", help="write HEAD's commit to this file and build nothing")
     args = parser.parse_args(argv)
+    if args.stamp:
+        try:
+            commit = head_commit()
+        except DatasheetError as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
+        Path(args.stamp).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.stamp).write_text(commit + "\n")
+        return 0
     try:
         build(Path(args.run), Path(args.out))
     except (DatasheetError, KeyError, ValueError) as error:

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from romux import datasheet
@@ -50,3 +52,35 @@ def test_missing_run_fails(tmp_path, capsys):
     assert datasheet.main(["--run", str(tmp_path), "--out", str(tmp_path / "datasheet.md")]) == 1
     assert "run signoff first" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.md").exists()
+
+
+# commit recorded at signoff time
+
+def stamp_run(run, commits):
+    for config, text in commits.items():
+        (run / config).mkdir(parents=True, exist_ok=True)
+        (run / config / datasheet.COMMIT_FILE).write_text(text + "\n")
+
+
+def test_stamp_records_head(tmp_path):
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=datasheet.ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert datasheet.main(["--stamp", str(tmp_path / "romux.commit")]) == 0
+    assert (tmp_path / "romux.commit").read_text().split()[0] == head
+
+
+def test_run_commit_comes_from_the_run_folders(tmp_path):
+    stamp_run(tmp_path, {"romux": "0123abc", "fullrate_stage": "0123abc"})
+    assert datasheet.run_commit(tmp_path) == "commit 0123abc"
+    stamp_run(tmp_path, {"romux": "0123abc with local changes", "fullrate_stage": "4567def"})
+    assert datasheet.run_commit(tmp_path) == ("commits 0123abc with local changes (romux) and "
+                                              "4567def (fullrate_stage)")
+
+
+def test_missing_or_garbled_commit_fails(tmp_path):
+    stamp_run(tmp_path, {"romux": "0123abc"})
+    with pytest.raises(datasheet.DatasheetError, match="no .*fullrate_stage"):
+        datasheet.run_commit(tmp_path)
+    stamp_run(tmp_path, {"fullrate_stage": "HEAD"})
+    with pytest.raises(datasheet.DatasheetError, match="unreadable commit"):
+        datasheet.run_commit(tmp_path)
