@@ -58,9 +58,10 @@ build/layout/fullrate_stage.gds: layout/fullrate_stage.tcl layout/gates.tcl layo
 	@for cell in $(STAGE_LEAVES); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; exit 1; }; done
 
 build/layout/fullrate_stage.spice: build/layout/fullrate_stage.gds layout/extract.tcl
-	rm -f $@ build/layout/fullrate_stage_lvs.spice
+	rm -f $@ build/layout/fullrate_stage_lvs.spice build/layout/output_flop.spice
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1
-	@test -s $@ -a -s build/layout/fullrate_stage_lvs.spice || { tail -n 20 build/layout/extract.log; exit 1; }
+	@test -s $@ -a -s build/layout/fullrate_stage_lvs.spice -a -s build/layout/output_flop.spice || \
+	  { tail -n 20 build/layout/extract.log; exit 1; }
 
 # netgen exits 0 on a mismatch, so its report decides
 build/layout/lvs.out: build/layout/fullrate_stage.spice spice/fullrate_stage.spice $(STAGE_LEAVES:%=build/xschem/%.spice)
@@ -107,7 +108,7 @@ lane:
 
 model:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
-	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory netlist layout
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
 # signoff empties a configuration's run folder, so the commit taken before the run is moved in after it

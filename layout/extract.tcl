@@ -18,4 +18,10 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o fullrate_stage.spice
 
+# the retime flop alone, for the driver's edge run
+load output_flop
+select top cell
+extract all
+ext2spice -o output_flop.spice
+
 quit -noprompt

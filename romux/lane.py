@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -62,8 +63,17 @@ TOP_WIRES = {"ck": "12f", "ckb": "12f"}
 PRERUN_LOADS = "cmain main 0 25f\ncmainb mainb 0 25f\ncpost post 0 25f\ncpostb postb 0 25f\n"
 
 
+# the retime flop is drawn alone for the driver's edge run
+NETLIST_CELLS = list(BLOCKS) + ["output_flop"]
+
+
 class LaneError(Exception):
     pass
+
+
+def print_netlists(command):
+    for cell, kind, path in corners.netlist_sources(NETLIST_CELLS):
+        print(f"{command}: {cell} {kind}, {path}", file=sys.stderr)
 
 
 def level_file(block, standins):
@@ -82,13 +92,76 @@ def signoff_netlist():
         raise LaneError(f"signoff's netlist {netlist} can't be read ({error})") from None
 
 
+def drawn_netlist():
+    """Outside signoff, the text of make layout's extracted cells in lower case, else an empty string."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return ""
+    try:
+        return "".join(path.read_text(errors="replace").lower() for _, path in corners.drawn_cells().values()
+                       if path.is_file())
+    except OSError as error:
+        raise LaneError(f"extracted netlist can't be read ({error})") from None
+
+
 def initial_state(block, instance, netlist):
-    """.ic nodes of a block; an extracted netlist is flat, and the schematic's x1.n is x1_n in it."""
+    """.ic nodes of a block.
+
+    Signoff's extracted netlist is flat with the schematic's x1.n as x1_n. make layout's keeps x1/ before
+    each node but names the inner ones by position, so those are found by the devices that they join.
+    """
     names = []
     for node, value in INITIAL_STATE[block].items():
         flat = node.replace(".", "_")
-        names.append(f"v({instance}.{flat if flat in netlist else node})={value}")
+        if flat in netlist:
+            name = flat
+        elif node.partition(".")[0] + "/" in netlist:
+            name = extracted_node(block, node, netlist)
+        else:
+            name = node
+        names.append(f"v({instance}.{name})={value}")
     return " ".join(names)
+
+
+def device_terminals(text):
+    """(drain, gate, source, model, width) of each MOSFET in a netlist, with continuation lines joined."""
+    devices = []
+    for line in text.lower().replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].startswith("x") or "fet" not in fields[5]:
+            continue
+        width = re.search(r"\bw\s*=\s*([0-9.e+-]+)", line)
+        if width:
+            devices.append((fields[1], fields[2], fields[3], fields[5], round(float(width.group(1)), 3)))
+    return devices
+
+
+def node_signatures(devices, keep):
+    signatures = {}
+    for drain, gate, source, model, width in devices:
+        for node, role in ((drain, "sd"), (gate, "g"), (source, "sd")):
+            if keep(node):
+                signatures.setdefault(node, []).append((model, width, role))
+    return {node: sorted(found) for node, found in signatures.items()}
+
+
+def extracted_node(block, node, netlist):
+    """The node of make layout's netlist that joins the same devices as the schematic's inst.node."""
+    instance, _, inner = node.partition(".")
+    level = level_file(block, set()).read_text()
+    match = re.search(rf"^{re.escape(instance)}\s.*\s(\S+)\s*$", level, re.M | re.I)
+    if not match:
+        raise LaneError(f"no instance {instance} in {block}'s netlist")
+    leaf = ROOT / "build" / "xschem" / f"{match.group(1)}.spice"
+    try:
+        wanted = node_signatures(device_terminals(leaf.read_text()), lambda name: name == inner).get(inner)
+    except OSError as error:
+        raise LaneError(f"{leaf} can't be read ({error})") from None
+    found = [name for name, signature in
+             node_signatures(device_terminals(netlist), lambda name: name.startswith(instance + "/")).items()
+             if signature == wanted]
+    if not wanted or len(found) != 1:
+        raise LaneError(f"{len(found)} nodes of the extracted {block} match {node}")
+    return found[0]
 
 
 def bench_clock(vdd):
@@ -186,8 +259,8 @@ def cells_include(standins):
 def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP, codes=None):
     parts = [f"romux lane at {corner}\n", corners.model_lines(corner), cells_include(standins)]
     blocks = BLOCKS if full else {name: BLOCKS[name] for name in ("clock_input", "mux16to4", "fullrate_stage")}
-    # signoff's netlist holds the blocks that it lists, drawn or not, in place of the hand-written level
-    netlist = signoff_netlist()
+    # signoff's netlist, or make layout's outside it, holds these blocks in place of the hand-written level
+    netlist = signoff_netlist() or drawn_netlist()
     listed = {block for block in blocks if f".subckt {block} " in netlist} - set(standins)
     for block in blocks:
         if block not in listed:
@@ -371,6 +444,8 @@ def main(argv=None):
     max_step = args.max_step * 1e-12
     link = None
     try:
+        if not standins:
+            print_netlists("lane")
         if args.measure:
             saved = folder / "inputs.json"
             inputs = LaneInputs.load(saved) if saved.exists() else standin_inputs()

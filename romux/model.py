@@ -467,6 +467,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "model" / args.corner)
 
     try:
+        lane.print_netlists("model")
         up, down = bench_codes(args.corner, folder)
         link = build_link(args.corner, folder, up, down)
         bits = prbs.prbs31(PREAMBLE_BITS + args.bits)

@@ -141,3 +141,26 @@ def test_initial_state_follows_the_netlist():
         "v(xfull.xcount_a.slave)=0 v(xfull.xcount_b.slave)={vdd} v(xfull.xshadow_a.slave)=0")
     assert lane.initial_state("fullrate_stage", "xfull", extracted).startswith(
         "v(xfull.xcount_a_slave)=0 v(xfull.xcount_b_slave)={vdd} v(xfull.xshadow_a.slave)=0")
+
+
+def extracted_flop(prefix, names):
+    """The flop leaf's devices written as make layout writes them, its nodes renamed and prefixed."""
+    lines = []
+    for index, (drain, gate, source, model, width) in enumerate(
+            lane.device_terminals((lane.ROOT / "build" / "xschem" / "flop.spice").read_text())):
+        nodes = [node if node in ("ck", "ckb", "vdd", "vss") else f"{prefix}/{names.get(node, node)}"
+                 for node in (drain, gate, source)]
+        lines.append(f"X{index} {' '.join(nodes)} vss {model} ad=0.1 pd=1 as=0.1 ps=1 w={width} l=0.15")
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_node_is_found_by_its_devices():
+    netlist = extracted_flop("xcount_a", {"slave": "a_9#", "master": "a_8#"}).lower()
+    assert lane.initial_state("fullrate_stage", "xfull", netlist).startswith(
+        "v(xfull.xcount_a/a_9#)=0 v(xfull.xcount_b.slave)={vdd}")
+
+
+def test_ambiguous_extracted_node_fails():
+    netlist = (extracted_flop("xcount_a", {"slave": "a_9#"}) + extracted_flop("xcount_a", {"slave": "a_7#"})).lower()
+    with pytest.raises(lane.LaneError, match="2 nodes"):
+        lane.initial_state("fullrate_stage", "xfull", netlist)
