@@ -433,7 +433,7 @@ def wake_latency(corner, folder):
     """Time from ck_en rising at the clock gate to the first rising edge of clk_par, from the lane's pre-run deck."""
     vdd = supply(corner)
     folder = Path(folder)
-    words = [[0] * 16] * (lane.RUN_UI // 16 + 2)
+    words = [[0] * 16] * lane.HALF_WORDS
     # the deck writes its stop time to six digits, and the waveform must reach it
     stop = float(f"{lane.CLOCK_RELEASE + WAKE_STOP_UI * lane.UI:.6g}")
     text = lane.deck(corner, vdd, set(), words, 0.0, stop, ["v(clk_par)", "v(ck_en)"], full=False)

@@ -18,20 +18,27 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BIT_RATE = 2.48832e9
 UI = 1.0 / BIT_RATE
-RUN_UI = 248
 PREAMBLE_BITS = 64
 COMPARED_BITS = 127
 CLOCK_RELEASE = 2e-9
-DRIVER_ENABLE_UI = 36
+# the first word reaches the driver about 12 UI after the first clk_par edge, so the preamble is all data
+DRIVER_ENABLE_UI = 14
+# from the driver enable: channel, preamble, compared bits and 3 UI for the receiver's phase search
+RUN_UI = 207
 DATA_EDGE = 100e-12
 DRIVEN_THRESHOLD = 0.03
 PRINT_STEP = 5e-12
 MAX_STEP = 9e-12
 
+# the logic's sixteen output flops stand as kit inverters, each the size of a dfxtp_1's output stage;
+# clk_par keeps the load of the flops' clock pins (16 x 1.79 fF)
+PARALLEL_CLOCK_LOAD = "29f"
+
 # codes of the stand-in lane, which runs without the model and the logic
 STANDIN_DEEMPHASIS_CODE = 26
 STANDIN_TRIM_CODE = 32
-HALF_WORDS = RUN_UI // 16 + 2
+# enough words for a first clk_par edge up to 40 UI into the run
+HALF_WORDS = (DRIVER_ENABLE_UI + RUN_UI + 40) // 16 + 2
 LOGIC_HALF_WORDS = HALF_WORDS + 7
 
 # signal ports; each block's own supply and ground follow them
@@ -231,21 +238,22 @@ def code_inputs(vdd, code, up, down):
     return "\n".join(lines) + "\n"
 
 
-def data_flops(words, first_edge, vdd):
-    """Kit flops clocked by clk_par, fed by PWL that changes half a word clock after each edge."""
+def data_source(words, first_edge, vdd):
+    """data[15:0] through kit inverters whose inputs switch on each clk_par edge, as the logic's flops would."""
     period = 16 * UI
     lines = []
     for index in range(16):
         bit = 15 - index
-        points = [(0.0, words[0][index])]
+        points = [(0.0, 1 - words[0][index])]
         for word, (held, next_word) in enumerate(zip(words, words[1:]), start=1):
-            change = first_edge + (word - 0.5) * period
-            points.append((change, held[index]))
-            points.append((change + DATA_EDGE, next_word[index]))
+            change = first_edge + word * period
+            points.append((change, 1 - held[index]))
+            points.append((change + DATA_EDGE, 1 - next_word[index]))
         pwl = " ".join(f"{t:.6g} {vdd * level:.4g}" for t, level in points)
         lines.append(f"vsource{bit} source{bit} 0 pwl({pwl})")
-        lines.append(f"xflop{bit} clk_par source{bit} 0 0 vdd_bench vdd_bench data{bit} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"xsource{bit} source{bit} 0 0 vdd_bench vdd_bench data{bit} sky130_fd_sc_hd__inv_1")
         lines.append(f"cdata{bit} data{bit} 0 10f")
+    lines.append(f"cclock_par clk_par 0 {PARALLEL_CLOCK_LOAD}")
     return "\n".join(lines) + "\n"
 
 
@@ -284,10 +292,10 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
     for net, load in TOP_WIRES.items():
         parts.append(f"cwire_{net} {net} 0 {load}\n")
 
-    parts.append("\n* data source\n" + data_flops(words, first_edge, vdd))
+    parts.append("\n* data source\n" + data_source(words, first_edge, vdd))
 
     if full:
-        enable = DRIVER_ENABLE_UI * UI
+        enable = first_edge + DRIVER_ENABLE_UI * UI
         parts.append("\n* codes and enable\n" + code_inputs(vdd, *codes))
         parts.append(f"vdriver_enable drv_en_source 0 pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})\n"
                      "rdriver_enable drv_en_source drv_en 1k\n")
@@ -373,9 +381,13 @@ def simulate(corner, vdd, standins, folder, max_step=MAX_STEP, inputs=None, firs
     if first_edge is None:
         first_edge, cpu = clock_path(corner, vdd, standins, folder)
     codes = (inputs.deemphasis_code, inputs.up_code, inputs.down_code)
-    text = deck(corner, vdd, standins, inputs.data_rows(), first_edge, RUN_UI * UI, PROBES, max_step=max_step,
-                codes=codes)
+    text = deck(corner, vdd, standins, inputs.data_rows(), first_edge, run_stop(first_edge), PROBES,
+                max_step=max_step, codes=codes)
     return cpu + run_ngspice(folder, "lane", text)
+
+
+def run_stop(first_edge):
+    return first_edge + (DRIVER_ENABLE_UI + RUN_UI) * UI
 
 
 def prepare(corner, vdd, temp_c, folder):
@@ -412,16 +424,30 @@ def cpu_seconds():
 
 def measure(folder, vdd, max_step=MAX_STEP, reference=None):
     """Far-end eye against the reference bits (the stand-in source's by default) and energy per bit."""
-    data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, end_time=RUN_UI * UI * 0.999,
-                                  max_step=max_step)
+    data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, max_step=max_step)
+    enable = driver_enable(data["time"], data["v(drv_en)"], vdd)
+    if data["time"][-1] < enable + (RUN_UI - 1) * UI:
+        raise LaneError(f"the run ends {(data['time'][-1] - enable) / UI:.1f} UI after the driver enable, short "
+                        f"of {RUN_UI} UI")
     vdiff = data["v(rxp)"] - data["v(rxn)"]
     reference = standin_inputs().reference_bits() if reference is None else reference
     result = far_end_eye(data["time"], vdiff, reference)
-    start = (DRIVER_ENABLE_UI + PREAMBLE_BITS) * UI
+    start = enable + PREAMBLE_BITS * UI
     energy = {block: receiver.energy_pj_per_bit(data["time"], [data[f"i(v{SUPPLIES[block]})"]], vdd, start,
                                                 data["time"][-1], BIT_RATE)
               for block in BLOCKS}
     return result, energy, data["time"], vdiff
+
+
+def driver_enable(time, drv_en, vdd):
+    """Time at which drv_en first rises through half the supply."""
+    above = drv_en > vdd / 2
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if above[0] or not rising.size:
+        raise LaneError("drv_en never rises in the run")
+    index = rising[0]
+    fraction = (vdd / 2 - drv_en[index]) / (drv_en[index + 1] - drv_en[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
 def main(argv=None):
@@ -469,6 +495,7 @@ def main(argv=None):
         return 1
 
     receiver.plot_eye(result, time, vdiff, UI, args.eye or folder / "eye.png")
+    run_ui = time[-1] / UI
 
     print(f"bits_sent = {PREAMBLE_BITS + COMPARED_BITS}")
     print(f"bits_compared = {result.bits_compared}")
@@ -484,11 +511,11 @@ def main(argv=None):
         print(f"deemphasis_code = {inputs.deemphasis_code}")
         print(f"up_code = {inputs.up_code}")
         print(f"down_code = {inputs.down_code}")
-        print(f"lane at {args.corner}: {side_cpu:.0f} CPU s of block runs, model and logic, then {RUN_UI} UI "
-              f"in {lane_cpu:.0f} CPU s ({lane_cpu / RUN_UI:.2f} a UI), latency {result.latency_ui} UI",
+        print(f"lane at {args.corner}: {side_cpu:.0f} CPU s of block runs, model and logic, then {run_ui:.0f} UI "
+              f"in {lane_cpu:.0f} CPU s ({lane_cpu / run_ui:.2f} a UI), latency {result.latency_ui} UI",
               file=sys.stderr)
     elif not args.measure:
-        print(f"lane at {args.corner}: {RUN_UI} UI in {lane_cpu:.0f} CPU s, latency {result.latency_ui} UI",
+        print(f"lane at {args.corner}: {run_ui:.0f} UI in {lane_cpu:.0f} CPU s, latency {result.latency_ui} UI",
               file=sys.stderr)
     return 0
 

@@ -5,13 +5,14 @@ from romux import lane, prbs
 
 FIRST_BIT_UI = 50.0
 DRIVEN_UI = 45.0
+ENABLE_UI = 33.0
 LEVEL = 0.2
 DRIVER_CURRENT = 0.010
 
 
 def far_end(bits, invert=False):
     """Ideal far-end waveform: quiet until DRIVEN_UI, a constant level up to the first bit, then NRZ."""
-    time = np.arange(0.0, lane.RUN_UI * lane.UI, 1e-12)
+    time = np.arange(0.0, (ENABLE_UI + lane.RUN_UI) * lane.UI, 1e-12)
     position = time / lane.UI - FIRST_BIT_UI
     index = np.clip(np.floor(position).astype(int), 0, len(bits) - 1)
     symbols = np.where(np.asarray(bits)[index] == 1, LEVEL, -LEVEL)
@@ -26,9 +27,9 @@ def far_end(bits, invert=False):
     return time, -vdiff if invert else vdiff
 
 
-def write_waves(path, time, vdiff):
+def write_waves(path, time, vdiff, enable_ui=ENABLE_UI):
     columns = {"time": time, "v(rxp)": 0.9 + vdiff / 2, "v(rxn)": 0.9 - vdiff / 2,
-               "v(clk_par)": np.zeros_like(time), "v(drv_en)": np.full_like(time, 1.8)}
+               "v(clk_par)": np.zeros_like(time), "v(drv_en)": np.where(time < enable_ui * lane.UI, 0.0, 1.8)}
     for supply in lane.SUPPLIES.values():
         current = -DRIVER_CURRENT if supply == "vdd_driver" else 0.0
         columns[f"i(v{supply})"] = np.full_like(time, current)
@@ -107,6 +108,16 @@ def test_damaged_waveform_fails_without_figures(clean_waves, tmp_path, capsys, d
     elif damage == "garbled":
         lines[len(lines) // 3] = "1.0e-9 0.9 abc\n"
         (tmp_path / "waves.txt").write_text("".join(lines))
+    code, result = run_measure(tmp_path, capsys)
+    assert code == 1
+    assert result == {}
+
+
+def test_run_short_of_its_length_after_the_enable_fails(tmp_path, capsys):
+    write_waves(tmp_path / "waves.txt", *far_end(lane.standin_inputs().reference_bits()), enable_ui=ENABLE_UI + 2)
+    assert lane.main(["--measure", "--corner", "tt", "--folder", str(tmp_path)]) == 1
+    assert "short of" in capsys.readouterr().err
+    write_waves(tmp_path / "waves.txt", *far_end(lane.standin_inputs().reference_bits()), enable_ui=-1)
     code, result = run_measure(tmp_path, capsys)
     assert code == 1
     assert result == {}
