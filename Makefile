@@ -127,7 +127,9 @@ test: all
 clean:
 	rm -rf build
 
-lane-step: $(SIMULATED)
+# the lane at tt again at a 2.5 ps maximum step
+lane-step:
+	@$(MAKE) --no-print-directory lane CORNER=tt
 	$(PYTHON) -m romux.step_check --corner tt --run
 
 crossed: $(SIMULATED)
