@@ -87,8 +87,12 @@ again.
 Lane bench before and after
 ---------------------------
 
-The whole lane bench at two corners, on the extracted stage, before (b8e5cde) and after the new data source
-and timing. CPU seconds are ngspice's and Python's own, on a machine shared with other simulations.
+The whole lane bench (``signoff sim signoff/romux.toml lane``) on the extracted stage, before the new data
+source and timing (b8e5cde) and after them (18607a2). CPU seconds are ngspice's and Python's own, on a machine
+shared with other simulations. At tt the clock path's wake run took 3037 to 3044 time points and about
+11,440 iterations in each run but 92 to 126 CPU s, which shows the scatter of the block runs. The lane took 233
+iterations a UI before and after, so its saving is the data source's cost per iteration (23.1 against
+19.4 ms at tt) and the shorter run.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +117,16 @@ and timing. CPU seconds are ngspice's and Python's own, on a machine shared with
      - 344.92
      - 21.93
      - 3.33
+   * - tt
+     - after
+     - 235
+     - 1098
+     - 4.68
+     - 421
+     - 6.46
+     - 344.95
+     - 22.03
+     - 3.32
    * - ss
      - before
      - 248
