@@ -137,6 +137,16 @@ iterations a UI before and after, so its saving is the data source's cost per it
      - 305.17
      - 20.04
      - 4.92
+   * - ss
+     - after
+     - 235
+     - 956
+     - 4.06
+     - 353
+     - 5.57
+     - 305.18
+     - 20.12
+     - 4.91
 
 The earlier record of this check on the schematic stage moved the far end by 4.35 mV at a 10 ps step, above
 the 4 mV allowed, so the step stays at 9 ps. The preamble stays at 64 bits, so the far end's baseline settles
