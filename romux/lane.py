@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -17,20 +18,27 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BIT_RATE = 2.48832e9
 UI = 1.0 / BIT_RATE
-RUN_UI = 248
 PREAMBLE_BITS = 64
 COMPARED_BITS = 127
 CLOCK_RELEASE = 2e-9
-DRIVER_ENABLE_UI = 36
+# the first word reaches the driver about 12 UI after the first clk_par edge, so the preamble is all data
+DRIVER_ENABLE_UI = 14
+# from the driver enable: channel, preamble, compared bits and 3 UI for the receiver's phase search
+RUN_UI = 207
 DATA_EDGE = 100e-12
 DRIVEN_THRESHOLD = 0.03
 PRINT_STEP = 5e-12
 MAX_STEP = 9e-12
 
+# the logic's sixteen output flops stand as kit inverters, each the size of a dfxtp_1's output stage;
+# clk_par keeps the load of the flops' clock pins (16 x 1.79 fF)
+PARALLEL_CLOCK_LOAD = "29f"
+
 # codes of the stand-in lane, which runs without the model and the logic
 STANDIN_DEEMPHASIS_CODE = 26
 STANDIN_TRIM_CODE = 32
-HALF_WORDS = RUN_UI // 16 + 2
+# enough words for a first clk_par edge up to 40 UI into the run
+HALF_WORDS = (DRIVER_ENABLE_UI + RUN_UI + 40) // 16 + 2
 LOGIC_HALF_WORDS = HALF_WORDS + 7
 
 # signal ports; each block's own supply and ground follow them
@@ -62,8 +70,17 @@ TOP_WIRES = {"ck": "12f", "ckb": "12f"}
 PRERUN_LOADS = "cmain main 0 25f\ncmainb mainb 0 25f\ncpost post 0 25f\ncpostb postb 0 25f\n"
 
 
+# the retime flop is drawn alone for the driver's edge run
+NETLIST_CELLS = list(BLOCKS) + ["output_flop"]
+
+
 class LaneError(Exception):
     pass
+
+
+def print_netlists(command):
+    for cell, kind, path in corners.netlist_sources(NETLIST_CELLS):
+        print(f"{command}: {cell} {kind}, {path}", file=sys.stderr)
 
 
 def level_file(block, standins):
@@ -82,12 +99,33 @@ def signoff_netlist():
         raise LaneError(f"signoff's netlist {netlist} can't be read ({error})") from None
 
 
+def drawn_netlist():
+    """Outside signoff, the text of make layout's extracted cells in lower case, else an empty string."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return ""
+    try:
+        return "".join(path.read_text(errors="replace").lower() for _, path in corners.drawn_cells().values()
+                       if path.is_file())
+    except OSError as error:
+        raise LaneError(f"extracted netlist can't be read ({error})") from None
+
+
 def initial_state(block, instance, netlist):
-    """.ic nodes of a block; an extracted netlist is flat, and the schematic's x1.n is x1_n in it."""
+    """.ic nodes of a block.
+
+    Signoff's extracted netlist is flat with the schematic's x1.n as x1_n. make layout's keeps x1/ before
+    each node but names the inner ones by position, so those are found by the devices that they join.
+    """
     names = []
     for node, value in INITIAL_STATE[block].items():
         flat = node.replace(".", "_")
-        names.append(f"v({instance}.{flat if flat in netlist else node})={value}")
+        if flat in netlist:
+            name = flat
+        elif node.partition(".")[0] + "/" in netlist:
+            name = extracted_node(block, node, netlist)
+        else:
+            name = node
+        names.append(f"v({instance}.{name})={value}")
     return " ".join(names)
 
 
@@ -96,6 +134,48 @@ def clock_pwl(amplitude, edge):
     points = [(0.0, 0.0), (edge / 2, amplitude), (UI / 2 - edge / 2, amplitude), (UI / 2 + edge / 2, -amplitude),
               (UI - edge / 2, -amplitude), (UI + edge / 2, amplitude)]
     return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + f") r={edge / 2:.9g}"
+
+
+def device_terminals(text):
+    """(drain, gate, source, model, width) of each MOSFET in a netlist, with continuation lines joined."""
+    devices = []
+    for line in text.lower().replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].startswith("x") or "fet" not in fields[5]:
+            continue
+        width = re.search(r"\bw\s*=\s*([0-9.e+-]+)", line)
+        if width:
+            devices.append((fields[1], fields[2], fields[3], fields[5], round(float(width.group(1)), 3)))
+    return devices
+
+
+def node_signatures(devices, keep):
+    signatures = {}
+    for drain, gate, source, model, width in devices:
+        for node, role in ((drain, "sd"), (gate, "g"), (source, "sd")):
+            if keep(node):
+                signatures.setdefault(node, []).append((model, width, role))
+    return {node: sorted(found) for node, found in signatures.items()}
+
+
+def extracted_node(block, node, netlist):
+    """The node of make layout's netlist that joins the same devices as the schematic's inst.node."""
+    instance, _, inner = node.partition(".")
+    level = level_file(block, set()).read_text()
+    match = re.search(rf"^{re.escape(instance)}\s.*\s(\S+)\s*$", level, re.M | re.I)
+    if not match:
+        raise LaneError(f"no instance {instance} in {block}'s netlist")
+    leaf = ROOT / "build" / "xschem" / f"{match.group(1)}.spice"
+    try:
+        wanted = node_signatures(device_terminals(leaf.read_text()), lambda name: name == inner).get(inner)
+    except OSError as error:
+        raise LaneError(f"{leaf} can't be read ({error})") from None
+    found = [name for name, signature in
+             node_signatures(device_terminals(netlist), lambda name: name.startswith(instance + "/")).items()
+             if signature == wanted]
+    if not wanted or len(found) != 1:
+        raise LaneError(f"{len(found)} nodes of the extracted {block} match {node}")
+    return found[0]
 
 
 def bench_clock(vdd):
@@ -167,21 +247,22 @@ def code_inputs(vdd, code, up, down):
     return "\n".join(lines) + "\n"
 
 
-def data_flops(words, first_edge, vdd):
-    """Kit flops clocked by clk_par, fed by PWL that changes half a word clock after each edge."""
+def data_source(words, first_edge, vdd):
+    """data[15:0] through kit inverters whose inputs switch on each clk_par edge, as the logic's flops would."""
     period = 16 * UI
     lines = []
     for index in range(16):
         bit = 15 - index
-        points = [(0.0, words[0][index])]
+        points = [(0.0, 1 - words[0][index])]
         for word, (held, next_word) in enumerate(zip(words, words[1:]), start=1):
-            change = first_edge + (word - 0.5) * period
-            points.append((change, held[index]))
-            points.append((change + DATA_EDGE, next_word[index]))
+            change = first_edge + word * period
+            points.append((change, 1 - held[index]))
+            points.append((change + DATA_EDGE, 1 - next_word[index]))
         pwl = " ".join(f"{t:.6g} {vdd * level:.4g}" for t, level in points)
         lines.append(f"vsource{bit} source{bit} 0 pwl({pwl})")
-        lines.append(f"xflop{bit} clk_par source{bit} 0 0 vdd_bench vdd_bench data{bit} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"xsource{bit} source{bit} 0 0 vdd_bench vdd_bench data{bit} sky130_fd_sc_hd__inv_1")
         lines.append(f"cdata{bit} data{bit} 0 10f")
+    lines.append(f"cclock_par clk_par 0 {PARALLEL_CLOCK_LOAD}")
     return "\n".join(lines) + "\n"
 
 
@@ -195,8 +276,8 @@ def cells_include(standins):
 def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_step=MAX_STEP, codes=None):
     parts = [f"romux lane at {corner}\n", corners.model_lines(corner), cells_include(standins)]
     blocks = BLOCKS if full else {name: BLOCKS[name] for name in ("clock_input", "mux16to4", "fullrate_stage")}
-    # signoff's netlist holds the blocks that it lists, drawn or not, in place of the hand-written level
-    netlist = signoff_netlist()
+    # signoff's netlist, or make layout's outside it, holds these blocks in place of the hand-written level
+    netlist = signoff_netlist() or drawn_netlist()
     listed = {block for block in blocks if f".subckt {block} " in netlist} - set(standins)
     for block in blocks:
         if block not in listed:
@@ -220,10 +301,10 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
     for net, load in TOP_WIRES.items():
         parts.append(f"cwire_{net} {net} 0 {load}\n")
 
-    parts.append("\n* data source\n" + data_flops(words, first_edge, vdd))
+    parts.append("\n* data source\n" + data_source(words, first_edge, vdd))
 
     if full:
-        enable = DRIVER_ENABLE_UI * UI
+        enable = first_edge + DRIVER_ENABLE_UI * UI
         parts.append("\n* codes and enable\n" + code_inputs(vdd, *codes))
         parts.append(f"vdriver_enable drv_en_source 0 pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})\n"
                      "rdriver_enable drv_en_source drv_en 1k\n")
@@ -309,9 +390,13 @@ def simulate(corner, vdd, standins, folder, max_step=MAX_STEP, inputs=None, firs
     if first_edge is None:
         first_edge, cpu = clock_path(corner, vdd, standins, folder)
     codes = (inputs.deemphasis_code, inputs.up_code, inputs.down_code)
-    text = deck(corner, vdd, standins, inputs.data_rows(), first_edge, RUN_UI * UI, PROBES, max_step=max_step,
-                codes=codes)
+    text = deck(corner, vdd, standins, inputs.data_rows(), first_edge, run_stop(first_edge), PROBES,
+                max_step=max_step, codes=codes)
     return cpu + run_ngspice(folder, "lane", text)
+
+
+def run_stop(first_edge):
+    return first_edge + (DRIVER_ENABLE_UI + RUN_UI) * UI
 
 
 def prepare(corner, vdd, temp_c, folder):
@@ -348,16 +433,30 @@ def cpu_seconds():
 
 def measure(folder, vdd, max_step=MAX_STEP, reference=None):
     """Far-end eye against the reference bits (the stand-in source's by default) and energy per bit."""
-    data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, end_time=RUN_UI * UI * 0.999,
-                                  max_step=max_step)
+    data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, max_step=max_step)
+    enable = driver_enable(data["time"], data["v(drv_en)"], vdd)
+    if data["time"][-1] < enable + (RUN_UI - 1) * UI:
+        raise LaneError(f"the run ends {(data['time'][-1] - enable) / UI:.1f} UI after the driver enable, short "
+                        f"of {RUN_UI} UI")
     vdiff = data["v(rxp)"] - data["v(rxn)"]
     reference = standin_inputs().reference_bits() if reference is None else reference
     result = far_end_eye(data["time"], vdiff, reference)
-    start = (DRIVER_ENABLE_UI + PREAMBLE_BITS) * UI
+    start = enable + PREAMBLE_BITS * UI
     energy = {block: receiver.energy_pj_per_bit(data["time"], [data[f"i(v{SUPPLIES[block]})"]], vdd, start,
                                                 data["time"][-1], BIT_RATE)
               for block in BLOCKS}
     return result, energy, data["time"], vdiff
+
+
+def driver_enable(time, drv_en, vdd):
+    """Time at which drv_en first rises through half the supply."""
+    above = drv_en > vdd / 2
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if above[0] or not rising.size:
+        raise LaneError("drv_en never rises in the run")
+    index = rising[0]
+    fraction = (vdd / 2 - drv_en[index]) / (drv_en[index + 1] - drv_en[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
 def main(argv=None):
@@ -380,6 +479,8 @@ def main(argv=None):
     max_step = args.max_step * 1e-12
     link = None
     try:
+        if not standins:
+            print_netlists("lane")
         if args.measure:
             saved = folder / "inputs.json"
             inputs = LaneInputs.load(saved) if saved.exists() else standin_inputs()
@@ -403,6 +504,7 @@ def main(argv=None):
         return 1
 
     receiver.plot_eye(result, time, vdiff, UI, args.eye or folder / "eye.png")
+    run_ui = time[-1] / UI
 
     print(f"bits_sent = {PREAMBLE_BITS + COMPARED_BITS}")
     print(f"bits_compared = {result.bits_compared}")
@@ -418,11 +520,11 @@ def main(argv=None):
         print(f"deemphasis_code = {inputs.deemphasis_code}")
         print(f"up_code = {inputs.up_code}")
         print(f"down_code = {inputs.down_code}")
-        print(f"lane at {args.corner}: {side_cpu:.0f} CPU s of block runs, model and logic, then {RUN_UI} UI "
-              f"in {lane_cpu:.0f} CPU s ({lane_cpu / RUN_UI:.2f} a UI), latency {result.latency_ui} UI",
+        print(f"lane at {args.corner}: {side_cpu:.0f} CPU s of block runs, model and logic, then {run_ui:.0f} UI "
+              f"in {lane_cpu:.0f} CPU s ({lane_cpu / run_ui:.2f} a UI), latency {result.latency_ui} UI",
               file=sys.stderr)
     elif not args.measure:
-        print(f"lane at {args.corner}: {RUN_UI} UI in {lane_cpu:.0f} CPU s, latency {result.latency_ui} UI",
+        print(f"lane at {args.corner}: {run_ui:.0f} UI in {lane_cpu:.0f} CPU s, latency {result.latency_ui} UI",
               file=sys.stderr)
     return 0
 

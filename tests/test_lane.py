@@ -5,13 +5,14 @@ from romux import lane, prbs
 
 FIRST_BIT_UI = 50.0
 DRIVEN_UI = 45.0
+ENABLE_UI = 33.0
 LEVEL = 0.2
 DRIVER_CURRENT = 0.010
 
 
 def far_end(bits, invert=False):
     """Ideal far-end waveform: quiet until DRIVEN_UI, a constant level up to the first bit, then NRZ."""
-    time = np.arange(0.0, lane.RUN_UI * lane.UI, 1e-12)
+    time = np.arange(0.0, (ENABLE_UI + lane.RUN_UI) * lane.UI, 1e-12)
     position = time / lane.UI - FIRST_BIT_UI
     index = np.clip(np.floor(position).astype(int), 0, len(bits) - 1)
     symbols = np.where(np.asarray(bits)[index] == 1, LEVEL, -LEVEL)
@@ -26,9 +27,9 @@ def far_end(bits, invert=False):
     return time, -vdiff if invert else vdiff
 
 
-def write_waves(path, time, vdiff):
+def write_waves(path, time, vdiff, enable_ui=ENABLE_UI):
     columns = {"time": time, "v(rxp)": 0.9 + vdiff / 2, "v(rxn)": 0.9 - vdiff / 2,
-               "v(clk_par)": np.zeros_like(time), "v(drv_en)": np.full_like(time, 1.8)}
+               "v(clk_par)": np.zeros_like(time), "v(drv_en)": np.where(time < enable_ui * lane.UI, 0.0, 1.8)}
     for supply in lane.SUPPLIES.values():
         current = -DRIVER_CURRENT if supply == "vdd_driver" else 0.0
         columns[f"i(v{supply})"] = np.full_like(time, current)
@@ -112,6 +113,16 @@ def test_damaged_waveform_fails_without_figures(clean_waves, tmp_path, capsys, d
     assert result == {}
 
 
+def test_run_short_of_its_length_after_the_enable_fails(tmp_path, capsys):
+    write_waves(tmp_path / "waves.txt", *far_end(lane.standin_inputs().reference_bits()), enable_ui=ENABLE_UI + 2)
+    assert lane.main(["--measure", "--corner", "tt", "--folder", str(tmp_path)]) == 1
+    assert "short of" in capsys.readouterr().err
+    write_waves(tmp_path / "waves.txt", *far_end(lane.standin_inputs().reference_bits()), enable_ui=-1)
+    code, result = run_measure(tmp_path, capsys)
+    assert code == 1
+    assert result == {}
+
+
 def test_far_end_stuck_at_the_threshold_counts_an_error(tmp_path, capsys):
     time, vdiff = far_end(lane.standin_inputs().reference_bits())
     stuck = (time >= (FIRST_BIT_UI + 150) * lane.UI) & (time < (FIRST_BIT_UI + 151) * lane.UI)
@@ -141,3 +152,26 @@ def test_initial_state_follows_the_netlist():
         "v(xfull.xcount_a.slave)=0 v(xfull.xcount_b.slave)={vdd} v(xfull.xshadow_a.slave)=0")
     assert lane.initial_state("fullrate_stage", "xfull", extracted).startswith(
         "v(xfull.xcount_a_slave)=0 v(xfull.xcount_b_slave)={vdd} v(xfull.xshadow_a.slave)=0")
+
+
+def extracted_flop(prefix, names):
+    """The flop leaf's devices written as make layout writes them, its nodes renamed and prefixed."""
+    lines = []
+    for index, (drain, gate, source, model, width) in enumerate(
+            lane.device_terminals((lane.ROOT / "build" / "xschem" / "flop.spice").read_text())):
+        nodes = [node if node in ("ck", "ckb", "vdd", "vss") else f"{prefix}/{names.get(node, node)}"
+                 for node in (drain, gate, source)]
+        lines.append(f"X{index} {' '.join(nodes)} vss {model} ad=0.1 pd=1 as=0.1 ps=1 w={width} l=0.15")
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_node_is_found_by_its_devices():
+    netlist = extracted_flop("xcount_a", {"slave": "a_9#", "master": "a_8#"}).lower()
+    assert lane.initial_state("fullrate_stage", "xfull", netlist).startswith(
+        "v(xfull.xcount_a/a_9#)=0 v(xfull.xcount_b.slave)={vdd}")
+
+
+def test_ambiguous_extracted_node_fails():
+    netlist = (extracted_flop("xcount_a", {"slave": "a_9#"}) + extracted_flop("xcount_a", {"slave": "a_7#"})).lower()
+    with pytest.raises(lane.LaneError, match="2 nodes"):
+        lane.initial_state("fullrate_stage", "xfull", netlist)
