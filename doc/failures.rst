@@ -48,6 +48,25 @@ Slow enable at ss_cold
 Inverted clock phase
    The converter's outputs were swapped, so ck followed clk_n. ck now follows clk_p.
 
+Clock path failed at 100 mVppd at ss_cold
+   With 100 mVppd at the pads the two CML stages still gave 906 mVppd, so the chain was not where the path
+   failed. The converter's AC-coupled first inverter saw only 0.53 to 0.94 V about its 0.74 V trip point
+   and swung its output from 0.04 to 1.23 V, and the next inverter sliced that slow, lopsided wave, so ck's
+   duty followed the input swing (58.6% with 60 fF loads, 64% in the review's run). A third cml_stage now
+   keeps the converter's input saturated (1119 to 1281 mVppd at every corner).
+
+Duty of 44.6% with a saturated converter input at ss_cold
+   Each half of a saturated CML output is high for 52.6 to 54.8% of a cycle about its own mean, and each
+   inverter of the converter and the gate (lvt NMOS against standard PMOS) moved the duty by up to 8%, by
+   different amounts at ss and ss_cold. The replica PMOS of cml_to_cmos is now 8 um against the signal
+   inverters' 6 um, which sets the AC-coupled inputs 8 to 24 mV above the trip point and gives 47.5 to
+   53.5% over the corners. A regular-Vt NMOS converter gave 38.7% at ss_cold.
+
+Runt on ckb at a source amplitude step
+   A deck that stepped the source from 100 to 800 mVppd within one run gave a 106 ps ckb pulse at the
+   step (2 gate errors at ss_cold), because the path's delay changes within one cycle. Each swing now runs
+   from its own operating point.
+
 Channel
 -------
 
@@ -75,6 +94,12 @@ Ladder phase lag against the line
    15% of model_agreement. The cells are now 2 mm with the loss still lumped every 12 mm, which leaves
    5 degrees of lag at 2.5 GHz and 0.44 dB of magnitude error to 5 GHz, brings the agreement to 3.3% at tt
    and 9.7% at ss_cold, and costs the lane about 10% more CPU time.
+
+Coarser ladder inside its bounds moved the eye
+   Cells of 4 mm with the loss every third cell held the ladder within 0.197 dB of the scikit-rf line to
+   2.5 GHz and 0.69 dB to 5 GHz, with a quarter fewer unknowns, but its pulse was 3.5% of the cursor off
+   the line (1.2% with 2 mm cells) and the lane's eye at tt fell by 13.5 mV. The ladder stays at 2 mm,
+   because the frequency bounds alone do not show the pulse error.
 
 mux16to4
 --------
@@ -300,6 +325,14 @@ Lane stops at ff
    the junction and its capacitance stay the same. The lane now runs at ff, and at tt it costs 3.0 CPU s a
    UI instead of 10.3.
 
+Code update dip across the major carry (not repaired)
+   A first repair retimed the 17 code bits in static flops on the falling edge of ck and buffered each to
+   its switches. The flops' two clock phases were one inverter apart, so an update arriving within about
+   20 ps of the edge was taken by rising and falling bits on different edges, and for one UI a side sat at
+   code 0 or 63 (7 to 11% at tt). pub5's late rising edge also overlapped the falling bits 0 to 4 by about
+   0.3 UI (2.5% at tt). The change did not land. doc/code_update_attempts.rst records it with what the next
+   attempt needs.
+
 impedance_cal
 -------------
 
@@ -336,6 +369,17 @@ Idle current read from a metastable latch
    impedance_cal deck lets a first decision set the latch, with the replicas still off, and averages the
    supply current over 80 ns after it, because the trapezoidal rule rings in the current of a supply that
    charges capacitance. It reads 57 uA at ff_cold, the divider's own current.
+
+Sweep operating points at ff_cold through gmin stepping
+   At ff_cold every operating point of the closed-loop bench's code sweep failed plain Newton and fell
+   back to gmin stepping only after its iteration limit. The sweep sets noopiter, which starts with gmin
+   stepping and gives identical codes, and ff_cold fell from about 78 to 60 CPU s.
+
+Closed loop one step under the sweep
+   At ss, ff and ff_cold the successive approximation on the transistor comparator ends one code under the
+   sweep's crossing. The comparator reads its input about 2 mV high (-2.16 mV of offset at ff_cold without
+   mismatch, against -2.15 mV at the sweep's code 20), so this is its own offset, inside the budget, and
+   the row allows one step.
 
 Bench receiver
 --------------
@@ -375,6 +419,25 @@ De-emphasis write lost after reset
    clk_word reset synchroniser still held the registers in reset, so the driver sent at code 0 and the
    far-end checker counted 166 errors. Register writes are taken from the third clk_word edge after rst_n
    rises, and the bench now waits for it.
+
+Background loop followed a wrong answer to a rail
+   Nothing checked that the comparator's answers were still possible, so with rext opened in data mode the
+   loop walked both codes to 0 (74 ohm) with no flag. Every background cycle now also brackets each
+   replica at codes 0 and 63, whose answers must differ, and a failed bracket, or four agreeing answers
+   that ask past a rail, restores the last codes at which a code and the next disagreed, freezes the loop
+   and raises status bit 8 while the data runs.
+
+Rail rule flagged a good part
+   Freezing whenever a code sat at 0 or 63 would have flagged a part whose targets lie in the end step,
+   which rests at 0 and 0. A rail fails only when four agreeing answers ask to move past it, the rule that
+   bring-up uses.
+
+Bring-up failures that the bench could not see
+   Both failure cases failed the pull-up step, and the codes-held check read a clk_par register that
+   cannot load while ck_en is low, so a loop that went on to wake after a failed pull-down step, or
+   committed the pull-up code of a failed step, still passed. Cases now fail the pull-down step at both
+   ends, and every word clock checks the loop codes, the clk_word holding register and the driver pins
+   against their values from before the failure.
 
 Link model
 ----------
@@ -475,3 +538,13 @@ Whole-slice idle run too slow for CI
    With the input clock running, the stopped blocks' MOSFETs are still evaluated at every time step of the
    clock, so 240 UI of the whole slice took 526 CPU s at tt. That run is the make idle-slice target,
    recorded in doc/idle_slice.rst, and CI keeps the static idle deck of the driver and the stage.
+
+Lane
+----
+
+Customer's commands ran the schematic stage
+   Outside signoff there is no signoff netlist, so `make lane` and `make model` included
+   spice/fullrate_stage.spice although `make lane` had just drawn and extracted the stage. Both now include
+   the extracted stage and retime flop of `make layout` and print every block's netlist. That extraction
+   names the counter's internal nodes by position, so the lane's start states are found by the devices
+   each node joins.
