@@ -260,3 +260,207 @@ updated and read once more against the specification.
      - The constraint includes it.
      - row flow_setup_slow, met in ``signoff sim signoff/romux.toml flow`` with the wire in the output delay
        (Logic flow and constraints, Data to mux16to4)
+
+Review of the built slice
+-------------------------
+
+The built slice, with every row met at every corner, was read again with its netlists, benches, logic
+and documents, with runs of blocks at their worst corners on copies, and with cases that its benches had
+not seen. Rows that are still open are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - clk_p and clk_n reached the termination and the input pair's gates with no pad, no ESD and no
+       series resistor, and the termination's centre tap had only its MIM to vss, so an AC-coupled
+       reference left the pair unbiased. No bench saw a clock pad.
+     - pad_esd on both pins, 200 ohm of res_high_po in front of each gate, and a res_high_po divider that
+       holds the centre tap at 2/3 vdd (61 uA at tt). The clock deck, the lane and the whole-slice idle
+       deck drive the pads from AC-coupled sources.
+     - clock_input bench at every corner (AC-coupled source at 100 and 800 mVppd at the pads), and the lane
+       bench at every corner
+   * - B2
+     - serious
+     - At 100 mVppd at the pads with 60 ps edges the clock path failed at ss_cold (ck duty 64%, ck falling
+       in 412 ps, 29 gate errors), although the CML swing was still about 900 mVppd. The converter's first
+       inverter was not driven through its trip point hard enough.
+     - A third cml_stage keeps the converter's input saturated (1119 to 1281 mVppd), and cml_to_cmos's
+       replica PMOS (8 um against 6 um) centres the duty.
+     - row clock_low_swing_duty (47.55 to 53.55% at 100 mVppd on the clock_input deck, schematic with the
+       extracted stage as load), and duty_high_swing_pct at 800 mVppd
+   * - B3
+     - serious
+     - A one-step background update across the major carry dipped the differential level by 7.1% for
+       11 UI at ss_cold while data ran, because each pull-up code bit drives about 1 pF through one
+       minimum inverter and the logic drives the pd bits directly.
+     - Every code bit retimed at the driver on the serial clock and buffered to its load. Not repaired
+       yet: a first attempt dipped 11.0% at tt and did not land (doc/code_update_attempts.rst).
+     - open: row code_update_dip stands on the pending list
+   * - B4
+     - serious
+     - Background calibration had no failure path. With rext opened in data mode the codes walked to 0
+       and 0 (74 ohm, 48% off) with no flag, and a shorted rext or a stuck comparator did the same.
+     - Every background cycle also brackets each replica at codes 0 and 63. A failed bracket, or four
+       agreeing answers that ask past a rail, restores the last codes where adjacent codes disagreed,
+       freezes the loop and raises status bit 8 while the data runs.
+     - row logic_background_fail (cases background_rext_open, background_rext_shorted,
+       background_stuck_low and background_stuck_high, each frozen at 33 and 33 and flagged), and the
+       temperature_drift case, which passes unflagged
+   * - B5
+     - serious
+     - Both bring-up failure cases failed the pull-up step, and the codes-held check read a clk_par
+       register that cannot load while ck_en is low, so a pull-down failure sent on to wake, or a
+       committed pull-up code of a failed step, still passed.
+     - Cases pull_down_weak and pull_down_strong fail the pull-down step at both ends, and every word clock
+       checks the loop codes, the clk_word holding register and the driver pins against their values
+       from before the failure.
+     - row logic_cal_fail_missed, and the planted fault pull_down_fail_ignored (a failed pull-down step
+       sent on to wake) on it. The committed-code slip (the pull-up code stored as the pull-up step ends,
+       failed or not) was run on a patched copy with ``python3 -m dv.bench --only
+       rext_open,rext_shorted,pull_down_weak,pull_down_strong`` and printed cal_fail_missed = 4 and
+       failures = 12 (with rext open the loop codes moved from 32 and 32 to 0 and 32)
+   * - B6
+     - serious
+     - The drawn full-rate stage holds only 105% of the line rate at ss and ss_cold, against 140% and 135%
+       on its schematic, because of the counter's routing and the clock's load and wiring.
+     - A local inverter for each counter flop that needs the complement, local clock drivers for every
+       row or a single-phase flop, chosen by simulation.
+     - open: row fullrate_margin stands on the pending list; row fullrate_mismatch (10 local-mismatch
+       samples at ss_cold) runs in CI
+   * - B7
+     - serious
+     - No calibrated-impedance figure had its decisions made by the transistor comparator, and the
+       impedance_cal deck's weak case sat 6 mV from the threshold at ff_cold, inside the comparator's
+       offset spread.
+     - The impedance_cal deck runs the successive approximation of the logic on the transistor replicas,
+       select, divider and StrongARM, and sweeps the codes against the divider's threshold.
+     - row cal_closed_loop (0 steps at tt and ss_cold, 1 at ss, ff and ff_cold, on the schematic)
+   * - B8
+     - serious
+     - selector4 switches the incoming data on about 100 ps before the outgoing data is off, because its
+       pass pfets' gates come from local inverters.
+     - Complements from the second rank's qb, or gates that break before they make.
+     - open: the stage's redraw, rows fullrate_margin and fullrate_mismatch
+   * - B9
+     - serious
+     - Every bench feeds each block from its own ideal supply, and the slice has no decoupling. With one
+       die supply through 0.3 nH and 50 mohm the die's supply spans 1.52 to 2.16 V once the driver runs.
+     - Supply domains with on-die decoupling sized to a target impedance, and a package model in the lane
+       and the whole-slice decks.
+     - open: the slice's top level with its supply domains
+   * - m4
+     - minor
+     - The clock_input deck loaded ck and ckb with 60 fF capacitors and measured while the converter still
+       settled.
+     - The deck loads ck and ckb with the drawn full-rate stage and the 12 fF route estimates, and measures
+       after 6 ns.
+     - clock_input bench at every corner
+   * - m5
+     - minor
+     - The slice has no top-level netlist, and the 12 fF clock-route estimate stands in four files.
+     - spice/romux_tx.spice, instantiated by the lane, idle and whole-slice decks.
+     - open: the slice's top level
+   * - m6
+     - minor
+     - main runs between retime_ck and retime_ckb, 0.18 um from each for about 16 um.
+     - Space the retime pair like ck and ckb.
+     - open: the stage's redraw
+   * - m7
+     - minor
+     - The planted layout fault needs an explicit far end point to drag serial across the stage.
+     - A slip a designer could make, kept as a listed miss if no row catches it.
+     - open: the stage's redraw
+   * - m8
+     - minor
+     - The flow's output constraints took mux16to4's latch timing from a file that CI never rebuilds, so
+       a slower latch would still be judged against the old figures.
+     - flow/mux16to4_timing.sdc carries a digest of the mux16to4 netlists it was made from, and the flow
+       bench fails when it does not match the current netlists.
+     - flow bench, and tests/test_flow_bench.py and tests/test_latch_timing.py
+   * - m9
+     - minor
+     - The channel tests skipped when ngspice was missing, and pytest then passed.
+     - A fixture fails every test that needs ngspice when it is missing.
+     - tests/conftest.py and its own test
+   * - m10
+     - minor
+     - The datasheet named the HEAD at the time it was built, not the commit that the signoff run was made
+       on.
+     - `make test` records the commit (marked when the tree has local changes) in each configuration's run
+       folder, and the datasheet reads it there and fails without it.
+     - `make test`, which builds the datasheet, and tests/test_datasheet.py
+   * - m11
+     - minor
+     - The README mixes a record of the work with the reference manual, and some of its figures disagree.
+     - Reference manual only, each figure once with its run.
+     - open
+   * - m12
+     - minor
+     - `make lane` and `make model` ran the full-rate stage's schematic while signoff runs the extracted
+       stage.
+     - Both include the extracted stage and retime flop of `make layout` and print every block's netlist.
+     - `make lane CORNER=ss` (305.18 mV with signoff's flat extraction against 303.11 mV with `make
+       layout`'s hierarchical one, 0 errors in both)
+
+Review of the plans for the repairs, the loopback and the top level
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - A freeze after a step count acts only outside the limit, because drift alone moves the pull-down
+       16 steps while the impedance leaves 10% about 10 steps from mid code.
+     - Bracket each replica at codes 0 and 63 every background cycle.
+     - row logic_background_fail, and the temperature_drift case passing unflagged
+   * - P2
+     - serious
+     - A circular run over 16 delay codes picks the loopback eye's edge.
+     - 32 monotonic codes and the longest error-free run in code order.
+     - open: the loopback
+   * - P3
+     - serious
+     - The loopback checker locks on all zeros, so a dead path counts no errors.
+     - Never lock on an all-zero register, count long zero runs as errors, saturate an unlocked window.
+     - open: the loopback
+   * - P4
+     - serious
+     - The whole loopback in the lane would take CI past its limit.
+     - Only the delay line, the sampler and four flops in the lane, and CPU rebudgeted.
+     - open: the loopback
+   * - P5
+     - serious
+     - Buffering the code bits alone cannot meet code_update_dip, because bits 0 to 4 and bit 5 switch
+       through different loads and the pads follow in about 14 ps.
+     - Retime the code bits at the driver on the serial clock.
+     - open: row code_update_dip (doc/code_update_attempts.rst)
+   * - P6
+     - serious
+     - Decoupling sized for ripple alone rings with the package (354 MHz, Q of 17).
+     - Size each domain to a target impedance with part of it behind a damping resistor.
+     - open: the slice's top level
+   * - P7
+     - serious
+     - The CPU table could not hold three ripple transients at five corners.
+     - Ripple from the lane's own run and .ac runs, with one driver-domain transient.
+     - open: the slice's top level
+   * - P8
+     - serious
+     - With only the domains as ports, the idle row would include impedance_cal's divider.
+     - Each block keeps its own supply sense point in the top level.
+     - open: the slice's top level
