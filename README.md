@@ -83,7 +83,7 @@ signoff does not judge it.
 
 | Block | Contents | Figures at tt (schematic) |
 |---|---|---|
-| clock_input | 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled common mode, cml_bias, two NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos, clock_gate with a two-flop enable synchroniser on ungated ck | 1128 mVppd after the second stage, ck duty 48.3%, 9.3 mW, no runt on gating |
+| clock_input | clock pads with pad_esd and 200 ohm of res_high_po in front of the gates, 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled centre tap held at 2/3 vdd by a res_high_po divider (61 uA), cml_bias, three NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos with its replica bias lifted, clock_gate with a two-flop enable synchroniser on ungated ck | 1216 mVppd after the third stage and ck duty 49.9% at 100 mVppd at the pads, 50.1% at 800 mVppd, 12.8 mW, no runt on gating |
 | mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
 | fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 102 ps, NOR 51 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic) |
 | driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
@@ -93,8 +93,10 @@ signoff does not judge it.
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
 clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench at tt in the CI run named in
 Results (extracted) and from `signoff sim signoff/romux.toml fullrate --schematic` (schematic), the driver impedances from the zcal bench at mid code, and the impedance_cal
-currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The CML swing, duty
-and gating hold at all five corners in the clock_input deck (1035 mVppd and 47.1 to 51.0% at worst).
+currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The clock_input deck
+drives the pads from an AC-coupled source (100 nF a side, 50 ohm, 60 ps edges) at 100 and 800 mVppd, loads ck
+and ckb with the drawn full-rate stage and the 12 fF route estimates, and measures after 6 ns, once the
+coupling and the converter have settled. Its figures at every corner are in the table below.
 
 ## Full-rate stage layout
 
@@ -366,7 +368,9 @@ crossings are in doc/flow.rst.
 data[15:0] are timed against the falling edge of clk_par at mux16to4, on which mux16to4 stores them. The
 output delay holds the clk_par wire from mux16to4 to the logic, the data wire back, and the setup and hold of
 mux16to4's latches and flops, which `make latch-timing` (`python3 -m romux.latch_timing`) bisects on
-mux16to4's schematic at ss, ss_cold, ff and ff_cold and writes into `flow/mux16to4_timing.sdc`. The tree's
+mux16to4's schematic at ss, ss_cold, ff and ff_cold and writes into `flow/mux16to4_timing.sdc`, with a
+digest of the mux16to4 netlists it was made from. The flow bench fails when that digest does not match the
+current netlists, so the file must be rebuilt after any change to mux16to4. The tree's
 insertion delay is counted by the timer, because the clock is propagated. Every crossing between clk_word
 and clk_par, and the asynchronous inputs cmp_out and rst_n, are held to one clk_par period with the clocks'
 insertion delays left out, and have no hold check, because the two clocks have no fixed phase.
@@ -427,14 +431,17 @@ transistors at one corner with the codes that the logic finds. At its corner it 
 the codes of the reference search, takes the model's de-emphasis code, and runs the logic in Icarus against
 those curves from reset through calibration into PRBS7 data. The transistor lane then runs at the logic's
 impedance codes and the model's de-emphasis code, and the sixteen inputs of mux16to4 are fed with the
-data[15:0] recorded from the logic's gearbox, through kit flip-flops (sky130_fd_sc_hd__dfxtp_1) clocked by
-the lane's own clk_par. The far end is compared with the logic's original 32-bit words, so the lane also
+data[15:0] recorded from the logic's gearbox, through kit inverters (sky130_fd_sc_hd__inv_1, the size of a
+dfxtp_1's output stage) whose inputs switch on every rising edge of the lane's own clk_par, taken from the
+clock path's run. clk_par keeps the 29 fF of the sixteen flop clock pins that the logic puts on it. The far end is compared with the logic's original 32-bit words, so the lane also
 checks the order of the bits from word to pad.
 
-The bench clock is a 2.488 GHz differential source of 400 mVppd at 1.2 V common mode, with 40 ps edges and
-50 ohm per side, so the terminated pads see about 200 mVppd. The driver is held at high impedance until
-36 UI, then sends a 64-bit preamble and one 127-bit period of PRBS7. The run is 248 UI, which leaves the
-compared bits at least 4 UI inside the record at every corner. The bench receiver (`romux/receiver.py`)
+The bench clock is a 2.488 GHz differential source of 400 mVppd with 40 ps edges and 50 ohm per side,
+AC-coupled through 100 nF a side and started at its mean, so the terminated pads see about 200 mVppd about
+the on-chip bias. The run is timed from the first rising edge of clk_par. The driver is held at high
+impedance until 14 UI after it, once the first word has reached the driver, then sends a 64-bit preamble and
+one 127-bit period of PRBS7, and the run stops 207 UI after the enable (234.6 UI in all at tt), which leaves
+the compared bits at least 3 UI inside the record. The bench receiver (`romux/receiver.py`)
 finds the latency by correlation and the sampling phase with the fewest errors and then the largest eye.
 It rejects a record with a time step of more than twice the maximum step or one that ends within a UI of
 the compared bits, and counts a sample within 1 mV of the threshold as an error. The lane also measures the
@@ -454,7 +461,9 @@ The transient runs with KLU and a maximum step of 9 ps. Against a run at 2.5 ps 
 at most 3.70 mV at the centres of the compared bits and the eye height by 1.51%, where 10 ps moved them by
 4.35 mV and 1.70% (doc/lane_step.rst, `make lane-step`). Those runs have every block on transistors and the
 final channel, but take the stand-in lane's fixed codes (26, 32 and 32) and PRBS7 from its first bit
-instead of the logic's codes and data. The pads' ESD diodes are the kit's ESD variants, without the
+instead of the logic's codes and data, and an earlier deck with kit flip-flops as the data source and a
+fixed 248 UI run. The 2.5 ps comparison has not been repeated on the current deck (doc/lane_step.rst gives
+the one run on a deck with a coarser ladder, which was not kept). The pads' ESD diodes are the kit's ESD variants, without the
 picoohm series resistance of the plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
