@@ -112,16 +112,33 @@ model:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
 # signoff empties a configuration's run folder, so the commit taken before the run is moved in after it
-test: all
-	$(PYTHON) -m pytest -q tests
+SIGNOFF_RUN = name=$$(basename $$config .toml); \
+  $(PYTHON) -m romux.datasheet --stamp build/signoff/$$name.commit || exit 1; \
+  signoff run $$config; status=$$?; \
+  mv build/signoff/$$name.commit build/signoff/$$name/commit.txt || exit 1; \
+  [ $$status -eq 0 ] || failed=1
+
+# the logic's flow is built while the configurations that do not time it run, because only the flow
+# bench and pytest read it
+test: $(SIMULATED)
+	@mkdir -p build/signoff
+	$(MAKE) --no-print-directory flow > build/flow.make.log 2>&1 & flow=$$!; failed=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); \
-	  $(PYTHON) -m romux.datasheet --stamp build/signoff/$$name.commit || exit 1; \
-	  signoff run $$config; status=$$?; \
-	  mv build/signoff/$$name.commit build/signoff/$$name/commit.txt || exit 1; \
-	  [ $$status -eq 0 ] || exit 1; \
-	done
+	  grep -q romux.flow_bench $$config && continue; \
+	  $(SIGNOFF_RUN); \
+	done; \
+	wait $$flow || { tail -n 30 build/flow.make.log; exit 1; }; \
+	grep '^flow:' build/flow.make.log || true; \
+	[ $$failed -eq 0 ]
+	$(PYTHON) -m pytest -q tests
+	failed=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  grep -q romux.flow_bench $$config || continue; \
+	  $(SIGNOFF_RUN); \
+	done; \
+	[ $$failed -eq 0 ]
 	$(PYTHON) -m romux.datasheet --out build/datasheet/datasheet.md
 
 clean:

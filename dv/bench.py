@@ -1,6 +1,7 @@
 """Logic bench: the RTL in Icarus under cocotb, closed around the replica, wake and link stand-ins."""
 
 import argparse
+import concurrent.futures
 import itertools
 import math
 import os
@@ -25,7 +26,11 @@ BRING_UP_FAILURES = ("rext_open", "rext_shorted", "pull_down_weak", "pull_down_s
 BACKGROUND_FAULTS = ("rext_open", "rext_shorted", "stuck_low", "stuck_high")
 
 
-def cases(folder, wanted=None):
+def corner_standins(corner, folder):
+    return standins.impedance_curves(corner, folder / corner), standins.clock_wake(corner, folder / corner)
+
+
+def cases(folder, wanted=None, jobs=1):
     """Every case as (name, cocotb test, parameters); with wanted, the stand-ins of other corners than tt
     are not made."""
     folder = Path(folder)
@@ -40,12 +45,15 @@ def cases(folder, wanted=None):
         parameters.update(extra)
         plan.append((name, test, parameters))
 
+    # each corner's stand-ins in a process of its own, so that every ngspice run's CPU is counted once
+    chosen = [corner for corner in CORNERS
+              if not wanted or corner == "tt" or f"calibration_{corner}" in wanted]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(jobs, len(chosen)))) as pool:
+        made = dict(zip(chosen, pool.map(corner_standins, chosen, [folder] * len(chosen))))
+
     typical = None
-    for corner in CORNERS:
-        if wanted and corner != "tt" and f"calibration_{corner}" not in wanted:
-            continue
-        curves = standins.impedance_curves(corner, folder / corner)
-        wake = standins.clock_wake(corner, folder / corner)
+    for corner in chosen:
+        curves, wake = made[corner]
         add(f"calibration_{corner}", "calibration_at_corner", curves, wake, corners.corner(corner)["temp"])
         if corner == "tt":
             typical, typical_wake = curves, wake
@@ -156,7 +164,7 @@ def plot_trace(results, path, bring_up="calibration_tt", drift="temperature_drif
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default build/logic)")
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
+    parser.add_argument("--jobs", type=int, default=5, help="simulations at a time")
     parser.add_argument("--only", help="comma-separated case names")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "logic").resolve()
@@ -168,7 +176,7 @@ def main(argv=None):
         print(f"logic: {error}", file=sys.stderr)
         return 1
     wanted = set(args.only.split(",")) if args.only else None
-    plan = cases(folder / "cases", wanted)
+    plan = cases(folder / "cases", wanted, jobs=args.jobs)
     if wanted:
         plan = [case for case in plan if case[0] in wanted]
     results, errors = simulate.run_cases(build, plan, folder / "cases", jobs=args.jobs)

@@ -553,8 +553,10 @@ make setup test
 
 `make lane` prints the bits sent, the bits compared, the errors, the far-end eye, the model's agreement and
 the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
-corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs pytest, then `signoff run` on every configuration in
-`signoff/`. Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
+corners (tt, ss, ss_cold, ff, ff_cold). `make test` builds the logic's flow while `signoff run` takes every configuration in
+`signoff/` that does not time the logic, then runs pytest and the configuration with the flow bench, and
+records in each configuration's run folder the commit that it ran on. `make` prints each lane's netlists
+(schematic or extracted, and the file). Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
 `make layout` (the full-rate stage in Magic and netgen), `make flow` (the logic in OpenROAD), `make datasheet`
 (doc/datasheet.md from the last signoff run in `build/signoff`), and the recorded runs outside CI: `make
 overspeed`, `make replica-mismatch`, `make lane-step`, `make crossed`, `make latch-timing` and `make
