@@ -555,8 +555,8 @@ make setup test
 the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
 corners (tt, ss, ss_cold, ff, ff_cold). `make test` builds the logic's flow while `signoff run` takes every configuration in
 `signoff/` that does not time the logic, then runs pytest and the configuration with the flow bench, and
-records in each configuration's run folder the commit that it ran on. `make` prints each lane's netlists
-(schematic or extracted, and the file). Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
+records in each configuration's run folder the commit that it ran on. `make lane` and `make model` print
+the netlist of every block (schematic or extracted, and the file). Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
 `make layout` (the full-rate stage in Magic and netgen), `make flow` (the logic in OpenROAD), `make datasheet`
 (doc/datasheet.md from the last signoff run in `build/signoff`), and the recorded runs outside CI: `make
 overspeed`, `make replica-mismatch`, `make lane-step`, `make crossed`, `make latch-timing` and `make
