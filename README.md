@@ -29,55 +29,54 @@ de-emphasis code for the channel and stands in for the analog blocks in the logi
 The full-rate stage is drawn in Magic, and every lane, full-rate, model and idle figure is taken on its
 extracted netlist, with the other blocks on their schematics. The logic is placed and routed by the kit's
 stock OpenROAD flow. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row of the
-specification at every corner from the last signoff run. The drawn stage's overspeed margin is the one
-item on the pending list (`signoff/pending`).
+specification at every corner from the last signoff run. Three items stand on the pending list
+(`signoff/pending`): the code update dip of the driver (row code_update_dip, not measured yet), the drawn
+stage's margin at 115% of the line rate (row fullrate_margin, not measured yet) and its overspeed shortfall
+(overspeed_extracted).
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 45bef30 on this machine (empty HOME,
-8 cores), which ended `SIGNOFF PASS` for the slice (`signoff/romux.toml`) and for the drawn full-rate stage
-(`signoff/fullrate_stage.toml`) in 2661 s of wall time. An earlier run on commit 4b35681 gave the same
-figures, row for row. The datasheet (doc/datasheet.md), built by `make
-datasheet` from that run, gives every row of the locked limits with its figure at each corner and what was
-simulated for it. Lane, full-rate and idle figures are taken on the extracted full-rate stage (Magic,
-capacitance only) with the clock input, mux16to4, driver, impedance_cal and the bench's own lone flops on
-their schematics, which is why signoff labels these rows "on the schematic". Model figures come from the
-link model built on block runs of the same corner, logic figures from the RTL in Icarus, and flow figures
-from the routed logic.
+The figures come from one run of `.ci/run` on a clean clone of commit 3ddc941 on this machine (empty HOME,
+8 cores). It ended `SIGNOFF PASS` for the drawn full-rate stage (`signoff/fullrate_stage.toml`) and
+`SIGNOFF OPEN` for the slice (`signoff/romux.toml`), whose two failing items, code_update_dip and
+fullrate_margin, both stand on the pending list because their benches do not print them yet. 36 of the 38
+rows were met. The commits after 3ddc941 run the logic bench's per-corner stand-ins side by side and build
+the logic's flow while the full-rate stage's configuration runs. They were checked by a run of the logic
+bench on three cases and by `make test` with stand-in commands, not by a whole CI run. The datasheet
+(doc/datasheet.md), built by `make datasheet` from that run, gives every row of the locked limits with its
+figure at each corner and what was simulated for it. Lane, full-rate and idle figures are taken on the
+extracted full-rate stage (Magic, capacitance only) with the clock input, mux16to4, driver, impedance_cal and
+the bench's own lone inverters on their schematics, which is why signoff labels these rows "on the
+schematic". Model figures come from the link model built on block runs of the same corner, logic figures
+from the RTL in Icarus, and flow figures from the routed logic.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
 | PRBS7 errors, transistor lane | 0 of 127 at every corner | at most 0 |
-| far-end inner eye height | 296.22 mV (ss_cold) | at least 150 mV |
+| far-end inner eye height | 295.52 mV (ss_cold) | at least 150 mV |
 | far-end eye width (stretch) | 0.734 UI (ss_cold) | at least 0.6 UI |
-| energy at tt | 21.93 pJ/bit | at most 28 pJ/bit |
-| model against transistors, eye height | 9.06% (ss_cold) | at most 15% |
-| full-rate stage alone, line rate | 0 errors at every corner | at most 0 |
+| energy at tt | 23.00 pJ/bit | at most 28 pJ/bit |
+| model against transistors, eye height | 9.32% (ss_cold) | at most 15% |
+| full-rate stage alone, line rate | 0 errors at every corner, and in each of 10 mismatch samples at ss_cold | at most 0 |
 | full-rate stage alone, 110% (stretch) | 24 errors (ss_cold), 0 elsewhere | at most 0 |
+| full-rate stage alone, 115% at ss and ss_cold | not measured (pending) | at most 0 |
 | de-emphasis range and largest step | 12.82 dB (ss_cold), 0.92 dB (ff_cold) | at least 6 dB, at most 1 dB |
+| code update dip across the major carry | not measured (pending) | at most 2% |
+| ck duty at 100 mVppd at the clock pads, AC-coupled | 47.55 to 53.55% | 45 to 55% |
 | calibrated impedance, pull-up and pull-down | 46.93 to 51.06 ohm, 49.06 to 50.15 ohm | 45 to 55 ohm |
 | comparator offset, 3 sigma of 30 samples | -9.21 to 4.56 mV (ff) | -15 to 15 mV |
+| calibration closed on the transistor comparator | within 1 step of its sweep (ss, ff, ff_cold), 0 at tt and ss_cold | at most 1 step |
 | idle current of driver and full-rate stage | 30.92 uA (ff) | at most 150 uA |
 | model eye and log10 error rate, 1,000,000 bits | 285.42 mV and -402 (ss_cold) | at least 150 mV, at most -12 |
 | logic bench failures, reset unknowns, wake | 0, 0, 13 word clocks with 0 codes changed | 0, 0, 16 |
-| flow: route violations, setup and hold slack, derate | 0, 0.205 ns (slow), 0.133 ns (fast hold), 5% | 0, at least 0, at least 5% |
+| bring-up and background calibration failures missed | 0 of 4, 0 of 4 | 0, 0 |
+| flow: route violations, setup and hold slack, derate | 0, 0.163 ns (slow setup), 0.152 ns (fast hold), 5% | 0, at least 0, at least 5% |
 
-The one item on the pending list is the drawn stage's overspeed margin (`overspeed_extracted`). The
-extracted stage is error-free to 105% of the line rate at ss and ss_cold, where the design review asks for
-115%, and three attempts are recorded in doc/overspeed_attempts.rst. It is no row of the specification,
-so signoff does not judge it.
-
-### Release check
-
-`signoff run --release` was run once on each configuration, in the clone of the CI run on commit 4b35681,
-whose code differs from 45bef30 only in the datasheet's readers, the model's bathtub plumbing and the
-Makefile's prerequisites. Both
-ended `SIGNOFF PASS`: `signoff/fullrate_stage.toml` with DRC, LVS, extraction, its fullrate row and its
-layout fault, and `signoff/romux.toml` with every row of the specification (31 of 31 items) and its three
-faults. Two items still stand, and the release bars judge neither. The stretch row fullrate_overspeed
-reads 24 errors at 110% of the line rate at ss_cold, and gates nothing. The project's own pending item
-overspeed_extracted (105% against the 115% of the design review) is no row of the specification, so
-signoff does not judge it.
+The driver's code update (row code_update_dip) is not repaired. A first attempt, code flops on the falling
+edge of ck with buffers to the switches, dipped 11.0% at tt where an update met the capture edge and did
+not land (doc/code_update_attempts.rst). The drawn stage's margin at 115% (row fullrate_margin) waits for
+the stage's redraw. The extracted stage is error-free to 105% of the line rate at ss and ss_cold, and
+three attempts are recorded in doc/overspeed_attempts.rst.
 
 ## Blocks
 
@@ -87,8 +86,8 @@ signoff does not judge it.
 | mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
 | fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 102 ps, NOR 51 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic) |
 | driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
-| impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on |
-| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 1937 sky130hd cells of 24092 um2 after routing, 459 of them flops (`make flow`) |
+| impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on, successive approximation on the transistor comparator at codes 33 and 33, the codes where its sweep crosses |
+| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 2218 sky130hd cells of 26997 um2 after routing, 483 of them flops (`make flow`) |
 
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
 clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench at tt in the CI run named in
@@ -97,6 +96,19 @@ currents from its development deck (`signoff sim signoff/romux.toml impedance_ca
 drives the pads from an AC-coupled source (100 nF a side, 50 ohm, 60 ps edges) at 100 and 800 mVppd, loads ck
 and ckb with the drawn full-rate stage and the 12 fF route estimates, and measures after 6 ns, once the
 coupling and the converter have settled. Its figures at every corner are in the table below.
+
+| Corner | At the pads, low and high swing (mVppd) | CML swing after the third stage (mVppd) | ck duty at low and high swing (%) | ck rise and fall (ps) | Power (mW) | Gate errors |
+|---|---|---|---|---|---|---|
+| tt | 99.8, 799.0 | 1216 | 49.93, 50.09 | 43.7, 34.9 | 12.77 | 0 |
+| ss | 107.2, 858.1 | 1119 | 53.55, 53.53 | 55.9, 40.7 | 10.38 | 0 |
+| ss_cold | 104.9, 840.7 | 1187 | 47.55, 48.77 | 51.2, 36.4 | 9.95 | 0 |
+| ff | 93.5, 748.4 | 1164 | 50.62, 49.79 | 40.4, 33.9 | 16.68 | 0 |
+| ff_cold | 91.4, 731.2 | 1281 | 47.86, 48.01 | 34.2, 29.6 | 15.86 | 0 |
+
+These are the clock_input bench of the CI run named in Results (clock path on its schematic, the extracted
+full-rate stage as its load). The source is 200 and 1600 mVppd at 50 ohm a side, so the pads see less at
+the fast corners, whose pad capacitance and termination are lower. Swing, edges, power and gate errors
+are taken at the low swing.
 
 ## Full-rate stage layout
 
@@ -377,12 +389,12 @@ insertion delays left out, and have no hold check, because the two clocks have n
 
 | Figure | Value | Run |
 |---|---|---|
-| cells without tap cells, area | 1937, 24092 um2 (459 flops) | `make flow`, routed layout |
-| die | 252.3 by 252.3 um | same |
-| flow time | 316 s of wall time, 631 CPU s on three threads | same |
-| setup slack, slow and fast library | 0.205 and 2.150 ns | `signoff sim signoff/romux.toml flow` |
-| hold slack, slow and fast library | 0.235 and 0.133 ns | same |
-| setup slack of data[15:0] at mux16to4, slow library | 0.414 ns | same |
+| cells without tap cells, area | 2218, 26997 um2 (483 flops) | `make flow`, routed layout |
+| die | 266.4 by 266.4 um | same |
+| flow time | 734 s of wall time, 1595 CPU s on three threads, in the CI run named in Results | same |
+| setup slack, slow and fast library | 0.163 and 2.084 ns | flow bench of the CI run named in Results |
+| hold slack, slow and fast library | 0.184 and 0.152 ns | same |
+| setup slack of data[15:0] at mux16to4, slow library | 0.265 ns | same |
 | mux16to4 setup and hold, slow and fast (schematic) | 322.6 and -92.9 ps, 205.8 and -50.9 ps | `make latch-timing` |
 
 The planted case `tests/faults/flow_output_constraint.patch` drops the output delays of data[15:0], and
