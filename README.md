@@ -462,8 +462,8 @@ model's eye on exactly its own 127 bits at the same codes and prints the differe
 Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage and driver over the
 compared bits, divided by the bit rate, and includes the termination current. The bench also prints each
 block's share (energy_BLOCK_pj_per_bit). At tt in the CI run named in Results the driver with the
-termination took 41.1 mW against the 34 mW of its budget share, while clock_input (10.4 mW against 16),
-mux16to4 (0.3 against 3) and the full-rate stage (2.8 against 6) stayed under theirs, so the lane's 54.5 mW
+termination took 41.3 mW against the 34 mW of its budget share, while clock_input (12.8 mW against 16),
+mux16to4 (0.3 against 3) and the full-rate stage (2.8 against 6) stayed under theirs, so the lane's 57.2 mW
 is inside the 59 mW budgeted for these blocks. The datasheet sets each share against the budget.
 
 The stand-in lane (bench `lane_standin`, `python3 -m romux.lane --standin all`) runs behavioural stand-ins
@@ -478,21 +478,22 @@ fixed 248 UI run. The 2.5 ps comparison has not been repeated on the current dec
 the one run on a deck with a coarser ladder, which was not kept). The pads' ESD diodes are the kit's ESD variants, without the
 picoohm series resistance of the plain diodes that had stopped the lane at ff.
 
-| Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 33, 33 | 344.92 | 356.41 | 21.93 | 189 | 759 | 3.06 | 3.82 |
-| ss | 28 | 48, 55 | 305.17 | 320.18 | 20.04 | 176 | 720 | 2.91 | 3.61 |
-| ss_cold | 28 | 45, 39 | 296.22 | 323.06 | 19.19 | 186 | 727 | 2.93 | 3.68 |
-| ff | 27 | 24, 26 | 375.11 | 382.97 | 25.61 | 184 | 766 | 3.09 | 3.83 |
-| ff_cold | 27 | 20, 16 | 377.05 | 384.68 | 24.35 | 222 | 838 | 3.38 | 4.27 |
+| Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane UI | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 33, 33 | 345.73 | 356.41 | 23.00 | 477 | 1377 | 235 | 5.86 | 7.89 |
+| ss | 28 | 48, 55 | 306.71 | 320.18 | 20.86 | 428 | 1362 | 235 | 5.80 | 7.62 |
+| ss_cold | 28 | 45, 39 | 295.52 | 323.05 | 20.00 | 480 | 1357 | 238 | 5.70 | 7.72 |
+| ff | 27 | 24, 26 | 374.14 | 382.89 | 26.71 | 429 | 1383 | 232 | 5.96 | 7.81 |
+| ff_cold | 27 | 20, 16 | 377.29 | 384.75 | 25.30 | 527 | 1423 | 234 | 6.08 | 8.33 |
 
 The figures are from the lane bench of the CI run named in Results, on the extracted full-rate stage with
 the other blocks on their schematics. The block runs include the clock-path run whose first clk_par edge
-also sets the data source's phase. The lane alone stays within 4 CPU s a UI at every corner. With its block
-runs, model and logic the bench took 4.27 CPU s a UI at ff_cold in this run (3.80 in the earlier run on
-4b35681), and the five corners together stay within the 5500 CPU s that the plan gives them. Energy at tt rose from 20.31 pJ/bit on the schematic stage: clock_gate's output stage, doubled for
-the drawn stage's clock load, brought it to 21.10 pJ/bit with the schematic stage (`signoff sim
-signoff/romux.toml lane --corner tt --schematic`), and the drawn stage's wiring adds the rest.
+also sets the data source's phase. The lane alone took 5.69 to 6.08 CPU s a UI in that run, against 2.91
+to 3.38 for the earlier lane in the CI run on 45bef30. The earlier lane's deck, run side by side with the
+current one at tt on this machine the same day, took 1377 against 1395 CPU s for the same iteration
+counts, so most of the rise is the host's, and the current deck itself is about 16% cheaper than the
+earlier one for the same run (doc/lane_step.rst). Energy at tt rose from 21.93 to 23.00 pJ/bit, almost
+all of it in clock_input's third CML stage (4.18 to 5.14 pJ/bit).
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
@@ -538,6 +539,8 @@ The idle current of the whole slice, with the input clock running, comes from `m
 one deck of every block (`benches/idle_slice.sp`) for 240 UI at each locked corner, about 410 to 580 CPU s a
 corner, and records the results in doc/idle_slice.rst. It is 2.39 to 4.13 mA, almost all of it clock_input's
 CML stages and bias, with 37 to 57 uA in impedance_cal's divider. The logic's own power is not included.
+That record was made with the earlier clock input (two CML stages, DC-coupled source) and has not been
+rerun with the third stage, which adds about 1.2 mA of tail current.
 
 ## Crossed corners
 
