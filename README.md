@@ -580,17 +580,24 @@ out fails there.
 
 ## Benchmark
 
-The CI run named in Results (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2661 s of wall
-time. Before signoff, `make all` built the netlists, the channel, the stage's layout and the logic's flow
-(310 s of wall time, 622 CPU s on three threads), and pytest ran. For the drawn full-rate stage, DRC, LVS
-and extraction took a few seconds, its fullrate row 92 s and its layout fault 100 s. For the slice, the
-specification's benches at every corner took 1395 s and its three planted faults 719 s. The lane alone ran
-at 2.91 to 3.38 CPU s a UI on the extracted stage. The whole lane bench, with its replica sweep, block runs,
-model and logic, took 3.61 to 4.27 CPU s a UI, 4767 CPU s over the five corners against the 5500 CPU s that
-the plan's CPU budget gives the lane with its block runs and the logic (table in Lane bench). The earlier
-run on 4b35681 took 2259 s, with the lane alone at 2.47 to 2.96 and the whole bench at 3.07 to 3.80 CPU s a
-UI, and every CPU figure of the later run is 15 to 20% higher on the same work, so the host was slower
-then. These are measurements on this machine and gate nothing.
+The CI run named in Results (`.ci/run` under `/usr/bin/time` on a clean clone of 3ddc941, empty HOME,
+8 cores, nothing else running) took 7007 s of wall time and 32,868 CPU s (32,434 s user, 434 s system).
+`make all` built the netlists, the stage's layout and the logic's flow (734 s of wall time, 1595 CPU s on
+three threads), and pytest ran 271 tests in 68 s. For the drawn full-rate stage, its spec took 222 s and its
+layout fault 267 s. For the slice, the specification's benches took 4132 s of wall time, the lane alone
+5.69 to 6.08 CPU s a UI (table in Lane bench), the logic bench 1497 s with its stand-ins made one corner
+after another, and the four planted faults 1554 s, run side by side, of which the two logic faults set the
+length.
+
+This is far over the 45 minutes that CI should take here and over the 10,000 CPU s that a two-core machine
+needs to stay inside CI's 120 minutes. The host was slower on the day of this run: the earlier lane deck
+took 1377 CPU s at tt here against 759 CPU s in the CI run on 45bef30, for the same iteration count. Since
+3ddc941 the logic bench makes its five corners' stand-ins side by side and runs five simulations at a time,
+and `make test` builds the flow while the full-rate stage's configuration runs. These change wall time, not
+CPU, and no whole CI run has been made on them. The CPU itself must still come down, most of it from the
+lane (five corners, 9,300 CPU s with their block runs here) and from the logic bench, which runs three times
+(once for its rows and once for each logic fault) at about 1,500 CPU s each. These are measurements on this
+machine and gate nothing.
 
 ## Bit order
 

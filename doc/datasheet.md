@@ -9,7 +9,7 @@ against one external resistor at bring-up and then tracked in the background. A 
 and an idle mode with the clocks gated and the pads at high impedance are built in. The process is SKY130
 at 1.8 V.
 
-Every figure comes from the signoff run of commit 45bef30 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF PASS; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
+Every figure comes from the signoff run of commit 3ddc941 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF OPEN; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
 
 ## Features
 
@@ -40,7 +40,7 @@ word[31:0] 77.76 MHz --> logic --> data[15:0] 155.52 MHz --> mux16to4 --> d[3:0]
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk_p, clk_n | in | 2.488 GHz differential CML clock, 100 ohm terminated on chip |
+| clk_p, clk_n | in | 2.488 GHz differential clock, AC-coupled, 100 to 800 mVppd differential at the pads. Each pin has pad ESD and is terminated on chip by 50 ohm to a centre tap that an on-chip divider holds at 2/3 of vdd (1.2 V at 1.8 V), which is the input pair's common mode. DC coupling is not characterised. |
 | clk_word | in | 77.76 MHz word clock from the framer |
 | rst_n | in | asynchronous power-on reset, active low |
 | word[31:0] | in | framer word on clk_word |
@@ -61,7 +61,7 @@ word[31:0] 77.76 MHz --> logic --> data[15:0] 155.52 MHz --> mux16to4 --> d[3:0]
 | 0x2 | override_up | read/write | [6] enable, [5:0] pull-up code to the driver | 0x20 |
 | 0x3 | override_down | read/write | [6] enable, [5:0] pull-down code to the driver | 0x20 |
 | 0x4 | control | write | [0] writing 1 recalibrates; reads as 0 | |
-| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error | |
+| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error, [8] background calibration failed, codes frozen | |
 | 0x6 | codes | read | [5:0] loop pull-up code, [13:8] loop pull-down code | 0x2020 |
 
 ## Operating conditions
@@ -90,21 +90,26 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | prbs_bits_typical | at least 127 | 127 |  |  |  |  | extracted stage, schematic blocks | met |
 | prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage, schematic blocks | met |
 | prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | extracted stage, schematic blocks | met |
-| eye_height | at least 150 mV | 344.92 | 305.17 | 296.22 | 375.11 | 377.05 | extracted stage, schematic blocks | met |
-| eye_height_stretch | at least 200 mV | 344.92 | 305.17 | 296.22 | 375.11 | 377.05 | extracted stage, schematic blocks | met (stretch) |
-| eye_width_stretch | at least 0.6 UI | 0.844 | 0.781 | 0.734 | 0.875 | 0.875 | extracted stage, schematic blocks | met (stretch) |
-| energy | at most 28 pJ/bit | 21.93 |  |  |  |  | extracted stage, schematic blocks | met |
-| model_agreement | at most 15 % | 3.33 | 4.92 | 9.06 | 2.1 | 2.02 | extracted stage, schematic blocks | met |
+| eye_height | at least 150 mV | 345.73 | 306.71 | 295.52 | 374.14 | 377.29 | extracted stage, schematic blocks | met |
+| eye_height_stretch | at least 200 mV | 345.73 | 306.71 | 295.52 | 374.14 | 377.29 | extracted stage, schematic blocks | met (stretch) |
+| eye_width_stretch | at least 0.6 UI | 0.859 | 0.797 | 0.734 | 0.875 | 0.875 | extracted stage, schematic blocks | met (stretch) |
+| energy | at most 28 pJ/bit | 23 |  |  |  |  | extracted stage, schematic blocks | met |
+| model_agreement | at most 15 % | 3.09 | 4.39 | 9.32 | 2.34 | 1.98 | extracted stage, schematic blocks | met |
 | fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
 | fullrate_overspeed | at most 0 | 0 | 0 | 24 | 0 | 0 | extracted stage | missed (stretch) |
+| fullrate_margin | at most 0 |  |  |  |  |  | extracted stage | not measured |
+| fullrate_mismatch | at most 0 |  |  |  |  |  | extracted stage | met |
 | deemph_zero | at most 0.1 dB | 4.28e-07 | 4.13e-06 | -3.85e-06 | 3.52e-06 | 1.74e-05 | schematic | met |
 | deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.87 | schematic | met |
 | deemph_step | at most 1 dB | 0.9134 | 0.9034 | 0.9084 | 0.9171 | 0.9193 | schematic | met |
+| code_update_dip | at most 2 % |  |  |  |  |  | schematic | not measured |
+| clock_low_swing_duty | at least 45, at most 55 % | 49.93 | 53.55 | 47.55 | 50.62 | 47.86 | schematic | met |
 | z_cal_up | at least 45, at most 55 ohm | 47.62 to 51.06 | 47.42 to 50.85 | 46.93 to 50.45 | 47.58 to 50.85 | 47.51 to 50.92 | schematic | met |
 | z_cal_down | at least 45, at most 55 ohm | 49.36 | 49.06 | 49.21 | 49.13 to 49.67 | 49.64 to 50.15 | schematic | met |
 | z_raw_up | no limit | 50.03 | 57.04 | 55.08 | 45.18 | 43.18 | schematic | measured (stretch) |
 | z_raw_down | no limit | 50.36 | 60.6 | 52.71 | 46.75 | 41.76 | schematic | measured (stretch) |
 | comparator_offset | at least -15, at most 15 mV | -7.553 to 3.951 | -6.911 to 4.556 | -6.008 to 4.255 | -9.211 to 3.559 | -8.347 to 3.173 | schematic | met |
+| cal_closed_loop | at most 1 | 0 | 1 | 0 | 1 | 1 | schematic | met |
 | idle_current | at most 150 uA | 0.1723 | 0.4898 | 0.000326 | 30.92 | 0.02961 | extracted stage, schematic driver | met |
 | model_eye_height | at least 150 mV | 318.15 | 286.69 | 285.42 | 343.49 | 345.3 | model | met |
 | model_ber | at most -12 | -541.76 | -464.89 | -402.05 | -532.92 | -552.17 | model | met |
@@ -113,14 +118,16 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | model_bits | at least 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | model | met |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL | met |
 | logic_cal_fail_case | at least 1 | 2 |  |  |  |  | RTL | met |
+| logic_cal_fail_missed | at most 0 | 0 |  |  |  |  | RTL | met |
+| logic_background_fail | at most 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL | met |
 | wake | at most 16 | 13 |  |  |  |  | RTL | met |
 | wake_codes | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_routing | at most 0 | 0 |  |  |  |  | routed layout | met |
-| flow_setup_slow | at least 0 ns | 0.2053 |  |  |  |  | routed layout | met |
-| flow_hold_slow | at least 0 ns | 0.2351 |  |  |  |  | routed layout | met |
-| flow_setup_fast | at least 0 ns | 2.15 |  |  |  |  | routed layout | met |
-| flow_hold_fast | at least 0 ns | 0.1329 |  |  |  |  | routed layout | met |
+| flow_setup_slow | at least 0 ns | 0.1627 |  |  |  |  | routed layout | met |
+| flow_hold_slow | at least 0 ns | 0.184 |  |  |  |  | routed layout | met |
+| flow_setup_fast | at least 0 ns | 2.084 |  |  |  |  | routed layout | met |
+| flow_hold_fast | at least 0 ns | 0.1521 |  |  |  |  | routed layout | met |
 | flow_derate | at least 5 % | 5 |  |  |  |  | routed layout | met |
 | fullrate (fullrate_stage) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage alone | met |
 
@@ -131,8 +138,8 @@ The lane's codes and energy at each corner:
 | de-emphasis code | 27 | 28 | 28 | 27 | 27 |
 | pull-up code | 33 | 48 | 45 | 24 | 20 |
 | pull-down code | 33 | 55 | 39 | 26 | 16 |
-| eye width (UI) | 0.844 | 0.781 | 0.734 | 0.875 | 0.875 |
-| energy (pJ/bit) | 21.93 | 20.04 | 19.19 | 25.61 | 24.35 |
+| eye width (UI) | 0.859 | 0.797 | 0.734 | 0.875 | 0.875 |
+| energy (pJ/bit) | 23 | 20.86 | 20 | 26.71 | 25.3 |
 
 ## Budgets
 
@@ -141,11 +148,11 @@ design. The budget's replica line is left out, because impedance_cal is not in t
 
 | Part | Budget (mW) | Lane at tt (mW) |
 |---|---|---|
-| clock input with bias, cml_to_cmos, clock_gate and the full-rate clock | 16 | 10.4 |
-| mux16to4 | 3 | 0.32 |
+| clock input with bias, cml_to_cmos, clock_gate and the full-rate clock | 16 | 12.79 |
+| mux16to4 | 3 | 0.35 |
 | full-rate stage | 6 | 2.76 |
-| predrivers, SST units and far-end termination | 34 | 41.06 |
-| total | 59 (23.71 pJ/bit) | 54.54 (21.92 pJ/bit) |
+| predrivers, SST units and far-end termination | 34 | 41.33 |
+| total | 59 (23.71 pJ/bit) | 57.23 (23 pJ/bit) |
 
 Impedance error of each side after calibration, against the 10% of the specification:
 
@@ -184,7 +191,7 @@ With the input clock running, clock_input and the gate's synchroniser draw the s
 
 ## Logic
 
-The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 1937 cells of 24092 um2 without tap cells, 459 of them flops, on a die of 63673 um2, in 310 s of wall time and 622 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.4137 ns of setup slack at the slow library and 3.876 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
+The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 2218 cells of 26997 um2 without tap cells, 483 of them flops, on a die of 70974 um2, in 734 s of wall time and 1595 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.2653 ns of setup slack at the slow library and 3.882 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
 
 ## Plots
 
@@ -221,3 +228,5 @@ These items of `signoff/pending` still stand:
 | Item | Reason |
 |---|---|
 | `overspeed_extracted` | the extracted stage is error-free to 105% of the line rate at ss and ss_cold, against 115%; three attempts in doc/overspeed_attempts.rst |
+| `romux:spec:fullrate_margin` | the fullrate bench prints no errors at 115% yet; the drawn stage holds 105% at ss and ss_cold |
+| `romux:spec:code_update_dip` | the driver bench does not step the codes with data running yet; a first retimed driver dipped 11.0% at tt where the update met the capture edge and did not land (doc/code_update_attempts.rst) |
