@@ -596,7 +596,7 @@ took 1377 CPU s at tt here against 759 CPU s in the CI run on 45bef30, for the s
 and `make test` builds the flow while the full-rate stage's configuration runs. These change wall time, not
 CPU, and no whole CI run has been made on them. The CPU itself must still come down, most of it from the
 lane (five corners, 9,300 CPU s with their block runs here) and from the logic bench, which runs three times
-(once for its rows and once for each logic fault) at about 1,500 CPU s each. These are measurements on this
+(once for its rows and once for each logic fault) for about 1,500 s of wall time each. These are measurements on this
 machine and gate nothing.
 
 ## Bit order
