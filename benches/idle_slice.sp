@@ -4,6 +4,7 @@ idle current of the whole slice with the input clock running, ck_en low and the 
 .include spice/mux16to4.spice
 .include spice/fullrate_stage.spice
 .include spice/driver.spice
+.include spice/code_register.spice
 .include spice/impedance_cal.spice
 
 .param ui=401.93p
@@ -115,8 +116,12 @@ rpd0 pd0_source pd0 1k
 * driver at high impedance
 vdrv_en drv_en_source 0 0
 rdrv_en drv_en_source drv_en 1k
-xdriver main mainb post postb dem4 dem3 dem2 dem1 dem0 pu5 pu4 pu3 pu2 pu1 pu0
-+ pd5 pd4 pd3 pd2 pd1 pd0 drv_en txp txn driver_vdd 0 driver
+xcodes ck ckb clk_par pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 dem4 dem3 dem2 dem1 dem0
++ held_pu5 held_pu4 held_pu3 held_pu2 held_pu1 held_pu0 held_pd5 held_pd4 held_pd3 held_pd2 held_pd1 held_pd0
++ held_dem4 held_dem3 held_dem2 held_dem1 held_dem0 driver_vdd 0 code_register
+xdriver main mainb post postb held_dem4 held_dem3 held_dem2 held_dem1 held_dem0
++ held_pu5 held_pu4 held_pu3 held_pu2 held_pu1 held_pu0 held_pd5 held_pd4 held_pd3 held_pd2 held_pd1 held_pd0
++ drv_en txp txn driver_vdd 0 driver
 
 * far-end termination and its pad capacitance, placed at the pads
 rterm txp txn 100
@@ -153,6 +158,13 @@ ccmp_out cmp_out 0 5f
 * the gate's synchroniser and enable latches after ck_en fell, en low
 .ic v(xclock.xgate.ma)=0 v(xclock.xgate.sa)={vdd} v(xclock.xgate.mb)=0 v(xclock.xgate.sb)={vdd}
 + v(xclock.xgate.l)=0 v(xclock.xgate.k)={vdd}
+* the code register with clk_par high and its latches holding the codes
+.ic v(xcodes.xsample_first.slave)=0 v(xcodes.xsample_second.slave)=0 v(xcodes.xload_clock.slave)={vdd}
++ v(xcodes.xpu5.stored)={vdd} v(xcodes.xpu4.stored)=0 v(xcodes.xpu3.stored)=0 v(xcodes.xpu2.stored)=0
++ v(xcodes.xpu1.stored)=0 v(xcodes.xpu0.stored)={vdd} v(xcodes.xpd5.stored)={vdd} v(xcodes.xpd4.stored)=0
++ v(xcodes.xpd3.stored)=0 v(xcodes.xpd2.stored)=0 v(xcodes.xpd1.stored)=0 v(xcodes.xpd0.stored)={vdd}
++ v(xcodes.xdem4.stored)={vdd} v(xcodes.xdem3.stored)={vdd} v(xcodes.xdem2.stored)=0 v(xcodes.xdem1.stored)={vdd}
++ v(xcodes.xdem0.stored)={vdd}
 * the comparator's output latch
 .ic v(xcal.xcomparator.q)=0 v(xcal.xcomparator.qb)={vdd}
 

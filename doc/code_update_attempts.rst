@@ -4,9 +4,9 @@ Code update attempts
 Row code_update_dip limits the differential level at a bit centre to within 2% of the band between the
 settled levels of the old and new codes, while a pull-up or pull-down code steps across its major carry
 (31 to 32 and back) with data running and the update's instant swept across a UI in steps of 1/8 UI. The
-landed driver still drives each trim code bit through one minimum driver_inverter (pub5 carries about
-1 pF of static-switch gate), and the logic drives the pd bits directly, so the row is not measured yet and
-stands on the pending list. This page records the attempts at the repair. None has landed.
+first built driver drove each trim code bit through one minimum driver_inverter (pub5 carries about 1 pF of
+static-switch gate), and the logic drove the pd bits directly. This page records the two attempts at the
+repair. The second one landed.
 
 Attempt 1: code flops on the falling edge of ck
 -----------------------------------------------
@@ -74,3 +74,53 @@ Causes found
      that takes static codes (the level run, the replica sweep, the idle decks) must clock the flops or
      set them with .ic, and a transient replica sweep at 1e-5 relative tolerance was too slow for the
      lane's block runs.
+
+Attempt 2: code register loaded from clk_par, equal code chains
+-----------------------------------------------------------------
+
+Design
+   A code register (spice/code_register.spice) sits between the logic's code bundle and the driver. The
+   logic launches the bundle on a rising edge of clk_par, so the register waits for the falling edge: two
+   dff cells sample clk_par on a local copy of ck's rising edge, a nor2 finds the falling edge, and a third
+   dff makes a load clock that is high for exactly one UI. During it, 17 mux_latch cells take the codes,
+   which have been still for half a clk_par period, so no arrival phase can split an update. The local
+   clock is taken from both ck and ckb (one m=1 inverter on each), so its duty cycle follows ck's. In the
+   driver every pull-up bit drives the same three-stage chain (m=10, 40 and 150) and every pull-down bit
+   the same two-stage chain (m=9 and 30), and the lower bits' switches are topped up with spare inverters
+   to the bit-5 load, so the bits of an update switch together. Loaded on ck's rising edge, the switches
+   turn within about 0.1 UI of a data transition at every corner, because the code path tracks the data
+   path.
+
+Result
+   The driver bench steps the pull-up code 31 to 32 and back and the pull-down code 32 to 31 and back with
+   data running, one update a clk_par period, and places the eight updates at every eighth of a UI against
+   ck. The bench drives clk_par at 8 UI a period, against 16 UI in the slice, to halve the run. Runs of the
+   same deck with all four steps at each of the eight instants (32 updates, 272 UI), made by hand with the
+   corner headers of signoff's runs, gave the figures below. The driver bench's own figures are in the
+   datasheet.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Largest dip over 32 updates (%)
+        - Smallest level step of an update (%)
+      * - tt
+        - 1.06
+        - 0.23
+      * - ss
+        - 1.39
+        - 0.35
+      * - ss_cold
+        - 0.88
+        - 0.18
+      * - ff
+        - 0.96
+        - 0.23
+      * - ff_cold
+        - 0.74
+        - 0.17
+
+   Four updates at one instant gave 1.05, 1.40, 0.89 and 0.93% at tt, ss, ss_cold and ff, so the
+   instant of arrival does not move the figure. ``signoff sim signoff/romux.toml driver --corner tt`` with
+   16 updates gave 1.0551%.

@@ -301,9 +301,10 @@ not seen. Rows that are still open are on the pending list.
      - A one-step background update across the major carry dipped the differential level by 7.1% for
        11 UI at ss_cold while data ran, because each pull-up code bit drives about 1 pF through one
        minimum inverter and the logic drives the pd bits directly.
-     - Every code bit retimed at the driver on the serial clock and buffered to its load. Not repaired
-       yet: a first attempt dipped 11.0% at tt and did not land (doc/code_update_attempts.rst).
-     - open: row code_update_dip stands on the pending list
+     - A code register at the driver loads all 17 code bits in latches for one UI once clk_par has fallen,
+       on ck's rising edge, and every bit of a code drives the same buffer chain into the same load, so an
+       update switches within about 0.1 UI of a data transition (doc/code_update_attempts.rst).
+     - row code_update_dip on the driver bench at every corner (schematic), eight updates across a UI
    * - B4
      - serious
      - Background calibration had no failure path. With rext opened in data mode the codes walked to 0
@@ -448,7 +449,7 @@ Review of the plans for the repairs, the loopback and the top level
      - Buffering the code bits alone cannot meet code_update_dip, because bits 0 to 4 and bit 5 switch
        through different loads and the pads follow in about 14 ps.
      - Retime the code bits at the driver on the serial clock.
-     - open: row code_update_dip (doc/code_update_attempts.rst)
+     - row code_update_dip, and the 32-update runs by hand in doc/code_update_attempts.rst
    * - P6
      - serious
      - Decoupling sized for ripple alone rings with the package (354 MHz, Q of 17).

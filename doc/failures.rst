@@ -325,13 +325,31 @@ Lane stops at ff
    the junction and its capacitance stay the same. The lane now runs at ff, and at tt it costs 3.0 CPU s a
    UI instead of 10.3.
 
-Code update dip across the major carry (not repaired)
+Code update split at the capture edge
    A first repair retimed the 17 code bits in static flops on the falling edge of ck and buffered each to
    its switches. The flops' two clock phases were one inverter apart, so an update arriving within about
    20 ps of the edge was taken by rising and falling bits on different edges, and for one UI a side sat at
    code 0 or 63 (7 to 11% at tt). pub5's late rising edge also overlapped the falling bits 0 to 4 by about
-   0.3 UI (2.5% at tt). The change did not land. doc/code_update_attempts.rst records it with what the next
-   attempt needs.
+   0.3 UI (2.5% at tt). The code register now loads its latches only once the codes are still, on a load
+   clock taken from clk_par's falling edge, so no arrival phase can split an update.
+
+Load clock too short to load the codes
+   The first code register gated a local copy of ck with a NOR. Two minimum inverters from ck gave a local
+   clock whose low phase was about 100 ps at ss_cold, so the gated pulse reached 0.7 to 0.8 V at the latch
+   clocks and no code was ever taken at tt and ss_cold. The load clock is now the output of a flop, high
+   for exactly one UI, and the local clock is taken from both ck and ckb.
+
+Code bits switching 0.4 UI apart
+   With each bit's buffer chain scaled to its own load, the flop outputs saw first stages from m=1 to
+   m=10 and the bits of one update switched up to 0.38 UI apart at tt, so a pull-down step dipped 7.3%.
+   Every bit of a code now drives the same chain into the same load, the lower bits' switches topped up with
+   spare inverters, and the bits of an update switch within 25 ps of each other at every corner.
+
+Code updates at the bit centres
+   Loaded on the falling edge of ck, the switches of an update turned within 50 ps of a bit centre at
+   every corner (tt, ss_cold and ff_cold alike, because the code path tracks the data path), which dipped
+   the level 1.1 to 1.9%. The load clock now follows the rising edge of ck, which puts the switches within
+   0.1 UI of a data transition at every corner.
 
 impedance_cal
 -------------

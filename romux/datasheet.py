@@ -37,7 +37,7 @@ ENERGY_BUDGET_MW = {
     "clock_input": ("clock input with bias, cml_to_cmos, clock_gate and the full-rate clock", 16.0),
     "mux16to4": ("mux16to4", 3.0),
     "fullrate_stage": ("full-rate stage", 6.0),
-    "driver": ("predrivers, SST units and far-end termination", 34.0),
+    "driver": ("code register, predrivers, SST units and far-end termination", 34.0),
 }
 
 PLOTS = {
@@ -208,6 +208,8 @@ def energy(logs):
     for block, (label, budget) in ENERGY_BUDGET_MW.items():
         key = f"energy_{block}_pj_per_bit"
         measured = typical[key][-1] * BIT_RATE_GBPS
+        if block == "driver":
+            measured += typical["energy_code_register_pj_per_bit"][-1] * BIT_RATE_GBPS
         budget_total += budget
         measured_total += measured
         lines.append((label, number(budget), number(round(measured, 2))))
@@ -382,6 +384,7 @@ def build(run, out):
     lane, logs = lane_figures(limits, run)
     bathtub_source, bathtub_caption = bathtub(limits, run, values)
     deemph = values["deemph_range"]
+    dip = values["code_update_dip"]
     wake = values["wake"]["tt"]
 
     fields = {
@@ -389,6 +392,7 @@ def build(run, out):
                 f"are in build/signoff/: " + "; ".join(verdicts(run)) + "."),
         "deemph_range": number(min(min(found) for found in deemph.values())),
         "wake": spread(wake),
+        "code_update_dip": number(max(max(found) for found in dip.values())),
         "diagram": readme_part(ROOT / "README.md", "# romux", "```"),
         "registers": readme_part(ROOT / "README.md", "## Logic", "| Address"),
         "conditions": conditions(limits),

@@ -41,16 +41,20 @@ STANDIN_TRIM_CODE = 32
 HALF_WORDS = (DRIVER_ENABLE_UI + RUN_UI + 40) // 16 + 2
 LOGIC_HALF_WORDS = HALF_WORDS + 7
 
+CODE_BITS = [f"pu{bit}" for bit in range(5, -1, -1)] + [f"pd{bit}" for bit in range(5, -1, -1)] \
+    + [f"dem{bit}" for bit in range(4, -1, -1)]
+
 # signal ports; each block's own supply and ground follow them
 BLOCKS = {
     "clock_input": ("xclock", "clk_p clk_n ck_en ck ckb"),
     "mux16to4": ("xmux", " ".join(f"data{i}" for i in range(15, -1, -1)) + " ck4 ck4b d3 d2 d1 d0 clk_par"),
     "fullrate_stage": ("xfull", "ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb"),
-    "driver": ("xdriver", "main mainb post postb dem4 dem3 dem2 dem1 dem0 pu5 pu4 pu3 pu2 pu1 pu0"
-               " pd5 pd4 pd3 pd2 pd1 pd0 drv_en txp txn"),
+    "code_register": ("xcodes", "ck ckb clk_par " + " ".join(CODE_BITS) + " " + " ".join(f"held_{bit}" for bit in CODE_BITS)),
+    "driver": ("xdriver", "main mainb post postb " + " ".join(f"held_{bit}" for bit in CODE_BITS[12:]) + " "
+               + " ".join(f"held_{bit}" for bit in CODE_BITS[:12]) + " drv_en txp txn"),
 }
 SUPPLIES = {"clock_input": "vdd_clock", "mux16to4": "vdd_mux",
-            "fullrate_stage": "vdd_full", "driver": "vdd_driver"}
+            "fullrate_stage": "vdd_full", "code_register": "vdd_codes", "driver": "vdd_driver"}
 
 PROBES = ["v(rxp)", "v(rxn)", "v(clk_par)", "v(drv_en)"] + [f"i(v{supply})" for supply in SUPPLIES.values()]
 
@@ -67,7 +71,9 @@ INITIAL_STATE = {
 TOP_WIRES = {"ck": "12f", "ckb": "12f"}
 
 # estimated loads where the pre-run leaves the driver out
-PRERUN_LOADS = "cmain main 0 25f\ncmainb mainb 0 25f\ncpost post 0 25f\ncpostb postb 0 25f\n"
+# and the code register's clock pins (one m=1 inverter and 3 fF of wire on each phase)
+PRERUN_LOADS = ("cmain main 0 25f\ncmainb mainb 0 25f\ncpost post 0 25f\ncpostb postb 0 25f\n"
+                "cregister_ck ck 0 5f\ncregister_ckb ckb 0 5f\n")
 
 
 # the retime flop is drawn alone for the driver's edge run

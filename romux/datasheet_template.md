@@ -16,6 +16,7 @@ $run
 - 2.488 Gb/s NRZ from a 32-bit word at 77.76 MHz, word[31] sent first
 - 32:16 gearbox and asynchronous FIFO in the logic, 16:4 selector at 622 Mb/s, 4:1 full-rate stage with two pipeline ranks and retimed main and post-cursor outputs
 - SST driver of 80 units a side, 6-bit pull-up and pull-down trim, calibrated to 50 ohm against an external 250 ohm resistor and tracked in the background
+- trim and de-emphasis updates retimed at the driver, so a background update lands at a data transition with the level held within $code_update_dip% of its band
 - post-cursor de-emphasis in 32 codes, from 0 dB to at least $deemph_range dB at every corner
 - PRBS7 and PRBS31 generator, register port on the word clock
 - idle with ck gated after the clock buffer, the driver at high impedance and every code held; wake to error-free data in $wake word clocks
