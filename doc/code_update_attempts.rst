@@ -88,8 +88,9 @@ Design
    driver every pull-up bit drives the same three-stage chain (m=10, 40 and 150) and every pull-down bit
    the same two-stage chain (m=9 and 30), and the lower bits' switches are topped up with spare inverters
    to the bit-5 load, so the bits of an update switch together. Loaded on ck's rising edge, the switches
-   turn within about 0.1 UI of a data transition at every corner, because the code path tracks the data
-   path.
+   turn between 0.25 UI before a data transition and 0.05 UI after it (pull-down bits 0.23 and 0.12 UI
+   before, pull-up bits 0.03 UI before to 0.03 UI after at ss_cold and ff_cold, taken from the deck's
+   waveforms), because the code path tracks the data path.
 
 Result
    The driver bench steps the pull-up code 31 to 32 and back and the pull-down code 32 to 31 and back with

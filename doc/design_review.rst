@@ -303,7 +303,7 @@ not seen. Rows that are still open are on the pending list.
        minimum inverter and the logic drives the pd bits directly.
      - A code register at the driver loads all 17 code bits in latches for one UI once clk_par has fallen,
        on ck's rising edge, and every bit of a code drives the same buffer chain into the same load, so an
-       update switches within about 0.1 UI of a data transition (doc/code_update_attempts.rst).
+       update switches at most 0.25 UI before a data transition (doc/code_update_attempts.rst).
      - row code_update_dip on the driver bench at every corner (schematic), eight updates across a UI
    * - B4
      - serious

@@ -335,7 +335,7 @@ Code update split at the capture edge
 
 Load clock too short to load the codes
    The first code register gated a local copy of ck with a NOR. Two minimum inverters from ck gave a local
-   clock whose low phase was about 100 ps at ss_cold, so the gated pulse reached 0.7 to 0.8 V at the latch
+   clock whose low phase was about 100 ps at ss_cold, so the gated pulse reached 0.7 to 0.8 V at the flop
    clocks and no code was ever taken at tt and ss_cold. The load clock is now the output of a flop, high
    for exactly one UI, and the local clock is taken from both ck and ckb.
 
@@ -343,13 +343,13 @@ Code bits switching 0.4 UI apart
    With each bit's buffer chain scaled to its own load, the flop outputs saw first stages from m=1 to
    m=10 and the bits of one update switched up to 0.38 UI apart at tt, so a pull-down step dipped 7.3%.
    Every bit of a code now drives the same chain into the same load, the lower bits' switches topped up with
-   spare inverters, and the bits of an update switch within 25 ps of each other at every corner.
+   spare inverters, and the bits of an update switch within 25 ps of each other at ss_cold and ff_cold.
 
 Code updates at the bit centres
    Loaded on the falling edge of ck, the switches of an update turned within 50 ps of a bit centre at
    every corner (tt, ss_cold and ff_cold alike, because the code path tracks the data path), which dipped
-   the level 1.1 to 1.9%. The load clock now follows the rising edge of ck, which puts the switches within
-   0.1 UI of a data transition at every corner.
+   the level 1.1 to 1.9%. The load clock now follows the rising edge of ck, which puts the switches at most
+   0.25 UI before a data transition at ss_cold and ff_cold.
 
 impedance_cal
 -------------

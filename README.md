@@ -85,7 +85,7 @@ three attempts are recorded in doc/overspeed_attempts.rst.
 | clock_input | clock pads with pad_esd and 200 ohm of res_high_po in front of the gates, 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled centre tap held at 2/3 vdd by a res_high_po divider (61 uA), cml_bias, three NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos with its replica bias lifted, clock_gate with a two-flop enable synchroniser on ungated ck | 1216 mVppd after the third stage and ck duty 49.9% at 100 mVppd at the pads, 50.1% at 800 mVppd, 12.8 mW, no runt on gating |
 | mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
 | fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 102 ps, NOR 51 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic) |
-| code_register | two flops sampling clk_par on ck, a nor2 and a flop making a one-UI load clock after clk_par falls, 17 latches for the pull-up, pull-down and de-emphasis codes | loads once a clk_par period, on the load clock from ck's rising edge, so an update reaches the switches within about 0.1 UI of a data transition |
+| code_register | two flops sampling clk_par on ck, a nor2 and a flop making a one-UI load clock after clk_par falls, 17 latches for the pull-up, pull-down and de-emphasis codes | loads once a clk_par period, on the load clock from ck's rising edge, so an update reaches the switches between 0.25 UI before a data transition and 0.05 UI after it (ss_cold and ff_cold) |
 | driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes, one buffer chain a code bit (three stages to 820 fF for the pull-up bits, two to 210 fF for the pull-down bits, the lower bits' switches topped up with spare inverters) | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
 | impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on, successive approximation on the transistor comparator at codes 33 and 33, the codes where its sweep crosses |
 | logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 2218 sky130hd cells of 26997 um2 after routing, 483 of them flops (`make flow`) |
