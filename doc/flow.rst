@@ -175,7 +175,7 @@ Other ports
      - clk_par
      - output delay 3.215 ns (half the period)
      - output delay 0
-     - 30, 50 and 200 fF
+     - 30 fF
    * - cmp_out, rst_n
      - clk_word, input delay 0
      - max delay 6.430 ns to every endpoint, data path only
@@ -183,10 +183,10 @@ Other ports
      - kit buf_2
 
 The framer launches word with clk_word, and 40% of the period covers its clock-to-output time and the
-route. The register port and the analog controls are held to the same budget. The driver takes dem, pu
-and pd as static levels that must settle within half a clk_par period. The loads are the driver's 40 fF
-code wires with one inverter on each pu bit and 105 um of trim-leg gates on pd[5], the largest pd bit,
-and wires of about 150 um with their input gates elsewhere.
+route. The register port and the analog controls are held to the same budget. The code register at the
+driver loads dem, pu and pd once clk_par's falling edge has passed two flops on ck, so they must settle
+within half a clk_par period. Every output drives a wire of about 150 um and its input gates, the code
+register's latches among them.
 
 cmp_out meets a two-flop synchroniser. rst_n is released on clk_word through a two-flop synchroniser, and
 on clk_par while clk_par is stopped, because ck_en is low from reset until the sequencer wakes the

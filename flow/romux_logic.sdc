@@ -44,12 +44,8 @@ set_timing_derate -late 1.05 -net_delay
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X \
   [get_ports {word* reg_request reg_write reg_address* reg_write_data* cmp_out rst_n}]
-# wires of about 150 um to the driver, impedance_cal and the register port, with their input gates
+# wires of about 150 um to the code register, impedance_cal and the register port, with their input gates
 set_load 0.030 [all_outputs]
-# the driver's 40 fF code wires, into one inverter on each pu bit and 105 um of trim-leg gates on pd[5],
-# the largest pd bit
-set_load 0.050 [get_ports pu*]
-set_load 0.200 [get_ports pd*]
 # 50 um of met2 to mux16to4 and one latch or flop input
 set_load 0.012 [get_ports data*]
 
@@ -74,7 +70,8 @@ set_output_delay $data_late_ns -max -clock clk_par -clock_fall [get_ports data*]
 set_output_delay $data_early_ns -min -clock clk_par -clock_fall [get_ports data*]
 
 # driver codes
-# the driver takes dem, pu and pd as static levels, which must settle within half a clk_par period
+# the code register at the driver takes dem, pu and pd after clk_par's falling edge has passed two flops
+# on ck, so they must settle within half a clk_par period
 set_output_delay 3.215 -max -clock clk_par [get_ports {dem* pu* pd*}]
 set_output_delay 0.000 -min -clock clk_par [get_ports {dem* pu* pd*}]
 
