@@ -2,12 +2,12 @@
 + pu5_held pu4_held pu3_held pu2_held pu1_held pu0_held pd5_held pd4_held pd3_held pd2_held pd1_held pd0_held
 + dem4_held dem3_held dem2_held dem1_held dem0_held vdd vss
 
-* the logic launches the codes on a rising edge of clk_par, so they are still from half a clk_par period
-* before its falling edge to well after it; the register loads once, on the first falling edge of ck after
-* that falling edge has passed two flops on ck, and an update therefore never takes bits from two codes
-* at whatever phase the codes arrive against ck
+* the logic launches the codes on a rising edge of clk_par, so they are still for half a clk_par period
+* before its falling edge and long after it; the latches open for one UI once that falling edge has passed
+* two flops on the rising edge of ck, so an update never takes bits from two codes, whatever the phase at
+* which the codes arrive against ck
 
-* local clock on the falling edge of ck, from both clock phases so that its duty cycle follows ck's
+* local clock, taken from both phases so that its duty cycle follows ck's
 * ck and ckb each see one m=1 inverter, about 2 fF
 xck_inverted ck rise_b vdd vss driver_inverter m=1
 xck_local rise_b rise vdd vss driver_inverter m=4
