@@ -3,9 +3,9 @@
 + dem4_held dem3_held dem2_held dem1_held dem0_held vdd vss
 
 * the logic launches the codes on a rising edge of clk_par, so they are still for half a clk_par period
-* before its falling edge and long after it; the latches open for one UI once that falling edge has passed
+* before its falling edge and long after it. The latches open for one UI once that falling edge has passed
 * two flops on the rising edge of ck, so an update never takes bits from two codes, whatever the phase at
-* which the codes arrive against ck
+* which the codes arrive against ck.
 
 * local clock, taken from both phases so that its duty cycle follows ck's
 * ck and ckb each see one m=1 inverter, about 2 fF
