@@ -238,6 +238,33 @@ With the codes held, the pull-down would drift to 42.7 ohm at ss and -40 C and t
 85 C (zcal bench), so the background calibration is what holds the impedance over temperature. In the
 logic bench's drift case (-40 to 85 C in data mode) the impedance stays within 2.0% of 50 ohm.
 
+## Driver code updates
+
+The logic moves a driver code by at most one step per background update, and a step across the major
+carry (31 to 32) switches bits 0 to 4 against bit 5, whose legs sit at code 0 (-10.4%) or 63 (+6.6%) while
+the two disagree. The code register at the driver therefore loads all 17 code bits together and at a
+data transition. Two dff cells sample clk_par on a local copy of ck's rising edge, a nor2 finds clk_par's
+falling edge, and a third dff makes a load clock one UI wide, during which 17 mux_latch cells take the
+codes. The logic launches the codes on clk_par's rising edge, so they have been still for half a clk_par
+period when the latches open. In the driver every pull-up bit drives the same three-stage chain into about
+820 fF and every pull-down bit the same two-stage chain into about 210 fF, the lower bits' switches topped
+up with spare inverters, so the bits of an update switch together.
+
+| Port | Direction | Function |
+|---|---|---|
+| ck, ckb | in | full-rate clock, one m=1 inverter on each |
+| clk_par | in | the logic's code clock, sampled on ck |
+| pu5..pu0, pd5..pd0, dem4..dem0 | in | codes from the logic, launched on clk_par's rising edge |
+| pu5_held..dem0_held | out | codes to the driver, loaded once a clk_par period |
+| vdd, vss | | supply, the driver's in the lane |
+
+The driver bench steps the pull-up code 31 to 32 and back and the pull-down code 32 to 31 and back with
+data running (0110 on main, de-emphasis code 27), one update a clk_par period, and places the eight updates
+at every eighth of a UI against ck. It reads the level at every bit centre around each load against the
+band between the settled levels of the old and new codes (row code_update_dip). The bench drives clk_par
+at 8 UI a period, half the slice's rate, which the register does not see. Runs of the same deck with every
+step at every eighth of a UI (32 updates) are recorded in doc/code_update_attempts.rst.
+
 ## Link model
 
 The link model (`romux/model.py`) runs the link bit by bit. At de-emphasis code k the driver is a source
