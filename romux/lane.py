@@ -21,6 +21,8 @@ UI = 1.0 / BIT_RATE
 PREAMBLE_BITS = 64
 COMPARED_BITS = 127
 CLOCK_RELEASE = 2e-9
+# tanh of a sine, sharp enough for a 10-90% edge of 41 ps
+CLOCK_SHARPNESS = 3.5
 # the first word reaches the driver about 12 UI after the first clk_par edge, so the preamble is all data
 DRIVER_ENABLE_UI = 14
 # from the driver enable: channel, preamble, compared bits and 3 UI for the receiver's phase search
@@ -129,11 +131,10 @@ def initial_state(block, instance, netlist):
     return " ".join(names)
 
 
-def clock_pwl(amplitude, edge):
-    """One side of the bench clock about 0 V, starting at its mean and repeating from the end of its first edge."""
-    points = [(0.0, 0.0), (edge / 2, amplitude), (UI / 2 - edge / 2, amplitude), (UI / 2 + edge / 2, -amplitude),
-              (UI - edge / 2, -amplitude), (UI + edge / 2, amplitude)]
-    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + f") r={edge / 2:.9g}"
+def clock_wave(amplitude):
+    """One side of the bench clock about 0 V, a clipped sine that rises through its mean at t = 0."""
+    return (f"v = {amplitude / np.tanh(CLOCK_SHARPNESS):.9g} * "
+            f"tanh({CLOCK_SHARPNESS:g} * sin({2 * np.pi * BIT_RATE:.12g} * time))")
 
 
 def device_terminals(text):
@@ -181,10 +182,11 @@ def extracted_node(block, node, netlist):
 def bench_clock(vdd):
     # AC-coupled through the board. The source starts at its mean and the capacitors at the on-chip bias,
     # so the operating point needs no microseconds of settling.
-    edge = 40e-12
+    # A behavioural source rather than a PWL one, because every corner of a PWL sets a breakpoint, after which
+    # ngspice restarts at a tenth of the step with first-order integration.
     amplitude = 0.1
-    return (f"vclock_p clock_source_p 0 {clock_pwl(amplitude, edge)}\n"
-            f"vclock_n clock_source_n 0 {clock_pwl(-amplitude, edge)}\n"
+    return (f"bclock_p clock_source_p 0 {clock_wave(amplitude)}\n"
+            f"bclock_n clock_source_n 0 {clock_wave(-amplitude)}\n"
             "rclock_p clock_source_p clock_board_p 50\n"
             "rclock_n clock_source_n clock_board_n 50\n"
             "cclock_p clock_board_p clk_p 100n\n"
