@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,8 @@ DRIVEN_UI = 45.0
 ENABLE_UI = 33.0
 LEVEL = 0.2
 DRIVER_CURRENT = 0.010
+
+ngspice = pytest.mark.usefixtures("ngspice_installed")
 
 
 def far_end(bits, invert=False):
@@ -175,3 +179,55 @@ def test_ambiguous_extracted_node_fails():
     netlist = (extracted_flop("xcount_a", {"slave": "a_9#"}) + extracted_flop("xcount_a", {"slave": "a_7#"})).lower()
     with pytest.raises(lane.LaneError, match="2 nodes"):
         lane.initial_state("fullrate_stage", "xfull", netlist)
+
+
+# bench clock
+
+def crossings(time, values, level, falling=False):
+    sign = -1 if falling else 1
+    above = sign * (values - level) > 0
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+@pytest.fixture(scope="module")
+def bench_clock_wave(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("clock")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "clock.sp").write_text(
+        "bench clock into a 100 ohm load\n" + lane.bench_clock(1.8)
+        + "rload_p clk_p 0 50\nrload_n clk_n 0 50\nrload_enable ck_en 0 1meg\n"
+        + f".tran 0.25p {3 * lane.UI:.6g} 0 0.25p\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+        + "wrdata clock.txt v(clk_p) v(clk_n)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, check=True, capture_output=True)
+    data = np.loadtxt(folder / "clock.txt", skiprows=1)
+    return data[:, 0], data[:, 1] - data[:, 2]
+
+
+@ngspice
+def test_bench_clock_swing_and_phase(bench_clock_wave):
+    time, vdiff = bench_clock_wave
+    assert vdiff[0] == pytest.approx(0.0, abs=1e-4)
+    assert vdiff.max() == pytest.approx(0.1, rel=0.01)
+    assert vdiff.min() == pytest.approx(-0.1, rel=0.01)
+    assert crossings(time, vdiff, 0.0)[:3] == pytest.approx([0.0, lane.UI, 2 * lane.UI], abs=0.5e-12)
+    assert crossings(time, vdiff, 0.0, falling=True)[:3] == pytest.approx(
+        [0.5 * lane.UI, 1.5 * lane.UI, 2.5 * lane.UI], abs=0.5e-12)
+
+
+@ngspice
+def test_bench_clock_edge(bench_clock_wave):
+    time, vdiff = bench_clock_wave
+    # the edge at 1 UI, because the run starts halfway up the first one
+    rise = crossings(time, vdiff, 0.08)[1] - crossings(time, vdiff, -0.08)[0]
+    fall = crossings(time, vdiff, -0.08, falling=True)[0] - crossings(time, vdiff, 0.08, falling=True)[0]
+    assert rise == pytest.approx(40.7e-12, abs=1e-12)
+    assert fall == pytest.approx(40.7e-12, abs=1e-12)
+
+
+def test_bench_clock_sets_no_breakpoints():
+    grounded = (["clock_source_p", "0"], ["clock_source_n", "0"])
+    sources = [line for line in lane.bench_clock(1.8).splitlines() if line.split()[1:3] in grounded]
+    assert [line.split()[0] for line in sources] == ["bclock_p", "bclock_n"]
+    assert not any(word in line.lower() for line in sources for word in ("pwl", "pulse"))
