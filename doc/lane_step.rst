@@ -15,6 +15,11 @@ of clk_par, extrapolated from the first one by 16 UI a word, and clk_par keeps t
 clock pins. The channel ladder keeps its 2 mm cells with the skin and dielectric branches lumped every sixth
 cell.
 
+The bench clock is a behavioural source on each side, v = A tanh(k sin(2 pi t / UI)) / tanh(k) with
+A = 0.1 V and k = 3.5, which gives 400 mVppd differential at the source with 10-90% edges of 41 ps. It starts
+at its mean, rising, and reaches clk_p and clk_n through 50 ohm and 100 nF a side, as the board's AC coupling
+would. A sine clipped this way has no corners, so ngspice sets no breakpoints on it.
+
 Where the CPU goes
 ------------------
 
@@ -76,13 +81,12 @@ for the CPU it saves, so the ladder stays at 2 mm. A 3.5 mm ladder with the loss
 unknowns and stays within 0.2 dB of the line up to 5 GHz in the ladder's own transfer, but it has not been run
 in the lane.
 
-A 9 ps step allows 45 time points a UI, and the lane takes about 58 to 65. The bench clock's two pulse sources
-set four breakpoints a UI, and after each one ngspice restarts at a tenth of the step with first-order
-integration. The sinusoidal clock of the diagnostic run has no breakpoints and took 18% fewer time points and
-13% fewer iterations. A bench clock with real edges and no breakpoints (a behavioural source of the same
-shape) would save about as much, and is left to the clock bench's own change. The operating point before the
-transient takes about 47 CPU s a run on top of the table. The pads were not run wired straight to the far end
-again.
+A 9 ps step allows 45 time points a UI, and the lane took about 58 to 65 with the clock of these runs, two
+repeating PWL sources. Each of their four corners a UI set a breakpoint, after which ngspice restarts at a
+tenth of the step with first-order integration. The sinusoidal clock of the diagnostic run has no breakpoints
+and took 18% fewer time points and 13% fewer iterations, which led to the clipped sine of the present bench
+(see Bench clock). The operating point before the transient takes about 47 CPU s a run on top of the table.
+The pads were not run wired straight to the far end again.
 
 Lane bench before and after
 ---------------------------
@@ -152,14 +156,84 @@ The earlier record of this check on the schematic stage moved the far end by 4.3
 the 4 mV allowed, so the step stays at 9 ps. The preamble stays at 64 bits, so the far end's baseline settles
 as before.
 
+Bench clock
+-----------
+
+The PWL clock had 40 ps ramps (32 ps from 10 to 90%), and the clipped sine is 10% steeper at its crossing and
+41 ps from 10 to 90%. Both cross their mean rising at t = 0. The first clk_par edge that the clock path's run
+found at tt moved by 1.1 ps, from 5494.2 to 5495.3 ps.
+
+Both runs below are ``signoff sim signoff/romux.toml lane --corner tt`` with the schematic blocks and the
+extracted full-rate stage, on 05df3e2 (PWL clock) and 10f3eca (clipped sine), with the logic's codes
+(de-emphasis 27, impedance 33 and 33). Each lane ran 234.7 UI. The two ran at the same time on a machine shared
+with other simulations. CPU seconds are ngspice's own, and the lane's include its operating point of about
+97 CPU s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench clock
+     - Time points a UI
+     - Iterations a point
+     - Iterations a UI
+     - Transient CPU s
+     - Lane CPU s
+     - Lane CPU s a UI
+     - Block runs, model and logic (CPU s)
+   * - PWL
+     - 60.2
+     - 3.92
+     - 236
+     - 725
+     - 823
+     - 3.51
+     - 359
+   * - clipped sine
+     - 47.7
+     - 4.15
+     - 198
+     - 656
+     - 753
+     - 3.21
+     - 254
+
+The clipped sine took 21% fewer time points and 16% fewer iterations a UI. The transient's CPU fell by only
+10%, because an iteration took 14.1 ms against 13.1 ms. Both runs shared the machine, so that difference has
+not been traced to the deck. The clock path's wake run took 2397 time points and 9767 iterations against 3002
+and 11,639 (55 against 94 CPU s), and that run is most of the fall in the block runs' CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench clock
+     - Errors
+     - Eye height (mV)
+     - Eye width (UI)
+     - Energy (pJ/bit)
+     - Model error (%)
+   * - PWL
+     - 0 of 127
+     - 345.73
+     - 0.859
+     - 23.00
+     - 3.09
+   * - clipped sine
+     - 0 of 127
+     - 345.45
+     - 0.859
+     - 23.00
+     - 3.17
+
+The two far ends differ by at most 0.72 mV at the sampling instants of the compared bits, which are the same
+in both runs.
+
 Accuracy of the time step
 -------------------------
 
-The lane at tt with the new data source and timing and the 4 mm ladder (``signoff sim signoff/romux.toml lane
---corner tt`` on 58e94f4, 9 ps) was compared with its deck run by hand at a 2.5 ps maximum step. In the 2.5 ps
-deck the data source and the driver enable switch 8 ps earlier, because its clk_par phase came from the clock
-path's run on b8e5cde, where sixteen flops loaded clk_par. The two far ends are compared at the sampling
-instants of the compared bits.
+The clipped-sine lane of the table above (``signoff sim signoff/romux.toml lane --corner tt`` on 10f3eca,
+schematic blocks with the extracted full-rate stage, 9 ps) was run again by hand from its own deck with the
+maximum step cut to 2.5 ps, with ``romux.step_check`` as ``make lane-step`` does. The two far ends are compared
+at the sampling instants of the 9 ps run's compared bits, and the change must stay within 4 mV.
 
 .. list-table::
    :header-rows: 1
@@ -172,17 +246,20 @@ instants of the compared bits.
      - Transient CPU s
    * - 9
      - 0 of 127
-     - 331.46
-     - 3.91
-     - 0.58
-     - 1004
+     - 345.45
+     - 3.52
+     - 1.22
+     - 656
    * - 2.5
      - 0 of 127
-     - 333.39
+     - 349.73
      - reference
      - reference
-     - 2376
+     - 1663
 
-At the 2.5 ps run's own sampling instants, 6 ps later, the largest change is 4.29 mV. The lane with the 2 mm
-ladder has not been run at 2.5 ps. ``make lane-step`` runs that check on the lane of ``make lane`` at tt and
-rewrites this section.
+At the 2.5 ps run's own sampling instants, 6.3 ps earlier, the largest change is 3.56 mV. The eye height moves
+by 4.28 mV, more than any bit, because it is the lowest one less the highest zero, which can move in opposite
+directions, and the two runs sample at different phases (0.125 and 0.109 UI). The 2.5 ps run took 161 time
+points and 519 iterations a UI and 1767 CPU s with its operating point. The earlier record of this check, on
+the 4 mm ladder with the PWL clock (58e94f4), moved the far end by 3.91 mV. ``make lane-step`` runs the same
+check on the lane of ``make lane`` at tt and rewrites this section.
