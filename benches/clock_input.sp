@@ -35,13 +35,11 @@ cwire_ckb ckb 0 12f
 vstage stage_vdd 0 {vdd}
 xstage ck ckb d3 d2 d1 d0 ck4 ck4b main mainb post postb stage_vdd 0 fullrate_stage
 
-* the code register's clock pins at the driver
-xcodes_ck ck codes_rise_b stage_vdd 0 driver_inverter m=1
-xcodes_ckb ckb codes_fall_b stage_vdd 0 driver_inverter m=1
-cwire_codes_ck ck 0 3f
-cwire_codes_ckb ckb 0 3f
-cnext_codes_ck codes_rise_b 0 9f
-cnext_codes_ckb codes_fall_b 0 9f
+* the code register's clock pins at the driver, one m=1 driver_inverter (about 2 fF) and 3 fF of wire each
+* an inverter here sits at its trip point in the operating point, which sent the cold corners into the
+* transient fallback and a dead clock, so the pins are their capacitance
+cload_codes_ck ck 0 5f
+cload_codes_ckb ckb 0 5f
 
 * stage data from kit inverters, 1010 for the most activity on main
 xd3_drive 0 0 0 bench bench d3 sky130_fd_sc_hd__inv_4

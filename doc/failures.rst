@@ -67,6 +67,13 @@ Runt on ckb at a source amplitude step
    step (2 gate errors at ss_cold), because the path's delay changes within one cycle. Each swing now runs
    from its own operating point.
 
+Dead clock at the cold corners with the code register's clock pins
+   With the code register's clock input drawn as one inverter on each of ck and ckb, the clock deck's
+   operating point failed at ss_cold and ff_cold (gmin and source stepping both failed), and ngspice's
+   transient fallback left the CML chain at 70 to 76 mVppd with no duty printed. The same happened with kit
+   inverters, because at the operating point ck sits at an inverter's trip point. The deck now loads each
+   phase with the pins' capacitance (5 fF), which gives 47.45% at ss_cold and 47.83% at ff_cold.
+
 Channel
 -------
 

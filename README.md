@@ -476,8 +476,9 @@ dfxtp_1's output stage) whose inputs switch on every rising edge of the lane's o
 clock path's run. clk_par keeps the 29 fF of the sixteen flop clock pins that the logic puts on it. The far end is compared with the logic's original 32-bit words, so the lane also
 checks the order of the bits from word to pad.
 
-The bench clock is a 2.488 GHz differential source of 400 mVppd with 40 ps edges and 50 ohm per side,
-AC-coupled through 100 nF a side and started at its mean, so the terminated pads see about 200 mVppd about
+The bench clock is a 2.488 GHz differential source of 400 mVppd and 50 ohm per side, a sine clipped by a
+tanh to 41 ps edges (10 to 90%), which sets no breakpoints (doc/lane_step.rst). It is AC-coupled through
+100 nF a side and starts at its mean, so the terminated pads see about 200 mVppd about
 the on-chip bias. The run is timed from the first rising edge of clk_par. The driver is held at high
 impedance until 14 UI after it, once the first word has reached the driver, then sends a 64-bit preamble and
 one 127-bit period of PRBS7, and the run stops 207 UI after the enable (234.6 UI in all at tt), which leaves
@@ -487,8 +488,8 @@ It rejects a record with a time step of more than twice the maximum step or one 
 the compared bits, and counts a sample within 1 mV of the threshold as an error. The lane also measures the
 model's eye on exactly its own 127 bits at the same codes and prints the difference as model_error_pct.
 
-Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage and driver over the
-compared bits, divided by the bit rate, and includes the termination current. The bench also prints each
+Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage, code_register and
+driver over the compared bits, divided by the bit rate, and includes the termination current. The bench also prints each
 block's share (energy_BLOCK_pj_per_bit). At tt in the CI run named in Results the driver with the
 termination took 41.3 mW against the 34 mW of its budget share, while clock_input (12.8 mW against 16),
 mux16to4 (0.3 against 3) and the full-rate stage (2.8 against 6) stayed under theirs, so the lane's 57.2 mW
@@ -564,11 +565,11 @@ run named in Results printed the same row figures. The operating point at
 ff_cold needs gmin stepping, which is why that corner costs more.
 
 The idle current of the whole slice, with the input clock running, comes from `make idle-slice`, which runs
-one deck of every block (`benches/idle_slice.sp`) for 240 UI at each locked corner, about 410 to 580 CPU s a
-corner, and records the results in doc/idle_slice.rst. It is 2.39 to 4.13 mA, almost all of it clock_input's
-CML stages and bias, with 37 to 57 uA in impedance_cal's divider. The logic's own power is not included.
-That record was made with the earlier clock input (two CML stages, DC-coupled source) and has not been
-rerun with the third stage, which adds about 1.2 mA of tail current.
+one deck of every block (`benches/idle_slice.sp`) for 240 UI at each locked corner, about 860 to 1040 CPU s
+a corner with five corners at once, and records the results in doc/idle_slice.rst. On ed77b15 (the
+extracted stage, every other block on its schematic, the code register included with the driver) it is 3.44
+to 5.80 mA, almost all of it clock_input's three CML stages and bias, with 37 to 57 uA in impedance_cal's
+divider and 0.0015 to 89 uA in the driver and the code register. The logic's own power is not included.
 
 ## Crossed corners
 
