@@ -328,8 +328,8 @@ non-zero.
 Results
 -------
 
-The figures come from ``make flow`` followed by ``signoff sim signoff/romux.toml flow`` on the routed
-result of that run. Cell counts and areas are the flow's own reports.
+The figures come from the flow bench of the CI run on ae6d718, after ``make flow`` in that run. Cell
+counts and areas are the flow's own reports.
 
 .. list-table::
    :header-rows: 1
@@ -342,16 +342,16 @@ result of that run. Cell counts and areas are the flow's own reports.
      - 0 violations
    * - flow_setup_slow
      - at least 0 ns
-     - 0.1627
+     - 0.1823
    * - flow_hold_slow
      - at least 0 ns
-     - 0.1840
+     - 0.1824
    * - flow_setup_fast
      - at least 0 ns
-     - 2.0844
+     - 2.1120
    * - flow_hold_fast
      - at least 0 ns
-     - 0.1521
+     - 0.1510
    * - flow_derate
      - at least 5 %
      - 5.00
@@ -359,9 +359,8 @@ result of that run. Cell counts and areas are the flow's own reports.
      -
      - 0
 
-The setup slack of data[15:0] at mux16to4 is 0.265 ns at the slow library, and their hold slack 3.882 ns
-at the fast library. Synthesis gives 2006 cells of 23371 um2. The routed logic has 2218 cells without tap
-cells (483 of them flops, 26997 um2) and 864 tap cells, 28078 um2 with the taps, on a die of 266.4 by
-266.4 um (42.6% of the core). On a machine loaded by other runs the flow took 1090.6 s of wall time and
-1911.1 CPU s on three threads, and the bench's two timing runs 3.4 and 3.3 CPU s. Earlier runs of the
+The setup slack of data[15:0] at mux16to4 is 0.334 ns at the slow library, and their hold slack 3.880 ns
+at the fast library. Synthesis gives 23371 um2 of cells. The routed logic has 2202 cells without tap cells
+(483 of them flops, 26881 um2) on a die of 266.4 by 266.4 um. In that CI run the flow took 757 s of wall
+time and 1691 CPU s on three threads, and the bench's two timing runs 2.3 CPU s each. Earlier runs of the
 flow, before the bracket checks of the calibration loop were added, took 291.0 to 323.1 s of wall time.

@@ -194,7 +194,8 @@ def lane_figures(limits, run):
     wanted = (("de-emphasis code", "deemphasis_code"), ("pull-up code", "up_code"),
               ("pull-down code", "down_code"), ("eye width (UI)", "eye_width_ui"),
               ("energy (pJ/bit)", "energy_pj_per_bit"))
-    names = [key for _, key in wanted] + [f"energy_{block}_pj_per_bit" for block in ENERGY_BUDGET_MW]
+    names = [key for _, key in wanted] + [f"energy_{block}_pj_per_bit" for block in ENERGY_BUDGET_MW] \
+        + ["energy_code_register_pj_per_bit"]
     logs = {corner: bench_log(run, "romux", "lane", corner, names) for corner in corners}
     lines = []
     for label, key in wanted:

@@ -84,3 +84,20 @@ def test_missing_or_garbled_commit_fails(tmp_path):
     stamp_run(tmp_path, {"fullrate_stage": "HEAD"})
     with pytest.raises(datasheet.DatasheetError, match="unreadable commit"):
         datasheet.run_commit(tmp_path)
+
+
+def test_energy_counts_the_code_register_with_the_driver():
+    shares = {"clock_input": 5.0, "mux16to4": 0.2, "fullrate_stage": 1.0, "driver": 16.0, "code_register": 0.5}
+    logs = {"tt": {f"energy_{block}_pj_per_bit": [value] for block, value in shares.items()}}
+    text = datasheet.energy(logs)
+    driver = next(line for line in text.splitlines() if "SST units" in line)
+    assert f"| {round(16.5 * datasheet.BIT_RATE_GBPS, 2)} |" in driver
+    assert "(22.7 pJ/bit)" in text
+
+
+def test_energy_without_the_code_register_fails():
+    shares = {"clock_input": 5.0, "mux16to4": 0.2, "fullrate_stage": 1.0, "driver": 16.0}
+    logs = {"tt": {f"energy_{block}_pj_per_bit": [value] for block, value in shares.items()}}
+    logs["tt"]["energy_code_register_pj_per_bit"] = []
+    with pytest.raises(IndexError):
+        datasheet.energy(logs)

@@ -29,20 +29,20 @@ de-emphasis code for the channel and stands in for the analog blocks in the logi
 The full-rate stage is drawn in Magic, and every lane, full-rate, model and idle figure is taken on its
 extracted netlist, with the other blocks on their schematics. The logic is placed and routed by the kit's
 stock OpenROAD flow. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row of the
-specification at every corner from the last signoff run. Three items stand on the pending list
-(`signoff/pending`): the code update dip of the driver (row code_update_dip, not measured yet), the drawn
-stage's margin at 115% of the line rate (row fullrate_margin, not measured yet) and its overspeed shortfall
-(overspeed_extracted).
+specification at every corner from the last signoff run. Two items stand on the pending list
+(`signoff/pending`): the drawn stage's margin at 115% of the line rate (row fullrate_margin, not measured
+yet) and its overspeed shortfall (overspeed_extracted).
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 3ddc941 on this machine (empty HOME,
+The figures come from one run of `.ci/run` on a clean clone of commit ae6d718 on this machine (empty HOME,
 8 cores). It ended `SIGNOFF PASS` for the drawn full-rate stage (`signoff/fullrate_stage.toml`) and
-`SIGNOFF OPEN` for the slice (`signoff/romux.toml`), whose two failing items, code_update_dip and
-fullrate_margin, both stand on the pending list because their benches do not print them yet. 36 of the 38
-rows were met. The commits after 3ddc941 run the logic bench's per-corner stand-ins side by side and build
-the logic's flow while the full-rate stage's configuration runs. They were checked by a run of the logic
-bench on three cases and by `make test` with stand-in commands, not by a whole CI run. The datasheet
+`SIGNOFF OPEN` for the slice (`signoff/romux.toml`), whose one failing item, fullrate_margin, stands on the
+pending list because its bench does not print it yet. 37 of the 38 rows were met, and all four planted
+faults were caught. The datasheet step that `make test` runs after signoff then stopped, because it did
+not read the code register's energy share from the lane's logs, so that run exited non-zero. The fix came
+after the run, and was checked by building the datasheet from that run's results and by pytest, not by a
+second whole CI run. The datasheet
 (doc/datasheet.md), built by `make datasheet` from that run, gives every row of the locked limits with its
 figure at each corner and what was simulated for it. Lane, full-rate and idle figures are taken on the
 extracted full-rate stage (Magic, capacitance only) with the clock input, mux16to4, driver, impedance_cal and
@@ -53,28 +53,28 @@ from the RTL in Icarus, and flow figures from the routed logic.
 | Figure | Worst over the corners | Limit |
 |---|---|---|
 | PRBS7 errors, transistor lane | 0 of 127 at every corner | at most 0 |
-| far-end inner eye height | 295.52 mV (ss_cold) | at least 150 mV |
+| far-end inner eye height | 294.88 mV (ss_cold) | at least 150 mV |
 | far-end eye width (stretch) | 0.734 UI (ss_cold) | at least 0.6 UI |
-| energy at tt | 23.00 pJ/bit | at most 28 pJ/bit |
-| model against transistors, eye height | 9.32% (ss_cold) | at most 15% |
+| energy at tt | 23.21 pJ/bit | at most 28 pJ/bit |
+| model against transistors, eye height | 9.63% (ss_cold) | at most 15% |
 | full-rate stage alone, line rate | 0 errors at every corner, and in each of 10 mismatch samples at ss_cold | at most 0 |
 | full-rate stage alone, 110% (stretch) | 24 errors (ss_cold), 0 elsewhere | at most 0 |
 | full-rate stage alone, 115% at ss and ss_cold | not measured (pending) | at most 0 |
 | de-emphasis range and largest step | 12.82 dB (ss_cold), 0.92 dB (ff_cold) | at least 6 dB, at most 1 dB |
-| code update dip across the major carry | not measured (pending) | at most 2% |
-| ck duty at 100 mVppd at the clock pads, AC-coupled | 47.55 to 53.55% | 45 to 55% |
+| code update dip across the major carry | 1.38% (ss) | at most 2% |
+| ck duty at 100 mVppd at the clock pads, AC-coupled | 47.45 to 53.53% | 45 to 55% |
 | calibrated impedance, pull-up and pull-down | 46.93 to 51.06 ohm, 49.06 to 50.15 ohm | 45 to 55 ohm |
 | comparator offset, 3 sigma of 30 samples | -9.21 to 4.56 mV (ff) | -15 to 15 mV |
 | calibration closed on the transistor comparator | within 1 step of its sweep (ss, ff, ff_cold), 0 at tt and ss_cold | at most 1 step |
-| idle current of driver and full-rate stage | 30.92 uA (ff) | at most 150 uA |
-| model eye and log10 error rate, 1,000,000 bits | 285.42 mV and -402 (ss_cold) | at least 150 mV, at most -12 |
+| idle current of driver and full-rate stage | 90.81 uA (ff) | at most 150 uA |
+| model eye and log10 error rate, 1,000,000 bits | 285.51 mV and -401 (ss_cold) | at least 150 mV, at most -12 |
 | logic bench failures, reset unknowns, wake | 0, 0, 13 word clocks with 0 codes changed | 0, 0, 16 |
 | bring-up and background calibration failures missed | 0 of 4, 0 of 4 | 0, 0 |
-| flow: route violations, setup and hold slack, derate | 0, 0.163 ns (slow setup), 0.152 ns (fast hold), 5% | 0, at least 0, at least 5% |
+| flow: route violations, setup and hold slack, derate | 0, 0.182 ns (slow setup), 0.151 ns (fast hold), 5% | 0, at least 0, at least 5% |
 
-The driver's code update (row code_update_dip) is not repaired. A first attempt, code flops on the falling
-edge of ck with buffers to the switches, dipped 11.0% at tt where an update met the capture edge and did
-not land (doc/code_update_attempts.rst). The drawn stage's margin at 115% (row fullrate_margin) waits for
+The code register and the driver's equal code chains (Driver code updates) hold a one-step update across
+the major carry to 0.74 to 1.38% outside its band at the bit centres, against 7.1% at ss_cold before them.
+The drawn stage's margin at 115% (row fullrate_margin) waits for
 the stage's redraw. The extracted stage is error-free to 105% of the line rate at ss and ss_cold, and
 three attempts are recorded in doc/overspeed_attempts.rst.
 
@@ -82,29 +82,29 @@ three attempts are recorded in doc/overspeed_attempts.rst.
 
 | Block | Contents | Figures at tt (schematic) |
 |---|---|---|
-| clock_input | clock pads with pad_esd and 200 ohm of res_high_po in front of the gates, 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled centre tap held at 2/3 vdd by a res_high_po divider (61 uA), cml_bias, three NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos with its replica bias lifted, clock_gate with a two-flop enable synchroniser on ungated ck | 1216 mVppd after the third stage and ck duty 49.9% at 100 mVppd at the pads, 50.1% at 800 mVppd, 12.8 mW, no runt on gating |
+| clock_input | clock pads with pad_esd and 200 ohm of res_high_po in front of the gates, 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled centre tap held at 2/3 vdd by a res_high_po divider (61 uA), cml_bias, three NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos with its replica bias lifted, clock_gate with a two-flop enable synchroniser on ungated ck | 1216 mVppd after the third stage and ck duty 49.9% at 100 mVppd at the pads, 50.1% at 800 mVppd, 12.9 mW, no runt on gating |
 | mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
 | fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 102 ps, NOR 51 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic) |
 | code_register | two flops sampling clk_par on ck, a nor2 and a flop making a one-UI load clock after clk_par falls, 17 latches for the pull-up, pull-down and de-emphasis codes | loads once a clk_par period, on the load clock from ck's rising edge, so an update reaches the switches between 0.25 UI before a data transition and 0.05 UI after it (ss_cold and ff_cold) |
 | driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes, one buffer chain a code bit (three stages to 820 fF for the pull-up bits, two to 210 fF for the pull-down bits, the lower bits' switches topped up with spare inverters) | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
 | impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on, successive approximation on the transistor comparator at codes 33 and 33, the codes where its sweep crosses |
-| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 2218 sky130hd cells of 26997 um2 after routing, 483 of them flops (`make flow`) |
+| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 2202 sky130hd cells of 26881 um2 after routing, 483 of them flops (`make flow`) |
 
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
 clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench at tt in the CI run named in
 Results (extracted) and from `signoff sim signoff/romux.toml fullrate --schematic` (schematic), the driver impedances from the zcal bench at mid code, and the impedance_cal
 currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The clock_input deck
 drives the pads from an AC-coupled source (100 nF a side, 50 ohm, 60 ps edges) at 100 and 800 mVppd, loads ck
-and ckb with the drawn full-rate stage and the 12 fF route estimates, and measures after 6 ns, once the
+and ckb with the drawn full-rate stage, the 12 fF route estimates and 5 fF for the code register's pins, and measures after 6 ns, once the
 coupling and the converter have settled. Its figures at every corner are in the table below.
 
 | Corner | At the pads, low and high swing (mVppd) | CML swing after the third stage (mVppd) | ck duty at low and high swing (%) | ck rise and fall (ps) | Power (mW) | Gate errors |
 |---|---|---|---|---|---|---|
-| tt | 99.8, 799.0 | 1216 | 49.93, 50.09 | 43.7, 34.9 | 12.77 | 0 |
-| ss | 107.2, 858.1 | 1119 | 53.55, 53.53 | 55.9, 40.7 | 10.38 | 0 |
-| ss_cold | 104.9, 840.7 | 1187 | 47.55, 48.77 | 51.2, 36.4 | 9.95 | 0 |
-| ff | 93.5, 748.4 | 1164 | 50.62, 49.79 | 40.4, 33.9 | 16.68 | 0 |
-| ff_cold | 91.4, 731.2 | 1281 | 47.86, 48.01 | 34.2, 29.6 | 15.86 | 0 |
+| tt | 99.8, 799.0 | 1216 | 49.92, 50.08 | 44.8, 35.9 | 12.86 | 0 |
+| ss | 107.2, 858.1 | 1119 | 53.53, 53.52 | 57.0, 41.9 | 10.45 | 0 |
+| ss_cold | 104.9, 840.7 | 1187 | 47.45, 48.67 | 52.5, 37.3 | 10.03 | 0 |
+| ff | 93.5, 748.4 | 1164 | 50.64, 49.78 | 41.3, 34.7 | 16.78 | 0 |
+| ff_cold | 91.4, 731.2 | 1281 | 47.83, 48.00 | 35.2, 30.3 | 15.95 | 0 |
 
 These are the clock_input bench of the CI run named in Results (clock path on its schematic, the extracted
 full-rate stage as its load). The source is 200 and 1600 mVppd at 50 ohm a side, so the pads see less at
@@ -294,11 +294,11 @@ bathtub's opening at 1e-12.
 
 | Corner | Eye (mV) | log10 BER estimate | Opening at 1e-12 (UI) | Code picked | Impedance codes (ohm) | Pad (fF) | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 318.15 | -541.8 | 0.656 | 27 (9.67 dB) | 33 and 33 (49.5, 49.8) | 542 | 113 |
-| ss | 286.69 | -464.9 | 0.625 | 28 (10.33 dB) | 48 and 55 (49.1, 49.1) | 451 | 87 |
-| ss_cold | 285.42 | -402.1 | 0.562 | 28 (10.32 dB) | 45 and 39 (48.6, 49.2) | 490 | 94 |
-| ff | 343.49 | -532.9 | 0.688 | 27 (9.68 dB) | 24 and 26 (49.2, 49.7) | 562 | 104 |
-| ff_cold | 345.30 | -552.2 | 0.688 | 27 (9.68 dB) | 20 and 16 (49.2, 49.6) | 598 | 107 |
+| tt | 318.28 | -540.7 | 0.656 | 27 (9.67 dB) | 33 and 33 (49.5, 49.8) | 542 | 278 |
+| ss | 286.86 | -463.6 | 0.625 | 28 (10.33 dB) | 48 and 55 (49.1, 49.1) | 451 | 239 |
+| ss_cold | 285.51 | -400.8 | 0.562 | 28 (10.32 dB) | 45 and 39 (48.6, 49.2) | 491 | 250 |
+| ff | 343.53 | -532.2 | 0.688 | 27 (9.68 dB) | 24 and 26 (49.2, 49.7) | 562 | 245 |
+| ff_cold | 345.39 | -551.3 | 0.688 | 27 (9.68 dB) | 20 and 16 (49.2, 49.6) | 599 | 274 |
 
 The table comes from the model bench of the CI run named in Results: the model over 1,000,000 bits of
 PRBS31 after a 64-bit preamble, at 2 mV rms of noise and 4 ps rms of jitter, built on block runs of each
@@ -417,12 +417,12 @@ insertion delays left out, and have no hold check, because the two clocks have n
 
 | Figure | Value | Run |
 |---|---|---|
-| cells without tap cells, area | 2218, 26997 um2 (483 flops) | `make flow`, routed layout |
+| cells without tap cells, area | 2202, 26881 um2 (483 flops) | `make flow`, routed layout |
 | die | 266.4 by 266.4 um | same |
-| flow time | 734 s of wall time, 1595 CPU s on three threads, in the CI run named in Results | same |
-| setup slack, slow and fast library | 0.163 and 2.084 ns | flow bench of the CI run named in Results |
-| hold slack, slow and fast library | 0.184 and 0.152 ns | same |
-| setup slack of data[15:0] at mux16to4, slow library | 0.265 ns | same |
+| flow time | 757 s of wall time, 1691 CPU s on three threads, in the CI run named in Results | same |
+| setup slack, slow and fast library | 0.182 and 2.112 ns | flow bench of the CI run named in Results |
+| hold slack, slow and fast library | 0.182 and 0.151 ns | same |
+| setup slack of data[15:0] at mux16to4, slow library | 0.334 ns | same |
 | mux16to4 setup and hold, slow and fast (schematic) | 322.6 and -92.9 ps, 205.8 and -50.9 ps | `make latch-timing` |
 
 The planted case `tests/faults/flow_output_constraint.patch` drops the output delays of data[15:0], and
@@ -498,31 +498,26 @@ is inside the 59 mW budgeted for these blocks. The datasheet sets each share aga
 The stand-in lane (bench `lane_standin`, `python3 -m romux.lane --standin all`) runs behavioural stand-ins
 (`spice/standin/`) at fixed codes, from bring-up, and no row uses it.
 
-The transient runs with KLU and a maximum step of 9 ps. Against a run at 2.5 ps at tt, the far end moved by
-at most 3.70 mV at the centres of the compared bits and the eye height by 1.51%, where 10 ps moved them by
-4.35 mV and 1.70% (doc/lane_step.rst, `make lane-step`). Those runs have every block on transistors and the
-final channel, but take the stand-in lane's fixed codes (26, 32 and 32) and PRBS7 from its first bit
-instead of the logic's codes and data, and an earlier deck with kit flip-flops as the data source and a
-fixed 248 UI run. The 2.5 ps comparison has not been repeated on the current deck (doc/lane_step.rst gives
-the one run on a deck with a coarser ladder, which was not kept). The pads' ESD diodes are the kit's ESD variants, without the
-picoohm series resistance of the plain diodes that had stopped the lane at ff.
+The transient runs with KLU and a maximum step of 9 ps. The current deck at tt (logic's codes and data,
+2 mm ladder, the clipped-sine bench clock) was run again by hand at 2.5 ps on 10f3eca, and the far end
+moved by at most 3.52 mV at the centres of the compared bits, against the 4 mV allowed, with 0 errors in
+both runs (doc/lane_step.rst, which also gives the bench clock's saving: 21% fewer time points and 16%
+fewer iterations a UI at tt). The pads' ESD diodes are the kit's ESD variants, without the picoohm series
+resistance of the plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane UI | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 33, 33 | 345.73 | 356.41 | 23.00 | 477 | 1377 | 235 | 5.86 | 7.89 |
-| ss | 28 | 48, 55 | 306.71 | 320.18 | 20.86 | 428 | 1362 | 235 | 5.80 | 7.62 |
-| ss_cold | 28 | 45, 39 | 295.52 | 323.05 | 20.00 | 480 | 1357 | 238 | 5.70 | 7.72 |
-| ff | 27 | 24, 26 | 374.14 | 382.89 | 26.71 | 429 | 1383 | 232 | 5.96 | 7.81 |
-| ff_cold | 27 | 20, 16 | 377.29 | 384.75 | 25.30 | 527 | 1423 | 234 | 6.08 | 8.33 |
+| tt | 27 | 33, 33 | 345.55 | 356.53 | 23.21 | 407 | 1147 | 235 | 4.89 | 6.61 |
+| ss | 28 | 48, 55 | 306.72 | 320.34 | 21.04 | 341 | 994 | 235 | 4.22 | 5.68 |
+| ss_cold | 28 | 45, 39 | 294.88 | 323.28 | 20.21 | 385 | 1156 | 238 | 4.85 | 6.47 |
+| ff | 27 | 24, 26 | 374.59 | 382.95 | 26.99 | 344 | 1083 | 232 | 4.66 | 6.15 |
+| ff_cold | 27 | 20, 16 | 377.54 | 384.84 | 25.53 | 453 | 1199 | 234 | 5.12 | 7.06 |
 
 The figures are from the lane bench of the CI run named in Results, on the extracted full-rate stage with
 the other blocks on their schematics. The block runs include the clock-path run whose first clk_par edge
-also sets the data source's phase. The lane alone took 5.69 to 6.08 CPU s a UI in that run, against 2.91
-to 3.38 for the earlier lane in the CI run on 45bef30. The earlier lane's deck, run side by side with the
-current one at tt on this machine the same day, took 1377 against 1395 CPU s for the same iteration
-counts, so most of the rise is the host's, and the current deck itself is about 16% cheaper than the
-earlier one for the same run (doc/lane_step.rst). Energy at tt rose from 21.93 to 23.00 pJ/bit, almost
-all of it in clock_input's third CML stage (4.18 to 5.14 pJ/bit).
+also sets the data source's phase. The lane alone took 4.22 to 5.12 CPU s a UI in that run, with the
+other benches of CI running beside it, against 3.21 for the same deck at tt with two other runs beside it
+(doc/lane_step.rst). Energy at tt is 23.21 pJ/bit, of which the code register takes 0.17.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
@@ -551,17 +546,18 @@ step, and the figure is the mean over the last 10 us. gmin is 1e-15 S, because a
 currents exceed the devices' own leakage at ss_cold. clock_gate's own supply is printed but is not part of
 the row.
 
-| Corner | Driver and stage (uA) | Driver (uA) | Full-rate stage (uA) | clock_gate, not counted (uA) | ngspice CPU s |
-|---|---|---|---|---|---|
-| tt | 0.172 | 0.149 | 0.0238 | 0.0082 | 6.5 |
-| ss | 0.490 | 0.426 | 0.0636 | 0.0172 | 6.1 |
-| ss_cold | 0.000326 | 0.000266 | 0.0000594 | 0.0000189 | 10.4 |
-| ff | 30.92 | 26.69 | 4.23 | 2.43 | 6.0 |
-| ff_cold | 0.0296 | 0.0253 | 0.00434 | 0.0020 | 36.9 |
+| Corner | Driver and stage (uA) | Driver (uA) | Full-rate stage (uA) | clock_gate, not counted (uA) |
+|---|---|---|---|---|
+| tt | 0.630 | 0.606 | 0.0238 | 0.0082 |
+| ss | 1.964 | 1.901 | 0.0636 | 0.0172 |
+| ss_cold | 0.00145 | 0.00139 | 0.0000594 | 0.0000189 |
+| ff | 90.81 | 86.58 | 4.23 | 2.43 |
+| ff_cold | 0.0927 | 0.0884 | 0.00434 | 0.0020 |
 
-These figures come from `signoff sim signoff/romux.toml idle --corner CORNER` at each corner, with the
-full-rate stage extracted and the driver and clock_gate on their schematics, and the idle bench of the CI
-run named in Results printed the same row figures. The operating point at
+These figures come from the idle bench of the CI run named in Results, with the full-rate stage extracted
+and the driver and clock_gate on their schematics. The driver's share is about three times that of the
+first built slice (26.69 uA at ff), because its code chains' last stages (m=150 on each pull-up bit, m=30
+on each pull-down bit) and the spare inverters that equalise their loads leak. The operating point at
 ff_cold needs gmin stepping, which is why that corner costs more.
 
 The idle current of the whole slice, with the input clock running, comes from `make idle-slice`, which runs
@@ -609,24 +605,22 @@ out fails there.
 
 ## Benchmark
 
-The CI run named in Results (`.ci/run` under `/usr/bin/time` on a clean clone of 3ddc941, empty HOME,
-8 cores, nothing else running) took 7007 s of wall time and 32,868 CPU s (32,434 s user, 434 s system).
-`make all` built the netlists, the stage's layout and the logic's flow (734 s of wall time, 1595 CPU s on
-three threads), and pytest ran 271 tests in 68 s. For the drawn full-rate stage, its spec took 222 s and its
-layout fault 267 s. For the slice, the specification's benches took 4132 s of wall time, the lane alone
-5.69 to 6.08 CPU s a UI (table in Lane bench), the logic bench 1497 s with its stand-ins made one corner
-after another, and the four planted faults 1554 s, run side by side, of which the two logic faults set the
-length.
+The CI run named in Results (`.ci/run` under `/usr/bin/time` on a clean clone of ae6d718, empty HOME,
+8 cores, nothing else running) took 4050 s of wall time and 26,318 CPU s (25,955 s user, 362 s
+system). `make all` built the netlists, the stage's layout and the logic's flow (757 s of wall time, 1691
+CPU s on three threads, beside the full-rate stage's configuration). For the slice, the specification's
+benches took 2396 s of wall time, the lane alone 4.22 to 5.12 CPU s a UI (table in Lane bench), and the
+four planted faults 810 s, run side by side, of which the two logic faults set the length. A run on
+ed77b15, which differs only in the clock deck's load, took 4238 s and 27,078 CPU s, and the run on 3ddc941
+before this work 7007 s and 32,868 CPU s on a host that was slower that day.
 
-This is far over the 45 minutes that CI should take here and over the 10,000 CPU s that a two-core machine
-needs to stay inside CI's 120 minutes. The host was slower on the day of this run: the earlier lane deck
-took 1377 CPU s at tt here against 759 CPU s in the CI run on 45bef30, for the same iteration count. Since
-3ddc941 the logic bench makes its five corners' stand-ins side by side and runs five simulations at a time,
-and `make test` builds the flow while the full-rate stage's configuration runs. These change wall time, not
-CPU, and no whole CI run has been made on them. The CPU itself must still come down, most of it from the
-lane (five corners, 9,300 CPU s with their block runs here) and from the logic bench, which runs three times
-(once for its rows and once for each logic fault) for about 1,500 s of wall time each. These are measurements on this
-machine and gate nothing.
+Between those runs the driver bench's level runs went from 64 to 34 operating points, with source stepping
+in place of gmin stepping where Newton fails, which took its ff_cold run from about 900 s to 268 s with the
+update run added, and the lane's bench clock lost its breakpoints (doc/lane_step.rst). This is still over
+the 45 minutes that CI should take here and over the 10,000 CPU s that a two-core machine needs to stay
+inside CI's 120 minutes. Most of the CPU is the lane (five corners, 7,509 CPU s with their block runs
+in this run) and the logic bench, which runs three times (once for its rows and once for each logic fault).
+These are measurements on this machine and gate nothing.
 
 ## Bit order
 

@@ -9,13 +9,14 @@ against one external resistor at bring-up and then tracked in the background. A 
 and an idle mode with the clocks gated and the pads at high impedance are built in. The process is SKY130
 at 1.8 V.
 
-Every figure comes from the signoff run of commit 3ddc941 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF OPEN; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
+Every figure comes from the signoff run of commit ae6d718 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF OPEN; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
 
 ## Features
 
 - 2.488 Gb/s NRZ from a 32-bit word at 77.76 MHz, word[31] sent first
 - 32:16 gearbox and asynchronous FIFO in the logic, 16:4 selector at 622 Mb/s, 4:1 full-rate stage with two pipeline ranks and retimed main and post-cursor outputs
 - SST driver of 80 units a side, 6-bit pull-up and pull-down trim, calibrated to 50 ohm against an external 250 ohm resistor and tracked in the background
+- trim and de-emphasis updates retimed at the driver, so a background update lands at a data transition with the level held within 1.383% of its band
 - post-cursor de-emphasis in 32 codes, from 0 dB to at least 12.82 dB at every corner
 - PRBS7 and PRBS31 generator, register port on the word clock
 - idle with ck gated after the clock buffer, the driver at high impedance and every code held; wake to error-free data in 13 word clocks
@@ -90,29 +91,29 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | prbs_bits_typical | at least 127 | 127 |  |  |  |  | extracted stage, schematic blocks | met |
 | prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage, schematic blocks | met |
 | prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | extracted stage, schematic blocks | met |
-| eye_height | at least 150 mV | 345.73 | 306.71 | 295.52 | 374.14 | 377.29 | extracted stage, schematic blocks | met |
-| eye_height_stretch | at least 200 mV | 345.73 | 306.71 | 295.52 | 374.14 | 377.29 | extracted stage, schematic blocks | met (stretch) |
-| eye_width_stretch | at least 0.6 UI | 0.859 | 0.797 | 0.734 | 0.875 | 0.875 | extracted stage, schematic blocks | met (stretch) |
-| energy | at most 28 pJ/bit | 23 |  |  |  |  | extracted stage, schematic blocks | met |
-| model_agreement | at most 15 % | 3.09 | 4.39 | 9.32 | 2.34 | 1.98 | extracted stage, schematic blocks | met |
+| eye_height | at least 150 mV | 345.55 | 306.72 | 294.88 | 374.59 | 377.54 | extracted stage, schematic blocks | met |
+| eye_height_stretch | at least 200 mV | 345.55 | 306.72 | 294.88 | 374.59 | 377.54 | extracted stage, schematic blocks | met (stretch) |
+| eye_width_stretch | at least 0.6 UI | 0.844 | 0.797 | 0.734 | 0.875 | 0.875 | extracted stage, schematic blocks | met (stretch) |
+| energy | at most 28 pJ/bit | 23.21 |  |  |  |  | extracted stage, schematic blocks | met |
+| model_agreement | at most 15 % | 3.18 | 4.44 | 9.63 | 2.23 | 1.93 | extracted stage, schematic blocks | met |
 | fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
 | fullrate_overspeed | at most 0 | 0 | 0 | 24 | 0 | 0 | extracted stage | missed (stretch) |
 | fullrate_margin | at most 0 |  |  |  |  |  | extracted stage | not measured |
 | fullrate_mismatch | at most 0 |  |  |  |  |  | extracted stage | met |
-| deemph_zero | at most 0.1 dB | 4.28e-07 | 4.13e-06 | -3.85e-06 | 3.52e-06 | 1.74e-05 | schematic | met |
-| deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.87 | schematic | met |
-| deemph_step | at most 1 dB | 0.9134 | 0.9034 | 0.9084 | 0.9171 | 0.9193 | schematic | met |
-| code_update_dip | at most 2 % |  |  |  |  |  | schematic | not measured |
-| clock_low_swing_duty | at least 45, at most 55 % | 49.93 | 53.55 | 47.55 | 50.62 | 47.86 | schematic | met |
+| deemph_zero | at most 0.1 dB | -0.000309 | 0 | 0 | -0.000247 | 0 | schematic | met |
+| deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.88 | schematic | met |
+| deemph_step | at most 1 dB | 0.9138 | 0.9043 | 0.9083 | 0.9171 | 0.9193 | schematic | met |
+| code_update_dip | at most 2 % | 1.056 | 1.383 | 0.8684 | 0.9503 | 0.7418 | schematic | met |
+| clock_low_swing_duty | at least 45, at most 55 % | 49.92 | 53.53 | 47.45 | 50.63 | 47.83 | schematic | met |
 | z_cal_up | at least 45, at most 55 ohm | 47.62 to 51.06 | 47.42 to 50.85 | 46.93 to 50.45 | 47.58 to 50.85 | 47.51 to 50.92 | schematic | met |
 | z_cal_down | at least 45, at most 55 ohm | 49.36 | 49.06 | 49.21 | 49.13 to 49.67 | 49.64 to 50.15 | schematic | met |
 | z_raw_up | no limit | 50.03 | 57.04 | 55.08 | 45.18 | 43.18 | schematic | measured (stretch) |
 | z_raw_down | no limit | 50.36 | 60.6 | 52.71 | 46.75 | 41.76 | schematic | measured (stretch) |
 | comparator_offset | at least -15, at most 15 mV | -7.553 to 3.951 | -6.911 to 4.556 | -6.008 to 4.255 | -9.211 to 3.559 | -8.347 to 3.173 | schematic | met |
 | cal_closed_loop | at most 1 | 0 | 1 | 0 | 1 | 1 | schematic | met |
-| idle_current | at most 150 uA | 0.1723 | 0.4898 | 0.000326 | 30.92 | 0.02961 | extracted stage, schematic driver | met |
-| model_eye_height | at least 150 mV | 318.15 | 286.69 | 285.42 | 343.49 | 345.3 | model | met |
-| model_ber | at most -12 | -541.76 | -464.89 | -402.05 | -532.92 | -552.17 | model | met |
+| idle_current | at most 150 uA | 0.6297 | 1.964 | 0.001449 | 90.81 | 0.0927 | extracted stage, schematic driver | met |
+| model_eye_height | at least 150 mV | 318.28 | 286.86 | 285.51 | 343.53 | 345.39 | model | met |
+| model_ber | at most -12 | -540.67 | -463.63 | -400.78 | -532.24 | -551.33 | model | met |
 | model_noise | at least 2 mV | 2 | 2 | 2 | 2 | 2 | model | met |
 | model_jitter | at least 4 ps | 4 | 4 | 4 | 4 | 4 | model | met |
 | model_bits | at least 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | 1000000 | model | met |
@@ -124,10 +125,10 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | wake | at most 16 | 13 |  |  |  |  | RTL | met |
 | wake_codes | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_routing | at most 0 | 0 |  |  |  |  | routed layout | met |
-| flow_setup_slow | at least 0 ns | 0.1627 |  |  |  |  | routed layout | met |
-| flow_hold_slow | at least 0 ns | 0.184 |  |  |  |  | routed layout | met |
-| flow_setup_fast | at least 0 ns | 2.084 |  |  |  |  | routed layout | met |
-| flow_hold_fast | at least 0 ns | 0.1521 |  |  |  |  | routed layout | met |
+| flow_setup_slow | at least 0 ns | 0.1823 |  |  |  |  | routed layout | met |
+| flow_hold_slow | at least 0 ns | 0.1824 |  |  |  |  | routed layout | met |
+| flow_setup_fast | at least 0 ns | 2.112 |  |  |  |  | routed layout | met |
+| flow_hold_fast | at least 0 ns | 0.151 |  |  |  |  | routed layout | met |
 | flow_derate | at least 5 % | 5 |  |  |  |  | routed layout | met |
 | fullrate (fullrate_stage) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage alone | met |
 
@@ -138,8 +139,8 @@ The lane's codes and energy at each corner:
 | de-emphasis code | 27 | 28 | 28 | 27 | 27 |
 | pull-up code | 33 | 48 | 45 | 24 | 20 |
 | pull-down code | 33 | 55 | 39 | 26 | 16 |
-| eye width (UI) | 0.859 | 0.797 | 0.734 | 0.875 | 0.875 |
-| energy (pJ/bit) | 23 | 20.86 | 20 | 26.71 | 25.3 |
+| eye width (UI) | 0.844 | 0.797 | 0.734 | 0.875 | 0.875 |
+| energy (pJ/bit) | 23.21 | 21.04 | 20.21 | 26.99 | 25.53 |
 
 ## Budgets
 
@@ -148,11 +149,11 @@ design. The budget's replica line is left out, because impedance_cal is not in t
 
 | Part | Budget (mW) | Lane at tt (mW) |
 |---|---|---|
-| clock input with bias, cml_to_cmos, clock_gate and the full-rate clock | 16 | 12.79 |
+| clock input with bias, cml_to_cmos, clock_gate and the full-rate clock | 16 | 12.86 |
 | mux16to4 | 3 | 0.35 |
 | full-rate stage | 6 | 2.76 |
-| predrivers, SST units and far-end termination | 34 | 41.33 |
-| total | 59 (23.71 pJ/bit) | 57.23 (23 pJ/bit) |
+| code register, predrivers, SST units and far-end termination | 34 | 41.75 |
+| total | 59 (23.71 pJ/bit) | 57.73 (23.2 pJ/bit) |
 
 Impedance error of each side after calibration, against the 10% of the specification:
 
@@ -174,8 +175,8 @@ In idle the logic lowers ck_en and drv_en and holds every code. clock_gate stops
 
 | Idle current (uA) | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
-| driver and full-rate stage (row) | 0.1723 | 0.4898 | 0.000326 | 30.92 | 0.02961 |
-| driver | 0.1485 | 0.4262 | 0.000266 | 26.69 | 0.02526 |
+| driver and full-rate stage (row) | 0.6297 | 1.964 | 0.001449 | 90.81 | 0.0927 |
+| driver | 0.606 | 1.901 | 0.001389 | 86.58 | 0.08836 |
 | full-rate stage | 0.02376 | 0.0636 | 5.94e-05 | 4.231 | 0.004344 |
 | clock_gate, not counted | 0.008228 | 0.01718 | 1.89e-05 | 2.427 | 0.002004 |
 
@@ -183,15 +184,15 @@ With the input clock running, clock_input and the gate's synchroniser draw the s
 
 | Whole slice, clock running (uA) | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
-| slice | 3068 | 2484 | 2386 | 4130 | 3874 |
-| clock_input | 3022 | 2447 | 2347 | 4040 | 3817 |
-| mux16to4 and stage | 0.0354 | 0.0944 | 0.000105 | 6.33 | 0.00654 |
-| driver | 0.149 | 0.426 | 0.000265 | 26.7 | 0.0253 |
+| slice | 4386 | 3530 | 3437 | 5795 | 5559 |
+| clock_input | 4340 | 3491 | 3398 | 5643 | 5501 |
+| mux16to4 and stage | 0.0354 | 0.0944 | 7.87e-05 | 6.33 | 0.00654 |
+| driver | 0.62 | 1.95 | 0.00146 | 88.7 | 0.0906 |
 | impedance_cal | 45.3 | 36.8 | 39.1 | 57 | 57.2 |
 
 ## Logic
 
-The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 2218 cells of 26997 um2 without tap cells, 483 of them flops, on a die of 70974 um2, in 734 s of wall time and 1595 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.2653 ns of setup slack at the slow library and 3.882 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
+The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 2202 cells of 26881 um2 without tap cells, 483 of them flops, on a die of 70974 um2, in 757 s of wall time and 1691 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.334 ns of setup slack at the slow library and 3.88 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
 
 ## Plots
 
@@ -209,7 +210,7 @@ the logic found, extracted full-rate stage (lane bench of the run above).
 
 ![Model bathtub](bathtub.png)
 
-Bathtub of the link model at ss_cold, the corner with the smallest model eye (285.42 mV): the error-rate estimate against the sampling phase, over 1,000,000 bits of PRBS31 with the noise and jitter that the model assumes. The eye is open to 1e-12 over 0.562 UI (model bench of the run above).
+Bathtub of the link model at ss_cold, the corner with the smallest model eye (285.51 mV): the error-rate estimate against the sampling phase, over 1,000,000 bits of PRBS31 with the noise and jitter that the model assumes. The eye is open to 1e-12 over 0.562 UI (model bench of the run above).
 
 ![Calibration trace](calibration_trace.png)
 
@@ -229,4 +230,3 @@ These items of `signoff/pending` still stand:
 |---|---|
 | `overspeed_extracted` | the extracted stage is error-free to 105% of the line rate at ss and ss_cold, against 115%; three attempts in doc/overspeed_attempts.rst |
 | `romux:spec:fullrate_margin` | the fullrate bench prints no errors at 115% yet; the drawn stage holds 105% at ss and ss_cold |
-| `romux:spec:code_update_dip` | the driver bench does not step the codes with data running yet; a first retimed driver dipped 11.0% at tt where the update met the capture edge and did not land (doc/code_update_attempts.rst) |
