@@ -32,12 +32,12 @@ SOURCES = {
     "flow": "routed layout",
 }
 
-# the design's energy budget at tt (mW), against the lane's supplies
+# the design's energy budget at tt (mW), against the lane's supplies of the blocks in each part
 ENERGY_BUDGET_MW = {
-    "clock_input": ("clock input with bias, cml_to_cmos, clock_gate and the full-rate clock", 16.0),
-    "mux16to4": ("mux16to4", 3.0),
-    "fullrate_stage": ("full-rate stage", 6.0),
-    "driver": ("code register, predrivers, SST units and far-end termination", 34.0),
+    "clock_input": ("clock input with bias, cml_to_cmos, clock_gate and the full-rate clock", 16.0, ("clock_input",)),
+    "mux16to4": ("mux16to4", 3.0, ("mux16to4",)),
+    "fullrate_stage": ("full-rate stage", 6.0, ("fullrate_stage",)),
+    "driver": ("code register, predrivers, SST units and far-end termination", 34.0, ("code_register", "driver")),
 }
 
 PLOTS = {
@@ -194,8 +194,8 @@ def lane_figures(limits, run):
     wanted = (("de-emphasis code", "deemphasis_code"), ("pull-up code", "up_code"),
               ("pull-down code", "down_code"), ("eye width (UI)", "eye_width_ui"),
               ("energy (pJ/bit)", "energy_pj_per_bit"))
-    names = [key for _, key in wanted] + [f"energy_{block}_pj_per_bit" for block in ENERGY_BUDGET_MW] \
-        + ["energy_code_register_pj_per_bit"]
+    names = [key for _, key in wanted] + [f"energy_{block}_pj_per_bit" for _, _, blocks in ENERGY_BUDGET_MW.values()
+                                          for block in blocks]
     logs = {corner: bench_log(run, "romux", "lane", corner, names) for corner in corners}
     lines = []
     for label, key in wanted:
@@ -206,11 +206,8 @@ def lane_figures(limits, run):
 def energy(logs):
     typical = logs["tt"]
     lines, budget_total, measured_total = [], 0.0, 0.0
-    for block, (label, budget) in ENERGY_BUDGET_MW.items():
-        key = f"energy_{block}_pj_per_bit"
-        measured = typical[key][-1] * BIT_RATE_GBPS
-        if block == "driver":
-            measured += typical["energy_code_register_pj_per_bit"][-1] * BIT_RATE_GBPS
+    for label, budget, blocks in ENERGY_BUDGET_MW.values():
+        measured = sum(typical[f"energy_{block}_pj_per_bit"][-1] for block in blocks) * BIT_RATE_GBPS
         budget_total += budget
         measured_total += measured
         lines.append((label, number(budget), number(round(measured, 2))))
