@@ -269,13 +269,16 @@ option gminsteps=0
 
 * a transition bit (main 1, post 0) pulls every unit one way whatever the code, so it is read at codes 31 and
 * 0 alone, and a repeated bit (post 1) at every code
-let failed = 0
 let transition = vector(2)
 let repeated = vector(32)
-alter vhold_post dc = 0
-alter vhold_postb dc = $supply_text
-let code = 31
-while code ge 0
+let point = 0
+while point < 34
+  let repeat = point ge 2
+  let code = (1 - repeat)*31*(1 - point) + repeat*(point - 2)
+  let level = repeat*$supply_text
+  alter vhold_post dc = $&level
+  let level = (1 - repeat)*$supply_text
+  alter vhold_postb dc = $&level
   let b4 = floor(code/16)
   let b3 = floor(code/8) - 2*floor(code/16)
   let b2 = floor(code/4) - 2*floor(code/8)
@@ -295,34 +298,12 @@ while code ge 0
   let value = v(txp) - v(txn)
   set value_text = "$&value"
   destroy all
-  let transition[code/31] = $value_text
-  let code = code - 31
-end
-alter vhold_post dc = $supply_text
-alter vhold_postb dc = 0
-let code = 0
-while code < 32
-  let b4 = floor(code/16)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  let level = b4*$supply_text
-  alter vstatic_dem4 dc = $&level
-  let level = b3*$supply_text
-  alter vstatic_dem3 dc = $&level
-  let level = b2*$supply_text
-  alter vstatic_dem2 dc = $&level
-  let level = b1*$supply_text
-  alter vstatic_dem1 dc = $&level
-  let level = b0*$supply_text
-  alter vstatic_dem0 dc = $&level
-  op
-  let value = v(txp) - v(txn)
-  set value_text = "$&value"
-  destroy all
-  let repeated[code] = $value_text
-  let code = code + 1
+  if repeat eq 0
+    let transition[code/31] = $value_text
+  else
+    let repeated[code] = $value_text
+  end
+  let point = point + 1
 end
 echo transition level $&transition V at codes 0 and 31
 let failed = vecmax((transition le 0)) + vecmax((repeated le 0)) + (abs(transition[1] - transition[0]) gt 1e-3*transition[0])
