@@ -10,6 +10,7 @@
 * local clock, taken from both phases so that its duty cycle follows ck's
 * ck and ckb each see one m=1 inverter, about 2 fF
 xck_inverted ck rise_b vdd vss driver_inverter m=1
+* m=4 drives three dff clock pins and the wire
 xck_local rise_b rise vdd vss driver_inverter m=4
 xckb_inverted ckb fall_b vdd vss driver_inverter m=1
 xckb_local fall_b fall vdd vss driver_inverter m=4
@@ -27,6 +28,7 @@ cw_clk_par clk_par vss 5f
 * does not depend on the duty cycle of ck
 xload secondb first load vdd vss nor2
 xload_clock load rise fall load_clock load_clockb vdd vss dff
+* m=6 drives the 17 latches' clock pins (0.84 um of gate each) and 20 fF of wire on each phase
 xcode_ck load_clockb code_ck vdd vss driver_inverter m=6
 xcode_ckb load_clock code_ckb vdd vss driver_inverter m=6
 cw_code_ckb code_ckb vss 20f
@@ -34,6 +36,7 @@ cw_code_ck code_ck vss 20f
 
 * code latches, open for the UI of the load clock, each with an inverter that restores the code
 * latches rather than flops, because the codes are still while the latches are open
+* each m=3 output drives the m=9 or m=10 first stage of its bit's chain in the driver, a fan-out of about 3
 xpu5 pu5 code_ckb code_ck pu5_heldb vdd vss mux_latch
 xpu5_out pu5_heldb pu5_held vdd vss driver_inverter m=3
 xpu4 pu4 code_ckb code_ck pu4_heldb vdd vss mux_latch
