@@ -5,14 +5,13 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from romux import corners, prbs, receiver, waveform
+from romux import corners, prbs, receiver, spice_runs, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -326,21 +325,16 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
 
 
 def run_ngspice(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_path = folder / f"{name}.log"
+    """Runs a deck in batch mode, or reuses the same deck's run; returns CPU seconds, 0 when reused."""
+    seconds, _, status = spice_runs.batch(folder, name, text, keep_stdout=False)
+    log_path = Path(folder) / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     failed = [line for line in log.splitlines()
               if line.startswith("Error") or "Timestep too small" in line or "aborted" in line]
-    if result.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit {result.returncode}"
+    if status != 0 or failed:
+        reason = failed[0] if failed else f"exit {status}"
         raise LaneError(f"ngspice failed on {name}.sp ({reason}), see {log_path}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return seconds or 0.0
 
 
 def first_parallel_edge(path, vdd, after):

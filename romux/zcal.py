@@ -3,14 +3,12 @@
 import argparse
 import math
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from romux import calibration, corners
+from romux import calibration, corners, spice_runs
 from romux.calibration import CODES, CalibrationError, Comparator, ImpedanceCurves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,19 +143,13 @@ def driver_deck(corner, vdd, points):
 
 
 def run_ngspice(folder, name, text, tag):
-    """Runs a deck in batch mode; returns its output and CPU seconds, raising on any failure."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / f"{name}.sp").write_text(text)
-    log_path = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + result.stdout
-    check_log(log, result.returncode, tag, log_path)
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    """Runs a deck in batch mode, or reuses the same deck's run; returns its output and CPU seconds, raising on
+    any failure."""
+    seconds, stdout, status = spice_runs.batch(folder, name, text)
+    log_path = Path(folder) / f"{name}.log"
+    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + stdout
+    check_log(log, status, tag, log_path)
+    return log, seconds or 0.0
 
 
 def run_points(folder, name, make_deck, corner, vdd, points, tag):
