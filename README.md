@@ -495,6 +495,14 @@ termination took 41.3 mW against the 34 mW of its budget share, while clock_inpu
 mux16to4 (0.3 against 3) and the full-rate stage (2.8 against 6) stayed under theirs, so the lane's 57.2 mW
 is inside the 59 mW budgeted for these blocks. The datasheet sets each share against the budget.
 
+The replica and driver sweeps, the clock path's wake run and the driver's level and edge runs are the same
+decks at a corner in the zcal, model, lane and logic benches, so each runs once. `romux/spice_runs.py`
+keeps every ngspice run of the Python benches under `build/spice_runs`, keyed by a hash of the simulator's
+version, its `.spiceinit` and the deck with every project file that it includes written in place (the kit's
+model files stay as their paths). A bench that meets a run already made copies its outputs in and prints
+the run folder whose CPU it reused. Comments and the title line do not enter the key, and neither does the
+seed of a deck that draws no random number. `make clean` empties the store.
+
 The stand-in lane (bench `lane_standin`, `python3 -m romux.lane --standin all`) runs behavioural stand-ins
 (`spice/standin/`) at fixed codes, from bring-up, and no row uses it.
 
