@@ -118,27 +118,22 @@ SIGNOFF_RUN = name=$$(basename $$config .toml); \
   mv build/signoff/$$name.commit build/signoff/$$name/commit.txt || exit 1; \
   [ $$status -eq 0 ] || failed=1
 
-# the logic's flow is built while the configurations that do not time it run, because only the flow
-# bench and pytest read it
+# every configuration runs at once; the flow bench builds the logic's flow itself, and pytest reads it after
 test: $(SIMULATED)
 	@mkdir -p build/signoff
-	$(MAKE) --no-print-directory flow > build/flow.make.log 2>&1 & flow=$$!; failed=0; \
+	failed=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  grep -q romux.flow_bench $$config && continue; \
-	  $(SIGNOFF_RUN); \
+	  name=$$(basename $$config .toml); \
+	  ( failed=0; $(SIGNOFF_RUN); exit $$failed ) > build/signoff/$$name.out 2>&1 & pids="$$pids $$!"; \
 	done; \
-	wait $$flow || { tail -n 30 build/flow.make.log; exit 1; }; \
-	grep '^flow:' build/flow.make.log || true; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  cat build/signoff/$$(basename $$config .toml).out; \
+	done; \
 	[ $$failed -eq 0 ]
 	$(PYTHON) -m pytest -q tests
-	failed=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  grep -q romux.flow_bench $$config || continue; \
-	  $(SIGNOFF_RUN); \
-	done; \
-	[ $$failed -eq 0 ]
 	$(PYTHON) -m romux.datasheet --out build/datasheet/datasheet.md
 
 clean:

@@ -601,8 +601,7 @@ make setup test
 
 `make lane` prints the bits sent, the bits compared, the errors, the far-end eye, the model's agreement and
 the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
-corners (tt, ss, ss_cold, ff, ff_cold). `make test` builds the logic's flow while `signoff run` takes every configuration in
-`signoff/` that does not time the logic, then runs pytest and the configuration with the flow bench, and
+corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs `signoff run` on every configuration in `signoff/` at once, each with its output held until all have ended (the flow bench of `signoff/romux.toml` builds the logic's flow before it times it), then runs pytest, and
 records in each configuration's run folder the commit that it ran on. `make lane` and `make model` print
 the netlist of every block (schematic or extracted, and the file). Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
 `make layout` (the full-rate stage in Magic and netgen), `make flow` (the logic in OpenROAD), `make datasheet`
