@@ -112,9 +112,14 @@ model:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
 # signoff empties a configuration's run folder, so the commit taken before the run is moved in after it
+# the full-rate stage's configuration is short, so it takes a quarter of the cores beside the slice's
+CORES := $(shell nproc)
+STAGE_CORES := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+SLICE_CORES := $(shell echo $$(( $(CORES) - $(STAGE_CORES) > 2 ? $(CORES) - $(STAGE_CORES) : 2 )))
 SIGNOFF_RUN = name=$$(basename $$config .toml); \
+  case $$name in fullrate_stage) cores=$(STAGE_CORES);; *) cores=$(SLICE_CORES);; esac; \
   $(PYTHON) -m romux.datasheet --stamp build/signoff/$$name.commit || exit 1; \
-  signoff run $$config; status=$$?; \
+  signoff run $$config -j $$cores; status=$$?; \
   mv build/signoff/$$name.commit build/signoff/$$name/commit.txt || exit 1; \
   [ $$status -eq 0 ] || failed=1
 
