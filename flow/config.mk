@@ -25,6 +25,10 @@ export CORE_ASPECT_RATIO = 1
 # keeps the pins on the die's edge clear of the rails' via stacks
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
+# two free sites beside every cell keep neighbouring pins' met1 apart, so that detailed routing
+# needs fewer iterations
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.15
@@ -35,5 +39,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ROMUX_ROOT)/flow/post_cts.tcl
 export ROMUX_SDC = $(SDC_FILE)
 
+# pin access runs once, in global routing, and detailed routing takes its access points from the database
+export PRE_GLOBAL_ROUTE_TCL = $(ROMUX_ROOT)/flow/pre_global_route.tcl
 export OR_SEED = 7
-export NUM_CORES ?= 3
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -no_pin_access -verbose 1 -drc_report_iter_step 5
+
+# one thread, because the flow runs beside the simulations
+export NUM_CORES ?= 1
