@@ -15,8 +15,13 @@ report and object under ``build/flow``. It fails when the routed database or its
 Synthesis reads the RTL with Yosys's read_slang and maps it against the slow library without the kit's
 full adders. Timing is repaired with both libraries loaded. Repair after the clock tree is skipped in
 the stock step and done in ``flow/post_cts.tcl`` instead, which reads the constraints again with the
-tree built, because the outputs are timed from the built tree. Detailed routing uses a fixed seed
-(OR_SEED 7), and the flow runs on three threads.
+tree built, because the outputs are timed from the built tree. Global and detailed placement keep two
+free sites on each side of every cell, which keeps the met1 of neighbouring pins apart, so that detailed
+routing converges in four iterations. Pin access runs once, in global routing, where
+``flow/pre_global_route.tcl`` wraps the stock pin_access call to look for one access point a pin instead
+of three. Detailed routing takes those access points from the database (``-no_pin_access``) rather than
+computing them again. Detailed routing uses a fixed seed (OR_SEED 7), and the flow runs on one thread,
+because in CI it runs beside the simulations.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +44,19 @@ tree built, because the outputs are timed from the built tree. Detailed routing 
    * - CORE_MARGIN
      - 4 um
      - keeps the pins on the die's edge clear of the rails' via stacks
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT
+     - 2, 2 sites
+     - keeps the met1 of neighbouring pins apart, so that detailed routing needs fewer iterations
+   * - PRE_GLOBAL_ROUTE_TCL
+     - ``flow/pre_global_route.tcl``
+     - pin access with one access point a pin (``-min_access_points 1``) instead of the default three
+   * - DETAILED_ROUTE_ARGS
+     - the stock arguments (OR_SEED, 64 iterations at most, verbose 1, a report every 5 iterations) and
+       ``-no_pin_access``
+     - detailed routing reuses the access points of global routing
+   * - NUM_CORES
+     - 1
+     - the flow runs beside the simulations in CI
    * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
      - 0.05 ns, 0.15 ns
      - margin for the difference between the flow's two-library session and the timing bench
@@ -131,20 +149,20 @@ corners of R and C.
      - 0.083
      - wires, high time, less the hold
    * - insertion delay to the data flops
-     - 0.780
-     - 0.289
+     - 0.778
+     - 0.287
      - routed clock tree (two clkbuf_16 levels)
    * - clock-to-output and output buffer
-     - 1.574
-     - 0.479
-     - routed netlist, data[3]
+     - 1.588
+     - 0.483
+     - routed netlist, data[9]
    * - setup slack on data[15:0]
-     - 0.414
-     - 2.150
+     - 0.401
+     - 2.147
      - flow bench
    * - hold slack on data[15:0]
-     - 5.214
-     - 3.876
+     - 5.229
+     - 3.881
      - flow bench
 
 The output load is 12 fF (10 fF of wire and one latch or flop input). Leaving the clk_par wire out would
@@ -328,8 +346,8 @@ non-zero.
 Results
 -------
 
-The figures come from the flow bench of the CI run on ae6d718, after ``make flow`` in that run. Cell
-counts and areas are the flow's own reports.
+The figures come from the flow bench (``signoff sim signoff/romux.toml flow --corner tt``) after
+``make flow`` on one thread at ddc9348. Cell counts and areas are the flow's own reports.
 
 .. list-table::
    :header-rows: 1
@@ -342,16 +360,16 @@ counts and areas are the flow's own reports.
      - 0 violations
    * - flow_setup_slow
      - at least 0 ns
-     - 0.1823
+     - 0.2124
    * - flow_hold_slow
      - at least 0 ns
-     - 0.1824
+     - 0.1786
    * - flow_setup_fast
      - at least 0 ns
-     - 2.1120
+     - 2.1471
    * - flow_hold_fast
      - at least 0 ns
-     - 0.1510
+     - 0.1514
    * - flow_derate
      - at least 5 %
      - 5.00
@@ -359,8 +377,55 @@ counts and areas are the flow's own reports.
      -
      - 0
 
-The setup slack of data[15:0] at mux16to4 is 0.334 ns at the slow library, and their hold slack 3.880 ns
-at the fast library. Synthesis gives 23371 um2 of cells. The routed logic has 2202 cells without tap cells
-(483 of them flops, 26881 um2) on a die of 266.4 by 266.4 um. In that CI run the flow took 757 s of wall
-time and 1691 CPU s on three threads, and the bench's two timing runs 2.3 CPU s each. Earlier runs of the
-flow, before the bracket checks of the calibration loop were added, took 291.0 to 323.1 s of wall time.
+The setup slack of data[15:0] at mux16to4 is 0.401 ns at the slow library, and their hold slack 3.881 ns
+at the fast library. Synthesis gives 23371 um2 of cells. The routed logic has 2236 cells without tap cells
+(483 of them flops, 27191 um2) on a die of 266.4 by 266.4 um, and the cells with the tap cells fill 43% of
+the core. The flow took 313 s of wall time and 310 CPU s.
+
+Run time
+--------
+
+With the earlier settings, detailed routing and pin access took most of the flow's CPU time. The cells'
+pins sat close enough that the first detailed-routing iteration left 1052 violations, most of them shorts and
+spacing on met1, and clearing them took eight iterations, the last a stubborn-tile pass of 467 CPU s. Pin
+access ran twice, in global and in detailed routing, at 237 and 321 CPU s. The table compares the CI run
+on ae6d718 (the earlier settings, three threads) with the run at ddc9348 (one thread). Both runs shared
+the machine with simulations, which can inflate a CPU figure by up to 1.5 times, so only the large
+differences count. The iteration counts do not depend on the load.
+
+.. list-table:: CPU seconds (user and system) of each step
+   :header-rows: 1
+
+   * - Step
+     - ae6d718, CI
+     - ddc9348
+   * - synthesis
+     - 9.7
+     - 13.9
+   * - floorplan
+     - 11.3
+     - 11.3
+   * - placement
+     - 70.1
+     - 28.8
+   * - clock tree
+     - 19.4
+     - 10.4
+   * - global routing, of which pin access
+     - 274.0, 237
+     - 57.9, 38
+   * - detailed routing, of which pin access
+     - 1246.6, 321
+     - 137.7, none
+   * - detailed-routing iterations
+     - 8 (1052, 363, 351, 73, 25, 21, 21, 0 violations)
+     - 4 (684, 158, 99, 0 violations)
+   * - fill, final report and extraction
+     - 23.2
+     - 17.8
+   * - whole flow
+     - 1690.6
+     - 309.5
+
+Earlier runs of the flow on three threads, before the bracket checks of the calibration loop were added,
+took 291.0 to 323.1 s of wall time.
