@@ -386,12 +386,14 @@ Run time
 --------
 
 With the earlier settings, detailed routing and pin access took most of the flow's CPU time. The cells'
-pins sat close enough that the first detailed-routing iteration left 1052 violations, most of them shorts and
-spacing on met1, and clearing them took eight iterations, the last a stubborn-tile pass of 467 CPU s. Pin
-access ran twice, in global and in detailed routing, at 237 and 321 CPU s. The table compares the CI run
-on ae6d718 (the earlier settings, three threads) with the run at ddc9348 (one thread). Both runs shared
-the machine with simulations, which can inflate a CPU figure by up to 1.5 times, so only the large
-differences count. The iteration counts do not depend on the load.
+pins sat close enough that the first detailed-routing iteration left 1052 violations, most of them shorts
+and spacing on met1, and clearing them took eight iterations, the last a stubborn-tile pass of 467 CPU s.
+Pin access ran twice, in global and in detailed routing, at 237 and 321 CPU s. The table compares the CI
+run on ae6d718 (the earlier settings, three threads) with the run at ddc9348 (one thread). Both runs
+shared the machine with simulations, which can inflate a CPU figure by up to 1.5 times, so only the large
+differences count. The iteration counts do not depend on the load. Run beside a flow with the earlier
+settings, both on one thread, the configuration at ddc9348 took 414 CPU s for the same routed database,
+and its global routing took 65 CPU s against 336 CPU s (pin access 37 against 306 CPU s).
 
 .. list-table:: CPU seconds (user and system) of each step
    :header-rows: 1
