@@ -545,6 +545,16 @@ Timing run stopped by a segmentation fault
    The paths of one find_timing_paths search are freed by the next search, and the timing script read a
    list after a later search had run. Each list is now read before the next search.
 
+Detailed route slow to converge
+   With no padding, neighbouring cells' pins crowded met1, and the first iteration of detailed routing left
+   1052 violations, mostly met1 shorts. Clearing them took eight iterations, one of them a 467 CPU s pass
+   over stubborn tiles. Two sites of padding on each side of every cell bring it to four iterations.
+
+Pin access run twice
+   The stock flow runs pin access in global routing and again in detailed routing on the same placement,
+   237 and 321 CPU s in the CI run on ae6d718. It now runs once, in global routing with one access point a
+   pin, and detailed routing reuses the stored access points.
+
 Idle
 ----
 
