@@ -11,8 +11,13 @@ vbench vdd 0 {vdd}
 vstage stage_vdd 0 {vdd}
 
 * clock, edge k of ck rises at k*ui
-vclock clock_in 0 pulse({vdd} 0 {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
-vclockb clockb_in 0 pulse(0 {vdd} {ui-tedge/2} {tedge} {tedge} {ui/2-tedge} {ui})
+* clipped sines, because each corner of a pulse is a breakpoint where ngspice restarts at a tenth of the step
+* the sharpness keeps 32 ps from 10 to 90% at every rate, and each phase holds its level up to its first peak
+.param sharpness={1.0986/sin(3.14159265*0.8*tedge/ui)}
+bclock clock_in 0 v = time < {0.75*ui} ? {vdd} :
++ {vdd/2}*(1 - tanh({sharpness}*sin({2*3.14159265/ui}*time))/{tanh(sharpness)})
+bclockb clockb_in 0 v = time < {0.75*ui} ? 0 :
++ {vdd/2}*(1 + tanh({sharpness}*sin({2*3.14159265/ui}*time))/{tanh(sharpness)})
 * two kit inverters a phase, about the strength of clock_gate's output stage
 xck_drive1 clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
 xck_drive2 clock_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_16
@@ -23,31 +28,30 @@ cwire_ck ck 0 12f
 cwire_ckb ckb 0 12f
 
 * data words change 1 ui plus tdata after the ck edge that raises ck4, about 0.9 ui after ck4 itself at tt
-vsource_d3 source_d3 0 pwl(
-+ 0 0 {9*ui+tdata-tedge/2} 0 {9*ui+tdata+tedge/2} {vdd} {21*ui+tdata-tedge/2} {vdd}
-+ {21*ui+tdata+tedge/2} 0 {25*ui+tdata-tedge/2} 0 {25*ui+tdata+tedge/2} {vdd} {33*ui+tdata-tedge/2} {vdd}
-+ {33*ui+tdata+tedge/2} 0 {37*ui+tdata-tedge/2} 0 {37*ui+tdata+tedge/2} {vdd} {45*ui+tdata-tedge/2} {vdd}
-+ {45*ui+tdata+tedge/2} 0 {53*ui+tdata-tedge/2} 0 {53*ui+tdata+tedge/2} {vdd} {57*ui+tdata-tedge/2} {vdd}
-+ {57*ui+tdata+tedge/2} 0
+* tanh steps of 32 ps from 10 to 90%
+* an edge time inside braces would lose its parentheses in a behavioural source, so ui and tdata stay bare
+.param step_time={0.8*tedge/2.1972}
+bsource_d3 source_d3 0 v = {vdd/2}*(
++ tanh((time - 9*ui - tdata)/step_time) - tanh((time - 21*ui - tdata)/step_time)
++ + tanh((time - 25*ui - tdata)/step_time) - tanh((time - 33*ui - tdata)/step_time)
++ + tanh((time - 37*ui - tdata)/step_time) - tanh((time - 45*ui - tdata)/step_time)
++ + tanh((time - 53*ui - tdata)/step_time) - tanh((time - 57*ui - tdata)/step_time)
 + )
-vsource_d2 source_d2 0 pwl(
-+ 0 0 {9*ui+tdata-tedge/2} 0 {9*ui+tdata+tedge/2} {vdd} {13*ui+tdata-tedge/2} {vdd}
-+ {13*ui+tdata+tedge/2} 0 {17*ui+tdata-tedge/2} 0 {17*ui+tdata+tedge/2} {vdd} {25*ui+tdata-tedge/2} {vdd}
-+ {25*ui+tdata+tedge/2} 0 {29*ui+tdata-tedge/2} 0 {29*ui+tdata+tedge/2} {vdd} {33*ui+tdata-tedge/2} {vdd}
-+ {33*ui+tdata+tedge/2} 0 {45*ui+tdata-tedge/2} 0 {45*ui+tdata+tedge/2} {vdd} {49*ui+tdata-tedge/2} {vdd}
-+ {49*ui+tdata+tedge/2} 0
+bsource_d2 source_d2 0 v = {vdd/2}*(
++ tanh((time - 9*ui - tdata)/step_time) - tanh((time - 13*ui - tdata)/step_time)
++ + tanh((time - 17*ui - tdata)/step_time) - tanh((time - 25*ui - tdata)/step_time)
++ + tanh((time - 29*ui - tdata)/step_time) - tanh((time - 33*ui - tdata)/step_time)
++ + tanh((time - 45*ui - tdata)/step_time) - tanh((time - 49*ui - tdata)/step_time)
 + )
-vsource_d1 source_d1 0 pwl(
-+ 0 0 {9*ui+tdata-tedge/2} 0 {9*ui+tdata+tedge/2} {vdd} {33*ui+tdata-tedge/2} {vdd}
-+ {33*ui+tdata+tedge/2} 0 {37*ui+tdata-tedge/2} 0 {37*ui+tdata+tedge/2} {vdd} {57*ui+tdata-tedge/2} {vdd}
-+ {57*ui+tdata+tedge/2} 0
+bsource_d1 source_d1 0 v = {vdd/2}*(
++ tanh((time - 9*ui - tdata)/step_time) - tanh((time - 33*ui - tdata)/step_time)
++ + tanh((time - 37*ui - tdata)/step_time) - tanh((time - 57*ui - tdata)/step_time)
 + )
-vsource_d0 source_d0 0 pwl(
-+ 0 0 {5*ui+tdata-tedge/2} 0 {5*ui+tdata+tedge/2} {vdd} {17*ui+tdata-tedge/2} {vdd}
-+ {17*ui+tdata+tedge/2} 0 {21*ui+tdata-tedge/2} 0 {21*ui+tdata+tedge/2} {vdd} {25*ui+tdata-tedge/2} {vdd}
-+ {25*ui+tdata+tedge/2} 0 {33*ui+tdata-tedge/2} 0 {33*ui+tdata+tedge/2} {vdd} {41*ui+tdata-tedge/2} {vdd}
-+ {41*ui+tdata+tedge/2} 0 {53*ui+tdata-tedge/2} 0 {53*ui+tdata+tedge/2} {vdd} {57*ui+tdata-tedge/2} {vdd}
-+ {57*ui+tdata+tedge/2} 0
+bsource_d0 source_d0 0 v = {vdd/2}*(
++ tanh((time - 5*ui - tdata)/step_time) - tanh((time - 17*ui - tdata)/step_time)
++ + tanh((time - 21*ui - tdata)/step_time) - tanh((time - 25*ui - tdata)/step_time)
++ + tanh((time - 33*ui - tdata)/step_time) - tanh((time - 41*ui - tdata)/step_time)
++ + tanh((time - 53*ui - tdata)/step_time) - tanh((time - 57*ui - tdata)/step_time)
 + )
 xd3_drive source_d3 0 0 vdd vdd d3 sky130_fd_sc_hd__inv_4
 xd2_drive source_d2 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_4
@@ -82,40 +86,12 @@ cload_ck4b ck4b 0 30f
 + v(xdut.xshadow_a.slave)=0 v(xdut.xshadow_an.slave)={vdd} v(xdut.xshadow_b.slave)={vdd} v(xdut.xshadow_bn.slave)=0
 
 * lone second-rank flops behind a nor, with setup falling from half a ui at successive edges
-vsetup_a setup_a_in 0 pwl(
-+ 0 0 {2.5000*ui-tedge/2} 0 {2.5000*ui+tedge/2} {vdd} {4.5167*ui-tedge/2} {vdd}
-+ {4.5167*ui+tedge/2} 0 {6.5333*ui-tedge/2} 0 {6.5333*ui+tedge/2} {vdd} {8.5500*ui-tedge/2} {vdd}
-+ {8.5500*ui+tedge/2} 0 {10.5667*ui-tedge/2} 0 {10.5667*ui+tedge/2} {vdd} {12.5833*ui-tedge/2} {vdd}
-+ {12.5833*ui+tedge/2} 0 {14.6000*ui-tedge/2} 0 {14.6000*ui+tedge/2} {vdd} {16.6167*ui-tedge/2} {vdd}
-+ {16.6167*ui+tedge/2} 0 {18.6333*ui-tedge/2} 0 {18.6333*ui+tedge/2} {vdd} {20.6500*ui-tedge/2} {vdd}
-+ {20.6500*ui+tedge/2} 0 {22.6667*ui-tedge/2} 0 {22.6667*ui+tedge/2} {vdd} {24.6833*ui-tedge/2} {vdd}
-+ {24.6833*ui+tedge/2} 0 {26.7000*ui-tedge/2} 0 {26.7000*ui+tedge/2} {vdd} {28.7167*ui-tedge/2} {vdd}
-+ {28.7167*ui+tedge/2} 0 {30.7333*ui-tedge/2} 0 {30.7333*ui+tedge/2} {vdd} {32.7500*ui-tedge/2} {vdd}
-+ {32.7500*ui+tedge/2} 0 {34.7667*ui-tedge/2} 0 {34.7667*ui+tedge/2} {vdd} {36.7833*ui-tedge/2} {vdd}
-+ {36.7833*ui+tedge/2} 0 {38.8000*ui-tedge/2} 0 {38.8000*ui+tedge/2} {vdd} {40.8167*ui-tedge/2} {vdd}
-+ {40.8167*ui+tedge/2} 0 {42.8333*ui-tedge/2} 0 {42.8333*ui+tedge/2} {vdd} {44.8500*ui-tedge/2} {vdd}
-+ {44.8500*ui+tedge/2} 0 {46.8667*ui-tedge/2} 0 {46.8667*ui+tedge/2} {vdd} {48.8833*ui-tedge/2} {vdd}
-+ {48.8833*ui+tedge/2} 0 {50.9000*ui-tedge/2} 0 {50.9000*ui+tedge/2} {vdd} {52.9167*ui-tedge/2} {vdd}
-+ {52.9167*ui+tedge/2} 0 {54.9333*ui-tedge/2} 0 {54.9333*ui+tedge/2} {vdd} {56.9500*ui-tedge/2} {vdd}
-+ {56.9500*ui+tedge/2} 0 {58.9667*ui-tedge/2} 0 {58.9667*ui+tedge/2} {vdd}
-+ )
-vsetup_b setup_b_in 0 pwl(
-+ 0 0 {3.5083*ui-tedge/2} 0 {3.5083*ui+tedge/2} {vdd} {5.5250*ui-tedge/2} {vdd}
-+ {5.5250*ui+tedge/2} 0 {7.5417*ui-tedge/2} 0 {7.5417*ui+tedge/2} {vdd} {9.5583*ui-tedge/2} {vdd}
-+ {9.5583*ui+tedge/2} 0 {11.5750*ui-tedge/2} 0 {11.5750*ui+tedge/2} {vdd} {13.5917*ui-tedge/2} {vdd}
-+ {13.5917*ui+tedge/2} 0 {15.6083*ui-tedge/2} 0 {15.6083*ui+tedge/2} {vdd} {17.6250*ui-tedge/2} {vdd}
-+ {17.6250*ui+tedge/2} 0 {19.6417*ui-tedge/2} 0 {19.6417*ui+tedge/2} {vdd} {21.6583*ui-tedge/2} {vdd}
-+ {21.6583*ui+tedge/2} 0 {23.6750*ui-tedge/2} 0 {23.6750*ui+tedge/2} {vdd} {25.6917*ui-tedge/2} {vdd}
-+ {25.6917*ui+tedge/2} 0 {27.7083*ui-tedge/2} 0 {27.7083*ui+tedge/2} {vdd} {29.7250*ui-tedge/2} {vdd}
-+ {29.7250*ui+tedge/2} 0 {31.7417*ui-tedge/2} 0 {31.7417*ui+tedge/2} {vdd} {33.7583*ui-tedge/2} {vdd}
-+ {33.7583*ui+tedge/2} 0 {35.7750*ui-tedge/2} 0 {35.7750*ui+tedge/2} {vdd} {37.7917*ui-tedge/2} {vdd}
-+ {37.7917*ui+tedge/2} 0 {39.8083*ui-tedge/2} 0 {39.8083*ui+tedge/2} {vdd} {41.8250*ui-tedge/2} {vdd}
-+ {41.8250*ui+tedge/2} 0 {43.8417*ui-tedge/2} 0 {43.8417*ui+tedge/2} {vdd} {45.8583*ui-tedge/2} {vdd}
-+ {45.8583*ui+tedge/2} 0 {47.8750*ui-tedge/2} 0 {47.8750*ui+tedge/2} {vdd} {49.8917*ui-tedge/2} {vdd}
-+ {49.8917*ui+tedge/2} 0 {51.9083*ui-tedge/2} 0 {51.9083*ui+tedge/2} {vdd} {53.9250*ui-tedge/2} {vdd}
-+ {53.9250*ui+tedge/2} 0 {55.9417*ui-tedge/2} 0 {55.9417*ui+tedge/2} {vdd} {57.9583*ui-tedge/2} {vdd}
-+ {57.9583*ui+tedge/2} 0 {59.9750*ui-tedge/2} 0 {59.9750*ui+tedge/2} {vdd}
-+ )
+* square waves toggling every 121/60 ui, held before the first crossing and after the last
+.param setup_period={121/30*ui} setup_sharpness={1.0986/sin(3.14159265*0.8*tedge/setup_period)}
+bsetup_a setup_a_in 0 v = time < {2.5*ui-setup_period/4} ? 0 : time > {2.5*ui+14.25*setup_period} ? {vdd} :
++ {vdd/2}*(1 + tanh({setup_sharpness}*sin({2*3.14159265/setup_period}*(time - {2.5*ui})))/{tanh(setup_sharpness)})
+bsetup_b setup_b_in 0 v = time < {(3.5+1/120)*ui-setup_period/4} ? 0 : time > {(3.5+1/120)*ui+14.25*setup_period} ? {vdd} :
++ {vdd/2}*(1 + tanh({setup_sharpness}*sin({2*3.14159265/setup_period}*(time - {(3.5+1/120)*ui})))/{tanh(setup_sharpness)})
 xsetup_a_drive setup_a_in 0 0 vdd vdd setup_a_nor sky130_fd_sc_hd__inv_4
 xsetup_b_drive setup_b_in 0 0 vdd vdd setup_b_nor sky130_fd_sc_hd__inv_4
 xsetup_a_gate setup_a_nor 0 setup_a_d vdd 0 nor2
@@ -126,6 +102,8 @@ cwire_setup_a_d setup_a_d 0 1f
 cwire_setup_b_d setup_b_d 0 1f
 cload_setup_a_q setup_a_q 0 5f
 cload_setup_b_q setup_b_q 0 5f
+
+.options klu
 
 .control
 save v(vdd) v(ck) v(main) v(post) v(xdut.timing_1a) v(xdut.timing_1b) v(xdut.decode_1)
@@ -142,7 +120,12 @@ foreach ui_now 401.93e-12 $ui_over
   alterparam ui = $ui_now
   reset
   let tstop = ($last_bit + 6) * $ui_now
-  tran 1p $&tstop 0 20p
+  * the timing figures need a step of 12 ps at most, and the bit errors alone hold at 20 ps
+  if $line_rate eq 1
+    tran 1p $&tstop 0 12p
+  else
+    tran 1p $&tstop 0 20p
+  end
   linearize
   let half = 0.5 * v(vdd)[0]
   compose expected values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
