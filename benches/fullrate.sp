@@ -5,6 +5,7 @@ fullrate stage alone, PRBS7 at 2.488 Gb/s and at an overspeed rate
 .param ui=401.93p tedge=40p tdata={0.45*ui}
 .param overspeed=1.10
 .csparam overspeed={overspeed}
+.csparam mismatch={MC_MM_SWITCH}
 
 * supplies
 vbench vdd 0 {vdd}
@@ -115,7 +116,13 @@ set last_bit = 56
 let ui_over = 401.93e-12 / overspeed
 set ui_over = "$&ui_over"
 set line_rate = 1
-foreach ui_now 401.93e-12 $ui_over
+* a mismatch sample is read for its errors at the line rate alone, so it skips the overspeed run
+set sample = "$&mismatch"
+set rates = ( 401.93e-12 $ui_over )
+if $sample eq 1
+  set rates = ( 401.93e-12 )
+end
+foreach ui_now $rates
   destroy all
   alterparam ui = $ui_now
   reset
@@ -242,7 +249,9 @@ foreach ui_now 401.93e-12 $ui_over
 end
 
 echo "errors = $errors_line"
-echo "errors_overspeed = $errors_over"
+if $sample eq 0
+  echo "errors_overspeed = $errors_over"
+end
 echo "tcq_first_ps = $tcq_first"
 echo "nor_ps = $nor_delay"
 echo "setup_ps = $setup"
