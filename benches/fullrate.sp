@@ -13,7 +13,8 @@ vstage stage_vdd 0 {vdd}
 
 * clock, edge k of ck rises at k*ui
 * clipped sines, because each corner of a pulse is a breakpoint where ngspice restarts at a tenth of the step
-* the sharpness keeps 32 ps from 10 to 90% at every rate, and each phase holds its level up to its first peak
+* the sharpness keeps 32 ps from 10 to 90% at every rate (1.0986 is atanh 0.8)
+* each phase holds its level up to its first peak
 .param sharpness={1.0986/sin(3.14159265*0.8*tedge/ui)}
 bclock clock_in 0 v = time < {0.75*ui} ? {vdd} :
 + {vdd/2}*(1 - tanh({sharpness}*sin({2*3.14159265/ui}*time))/{tanh(sharpness)})
@@ -29,7 +30,7 @@ cwire_ck ck 0 12f
 cwire_ckb ckb 0 12f
 
 * data words change 1 ui plus tdata after the ck edge that raises ck4, about 0.9 ui after ck4 itself at tt
-* tanh steps of 32 ps from 10 to 90%
+* tanh steps of 32 ps from 10 to 90%, which is 2.1972 time constants
 * an edge time inside braces would lose its parentheses in a behavioural source, so ui and tdata stay bare
 .param step_time={0.8*tedge/2.1972}
 bsource_d3 source_d3 0 v = {vdd/2}*(
