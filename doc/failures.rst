@@ -177,6 +177,19 @@ Retime pair at its limit
    ckb), which centres the capture on the shared node's slow rise. main then changes up to 215 ps after
    the ck edge at 125%, so the fullrate bench reads main and post at 0.9 UI into each bit instead of 0.75.
 
+Bench data edges 0.9 UI early
+   In a behavioural source, ngspice pastes a brace expression such as {21*ui+tdata} without parentheses,
+   so time - {21*ui+tdata} became time - 21 ui + tdata, and the smooth data sources switched 0.9 UI
+   early. A run of the sources alone showed it. The expressions now name ui and tdata bare, and
+   tests/test_fullrate_bench.py checks every crossing.
+
+Bench timing figures off by a whole step at a 20 ps step
+   Without the sources' breakpoints a 20 ps maximum step moved nor_ps by 3 ps at tt, and 15 ps moved
+   setup_ps by 11 ps, because setup_ps moves in steps of 3.4 to 10 ps of the setup ramp. The old bench's
+   breakpoint restarts had hidden the same error at tt and ss_cold, while at ss and ff its 20 ps step put
+   setup_ps 10 ps off. The line-rate run takes a 12 ps step, within 1 ps of 5 ps runs with either set of
+   sources. The 110% run stays at 20 ps, because 30 ps changed its error count at ss_cold from 23 to 41.
+
 fullrate_stage layout
 ---------------------
 
