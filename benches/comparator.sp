@@ -14,8 +14,8 @@ vcal cal_vdd 0 {vdd}
 vin in_source 0 {vdd/2}
 rin in_source rext 125
 
-* comparator clock at clk_word/8 from a kit inverter, rising at 2 ns
-vclock clock_source 0 pulse({vdd} 0 2n 100p 100p {comparison_period/2} {comparison_period})
+* comparator clock at clk_word/8 from a kit inverter, rising at 0.5 ns
+vclock clock_source 0 pulse({vdd} 0 0.5n 100p 100p {comparison_period/2} {comparison_period})
 xclock clock_source 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__inv_4
 
 * static controls through the logic's source impedance
@@ -41,6 +41,12 @@ xcal rep_en cmp_clk sel pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 rext cmp
 * the logic's synchroniser flop as the load, its clock held
 xsync 0 cmp_out 0 0 vdd vdd cmp_sync sky130_fd_sc_hd__dfxtp_1
 
+.option klu
+
+* the output latch starts from a held decision (q high, cmp_out high), because its metastable balance at the
+* operating point cost dynamic gmin stepping in every run
+.nodeset v(xcal.xcomparator.q)={vdd} v(xcal.xcomparator.qb)=0
+
 .control
 * threshold of this sample's divider, against which the offset is taken
 op
@@ -50,55 +56,63 @@ set reference_text = "$&reference"
 set supply_text = "$&supply"
 destroy all
 
-* the search needs a 0 at the low end and a 1 at the high end
+* the flip is looked for outward from the threshold in steps of 3.2 mV, doubling up to 50 mV, and then bisected
+* to 0.2 mV, a tenth of the offset's spread
+* each run ends 4 ns after the clock edge, and the slowest decision seen (a few uV from the flip) took 2.7 ns
 let low = -0.05
 let high = 0.05
-let bracket = 0
-foreach end -0.05 0.05
-  let level = $reference_text + $end
+let low_found = 0
+let high_found = 0
+let middle = 0
+let reach = 0.0032
+let searching = 1
+while searching
+  let level = $reference_text + middle
+  set middle_text = "$&middle"
   alter vin dc = $&level
-  tran 0.1n 12n
+  tran 0.1n 4.5n 0 0.5n
   let decision = v(cmp_out)[length(v(cmp_out)) - 1]
+  let settled = (decision lt 0.1*$supply_text) + (decision gt 0.9*$supply_text)
   set decision_text = "$&decision"
+  set settled_text = "$&settled"
   destroy all
+  let searching = $settled_text
+  if searching eq 0
+    echo cmp_out at $decision_text V is no decision at $middle_text V
+  end
   if $decision_text gt 0.5*$supply_text
-    let bracket = bracket + ($end gt 0)
+    let high = $middle_text
+    let high_found = 1
   else
-    let bracket = bracket + ($end lt 0)
+    let low = $middle_text
+    let low_found = 1
   end
-end
 
-* keep the half that holds the flip from 0 to 1
-if bracket eq 2
-  let step = 0
-  while step < 12
+  * next level
+  if low_found*high_found
     let middle = (low + high)/2
-    let level = $reference_text + middle
-    set middle_text = "$&middle"
-    alter vin dc = $&level
-    tran 0.1n 12n
-    let decision = v(cmp_out)[length(v(cmp_out)) - 1]
-    let settled = (decision lt 0.1*$supply_text) + (decision gt 0.9*$supply_text)
-    set decision_text = "$&decision"
-    set settled_text = "$&settled"
-    destroy all
-    if $settled_text eq 0
-      echo cmp_out at $decision_text V is no decision at $middle_text V
-      let step = 100
-    end
-    if $decision_text gt 0.5*$supply_text
-      let high = $middle_text
+  else
+    if high_found
+      let middle = -reach
     else
-      let low = $middle_text
+      let middle = reach
     end
-    let step = step + 1
+    let reach = 2*reach
+    if reach gt 0.05
+      let reach = 0.05
+    end
   end
-  if step eq 12
+
+  * an end that gives the same decision as the threshold leaves no flip within 50 mV
+  if searching*((high le -0.05) + (low ge 0.05))
+    echo the comparator does not change its decision within 50 mV of its threshold, so no offset is printed
+    let searching = 0
+  end
+  if searching*low_found*high_found*((high - low) lt 2.1e-4)
     let offset = 1000*(low + high)/2
     echo offset_mv = $&offset
+    let searching = 0
   end
-else
-  echo the comparator does not change its decision within 50 mV of its threshold, so no offset is printed
 end
 .endc
 .end
