@@ -43,8 +43,8 @@ xsync 0 cmp_out 0 0 vdd vdd cmp_sync sky130_fd_sc_hd__dfxtp_1
 
 .option klu
 
-* the output latch starts from a held decision (q high, cmp_out high), because its metastable balance at the
-* operating point cost dynamic gmin stepping in every run
+* the output latch is started from a held decision, because its metastable balance at the operating point
+* cost dynamic gmin stepping in every run at tt
 .nodeset v(xcal.xcomparator.q)={vdd} v(xcal.xcomparator.qb)=0
 
 .control
