@@ -3,7 +3,7 @@ clock input, cml buffer to gated cmos clock at 2.488 ghz, low and high swing at 
 .include spice/clock_input.spice
 
 .param period=401.9p
-.param sharpness=2.065
+.param edge=60p
 .param amplitude=0.05
 .param enable_off=9.05n
 .param enable_on=13.13n
@@ -11,10 +11,10 @@ clock input, cml buffer to gated cmos clock at 2.488 ghz, low and high swing at 
 * bench clock, ac-coupled through the board
 * the waveform starts at its mean and the coupling capacitors at the bias, so nothing settles over microseconds
 * amplitude 0.05 is 200 mvppd of emf, which the terminated pads halve, and the control block reruns at 0.4
-* a tanh-clipped sine whose slope through zero is that of a 60 ps ramp, because the corners of a pwl ramp are
-* breakpoints, after each of which the step restarts small
-bclk_p source_p 0 v={amplitude/tanh(sharpness)}*tanh({sharpness}*sin({2*pi/period}*time))
-bclk_n source_n 0 v={-amplitude/tanh(sharpness)}*tanh({sharpness}*sin({2*pi/period}*time))
+vclk_p source_p 0 pwl(0 0 {edge/2} {amplitude} {period/2-edge/2} {amplitude} {period/2+edge/2} {-amplitude}
++ {period-edge/2} {-amplitude} {period+edge/2} {amplitude}) r={edge/2}
+vclk_n source_n 0 pwl(0 0 {edge/2} {-amplitude} {period/2-edge/2} {-amplitude} {period/2+edge/2} {amplitude}
++ {period-edge/2} {amplitude} {period+edge/2} {-amplitude}) r={edge/2}
 rsource_p source_p board_p 50
 rsource_n source_n board_n 50
 ccouple_p board_p clk_p 100n
