@@ -58,7 +58,7 @@ destroy all
 
 * the flip is looked for outward from the threshold in steps of 3.2 mV, doubling up to 50 mV, and then bisected
 * to 0.2 mV, a tenth of the offset's spread
-* each run ends 4 ns after the clock edge, and the slowest decision seen (a few uV from the flip) took 2.7 ns
+* each run ends 10 ns after the clock edge, because a decision a few uV from the flip took 4.8 ns at ss_cold
 let low = -0.05
 let high = 0.05
 let low_found = 0
@@ -70,7 +70,7 @@ while searching
   let level = $reference_text + middle
   set middle_text = "$&middle"
   alter vin dc = $&level
-  tran 0.1n 4.5n 0 0.5n
+  tran 0.1n 10.5n 0 0.5n
   let decision = v(cmp_out)[length(v(cmp_out)) - 1]
   let settled = (decision lt 0.1*$supply_text) + (decision gt 0.9*$supply_text)
   set decision_text = "$&decision"

@@ -333,6 +333,6 @@ if $update_failed_text eq 0
 else
   echo an update did not move the level, so no update figure is printed
 end
-rusage totalcputime
+rusage totalcputime totiter
 .endc
 .end
