@@ -172,7 +172,7 @@ while pass < 2
   end
   let above = wave gt 0
   let change = above[1,points-1] - above[0,points-2]
-  let edges = (change ne 0)*(next + 1)
+  let edges = (change ne 0)*next
   let later_edge = 0
   let later_rise = 0
   while vecmax(edges) > 0
@@ -260,7 +260,7 @@ echo "pad_high_swing_mvppd = $&pad_high_swing_mvppd"
 let wave = v(ck) - vsup/2
 let above = wave gt 0
 let change = above[1,points-1] - above[0,points-2]
-let edges = (change ne 0)*(next + 1)
+let edges = (change ne 0)*next
 let high_sum = 0
 let high_count = 0
 let cycle_sum = 0
