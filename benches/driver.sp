@@ -158,8 +158,8 @@ cterm_n txn 0 200f
 
 .option rshunt=1e12
 * trtol of 30 saves about a tenth of the update run and moved its figure by 0.004% at tt
-* 300 Newton iterations before source stepping, in place of 100, because a third of the level points failed
-* at 100 and then took about 260 iterations, against 50 to 130 with 300
+* 300 Newton iterations before source stepping, in place of 100, because at tt a third of the level points
+* failed at 100 and then took about 260 iterations, against 50 to 130 with 300
 .options klu trtol=30 itl1=300
 .control
 set num_threads=1
@@ -172,7 +172,7 @@ let stop = parallel_rise + (updates + 2)*8*ui
 let step_limit = 1e-3
 
 * update run
-* a 40 ps maximum step, in place of the 20 ps print step, took a seventh of the time points and moved
+* a 40 ps maximum step, in place of the 20 ps print step, removed a seventh of the time points and moved
 * the dip by 0.03 points at tt
 tran 20p $&stop 0 40p
 rusage traniter tranpoints trantime

@@ -125,3 +125,50 @@ Result
    Four updates at one instant gave 1.05, 1.40, 0.89 and 0.93% at tt, ss, ss_cold and ff, so the
    instant of arrival does not move the figure. ``signoff sim signoff/romux.toml driver --corner tt`` with
    16 updates gave 1.0551%.
+
+Bench cost
+----------
+
+The update run takes a maximum step of 40 ps, in place of the 20 ps that the print step sets, and the
+level points allow 300 Newton iterations before source stepping, in place of 100. The update sweep, its
+eight instants and its 1/8 UI steps are unchanged. Most of the update run's time points are set by the
+breakpoints of the clock and data sources and by the circuit's own switching, so the longer step removes
+only a seventh of them. The table gives runs of ``signoff sim signoff/romux.toml driver --corner X`` on
+the schematic before and after the change, started side by side on a loaded machine, so the CPU seconds
+are inflated and only their ratio and the iteration counts compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Update run time points
+     - Newton iterations, update run and level points
+     - CPU s
+     - code_update_dip (%)
+   * - tt, before
+     - 2842
+     - 12666 and 4587
+     - 217
+     - 1.056
+   * - tt, after
+     - 2420
+     - 11235 and 3007
+     - 189
+     - 1.089
+   * - ss_cold, before
+     - 2822
+     - 12039 and 2519
+     - 157
+     - 0.868
+   * - ss_cold, after
+     - 2136
+     - 10113 and 2719
+     - 142
+     - 0.887
+
+The de-emphasis figures moved by less than 0.001 dB at both corners. Other cuts were tried at tt and left
+out. A smooth tanh-clipped clock without breakpoints, with every source moved so that ck's edges keep
+their place, took 15% fewer iterations at the 20 ps step (dip 1.049%), but with the 40 ps step as well it
+moved the dip to 1.223%. Device bypass saved a tenth of the update run's time, trtol of 100 changed
+nothing, and a dc sweep of the code, whose points start from the one before, took 8665 iterations for the
+level points against 4540 as separate operating points.
