@@ -67,13 +67,15 @@ cnext_postb load_postb 0 10f
 cload_ck4 ck4 0 30f
 cload_ck4b ck4b 0 30f
 
+.options klu
+
 .control
 set num_threads=1
 
 * low swing with the gating, then high swing alone, each from its own operating point
 * one run with a step in amplitude would show the step's own delay change as a short pulse
-tran 3p 16.5n 0 3p
-rusage trantime
+tran 3p 16.5n 0 10p
+rusage trantime traniter tranpoints
 
 * window after the converter and the coupling have settled
 let period = 401.9e-12
@@ -170,7 +172,7 @@ while pass < 2
   end
   let above = wave gt 0
   let change = above[1,points-1] - above[0,points-2]
-  let edges = (change ne 0)*(next + 1)
+  let edges = (change ne 0)*next
   let later_edge = 0
   let later_rise = 0
   while vecmax(edges) > 0
@@ -243,8 +245,8 @@ end
 * high swing, same window
 alterparam amplitude=0.4
 reset
-tran 3p 8.9n 0 3p
-rusage trantime
+tran 3p 8.9n 0 10p
+rusage trantime traniter tranpoints
 let period = 401.9e-12
 let start = 6e-9
 let stop = start + 7*period
@@ -258,7 +260,7 @@ echo "pad_high_swing_mvppd = $&pad_high_swing_mvppd"
 let wave = v(ck) - vsup/2
 let above = wave gt 0
 let change = above[1,points-1] - above[0,points-2]
-let edges = (change ne 0)*(next + 1)
+let edges = (change ne 0)*next
 let high_sum = 0
 let high_count = 0
 let cycle_sum = 0
