@@ -74,6 +74,15 @@ Dead clock at the cold corners with the code register's clock pins
    inverters, because at the operating point ck sits at an inverter's trip point. The deck now loads each
    phase with the pins' capacitance (5 fF), which gives 47.45% at ss_cold and 47.83% at ff_cold.
 
+Crossings interpolated one point late
+   The clock_input deck interpolated each ck and ckb crossing over the pair of points after it, which its
+   3 ps step hid. At a 10 ps step a crossing in the last step indexed past the end of the vector and the
+   test's stand-in counted a gate error. The index now points at the crossing's own pair.
+
+Clipped-sine clock moved the high-swing duty
+   A tanh-clipped sine matched to the 60 ps ramp's slope saved about 17% of the deck's iterations but moved
+   the duty cycle at 800 mVppd by 0.38 points at ss_cold (0.08 at tt). The deck keeps the PWL ramp.
+
 Channel
 -------
 
@@ -418,6 +427,12 @@ Closed loop one step under the sweep
    sweep's crossing. The comparator reads its input about 2 mV high (-2.16 mV of offset at ff_cold without
    mismatch, against -2.15 mV at the sweep's code 20), so this is its own offset, inside the budget, and
    the row allows one step.
+
+Comparator bench started at the latch's balance
+   The output latch of the comparator bench settled at its metastable point in the operating point (q
+   0.85 V, qb 0.82 V), so every transient began with dynamic gmin stepping (172 iterations at tt). A
+   nodeset starts the latch from a held decision. At ff_cold gmin stepping still runs and ends with q low,
+   and the offset moved by under 0.03 mV.
 
 Bench receiver
 --------------
