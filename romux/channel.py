@@ -43,6 +43,8 @@ FIT_LOW_HZ = 1e7
 FIT_HIGH_HZ = 6e9
 SKIN_BRANCHES = 4
 DEBYE_BRANCHES = 3
+# breakpoint threshold of the T lines, raised from 1 so that they rarely cut the step
+LINE_REL = 10
 
 
 class ChannelTableError(ValueError):
@@ -67,6 +69,7 @@ class Channel:
     sections: tuple
     cell: float
     loss_every: int
+    lines: bool = False
 
     def pick(self, names=None):
         if names is None:
@@ -105,6 +108,9 @@ def load_table(path=TABLE):
         raise ChannelTableError(f"{path} [ladder]: 'loss_every_cells' must be a positive integer")
     if cell <= 0:
         raise ChannelTableError(f"{path} [ladder]: 'cell_mm' must be positive")
+    lines = ladder.get("lines", False)
+    if not isinstance(lines, bool):
+        raise ChannelTableError(f"{path} [ladder]: 'lines' must be true or false")
 
     raw = table.get("section")
     if not isinstance(raw, list) or not raw:
@@ -128,7 +134,7 @@ def load_table(path=TABLE):
         if section.l_mutual >= section.l_self:
             raise ChannelTableError(f"{where}: mutual inductance must be below self inductance")
         sections.append(section)
-    return Channel(tuple(sections), cell, loss_every)
+    return Channel(tuple(sections), cell, loss_every, lines)
 
 
 def internal_impedance(r_dc, skin, freq):
@@ -304,9 +310,9 @@ def _value(number):
 
 
 def spice_subckt(channel, names=None, name="channel"):
-    """Coupled RLGC ladder as `.subckt name txp txn rxp rxn`, ground is node 0."""
+    """Coupled RLGC ladder, or T lines between its loss lumps, as `.subckt name txp txn rxp rxn` about node 0."""
     lines = [f".subckt {name} txp txn rxp rxn"]
-    counter = {"l": 0, "c": 0, "r": 0, "k": 0}
+    counter = {"l": 0, "c": 0, "r": 0, "k": 0, "t": 0}
 
     def element(kind, *fields):
         counter[kind] += 1
@@ -322,6 +328,9 @@ def spice_subckt(channel, names=None, name="channel"):
             return f"rx{side}"
         return f"{side}{index}"
 
+    if channel.lines:
+        return line_subckt(steps, lines, element, name)
+
     # plain capacitance is summed per node and written last
     ground = {}
     coupling = {}
@@ -331,7 +340,7 @@ def spice_subckt(channel, names=None, name="channel"):
         if section is not current:
             current = section
             lines.append(f"* {section.name}")
-        plain, pairs = debye_branches(section.loss_tangent)
+        plain, _ = debye_branches(section.loss_tangent)
         here = {side: at(side, node) for side in "pn"}
         there = {side: at(side, node + 1) for side in "pn"}
         if kind == "cap":
@@ -345,22 +354,7 @@ def spice_subckt(channel, names=None, name="channel"):
                         _value(section.l_mutual / section.l_self))
             node += 1
         else:
-            for branch, (capacitance, resistance) in enumerate(pairs):
-                for side, other, share in (("p", "0", section.c_ground), ("n", "0", section.c_ground),
-                                           ("p", here["n"], section.c_coupling)):
-                    if share <= 0:
-                        continue
-                    tap = f"{here[side]}{'c' if other != '0' else ''}d{branch}"
-                    element("r", here[side], tap, _value(resistance / (share * value)))
-                    element("c", tap, other, _value(capacitance * share * value))
-            skin = skin_branches(section.r_dc, section.skin)
-            for side in "pn":
-                chain = [here[side]] + [f"{here[side]}s{branch}" for branch in range(len(skin))] + [there[side]]
-                element("r", chain[0], chain[1], _value(section.r_dc * value))
-                for branch, (resistance, inductance) in enumerate(skin):
-                    ends = chain[branch + 1], chain[branch + 2]
-                    element("r", *ends, _value(resistance * value))
-                    element("l", *ends, _value(inductance * value))
+            loss_lump(section, value, here, there, element)
             node += 1
 
     for index in sorted(ground):
@@ -368,6 +362,70 @@ def spice_subckt(channel, names=None, name="channel"):
         element("c", at("n", index), "0", _value(ground[index]))
         if coupling[index] > 0:
             element("c", at("p", index), at("n", index), _value(coupling[index]))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def loss_lump(section, value, here, there, element):
+    _, pairs = debye_branches(section.loss_tangent)
+    for branch, (capacitance, resistance) in enumerate(pairs):
+        for side, other, share in (("p", "0", section.c_ground), ("n", "0", section.c_ground),
+                                   ("p", here["n"], section.c_coupling)):
+            if share <= 0:
+                continue
+            tap = f"{here[side]}{'c' if other != '0' else ''}d{branch}"
+            element("r", here[side], tap, _value(resistance / (share * value)))
+            element("c", tap, other, _value(capacitance * share * value))
+    skin = skin_branches(section.r_dc, section.skin)
+    for side in "pn":
+        chain = [here[side]] + [f"{here[side]}s{branch}" for branch in range(len(skin))] + [there[side]]
+        element("r", chain[0], chain[1], _value(section.r_dc * value))
+        for branch, (resistance, inductance) in enumerate(skin):
+            ends = chain[branch + 1], chain[branch + 2]
+            element("r", *ends, _value(resistance * value))
+            element("l", *ends, _value(inductance * value))
+
+
+def line_subckt(steps, lines, element, name):
+    """The ladder with each lossless stretch between loss lumps as one T line a conductor.
+
+    Each conductor's line has the odd mode's impedance and delay, so the common mode travels as the odd mode
+    does. The far end and the model see the odd mode alone.
+    """
+    walk = []
+    for kind, section, value in steps:
+        if kind == "cap":
+            continue
+        if kind == "ind" and walk and walk[-1][0] == "ind" and walk[-1][1] is section:
+            walk[-1] = ("ind", section, walk[-1][2] + value)
+        else:
+            walk.append((kind, section, value))
+
+    def at(side, index):
+        if index == 0:
+            return f"tx{side}"
+        if index == len(walk):
+            return f"rx{side}"
+        return f"{side}{index}"
+
+    current = None
+    for index, (kind, section, value) in enumerate(walk):
+        if section is not current:
+            current = section
+            lines.append(f"* {section.name}")
+        here = {side: at(side, index) for side in "pn"}
+        there = {side: at(side, index + 1) for side in "pn"}
+        if kind == "ind":
+            plain, _ = debye_branches(section.loss_tangent)
+            inductance = section.l_self - section.l_mutual
+            capacitance = (section.c_ground + 2 * section.c_coupling) * plain
+            impedance = math.sqrt(inductance / capacitance)
+            delay = value * math.sqrt(inductance * capacitance)
+            for side in "pn":
+                element("t", here[side], "0", there[side], "0", f"z0={_value(impedance)}", f"td={_value(delay)}",
+                        f"rel={LINE_REL:g}")
+        else:
+            loss_lump(section, value, here, there, element)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -67,9 +67,35 @@ def test_netlist_ports_and_names(table):
     for line in text.splitlines():
         if line and line[0] in "rlc":
             nets.update(line.split()[1:3])
+        elif line.startswith("t"):
+            nets.update(line.split()[1:5])
     assert "eq" not in nets
     assert not re.search(r"\b(ltra|txl|cpl)\b", text, re.IGNORECASE)
+    assert len([line for line in text.splitlines() if line.startswith("t")]) > 90
+
+
+def test_cells_in_place_of_lines(tmp_path):
+    cells = channel.load_table(write_table(tmp_path, "lines = true", "lines = false"))
+    text = channel.spice_text(cells)
+    assert not [line for line in text.splitlines() if line.startswith("t")]
     assert len([line for line in text.splitlines() if line.startswith("k")]) > 100
+
+
+def test_garbled_lines_flag_is_named(tmp_path):
+    with pytest.raises(channel.ChannelTableError, match="'lines'"):
+        channel.load_table(write_table(tmp_path, "lines = true", 'lines = "yes"'))
+
+
+def test_line_delay_of_the_trace(table):
+    trace = table.pick(["trace"])[0]
+    plain, _ = channel.debye_branches(trace.loss_tangent)
+    expected = trace.length * np.sqrt((trace.l_self - trace.l_mutual)
+                                      * (trace.c_ground + 2 * trace.c_coupling) * plain)
+    text = channel.spice_subckt(table, ["trace"])
+    delays = [float(re.search(r"td=(\S+)", line).group(1)) for line in text.splitlines()
+              if line.startswith("t") and re.fullmatch(r"txp|p\d+", line.split()[1])]
+    assert sum(delays) == pytest.approx(expected, rel=1e-3)
+    assert 3.0e-9 < sum(delays) < 3.6e-9
 
 
 def test_sections_in_order(table):
