@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BIT_RATE = 2.48832e9
 UI = 1.0 / BIT_RATE
-PREAMBLE_BITS = 64
+# the far end settles to within 3 mV of its steady bits about 30 bits after the first driven bit
+PREAMBLE_BITS = 32
 COMPARED_BITS = 127
 CLOCK_RELEASE = 2e-9
 # tanh of a sine, sharp enough for a 10-90% edge of 41 ps
@@ -26,7 +27,7 @@ CLOCK_SHARPNESS = 3.5
 # the first word reaches the driver about 12 UI after the first clk_par edge, so the preamble is all data
 DRIVER_ENABLE_UI = 14
 # from the driver enable: channel, preamble, compared bits and 3 UI for the receiver's phase search
-RUN_UI = 207
+RUN_UI = 175
 DATA_EDGE = 100e-12
 DRIVEN_THRESHOLD = 0.03
 PRINT_STEP = 5e-12

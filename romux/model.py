@@ -50,7 +50,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BIT_RATE = lane.BIT_RATE
 UI = lane.UI
-PREAMBLE_BITS = lane.PREAMBLE_BITS
+# preamble of the model's own runs, where the lane's eye is enabled as the lane is
+PREAMBLE_BITS = 64
 
 NOISE_V_RMS = 2e-3
 JITTER_S_RMS = 4e-12
@@ -418,7 +419,7 @@ class Link:
         first = int(round((lane_result.first_sample_s - lane_result.latency_s) / UI))
         if not 0 <= first <= len(bits) - lane_result.bits_compared:
             raise ModelError(f"the lane compared from bit {first}, outside the {len(bits)} bits given")
-        time, vdiff = self.far_end(bits, code, max(first - PREAMBLE_BITS, 0))
+        time, vdiff = self.far_end(bits, code, max(first - lane.PREAMBLE_BITS, 0))
         latency = self.cursor() // PHASES
         return receiver.analyse(time, vdiff, bits, UI, start_time=0.0, preamble=first,
                                 compare=lane_result.bits_compared, latencies=(latency - 1, latency + 1))

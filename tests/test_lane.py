@@ -65,7 +65,7 @@ def test_known_answer(clean_waves, capsys):
     assert code == 0
     assert result["errors"] == 0
     assert result["bits_compared"] == 127
-    assert result["bits_sent"] == 191
+    assert result["bits_sent"] == 159
     assert result["eye_height_mv"] == pytest.approx(2000 * LEVEL, abs=1.0)
     assert 0.6 < result["eye_width_ui"] <= 1.0
     expected = 1.8 * DRIVER_CURRENT / lane.BIT_RATE * 1e12
