@@ -16,8 +16,8 @@ clock pins.
 
 The channel keeps the loss of its RLGC table lumped every 12 mm (2 mm cells with the skin and dielectric
 branches every sixth cell). Each lossless stretch between two lumps is one T line a conductor with the odd
-mode's impedance and delay, where it was three to six LC cells. The T lines set a breakpoint only where the
-slope at a port changes by more than 10 times (rel = 10). The far end is a differential termination and the
+mode's impedance and delay, where it was three to six LC cells. Their breakpoint control is rel = 10 in place
+of 1, so that they rarely cut the step. The far end is a differential termination and the
 model uses the odd mode alone, so the common mode, which now travels as the odd mode does, reaches neither.
 
 The bench clock is a behavioural source on each side, v = A tanh(k sin(2 pi t / UI)) / tanh(k) with
@@ -93,7 +93,7 @@ iterations do not depend on the load. The operating point's figures are the whol
      - 2.61
 
 A 9 ps step allows 44.7 time points a UI. With LC cells the lane took 56 and rejected one point in ten on the
-truncation error, which the cells' own resonances set. With T lines the step stays at its maximum, and the
+truncation error. With T lines it rejected 18 points in 60 UI and the step stays at its maximum, and the
 transient took 18% less CPU for 15% fewer iterations. The T lines are kept.
 
 Device bypass saved 5% of the transient but left the latches of the operating point in other states (clk_par
@@ -104,8 +104,8 @@ Plain Newton fails at the operating point, and ngspice then takes dynamic gmin s
 10 ps on the base deck, the default took 3035 iterations and 94.9 CPU s. Initial values of 1.634 V on txp, txn,
 rxp and rxn, the state that the default finds, took 2932 iterations and still fell back to gmin stepping. Source
 stepping alone (``gminsteps=0``) took 439 iterations and 14.7 CPU s, but 325 nodes ended more than 10 mV away
-from the clock path's own operating point, most of them latches of the full-rate stage and the mux16to4, so it
-is not used either. The operating point costs about 50 CPU s of the lane's run with T lines.
+from the clock path's own operating point, most of them latches of the full-rate stage, the mux16to4 and the clock
+gate, so it is not used either. The operating point costs about 50 CPU s of the lane's run with T lines.
 
 Latch states of the operating point
 -----------------------------------
@@ -145,7 +145,7 @@ run on ae6d718 (LC cells) and in the runs of 66d2754 (T lines):
 
 Where the two disagree, the lane's clk_par runs a whole number of UI from the timing of the data source (one
 early at tt, four early at ss_cold and two late at ff with LC cells). The receiver finds the latency, and every
-run had no errors, but at ff the first word reached the driver only just before the enable. The master latches
+run had no errors, but at ff the first word reached the driver about 2 UI later than the enable allows for. The master latches
 are not pinned, so any change of the deck can move the lane's dividers to another state.
 
 Length of the run
@@ -285,7 +285,7 @@ operating point and the netlist's parsing.
 
 At tt the lane's own run fell from 832 to 573 CPU s (31%), or from 3.55 to 2.83 CPU s a UI, with 32 UI fewer,
 190 Newton iterations a UI against 199, and an operating point of about 50 CPU s where it took about 100. The
-two tt runs each shared the machine with one other run of this work and with other simulations. The ff_cold
+two tt runs each shared the machine with one other lane run and with other simulations. The ff_cold
 run before ran inside CI, so its CPU seconds are higher for the load alone, and at ff_cold the time points and
 iterations a UI hardly changed. Its decks were therefore run again by hand, below.
 
