@@ -32,6 +32,8 @@ DATA_EDGE = 100e-12
 DRIVEN_THRESHOLD = 0.03
 PRINT_STEP = 5e-12
 MAX_STEP = 9e-12
+# the whole lane, whose far end moved by 2.57 mV at tt against a 2.5 ps step, where the clock path keeps 9 ps
+LANE_MAX_STEP = 12e-12
 
 # the logic's sixteen output flops stand as kit inverters, each the size of a dfxtp_1's output stage;
 # clk_par keeps the load of the flops' clock pins (16 x 1.79 fF)
@@ -389,7 +391,7 @@ def clock_path(corner, vdd, standins, folder, stop_ui=40):
     return first_edge, cpu
 
 
-def simulate(corner, vdd, standins, folder, max_step=MAX_STEP, inputs=None, first_edge=None):
+def simulate(corner, vdd, standins, folder, max_step=LANE_MAX_STEP, inputs=None, first_edge=None):
     """The lane, after a run of the clock path for the clk_par phase unless first_edge is given.
 
     Returns CPU seconds.
@@ -440,7 +442,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def measure(folder, vdd, max_step=MAX_STEP, reference=None):
+def measure(folder, vdd, max_step=LANE_MAX_STEP, reference=None):
     """Far-end eye against the reference bits (the stand-in source's by default) and energy per bit."""
     data = waveform.read_waveform(folder / "waves.txt", ["time"] + PROBES, max_step=max_step)
     enable = driver_enable(data["time"], data["v(drv_en)"], vdd)
@@ -475,7 +477,7 @@ def main(argv=None):
     parser.add_argument("--eye", help="far-end eye PNG (default eye.png in the run folder)")
     parser.add_argument("--folder", help="run folder (default build/lane/CORNER)")
     parser.add_argument("--measure", action="store_true", help="measure the run folder's waveform again")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="maximum time step of the lane (ps)")
+    parser.add_argument("--max-step", type=float, default=LANE_MAX_STEP * 1e12, help="maximum time step of the lane (ps)")
     args = parser.parse_args(argv)
 
     vdd, temp_c = corners.conditions(args.corner)
