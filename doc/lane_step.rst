@@ -2,7 +2,7 @@ Lane run cost
 =============
 
 The lane bench runs the whole transistor lane (clock input, mux16to4, the extracted full-rate stage and the
-driver with its pads) into the channel and the far end, with KLU and a maximum time step of 9 ps. The run is
+driver with its pads) into the channel and the far end, with KLU and a maximum time step of 12 ps. The run is
 timed from the first rising edge of clk_par, which the clock path's own run finds at each corner. The driver
 leaves high impedance 14 UI after that edge, once the first word has reached it, and the run stops 175 UI after
 the enable, which covers the channel, the 32-bit preamble, the 127 compared bits and 3 UI for the receiver's
@@ -206,7 +206,8 @@ Lane bench before and after
 Both are ``signoff sim signoff/romux.toml lane`` on the extracted stage with the logic's codes. Before is
 c6193ee at tt (LC cells, 64-bit preamble), which ran beside hand runs of its own deck, and the CI run on ae6d718
 at ff_cold, whose lane deck is the same and which ran beside the rest of CI. After is 66d2754 (T lines, 32-bit
-preamble), tt and ff_cold side by side. CPU seconds are ngspice's and Python's own. The lane's CPU includes its
+preamble, 9 ps), tt and ff_cold side by side, and after, 12 ps is cdebaba, tt and ff_cold side by side on a
+more heavily loaded machine. CPU seconds are ngspice's and Python's own. The lane's CPU includes its
 operating point and the netlist's parsing.
 
 .. list-table::
@@ -254,6 +255,20 @@ operating point and the netlist's parsing.
      - 0.844
      - 22.82
      - 0.67
+   * - tt
+     - after, 12 ps
+     - 203
+     - 636
+     - 3.14
+     - 565
+     - 35.6
+     - 161.1
+     - 339
+     - 0 of 127
+     - 354.37
+     - 0.844
+     - 22.82
+     - 0.73
    * - ff_cold
      - before
      - 234
@@ -282,6 +297,20 @@ operating point and the netlist's parsing.
      - 0.875
      - 25.79
      - 0.86
+   * - ff_cold
+     - after, 12 ps
+     - 202
+     - 790
+     - 3.91
+     - 659
+     - 36.5
+     - 191.8
+     - 378
+     - 0 of 127
+     - 381.48
+     - 0.859
+     - 25.80
+     - 0.88
 
 At tt the lane's own run fell from 832 to 573 CPU s (31%), or from 3.55 to 2.83 CPU s a UI, with 32 UI fewer,
 190 Newton iterations a UI against 199, and an operating point of about 50 CPU s where it took about 100. The
@@ -335,6 +364,10 @@ lane run and other simulations: the CI deck of ae6d718 with LC cells and a 64-bi
 At ff_cold the operating point took the same path with either channel, and the transient the same 214 iterations
 a UI, so the saving there is the shorter run and the cheaper iteration of the T lines. The run with T lines
 took 25% less CPU, on a machine that was more heavily loaded when it ran, as its operating point shows.
+
+At 12 ps the lane took 15% fewer iterations a UI at tt and 10% fewer at ff_cold than at 9 ps. Its CPU seconds
+in the table are higher, because the machine carried about 30 to 40% more load during those runs, as the block
+runs' CPU seconds show.
 
 Earlier measurements
 --------------------
@@ -466,7 +499,7 @@ iterations a UI before and after, so its saving is the data source's cost per it
      - 4.91
 
 An earlier record of the step check on the schematic stage moved the far end by 4.35 mV at a 10 ps step, above
-the 4 mV allowed, so the step stays at 9 ps.
+the 4 mV allowed, so the step stayed at 9 ps while the channel had LC cells.
 
 Bench clock
 -----------
@@ -574,4 +607,8 @@ cells. The 2.5 ps run took 160.9 time points and 516 iterations a UI.
 
 The same deck run by hand at a 12 ps maximum step moved the far end by at most 2.57 mV at the bit centres and
 the eye height by 0.27% (354.37 mV, no errors), with 35.6 time points and 161 iterations a UI against 45.2 and
-190 at 9 ps. It has been checked at tt alone, so the bench keeps 9 ps.
+190 at 9 ps. The bench runs the lane at 12 ps since cdebaba, and the clock path's own run keeps 9 ps.
+``signoff sim signoff/romux.toml lane --corner tt`` on cdebaba built the same deck as this hand run and gave
+the same eye (354.37 mV, no errors), with an eye width of 0.844 UI, 22.82 pJ/bit and a model error of 0.73%.
+Its lane took 636 CPU s for 203 UI (3.14 a UI) and 565 CPU s of transient, beside the ff_cold run on a machine
+about 40% more heavily loaded than for 66d2754, as its block runs' 339 against 242 CPU s show.
