@@ -611,3 +611,21 @@ Customer's commands ran the schematic stage
    the extracted stage and retime flop of `make layout` and print every block's netlist. That extraction
    names the counter's internal nodes by position, so the lane's start states are found by the devices
    each node joins.
+
+LC cells in the channel cost time steps
+   With LC cells between the channel's loss lumps, one time point in ten was rejected on truncation error,
+   and the lane took 56 points a UI where its 9 ps step allows 45. Each lossless stretch is now one T line a
+   conductor with the odd mode's impedance and delay. Rejections fell from 342 to 18 in 60 UI, the
+   transient's CPU by 18%, and the far end came closer to the scikit-rf line.
+
+Dividers of the lane free to start in another state
+   The lane's .ic lines pin only the dividers' slave latches, and gmin stepping picks the master latches.
+   In the CI run on ae6d718 the lane's clk_par ran whole UI off the clock path's run that times the data
+   source (1 UI early at tt, 4 early at ss_cold, 2 late at ff), and at ff the first word reached the driver
+   about 2 UI after the enable allows for. Every run still counted 0 errors. This is not repaired, because
+   pinning the master latches also changes the clock path's run.
+
+Faster operating points in another latch state
+   Device bypass and source stepping each took the lane's operating point about five times faster but into
+   another latch state (bypass moved clk_par 3.4 ns earlier, and source stepping left 325 nodes more than
+   10 mV from the clock path's own state). Neither is used.
