@@ -480,9 +480,11 @@ The bench clock is a 2.488 GHz differential source of 400 mVppd and 50 ohm per s
 tanh to 41 ps edges (10 to 90%), which sets no breakpoints (doc/lane_step.rst). It is AC-coupled through
 100 nF a side and starts at its mean, so the terminated pads see about 200 mVppd about
 the on-chip bias. The run is timed from the first rising edge of clk_par. The driver is held at high
-impedance until 14 UI after it, once the first word has reached the driver, then sends a 64-bit preamble and
-one 127-bit period of PRBS7, and the run stops 207 UI after the enable (234.6 UI in all at tt), which leaves
-the compared bits at least 3 UI inside the record. The bench receiver (`romux/receiver.py`)
+impedance until 14 UI after it, once the first word has reached the driver, then sends a 32-bit preamble and
+one 127-bit period of PRBS7, and the run stops 175 UI after the enable, which leaves the compared bits at
+least 3 UI inside the record. From 32 bits after the first driven bit, each far-end bit of the CI run on
+ae6d718 differed from the same bit one PRBS7 period later by no more than well-settled bits did (at most
+2.95 mV, at ss_cold), so the compared bits start on a settled baseline (doc/lane_step.rst). The bench receiver (`romux/receiver.py`)
 finds the latency by correlation and the sampling phase with the fewest errors and then the largest eye.
 It rejects a record with a time step of more than twice the maximum step or one that ends within a UI of
 the compared bits, and counts a sample within 1 mV of the threshold as an error. The lane also measures the
@@ -506,11 +508,11 @@ seed of a deck that draws no random number. `make clean` empties the store.
 The stand-in lane (bench `lane_standin`, `python3 -m romux.lane --standin all`) runs behavioural stand-ins
 (`spice/standin/`) at fixed codes, from bring-up, and no row uses it.
 
-The transient runs with KLU and a maximum step of 9 ps. The current deck at tt (logic's codes and data,
-2 mm ladder, the clipped-sine bench clock) was run again by hand at 2.5 ps on 10f3eca, and the far end
-moved by at most 3.52 mV at the centres of the compared bits, against the 4 mV allowed, with 0 errors in
-both runs (doc/lane_step.rst, which also gives the bench clock's saving: 21% fewer time points and 16%
-fewer iterations a UI at tt). The pads' ESD diodes are the kit's ESD variants, without the picoohm series
+The transient runs with KLU and a maximum step of 12 ps, where the clock path's own run keeps 9 ps. The deck
+at tt (logic's codes and data, the T-line channel, the clipped-sine bench clock) was run again by hand at
+2.5 ps on cdebaba, and the far end moved by at most 2.57 mV at the centres of the compared bits, against the
+4 mV allowed, with 0 errors in both runs (doc/lane_step.rst, which also records where a UI's CPU goes). The
+pads' ESD diodes are the kit's ESD variants, without the picoohm series
 resistance of the plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane UI | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
@@ -649,8 +651,9 @@ falling edge of clk_par, half a period after the rising edge on which the logic 
 
 The channel is the project's own model, a package (12 mm, 85 ohm differential), a connector (8 mm, 110 ohm),
 50 cm of 100 ohm differential stripline and a second connector. One table (`channel/backplane.toml`) feeds
-both the SPICE ladder (`romux/channel.py --spice`) and the scikit-rf model. The ladder is built from coupled
-LC cells of 2 mm with skin-effect (series R-L) and dielectric (shunt G-C) branches lumped every 12 mm. The far
+both the SPICE ladder (`romux/channel.py --spice`) and the scikit-rf model. The ladder lumps the skin-effect
+(series R-L) and dielectric (shunt G-C) branches every 12 mm, and each lossless stretch between the lumps is
+one T line a conductor with the odd mode's impedance and delay (doc/lane_step.rst). The far
 end is 100 ohm differential with 200 fF per side, and the near-end pad capacitance is the driver's pad_esd.
 No compliance with a standard is claimed.
 
@@ -659,11 +662,11 @@ No compliance with a standard is claimed.
 | Figure (from `tests/test_channel.py` and the channel's own runs) | Value |
 |---|---|
 | trace loss at 1.244 GHz, scikit-rf | 14.00 dB |
-| trace loss at 1.244 GHz, ladder | 13.97 dB |
+| trace loss at 1.244 GHz, ladder | 13.98 dB |
 | whole channel loss at 1.244 GHz, scikit-rf | 14.35 dB |
-| ladder against scikit-rf, up to 2.5 GHz | within 0.11 dB |
-| ladder against scikit-rf, up to 5 GHz | within 0.44 dB |
-| ladder's phase against scikit-rf, at 1.244 and 2.5 GHz | -0.03 and -4.9 degrees |
+| ladder against scikit-rf, up to 2.5 GHz | within 0.20 dB |
+| ladder against scikit-rf, up to 5 GHz | within 0.81 dB |
+| ladder's phase against scikit-rf, at 1.244 and 2.5 GHz | 0.57 and 0.17 degrees |
 
 ## Layout of the repository
 
