@@ -113,20 +113,21 @@ model:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
 # signoff empties a configuration's run folder, so the commit taken before the run is moved in after it
-# the full-rate stage's configuration is short, so it takes a quarter of the cores beside the slice's
+# the full-rate stage's configuration is short, so it runs on one core beside the slice's, whose planted
+# faults each get a quarter of its cores
 CORES := $(shell nproc)
-STAGE_CORES := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
-SLICE_CORES := $(shell echo $$(( $(CORES) - $(STAGE_CORES) > 2 ? $(CORES) - $(STAGE_CORES) : 2 )))
+SIGNOFF_CORES = $$(case $$name in fullrate_stage) echo 1;; *) echo $(CORES);; esac)
 SIGNOFF_RUN = name=$$(basename $$config .toml); \
-  case $$name in fullrate_stage) cores=$(STAGE_CORES);; *) cores=$(SLICE_CORES);; esac; \
   $(PYTHON) -m romux.datasheet --stamp build/signoff/$$name.commit || exit 1; \
-  signoff run $$config -j $$cores; status=$$?; \
+  signoff run $$config -j $(SIGNOFF_CORES); status=$$?; \
   mv build/signoff/$$name.commit build/signoff/$$name/commit.txt || exit 1; \
   [ $$status -eq 0 ] || failed=1
 
-# every configuration runs at once; the flow bench builds the logic's flow itself, and pytest reads it after
+# every configuration runs at once, and the logic's flow is built beside them from the start; the flow
+# bench takes the same lock before it times the flow, and pytest reads it after
 test: $(SIMULATED)
 	@mkdir -p build/signoff
+	( flock build/flow.lock $(MAKE) --no-print-directory flow > build/flow.make.log 2>&1 ) & flow=$$!; \
 	failed=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -134,6 +135,7 @@ test: $(SIMULATED)
 	  ( failed=0; $(SIGNOFF_RUN); exit $$failed ) > build/signoff/$$name.out 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || failed=1; done; \
+	wait $$flow || true; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  cat build/signoff/$$(basename $$config .toml).out; \

@@ -1,6 +1,7 @@
 """Transistor lane: clock input, serialiser, driver, channel and far-end bench receiver."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -413,8 +414,12 @@ def prepare(corner, vdd, temp_c, folder):
     from romux import blocks, model
 
     before = cpu_seconds()
-    curves, up, down = model.calibrated_codes(corner, folder)
-    wake = blocks.wake_latency(corner, folder / "wake")
+    # the replica sweep and the clock path's run need nothing of each other, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        calibrated = pool.submit(model.calibrated_codes, corner, folder)
+        woken = pool.submit(blocks.wake_latency, corner, folder / "wake")
+        curves, up, down = calibrated.result()
+        wake = woken.result()
     first_edge = first_parallel_edge(folder / "wake" / "waves.txt", vdd, CLOCK_RELEASE)
 
     # model at the codes of the reference search, for the de-emphasis code

@@ -6,7 +6,6 @@ import hashlib
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -118,13 +117,16 @@ def batch(folder, name, text, keep_stdout=True):
     folder = Path(folder)
 
     def simulate():
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                                stdout=subprocess.PIPE if keep_stdout else subprocess.DEVNULL,
-                                stderr=subprocess.STDOUT if keep_stdout else subprocess.DEVNULL,
-                                text=True, errors="replace")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        return seconds, result.stdout or "", result.returncode
+        # the child's own rusage, because a bench may run two decks at once from two threads
+        output = subprocess.PIPE if keep_stdout else subprocess.DEVNULL
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT if keep_stdout else subprocess.DEVNULL, text=True,
+                                   errors="replace")
+        stdout = process.stdout.read() if keep_stdout else ""
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if keep_stdout:
+            process.stdout.close()
+        return usage.ru_utime + usage.ru_stime, stdout, process.returncode
 
     return run(folder, name, text, INIT, simulate)

@@ -103,3 +103,17 @@ def test_nesting_without_end_fails(store):
     loop.write_text(f".include {loop}\n")
     with pytest.raises(spice_runs.SpiceRunError):
         spice_runs.expanded(f".include {loop}\n", store)
+
+
+def test_batch_runs_ngspice_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice_runs, "STORE", tmp_path / "store")
+    text = "divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 3k\n.control\nop\necho out $&v(out)\n.endc\n.end\n"
+    first = spice_runs.batch(tmp_path / "first", "divider", text)
+    second = spice_runs.batch(tmp_path / "second", "divider", text)
+    assert first[0] is not None and first[0] >= 0 and first[2] == 0
+    assert second[0] is None and second[2] == 0
+    for folder in ("first", "second"):
+        assert "out 0.75" in (tmp_path / folder / "divider.log").read_text()
+    broken = text.replace("r2 out 0 3k", "x2 out 0 nosuch")
+    assert spice_runs.batch(tmp_path / "broken", "broken", broken)[2] == 1
+    assert spice_runs.batch(tmp_path / "again", "broken", broken)[0] is not None
