@@ -603,7 +603,7 @@ make setup test
 
 `make lane` prints the bits sent, the bits compared, the errors, the far-end eye, the model's agreement and
 the codes, and writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER must be one of the locked
-corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs `signoff run` on every configuration in `signoff/` at once, each with its output held until all have ended (the slice's on every core and the full-rate stage's on one), while the logic's flow is built beside them under a lock that the flow bench waits on,, then runs pytest, and
+corners (tt, ss, ss_cold, ff, ff_cold). `make test` runs `signoff run` on every configuration in `signoff/` at once, each with its output held until all have ended (the slice's on every core and the full-rate stage's on one), while the logic's flow is built beside them under a lock that the flow bench waits on, then runs pytest, and
 records in each configuration's run folder the commit that it ran on. `make lane` and `make model` print
 the netlist of every block (schematic or extracted, and the file). Other targets: `make cal` (logic bench), `make model BITS=1000000 CORNER=x`, `make synth` (Yosys),
 `make layout` (the full-rate stage in Magic and netgen), `make flow` (the logic in OpenROAD), `make datasheet`
