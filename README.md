@@ -53,27 +53,27 @@ from the RTL in Icarus, and flow figures from the routed logic.
 | Figure | Worst over the corners | Limit |
 |---|---|---|
 | PRBS7 errors, transistor lane | 0 of 127 at every corner | at most 0 |
-| far-end inner eye height | 294.88 mV (ss_cold) | at least 150 mV |
-| far-end eye width (stretch) | 0.734 UI (ss_cold) | at least 0.6 UI |
-| energy at tt | 23.21 pJ/bit | at most 28 pJ/bit |
-| model against transistors, eye height | 9.63% (ss_cold) | at most 15% |
+| far-end inner eye height | 301.41 mV (ss_cold) | at least 150 mV |
+| far-end eye width (stretch) | 0.719 UI (ss_cold) | at least 0.6 UI |
+| energy at tt | 22.82 pJ/bit | at most 28 pJ/bit |
+| model against transistors, eye height | 7.17% (ss_cold) | at most 15% |
 | full-rate stage alone, line rate | 0 errors at every corner, and in each of 10 mismatch samples at ss_cold | at most 0 |
-| full-rate stage alone, 110% (stretch) | 24 errors (ss_cold), 0 elsewhere | at most 0 |
+| full-rate stage alone, 110% (stretch) | 23 errors (ss_cold), 0 elsewhere | at most 0 |
 | full-rate stage alone, 115% at ss and ss_cold | not measured (pending) | at most 0 |
 | de-emphasis range and largest step | 12.82 dB (ss_cold), 0.92 dB (ff_cold) | at least 6 dB, at most 1 dB |
-| code update dip across the major carry | 1.38% (ss) | at most 2% |
-| ck duty at 100 mVppd at the clock pads, AC-coupled | 47.45 to 53.53% | 45 to 55% |
+| code update dip across the major carry | 1.47% (ss) | at most 2% |
+| ck duty at 100 mVppd at the clock pads, AC-coupled | 47.50 to 53.53% | 45 to 55% |
 | calibrated impedance, pull-up and pull-down | 46.93 to 51.06 ohm, 49.06 to 50.15 ohm | 45 to 55 ohm |
-| comparator offset, 3 sigma of 30 samples | -9.21 to 4.56 mV (ff) | -15 to 15 mV |
+| comparator offset, 3 sigma of 30 samples | -9.23 mV (ff) to 4.45 mV (ss) | -15 to 15 mV |
 | calibration closed on the transistor comparator | within 1 step of its sweep (ss, ff, ff_cold), 0 at tt and ss_cold | at most 1 step |
 | idle current of driver and full-rate stage | 90.81 uA (ff) | at most 150 uA |
 | model eye and log10 error rate, 1,000,000 bits | 285.51 mV and -401 (ss_cold) | at least 150 mV, at most -12 |
 | logic bench failures, reset unknowns, wake | 0, 0, 13 word clocks with 0 codes changed | 0, 0, 16 |
 | bring-up and background calibration failures missed | 0 of 4, 0 of 4 | 0, 0 |
-| flow: route violations, setup and hold slack, derate | 0, 0.182 ns (slow setup), 0.151 ns (fast hold), 5% | 0, at least 0, at least 5% |
+| flow: route violations, setup and hold slack, derate | 0, 0.212 ns (slow setup), 0.179 ns (slow hold), 0.151 ns (fast hold), 5% | 0, at least 0, at least 5% |
 
 The code register and the driver's equal code chains (Driver code updates) hold a one-step update across
-the major carry to 0.74 to 1.38% outside its band at the bit centres, against 7.1% at ss_cold before them.
+the major carry to 0.77 to 1.47% outside its band at the bit centres, against 7.1% at ss_cold before them.
 The drawn stage's margin at 115% (row fullrate_margin) waits for
 the stage's redraw. The extracted stage is error-free to 105% of the line rate at ss and ss_cold, and
 three attempts are recorded in doc/overspeed_attempts.rst.
@@ -96,15 +96,15 @@ Results (extracted) and from `signoff sim signoff/romux.toml fullrate --schemati
 currents from its development deck (`signoff sim signoff/romux.toml impedance_cal`). The clock_input deck
 drives the pads from an AC-coupled source (100 nF a side, 50 ohm, 60 ps edges) at 100 and 800 mVppd, loads ck
 and ckb with the drawn full-rate stage, the 12 fF route estimates and 5 fF for the code register's pins, and measures after 6 ns, once the
-coupling and the converter have settled. Its figures at every corner are in the table below.
+coupling and the converter have settled, with KLU and a 10 ps maximum step. Its figures at every corner are in the table below.
 
 | Corner | At the pads, low and high swing (mVppd) | CML swing after the third stage (mVppd) | ck duty at low and high swing (%) | ck rise and fall (ps) | Power (mW) | Gate errors |
 |---|---|---|---|---|---|---|
-| tt | 99.8, 799.0 | 1216 | 49.92, 50.08 | 44.8, 35.9 | 12.86 | 0 |
-| ss | 107.2, 858.1 | 1119 | 53.53, 53.52 | 57.0, 41.9 | 10.45 | 0 |
-| ss_cold | 104.9, 840.7 | 1187 | 47.45, 48.67 | 52.5, 37.3 | 10.03 | 0 |
-| ff | 93.5, 748.4 | 1164 | 50.64, 49.78 | 41.3, 34.7 | 16.78 | 0 |
-| ff_cold | 91.4, 731.2 | 1281 | 47.83, 48.00 | 35.2, 30.3 | 15.95 | 0 |
+| tt | 99.8, 799.0 | 1217 | 49.91, 50.04 | 45.5, 36.4 | 12.87 | 0 |
+| ss | 107.2, 858.1 | 1118 | 53.53, 53.43 | 57.2, 42.8 | 10.46 | 0 |
+| ss_cold | 104.9, 840.7 | 1189 | 47.50, 48.58 | 52.9, 38.1 | 10.03 | 0 |
+| ff | 93.5, 748.4 | 1163 | 50.61, 49.77 | 41.8, 35.6 | 16.79 | 0 |
+| ff_cold | 91.4, 731.2 | 1282 | 47.74, 47.96 | 36.2, 30.8 | 15.97 | 0 |
 
 These are the clock_input bench of the CI run named in Results (clock path on its schematic, the extracted
 full-rate stage as its load). The source is 200 and 1600 mVppd at 50 ohm a side, so the pads see less at
@@ -212,8 +212,9 @@ replicas conduct only while rep_en is high.
 The zcal bench (`python3 -m romux.zcal`) sweeps the replicas and the driver through every code at its
 corner and at both ends of the temperature range, finds the codes that the successive approximation
 reaches with the comparator offset at +15 mV and at -15 mV, and reads the driver's impedance of each side
-at those codes. The comparator bench finds the input offset of one mismatch sample by bisection over the
-differential input.
+at those codes. The comparator bench finds the input offset of one mismatch sample by a search outward from the
+threshold (steps from 3.2 mV doubling to 50 mV) and then bisection to 0.2 mV over the differential input,
+each decision read 10 ns after the clock edge.
 
 | Figure (schematic) | Value | Run |
 |---|---|---|
@@ -221,7 +222,7 @@ differential input.
 | calibrated pull-down, each side | 49.06 to 50.15 ohm | same |
 | untrimmed at code 32, pull-up and pull-down | 43.18 to 57.04 ohm and 41.76 to 60.60 ohm | same |
 | largest driver step over the codes that calibration reaches | 1.21% (ff, ff_cold) | `signoff sim signoff/romux.toml zcal --corner X`, every corner |
-| comparator offset, mean and 3 sigma, 30 samples | -9.21 to 4.56 mV | comparator bench, CI run, every corner |
+| comparator offset, mean and 3 sigma, 30 samples | -9.23 (ff) to 4.45 mV (ss) | comparator bench, CI run, every corner |
 | replica copies, replica against driver, divider, 3 sigma at tt | 1.79%, 1.44%, 0.50% | `make replica-mismatch` (doc/replica_mismatch.rst) |
 
 The impedance budget, per side against the specification's 10%, is in the datasheet (Budgets) with the
