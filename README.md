@@ -170,15 +170,19 @@ each clock pin of each flop), so clock_gate's output stage was doubled after the
 (doc/failures.rst, fullrate_stage layout).
 
 The fullrate bench on the extracted stage, from the CI run named in Results, against the schematic
-(`signoff sim signoff/romux.toml fullrate --schematic`, same netlist and bench):
+(`signoff sim signoff/romux.toml fullrate --schematic` on c6193ee, with the bench's earlier PULSE and PWL
+sources and 20 ps step). The bench now drives a tanh-clipped sine clock and smooth data and setup edges,
+which set no breakpoints, with KLU and a 12 ps step at the line rate, and a mismatch sample runs the line
+rate alone (doc/fullrate_bench.rst). Against the earlier bench this moved setup by 10 ps at ss and ff, where
+the earlier 20 ps step was in error, and the other figures by at most 3 ps.
 
 | Corner | Errors at the line rate, extracted | Errors at 110%, extracted | First-rank clock-to-Q, NOR, second-rank setup (ps), extracted | Same, schematic |
 |---|---|---|---|---|
-| tt | 0 | 0 | 102, 51, 76 | 79, 48, 76 |
-| ss | 0 | 0 | 160, 61, 81 | 115, 57, 106 |
-| ss_cold | 0 | 24 | 150, 73, 107 | 116, 62, 109 |
-| ff | 0 | 0 | 77, 42, 56 | 61, 35, 60 |
-| ff_cold | 0 | 0 | 71, 45, 59 | 55, 39, 59 |
+| tt | 0 | 0 | 101, 52, 76 | 79, 48, 76 |
+| ss | 0 | 0 | 162, 62, 91 | 115, 57, 106 |
+| ss_cold | 0 | 23 | 152, 74, 109 | 116, 62, 109 |
+| ff | 0 | 0 | 77, 39, 66 | 61, 35, 60 |
+| ff_cold | 0 | 0 | 70, 43, 58 | 55, 39, 59 |
 
 The overspeed sweep (`make overspeed`, doc/overspeed.rst) finds the schematic error-free to 140% at ss and
 135% at ss_cold, above the 125% that the divide-by-4 counter's repair had to reach. The extracted stage is
@@ -186,7 +190,7 @@ error-free to 105% at ss and ss_cold, short of the 115% it must hold. The drawn 
 its clock-to-Q by about a quarter at ss and limits the counter's loop first. Three attempts are recorded in
 doc/overspeed_attempts.rst, and the shortfall stands on the pending list as overspeed_extracted. The stage's
 own configuration (`signoff/fullrate_stage.toml`), whose lone bench flops are drawn as well, counts 0
-errors at the line rate at every corner and, at 110%, 4 at ss and 38 at ss_cold in the same CI run.
+errors at the line rate at every corner and, at 110%, 4 at ss and 39 at ss_cold in the same CI run.
 
 ## Impedance calibration
 
