@@ -82,13 +82,13 @@ three attempts are recorded in doc/overspeed_attempts.rst.
 
 | Block | Contents | Figures at tt (schematic) |
 |---|---|---|
-| clock_input | clock pads with pad_esd and 200 ohm of res_high_po in front of the gates, 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled centre tap held at 2/3 vdd by a res_high_po divider (61 uA), cml_bias, three NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos with its replica bias lifted, clock_gate with a two-flop enable synchroniser on ungated ck | 1216 mVppd after the third stage and ck duty 49.9% at 100 mVppd at the pads, 50.1% at 800 mVppd, 12.9 mW, no runt on gating |
+| clock_input | clock pads with pad_esd and 200 ohm of res_high_po in front of the gates, 2 x 50 ohm res_high_po termination to a 2.5 pF MIM-decoupled centre tap held at 2/3 vdd by a res_high_po divider (61 uA), cml_bias, three NMOS current-mirror CML stages (1.2 mA tails, 500 ohm loads), cml_to_cmos with its replica bias lifted, clock_gate with a two-flop enable synchroniser on ungated ck | 1217 mVppd after the third stage and ck duty 49.9% at 100 mVppd at the pads, 50.0% at 800 mVppd, 12.9 mW, no runt on gating |
 | mux16to4 | divide-by-4 on ck4 (Johnson counter), NOR and NAND timing generator, four transmission-gate 4:1 selectors, data[15:8] in latches and data[7:0] in flops closing on clk_par falling | 0 errors over 80 bits, 423 ps of setup at the D1 and D2 flops, 346 ps of hold at the D3 and D4 flops, 0.35 mW |
-| fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 102 ps, NOR 51 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic) |
+| fullrate_stage | divide4 (two flops and an inverter pair) with four shadow flops that carry the first rank and the ck4 buffers, first-rank flops each driving one NOR input, NOR timing generator, second-rank flops, output-flop data flops, transmission-gate selector4, retime flops for main and post on a clock one inverter late; drawn in Magic | first-rank clock-to-Q 101 ps, NOR 52 ps, second-rank setup 76 ps on the extracted stage (79, 48 and 76 ps on the schematic with the earlier bench) |
 | code_register | two flops sampling clk_par on ck, a nor2 and a flop making a one-UI load clock after clk_par falls, 17 latches for the pull-up, pull-down and de-emphasis codes | loads once a clk_par period, on the load clock from ck's rising edge, so an update reaches the switches between 0.25 UI before a data transition and 0.05 UI after it (ss_cold and ff_cold) |
 | driver | per side six slices (1, 2, 4, 8, 16 movable units and 49 main units) of 4 kohm SST units, one binary trim cell of six legs per slice, predrivers with enable gating, pad_esd of 199 fF on the kit's ESD diodes, one buffer chain a code bit (three stages to 820 fF for the pull-up bits, two to 210 fF for the pull-down bits, the lower bits' switches topped up with spare inverters) | 50.0 ohm pull-up and 50.4 ohm pull-down at mid code, 73.8 to 38.1 ohm over the trim range, 12.86 dB of de-emphasis at code 31 |
 | impedance_cal | three replicas of the driver's 16-unit slice, res_high_po divider at vdd/2, transmission-gate 2:1 select, StrongARM comparator with a NOR output latch, pad rext | threshold ratio 0.5000, 45 uA with the replicas off, 6.7 mA with them on, successive approximation on the transistor comparator at codes 33 and 33, the codes where its sweep crosses |
-| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 2202 sky130hd cells of 26881 um2 after routing, 483 of them flops (`make flow`) |
+| logic | regs, sequencer, cal_loop, prbs, mode_table, four-word Gray FIFO, 32:16 gearbox with the code bundle crossing | 2236 sky130hd cells of 27191 um2 after routing, 483 of them flops (`make flow`) |
 
 The clock_input and mux16to4 figures come from their development decks (`signoff sim signoff/romux.toml
 clock_input`, `... mux16to4`), the fullrate_stage delays from the fullrate bench at tt in the CI run named in
@@ -408,7 +408,9 @@ derate on cell and net delays, early and late. Synthesis maps against the slow l
 full adders. The flow bench (`python3 -m romux.flow_bench`, bench `flow`) reads the routed result and its
 parasitics, times it with one library loaded at a time, and fails on any unconstrained endpoint, any
 crossing timed as a synchronous path, a loaded net without parasitics or a tool warning. Clocks, budgets and
-crossings are in doc/flow.rst.
+crossings are in doc/flow.rst. Placement pads every cell by two sites, pin access runs once, in global routing, with one access
+point a pin, and the flow runs on one thread, which brought detailed routing from eight iterations to four
+(doc/flow.rst, Run time).
 
 data[15:0] are timed against the falling edge of clk_par at mux16to4, on which mux16to4 stores them. The
 output delay holds the clk_par wire from mux16to4 to the logic, the data wire back, and the setup and hold of
@@ -422,12 +424,12 @@ insertion delays left out, and have no hold check, because the two clocks have n
 
 | Figure | Value | Run |
 |---|---|---|
-| cells without tap cells, area | 2202, 26881 um2 (483 flops) | `make flow`, routed layout |
+| cells without tap cells, area | 2236, 27191 um2 (483 flops) | `make flow`, routed layout |
 | die | 266.4 by 266.4 um | same |
-| flow time | 757 s of wall time, 1691 CPU s on three threads, in the CI run named in Results | same |
-| setup slack, slow and fast library | 0.182 and 2.112 ns | flow bench of the CI run named in Results |
-| hold slack, slow and fast library | 0.182 and 0.151 ns | same |
-| setup slack of data[15:0] at mux16to4, slow library | 0.334 ns | same |
+| flow time | FLOWTIME | same |
+| setup slack, slow and fast library | 0.212 and 2.147 ns | flow bench of the CI run named in Results |
+| hold slack, slow and fast library | 0.179 and 0.151 ns | same |
+| setup slack of data[15:0] at mux16to4, slow library | 0.401 ns | same |
 | mux16to4 setup and hold, slow and fast (schematic) | 322.6 and -92.9 ps, 205.8 and -50.9 ps | `make latch-timing` |
 
 The planted case `tests/faults/flow_output_constraint.patch` drops the output delays of data[15:0], and
