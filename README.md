@@ -267,7 +267,8 @@ The driver bench steps the pull-up code 31 to 32 and back and the pull-down code
 data running (0110 on main, de-emphasis code 27), one update a clk_par period, and places the eight updates
 at every eighth of a UI against ck. It reads the level at every bit centre around each load against the
 band between the settled levels of the old and new codes (row code_update_dip). The bench drives clk_par
-at 8 UI a period, half the slice's rate, which the register does not see. Runs of the same deck with every
+at 8 UI a period, half the slice's rate, which the register does not see, and its update run takes a maximum
+step of 40 ps (doc/code_update_attempts.rst, Bench cost). Runs of the same deck with every
 step at every eighth of a UI (32 updates) are recorded in doc/code_update_attempts.rst.
 
 ## Link model
