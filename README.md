@@ -35,14 +35,12 @@ yet) and its overspeed shortfall (overspeed_extracted).
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit ae6d718 on this machine (empty HOME,
-8 cores). It ended `SIGNOFF PASS` for the drawn full-rate stage (`signoff/fullrate_stage.toml`) and
-`SIGNOFF OPEN` for the slice (`signoff/romux.toml`), whose one failing item, fullrate_margin, stands on the
-pending list because its bench does not print it yet. 37 of the 38 rows were met, and all four planted
-faults were caught. The datasheet step that `make test` runs after signoff then stopped, because it did
-not read the code register's energy share from the lane's logs, so that run exited non-zero. The fix came
-after the run, and was checked by building the datasheet from that run's results and by pytest, not by a
-second whole CI run. The datasheet
+The figures come from one run of `.ci/run` on a clean clone of commit 81f73f5 on this machine (empty HOME,
+8 cores), which exited 0. It ended `SIGNOFF PASS` for the drawn full-rate stage (`signoff/fullrate_stage.toml`)
+and `SIGNOFF OPEN` for the slice (`signoff/romux.toml`), whose one failing item, fullrate_margin, stands on
+the pending list because its bench does not print it yet. 37 of the 38 rows were met, and all four planted
+faults and the layout fault were caught. A run on 432708c, which differs in how CI shares the cores and builds the flow and
+in the lane's replica sweep running beside its clock-path run, gave the same figure for every row. The datasheet
 (doc/datasheet.md), built by `make datasheet` from that run, gives every row of the locked limits with its
 figure at each corner and what was simulated for it. Lane, full-rate and idle figures are taken on the
 extracted full-rate stage (Magic, capacitance only) with the clock input, mux16to4, driver, impedance_cal and
@@ -427,7 +425,7 @@ insertion delays left out, and have no hold check, because the two clocks have n
 |---|---|---|
 | cells without tap cells, area | 2236, 27191 um2 (483 flops) | `make flow`, routed layout |
 | die | 266.4 by 266.4 um | same |
-| flow time | FLOWTIME | same |
+| flow time | 753 s of wall time and 514 CPU s on one thread, beside the benches of the CI run named in Results | same |
 | setup slack, slow and fast library | 0.212 and 2.147 ns | flow bench of the CI run named in Results |
 | hold slack, slow and fast library | 0.179 and 0.151 ns | same |
 | setup slack of data[15:0] at mux16to4, slow library | 0.401 ns | same |
@@ -501,8 +499,9 @@ model's eye on exactly its own 127 bits at the same codes and prints the differe
 Energy per bit is the average supply power of clock_input, mux16to4, fullrate_stage, code_register and
 driver over the compared bits, divided by the bit rate, and includes the termination current. The bench also prints each
 block's share (energy_BLOCK_pj_per_bit). At tt in the CI run named in Results the driver with the
-termination took 41.3 mW against the 34 mW of its budget share, while clock_input (12.8 mW against 16),
-mux16to4 (0.3 against 3) and the full-rate stage (2.8 against 6) stayed under theirs, so the lane's 57.2 mW
+termination and the code register took 40.8 mW against the 34 mW of its budget share, while clock_input
+(12.9 mW against 16), mux16to4 (0.3 against 3) and the full-rate stage (2.7 against 6) stayed under theirs,
+so the lane's 56.8 mW
 is inside the 59 mW budgeted for these blocks. The datasheet sets each share against the budget.
 
 The replica and driver sweeps, the clock path's wake run and the driver's level and edge runs are the same
@@ -525,17 +524,18 @@ resistance of the plain diodes that had stopped the lane at ff.
 
 | Corner | Model code | Impedance codes | Transistor eye (mV) | Model eye on the same bits (mV) | Energy (pJ/bit) | Block runs, model and logic (CPU s) | Lane (CPU s) | Lane UI | Lane alone (CPU s a UI) | Whole bench (CPU s a UI) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 33, 33 | 345.55 | 356.53 | 23.21 | 407 | 1147 | 235 | 4.89 | 6.61 |
-| ss | 28 | 48, 55 | 306.72 | 320.34 | 21.04 | 341 | 994 | 235 | 4.22 | 5.68 |
-| ss_cold | 28 | 45, 39 | 294.88 | 323.28 | 20.21 | 385 | 1156 | 238 | 4.85 | 6.47 |
-| ff | 27 | 24, 26 | 374.59 | 382.95 | 26.99 | 344 | 1083 | 232 | 4.66 | 6.15 |
-| ff_cold | 27 | 20, 16 | 377.54 | 384.84 | 25.53 | 453 | 1199 | 234 | 5.12 | 7.06 |
+| tt | 27 | 33, 33 | 354.37 | 356.96 | 22.82 | 423 | 792 | 203 | 3.91 | 5.99 |
+| ss | 28 | 48, 55 | 313.90 | 319.74 | 20.67 | 366 | 805 | 203 | 3.96 | 5.77 |
+| ss_cold | 28 | 45, 39 | 301.41 | 323.03 | 19.85 | 409 | 876 | 206 | 4.24 | 6.24 |
+| ff | 27 | 24, 26 | 378.58 | 382.97 | 27.47 | 375 | 910 | 200 | 4.54 | 6.42 |
+| ff_cold | 27 | 20, 16 | 381.48 | 384.84 | 25.80 | 464 | 999 | 202 | 4.94 | 7.24 |
 
 The figures are from the lane bench of the CI run named in Results, on the extracted full-rate stage with
 the other blocks on their schematics. The block runs include the clock-path run whose first clk_par edge
-also sets the data source's phase. The lane alone took 4.22 to 5.12 CPU s a UI in that run, with the
-other benches of CI running beside it, against 3.21 for the same deck at tt with two other runs beside it
-(doc/lane_step.rst). Energy at tt is 23.21 pJ/bit, of which the code register takes 0.17.
+also sets the data source's phase, and the corner's replica and driver sweeps, which the lane made first and
+the zcal, model and logic benches then reused. The lane alone took 3.91 to 4.94 CPU s a UI in that run,
+with the other benches of CI running beside it, and 3.40 to 4.15 in the CI run on 432708c, which ran fewer
+benches at a time. Energy at tt is 22.82 pJ/bit, of which the code register takes 0.17.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
@@ -622,22 +622,26 @@ out fails there.
 
 ## Benchmark
 
-The CI run named in Results (`.ci/run` under `/usr/bin/time` on a clean clone of ae6d718, empty HOME,
-8 cores, nothing else running) took 4050 s of wall time and 26,318 CPU s (25,955 s user, 362 s
-system). `make all` built the netlists, the stage's layout and the logic's flow (757 s of wall time, 1691
-CPU s on three threads, beside the full-rate stage's configuration). For the slice, the specification's
-benches took 2396 s of wall time, the lane alone 4.22 to 5.12 CPU s a UI (table in Lane bench), and the
-four planted faults 810 s, run side by side, of which the two logic faults set the length. A run on
-ed77b15, which differs only in the clock deck's load, took 4238 s and 27,078 CPU s, and the run on 3ddc941
-before this work 7007 s and 32,868 CPU s on a host that was slower that day.
+| CI run (`.ci/run` under `/usr/bin/time`, clean clone, empty HOME, 8 cores, nothing else running) | Wall time | CPU s (user and system) |
+|---|---|---|
+| 81f73f5, the run named in Results: the slice's configuration on 8 cores and the stage's on one | 2973 s | 18,103 (17,744 and 359) |
+| 432708c: the slice's on 6 cores and the stage's on 2, the flow built inside its bench | 3244 s | 15,227 (14,949 and 278) |
+| ae6d718, before the benches were cut | 4050 s | 26,318 (25,955 and 362) |
 
-Between those runs the driver bench's level runs went from 64 to 34 operating points, with source stepping
-in place of gmin stepping where Newton fails, which took its ff_cold run from about 900 s to 268 s with the
-update run added, and the lane's bench clock lost its breakpoints (doc/lane_step.rst). This is still over
-the 45 minutes that CI should take here and over the 10,000 CPU s that a two-core machine needs to stay
-inside CI's 120 minutes. Most of the CPU is the lane (five corners, 7,509 CPU s with their block runs
-in this run) and the logic bench, which runs three times (once for its rows and once for each logic fault).
-These are measurements on this machine and gate nothing.
+In the run on 81f73f5 the slice's benches took 1964 s of wall time and its four planted faults 889 s after
+them, and the stage's configuration ran beside them on one core. The lanes set the length of the benches
+(about 20 minutes at each corner, all five side by side), and the planted faults on the model and the
+driver, which rerun those benches at five corners on two cores each, set the length of the faults. The lane
+took 6,419 CPU s over its five corners (2,037 of block runs, model and logic, and 4,382 for the transients,
+3.91 to 4.94 CPU s a UI), and the flow 514 CPU s. More benches at a time cost more CPU for the same runs:
+the lane alone took 3.40 to 4.15 CPU s a UI in the run on 432708c, with six benches at a time, and 3.2 at tt
+with two other runs beside it (doc/lane_step.rst).
+
+CI is still over the 45 minutes that it should take here and over the 10,000 CPU s within which a
+two-core machine stays inside CI's 120 minutes. What remains is mostly the lane's transients (about 4,000
+CPU s), its block runs (about 2,000), the planted faults on the model and the driver (each about a
+thousand), and the fullrate bench in both configurations. These are measurements on this machine and gate
+nothing.
 
 ## Bit order
 

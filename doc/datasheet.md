@@ -9,14 +9,14 @@ against one external resistor at bring-up and then tracked in the background. A 
 and an idle mode with the clocks gated and the pads at high impedance are built in. The process is SKY130
 at 1.8 V.
 
-Every figure comes from the signoff run of commit ae6d718 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF OPEN; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
+Every figure comes from the signoff run of commit 81f73f5 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF OPEN; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
 
 ## Features
 
 - 2.488 Gb/s NRZ from a 32-bit word at 77.76 MHz, word[31] sent first
 - 32:16 gearbox and asynchronous FIFO in the logic, 16:4 selector at 622 Mb/s, 4:1 full-rate stage with two pipeline ranks and retimed main and post-cursor outputs
 - SST driver of 80 units a side, 6-bit pull-up and pull-down trim, calibrated to 50 ohm against an external 250 ohm resistor and tracked in the background
-- trim and de-emphasis updates retimed at the driver, so a background update lands at a data transition with the level held within 1.383% of its band
+- trim and de-emphasis updates retimed at the driver, so a background update lands at a data transition with the level held within 1.472% of its band
 - post-cursor de-emphasis in 32 codes, from 0 dB to at least 12.82 dB at every corner
 - PRBS7 and PRBS31 generator, register port on the word clock
 - idle with ck gated after the clock buffer, the driver at high impedance and every code held; wake to error-free data in 13 word clocks
@@ -91,25 +91,25 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | prbs_bits_typical | at least 127 | 127 |  |  |  |  | extracted stage, schematic blocks | met |
 | prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage, schematic blocks | met |
 | prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | extracted stage, schematic blocks | met |
-| eye_height | at least 150 mV | 345.55 | 306.72 | 294.88 | 374.59 | 377.54 | extracted stage, schematic blocks | met |
-| eye_height_stretch | at least 200 mV | 345.55 | 306.72 | 294.88 | 374.59 | 377.54 | extracted stage, schematic blocks | met (stretch) |
-| eye_width_stretch | at least 0.6 UI | 0.844 | 0.797 | 0.734 | 0.875 | 0.875 | extracted stage, schematic blocks | met (stretch) |
-| energy | at most 28 pJ/bit | 23.21 |  |  |  |  | extracted stage, schematic blocks | met |
-| model_agreement | at most 15 % | 3.18 | 4.44 | 9.63 | 2.23 | 1.93 | extracted stage, schematic blocks | met |
+| eye_height | at least 150 mV | 354.37 | 313.9 | 301.41 | 378.58 | 381.48 | extracted stage, schematic blocks | met |
+| eye_height_stretch | at least 200 mV | 354.37 | 313.9 | 301.41 | 378.58 | 381.48 | extracted stage, schematic blocks | met (stretch) |
+| eye_width_stretch | at least 0.6 UI | 0.844 | 0.781 | 0.719 | 0.875 | 0.859 | extracted stage, schematic blocks | met (stretch) |
+| energy | at most 28 pJ/bit | 22.82 |  |  |  |  | extracted stage, schematic blocks | met |
+| model_agreement | at most 15 % | 0.73 | 1.86 | 7.17 | 1.16 | 0.88 | extracted stage, schematic blocks | met |
 | fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
-| fullrate_overspeed | at most 0 | 0 | 0 | 24 | 0 | 0 | extracted stage | missed (stretch) |
+| fullrate_overspeed | at most 0 | 0 | 0 | 23 | 0 | 0 | extracted stage | missed (stretch) |
 | fullrate_margin | at most 0 |  |  |  |  |  | extracted stage | not measured |
 | fullrate_mismatch | at most 0 |  |  |  |  |  | extracted stage | met |
-| deemph_zero | at most 0.1 dB | -0.000309 | 0 | 0 | -0.000247 | 0 | schematic | met |
+| deemph_zero | at most 0.1 dB | 0 | 0 | 0 | -0.000247 | 0 | schematic | met |
 | deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.88 | schematic | met |
-| deemph_step | at most 1 dB | 0.9138 | 0.9043 | 0.9083 | 0.9171 | 0.9193 | schematic | met |
-| code_update_dip | at most 2 % | 1.056 | 1.383 | 0.8684 | 0.9503 | 0.7418 | schematic | met |
-| clock_low_swing_duty | at least 45, at most 55 % | 49.92 | 53.53 | 47.45 | 50.63 | 47.83 | schematic | met |
+| deemph_step | at most 1 dB | 0.9134 | 0.9034 | 0.9083 | 0.9171 | 0.9193 | schematic | met |
+| code_update_dip | at most 2 % | 1.089 | 1.472 | 0.8875 | 1.206 | 0.7691 | schematic | met |
+| clock_low_swing_duty | at least 45, at most 55 % | 49.91 | 53.53 | 47.5 | 50.61 | 47.74 | schematic | met |
 | z_cal_up | at least 45, at most 55 ohm | 47.62 to 51.06 | 47.42 to 50.85 | 46.93 to 50.45 | 47.58 to 50.85 | 47.51 to 50.92 | schematic | met |
 | z_cal_down | at least 45, at most 55 ohm | 49.36 | 49.06 | 49.21 | 49.13 to 49.67 | 49.64 to 50.15 | schematic | met |
 | z_raw_up | no limit | 50.03 | 57.04 | 55.08 | 45.18 | 43.18 | schematic | measured (stretch) |
 | z_raw_down | no limit | 50.36 | 60.6 | 52.71 | 46.75 | 41.76 | schematic | measured (stretch) |
-| comparator_offset | at least -15, at most 15 mV | -7.553 to 3.951 | -6.911 to 4.556 | -6.008 to 4.255 | -9.211 to 3.559 | -8.347 to 3.173 | schematic | met |
+| comparator_offset | at least -15, at most 15 mV | -7.474 to 3.887 | -6.792 to 4.445 | -5.952 to 4.192 | -9.232 to 3.579 | -8.357 to 3.143 | schematic | met |
 | cal_closed_loop | at most 1 | 0 | 1 | 0 | 1 | 1 | schematic | met |
 | idle_current | at most 150 uA | 0.6297 | 1.964 | 0.001449 | 90.81 | 0.0927 | extracted stage, schematic driver | met |
 | model_eye_height | at least 150 mV | 318.28 | 286.86 | 285.51 | 343.53 | 345.39 | model | met |
@@ -125,10 +125,10 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | wake | at most 16 | 13 |  |  |  |  | RTL | met |
 | wake_codes | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_routing | at most 0 | 0 |  |  |  |  | routed layout | met |
-| flow_setup_slow | at least 0 ns | 0.1823 |  |  |  |  | routed layout | met |
-| flow_hold_slow | at least 0 ns | 0.1824 |  |  |  |  | routed layout | met |
-| flow_setup_fast | at least 0 ns | 2.112 |  |  |  |  | routed layout | met |
-| flow_hold_fast | at least 0 ns | 0.151 |  |  |  |  | routed layout | met |
+| flow_setup_slow | at least 0 ns | 0.2124 |  |  |  |  | routed layout | met |
+| flow_hold_slow | at least 0 ns | 0.1786 |  |  |  |  | routed layout | met |
+| flow_setup_fast | at least 0 ns | 2.147 |  |  |  |  | routed layout | met |
+| flow_hold_fast | at least 0 ns | 0.1514 |  |  |  |  | routed layout | met |
 | flow_derate | at least 5 % | 5 |  |  |  |  | routed layout | met |
 | fullrate (fullrate_stage) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage alone | met |
 
@@ -139,8 +139,8 @@ The lane's codes and energy at each corner:
 | de-emphasis code | 27 | 28 | 28 | 27 | 27 |
 | pull-up code | 33 | 48 | 45 | 24 | 20 |
 | pull-down code | 33 | 55 | 39 | 26 | 16 |
-| eye width (UI) | 0.844 | 0.797 | 0.734 | 0.875 | 0.875 |
-| energy (pJ/bit) | 23.21 | 21.04 | 20.21 | 26.99 | 25.53 |
+| eye width (UI) | 0.844 | 0.781 | 0.719 | 0.875 | 0.859 |
+| energy (pJ/bit) | 22.82 | 20.67 | 19.85 | 27.47 | 25.8 |
 
 ## Budgets
 
@@ -149,11 +149,11 @@ design. The budget's replica line is left out, because impedance_cal is not in t
 
 | Part | Budget (mW) | Lane at tt (mW) |
 |---|---|---|
-| clock input with bias, cml_to_cmos, clock_gate and the full-rate clock | 16 | 12.86 |
+| clock input with bias, cml_to_cmos, clock_gate and the full-rate clock | 16 | 12.89 |
 | mux16to4 | 3 | 0.35 |
-| full-rate stage | 6 | 2.76 |
-| code register, predrivers, SST units and far-end termination | 34 | 41.75 |
-| total | 59 (23.71 pJ/bit) | 57.73 (23.2 pJ/bit) |
+| full-rate stage | 6 | 2.74 |
+| code register, predrivers, SST units and far-end termination | 34 | 40.81 |
+| total | 59 (23.71 pJ/bit) | 56.78 (22.82 pJ/bit) |
 
 Impedance error of each side after calibration, against the 10% of the specification:
 
@@ -161,7 +161,7 @@ Impedance error of each side after calibration, against the 10% of the specifica
 |---|---|---|---|
 | code step (a successive approximation truncates by up to one step) | 1.5% | 1.5% | 1.213% at most over the reached codes (zcal) |
 | pull-up code error inherited |  | 1.5% |  |
-| comparator offset, 15 mV at 1.71 mV/ohm (250 ohm bridge at 1.71 V) | 3.5% | cancels | offset within -9.21 to 4.56 mV (comparator, 3 sigma) |
+| comparator offset, 15 mV at 1.71 mV/ohm (250 ohm bridge at 1.71 V) | 3.5% | cancels | offset within -9.23 to 4.45 mV (comparator, 3 sigma) |
 | divider ratio, doubled by the bridge | 1% | cancels | 0.50% at 3 sigma (replica mismatch run) |
 | replica copies against each other |  | 2.1% | 1.79% at 3 sigma (replica mismatch run) |
 | replica against driver (bias point and mismatch) | 2.5% | 2.5% | 1.44% at 3 sigma, mismatch part (replica mismatch run) |
@@ -192,7 +192,7 @@ With the input clock running, clock_input and the gate's synchroniser draw the s
 
 ## Logic
 
-The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 2202 cells of 26881 um2 without tap cells, 483 of them flops, on a die of 70974 um2, in 757 s of wall time and 1691 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.334 ns of setup slack at the slow library and 3.88 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
+The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 2236 cells of 27191 um2 without tap cells, 483 of them flops, on a die of 70974 um2, in 753 s of wall time and 514 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.4011 ns of setup slack at the slow library and 3.881 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
 
 ## Plots
 
