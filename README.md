@@ -640,8 +640,8 @@ with two other runs beside it (doc/lane_step.rst).
 CI is still over the 45 minutes that it should take here and over the 10,000 CPU s within which a
 two-core machine stays inside CI's 120 minutes. What remains is mostly the lane's transients (about 4,000
 CPU s), its block runs (about 2,000), the planted faults on the model and the driver (each about a
-thousand), and the fullrate bench in both configurations. These are measurements on this machine and gate
-nothing.
+thousand), and the fullrate bench in both configurations. The shortfall stands on signoff/pending as
+ci_budget. These are measurements on this machine and gate nothing.
 
 ## Bit order
 
