@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_tools import run_printed
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "clock_input.sp"
 PERIOD = 401.9e-12
@@ -75,10 +75,7 @@ def run_deck(tmp_path, duty_low=0.42, duty_high=0.75, small_cycle=16, running=Tr
         control_block(),
         ".end",
     ])
-    path = tmp_path / "deck.sp"
-    path.write_text(text + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    return run_printed(tmp_path, text)[0]
 
 
 def test_known_figures(tmp_path):

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_tools import run_printed
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "comparator.sp"
 VDD = 1.8
@@ -36,11 +36,7 @@ def run_deck(tmp_path, offset, inverted=False, stuck=False):
         control_block(),
         ".end",
     ])
-    path = tmp_path / "deck.sp"
-    path.write_text(text + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
-    return figures, result.stdout
+    return run_printed(tmp_path, text)
 
 
 @pytest.mark.parametrize("offset_mv", [3.7, -0.9, -21.3, 44.6])

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from deck_tools import crossings
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "fullrate.sp"
 UI = 401.93e-12
@@ -30,14 +32,6 @@ def bench_sources(text):
     if missing:
         raise ValueError(f"the deck drives no {', '.join(missing)}")
     return [line for line in lines if line.lower().startswith(".param")] + [sources[node] for node in SOURCES]
-
-
-def crossings(time, values, level, falling=False):
-    sign = -1 if falling else 1
-    above = sign * (values - level) > 0
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def edge_time(time, values, near):

@@ -3,6 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from deck_tools import crossings
 from romux import lane, prbs
 
 FIRST_BIT_UI = 50.0
@@ -182,14 +183,6 @@ def test_ambiguous_extracted_node_fails():
 
 
 # bench clock
-
-def crossings(time, values, level, falling=False):
-    sign = -1 if falling else 1
-    above = sign * (values - level) > 0
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 @pytest.fixture(scope="module")
 def bench_clock_wave(tmp_path_factory):
