@@ -135,7 +135,7 @@ test: $(SIMULATED)
 	  ( failed=0; $(SIGNOFF_RUN); exit $$failed ) > build/signoff/$$name.out 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || failed=1; done; \
-	wait $$flow || true; \
+	wait $$flow || tail -n 30 build/flow.make.log; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  cat build/signoff/$$(basename $$config .toml).out; \
