@@ -40,6 +40,9 @@ ENERGY_BUDGET_MW = {
     "driver": ("code register, predrivers, SST units and far-end termination", 34.0, ("code_register", "driver")),
 }
 
+IDLE_SLICE = ROOT / "doc" / "idle_slice.rst"
+REPLICA_MISMATCH = ROOT / "doc" / "replica_mismatch.rst"
+
 PLOTS = {
     "eye_ss.png": ("lane", "ss", "eye.png"),
     "eye_ff.png": ("lane", "ff", "eye.png"),
@@ -168,8 +171,9 @@ def conditions(limits):
 
 
 def rows(limits, run):
+    """The electrical characteristics table and each row's status, {row: status}."""
     corners = corners_of(limits)
-    lines = []
+    lines, statuses = [], {}
     for config, path in CONFIGS.items():
         values, units, netlists = read_values(run / config / "spec" / "values.csv")
         described = read_table(run / config / "spec" / "table.md")
@@ -184,9 +188,11 @@ def rows(limits, run):
             where = values.get(name, {})
             source = "extracted stage alone" if config != "romux" else SOURCES.get(bench, netlists.get(name, ""))
             label = f"{name} ({config})" if config != "romux" else name
-            lines.append([label, limit] + [spread(where.get(corner, [])) for corner in corners]
-                         + [source, status.replace(" on the schematic", "").replace(" on the layout", "")])
-    return table(["Row", "Limit"] + corners + ["Source", "Status"], lines)
+            status = status.replace(" on the schematic", "").replace(" on the layout", "")
+            if config == "romux":
+                statuses[name] = status
+            lines.append([label, limit] + [spread(where.get(corner, [])) for corner in corners] + [source, status])
+    return table(["Row", "Limit"] + corners + ["Source", "Status"], lines), statuses
 
 
 def lane_figures(limits, run):
@@ -258,7 +264,7 @@ def impedance(limits, run, values):
              for value in bench_log(run, "romux", "zcal", corner, ["step_up_max_pct", "step_down_max_pct"])
              .values() for value in value]
     offsets = values_flat(values, "comparator_offset")
-    spreads = mismatch(ROOT / "doc" / "replica_mismatch.rst")
+    spreads = mismatch(REPLICA_MISMATCH)
     measured = {"step": f"{number(max(steps))}% at most over the reached codes (zcal)",
                 "offset": f"offset within {number(round(min(offsets), 2))} to {number(round(max(offsets), 2))} mV "
                           f"(comparator, 3 sigma)"}
@@ -333,6 +339,66 @@ def verdicts(run):
     return lines
 
 
+def recorded_in(path):
+    """The commit that last wrote a recorded file, marked when the file has local changes."""
+    try:
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", str(path)], cwd=ROOT, capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git: {error}") from None
+    if not commit:
+        raise DatasheetError(f"{path} is not committed")
+    return commit + (" with local changes" if changed else "")
+
+
+# open findings of the design review: finding, what is still open, the locked rows that will cover it
+OPEN_FINDINGS = (
+    ("C4", "Start-up from uncharged coupling capacitors. The clock input needs about 1.2 ms at ss_cold before "
+           "ck runs, while the sequencer leaves its bias wait after 256 word clocks and ends in fail. The "
+           "start-up time and the lowest usable pad common mode are not stated yet.",
+     ("logic_cold_start",), "a start-up deck of the clock input at every corner"),
+    ("C5, Q2", "A code update is tested at one landing instant. Skewing the data path 0.1 UI early against "
+               "the code register's clock dips the level by 2.8% at ss.",
+     ("code_update_skew",), "the code register loaded from a branch of the retime clock"),
+    ("C6", "The clock input has three CML stages where the specification names two.",
+     ("clock_low_swing_duty", "clock_duty_mismatch"), "two stages with a duty-cycle corrector"),
+    ("C7", "The clock pads' series resistors reach the input pair's gates with no secondary clamp, and the "
+           "slice has no rail clamp.",
+     (), "the clock input's netlist and the top level"),
+    ("C8", "The clock's duty cycle is set open loop and moves with local mismatch (48.59 to 58.61% over 10 "
+           "samples at ss and 100 mVppd in the review's run).",
+     ("clock_duty_mismatch",), "a duty-cycle corrector or larger converter devices"),
+    ("Q3", "An analog duty-cycle corrector would start at its rail after every idle and settle in about "
+           "250 UI.",
+     ("clock_duty_mismatch", "clock_low_swing_duty"), "a trim held through clock gating"),
+    ("C13", "The last stages of the driver's code chains and their spare inverters leak in idle, which "
+            "takes the row at ff to about three times its value before them.",
+     ("idle_current",), "longer-channel or higher-threshold last stages, or stages held off in idle"),
+    ("B6, B8", "The drawn full-rate stage holds 105% of the line rate at ss and ss_cold, against 115%.",
+     ("fullrate_margin", "fullrate_mismatch"), "the stage's redraw"),
+    ("B9, P6, P7", "Every bench feeds each block from an ideal supply, with no supply domains, package or "
+                   "on-die decoupling.",
+     (), "the top level with its domains, package and decoupling, and a ripple figure per domain"),
+    ("m5, P8", "The slice has no top-level netlist, and each block's supply sense point is still the "
+               "bench's own.",
+     ("idle_current", "energy"), "spice/romux_tx.spice in the lane, idle and whole-slice decks"),
+)
+
+
+def open_findings(statuses):
+    """The review's open findings with the status of each covering row in the run."""
+    lines = []
+    for finding, case, covering, work in OPEN_FINDINGS:
+        for row in covering:
+            if row not in statuses:
+                raise DatasheetError(f"finding {finding}: no row {row} in the run")
+        found = ", ".join(f"{row} ({statuses[row]})" for row in covering) or "no locked row yet"
+        lines.append((finding, case, found, work))
+    return table(("Finding", "Open", "Rows (status in this run)", "Later work"), lines)
+
+
 COMMIT_FILE = "commit.txt"
 COMMIT_PATTERN = re.compile(r"[0-9a-f]{7,40}( with local changes)?")
 
@@ -385,16 +451,22 @@ def build(run, out):
     dip = values["code_update_dip"]
     wake = values["wake"]["tt"]
 
+    characteristics, statuses = rows(limits, run)
     fields = {
-        "run": (f"Every figure comes from the signoff run of {run_commit(run)} on this project, whose results "
-                f"are in build/signoff/: " + "; ".join(verdicts(run)) + "."),
+        "run": (f"Every figure in the tables below comes from the signoff run of {run_commit(run)}, whose "
+                f"results are in build/signoff/ (" + " and ".join(verdicts(run)) + "). Two tables come from "
+                f"recorded runs instead: the whole slice's idle current from `make idle-slice`, recorded in "
+                f"doc/idle_slice.rst at {recorded_in(IDLE_SLICE)}, and the replica mismatch lines of the "
+                f"impedance budget from `make replica-mismatch`, recorded in doc/replica_mismatch.rst at "
+                f"{recorded_in(REPLICA_MISMATCH)}."),
         "deemph_range": number(min(min(found) for found in deemph.values())),
         "wake": spread(wake),
         "code_update_dip": number(max(max(found) for found in dip.values())),
-        "diagram": readme_part(ROOT / "README.md", "# romux", "```"),
-        "registers": readme_part(ROOT / "README.md", "## Logic", "| Address"),
+        "diagram": readme_part(ROOT / "README.md", "## Block diagram", "```"),
+        "registers": readme_part(ROOT / "README.md", "### Registers", "| Address"),
         "conditions": conditions(limits),
-        "rows": rows(limits, run),
+        "rows": characteristics,
+        "findings": open_findings(statuses),
         "lane": lane,
         "energy": energy(logs),
         "impedance": impedance(limits, run, values),
@@ -426,7 +498,7 @@ def idle(limits, run):
     logs = {corner: bench_log(run, "romux", "idle", corner, [key for _, key in parts]) for corner in corners}
     static = table(["Idle current (uA)"] + corners,
                    [[label] + [spread(logs[corner][key]) for corner in corners] for label, key in parts])
-    recorded = idle_slice(ROOT / "doc" / "idle_slice.rst", corners)
+    recorded = idle_slice(IDLE_SLICE, corners)
     slice_table = table(["Whole slice, clock running (uA)"] + corners,
                         [[label] + [number(recorded[corner][index]) for corner in corners]
                          for index, label in enumerate(SLICE_PARTS)])
@@ -437,9 +509,9 @@ def idle(limits, run):
             f"after 100 us with ck and ckb held through clock_gate's own output stage and no clock running "
             f"(idle bench of the run above, extracted stage and schematic driver).\n\n{static}\n\n"
             f"With the input clock running, clock_input and the gate's synchroniser draw the slice's idle "
-            f"current. These figures come from `make idle-slice`, recorded in doc/idle_slice.rst (240 UI at each "
-            f"corner, extracted stage, other blocks on their schematics), and leave out the logic's own "
-            f"power.\n\n{slice_table}")
+            f"current. These figures come from `make idle-slice`, recorded in doc/idle_slice.rst at "
+            f"{recorded_in(IDLE_SLICE)}, not from the signoff run (240 UI at each corner, extracted stage, other "
+            f"blocks on their schematics), and leave out the logic's own power.\n\n{slice_table}")
 
 
 SLICE_PARTS = ("slice", "clock_input", "mux16to4 and stage", "driver", "impedance_cal")

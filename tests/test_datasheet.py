@@ -41,11 +41,68 @@ def test_values_group_by_corner(tmp_path):
 
 
 def test_register_table_comes_from_the_readme():
-    registers = datasheet.readme_part(datasheet.ROOT / "README.md", "## Logic", "| Address")
+    registers = datasheet.readme_part(datasheet.ROOT / "README.md", "### Registers", "| Address")
     assert registers.splitlines()[0].startswith("| Address")
     assert "| 0x0 | mode |" in registers
+    assert "| 0x6 | codes |" in registers
     with pytest.raises(datasheet.DatasheetError):
         datasheet.readme_part(datasheet.ROOT / "README.md", "## No such section", "| Address")
+
+
+def test_block_diagram_comes_from_the_readme():
+    diagram = datasheet.readme_part(datasheet.ROOT / "README.md", "## Block diagram", "```")
+    assert diagram.startswith("```\n") and diagram.endswith("\n```")
+    assert "cml_stage x3" in diagram
+    assert "code_register" in diagram
+
+
+def test_template_names_every_field_once():
+    fields = datasheet.Template(datasheet.TEMPLATE.read_text()).get_identifiers()
+    assert "findings" in fields and "run" in fields
+    assert len(fields) == len(set(fields))
+
+
+# recorded runs outside signoff
+
+def test_recorded_file_names_its_commit():
+    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "doc/idle_slice.rst"], cwd=datasheet.ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    assert datasheet.recorded_in(datasheet.IDLE_SLICE).split()[0] == commit
+
+
+def test_unrecorded_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not committed"):
+        datasheet.recorded_in(datasheet.ROOT / "doc" / "no_such_run.rst")
+
+
+# open findings of the design review
+
+def test_findings_show_the_status_of_each_row():
+    statuses = {row: "not measured" for _, _, rows, _ in datasheet.OPEN_FINDINGS for row in rows}
+    statuses["idle_current"] = "met"
+    text = datasheet.open_findings(statuses)
+    lines = text.splitlines()
+    assert len(lines) == 2 + len(datasheet.OPEN_FINDINGS)
+    skew = next(line for line in lines if line.startswith("| C5, Q2 |"))
+    assert "code_update_skew (not measured)" in skew
+    idle = next(line for line in lines if line.startswith("| C13 |"))
+    assert "idle_current (met)" in idle
+    supply = next(line for line in lines if line.startswith("| B9, P6, P7 |"))
+    assert "no locked row yet" in supply
+
+
+def test_finding_with_an_unknown_row_fails():
+    statuses = {row: "met" for _, _, rows, _ in datasheet.OPEN_FINDINGS for row in rows}
+    del statuses["code_update_skew"]
+    with pytest.raises(datasheet.DatasheetError, match="code_update_skew"):
+        datasheet.open_findings(statuses)
+
+
+def test_findings_name_locked_rows():
+    import tomllib
+    locked = {spec["name"] for spec in tomllib.loads(datasheet.CONFIGS["romux"].read_text())["spec"]}
+    for finding, _, rows, _ in datasheet.OPEN_FINDINGS:
+        assert set(rows) <= locked, finding
 
 
 def test_missing_run_fails(tmp_path, capsys):
@@ -101,3 +158,22 @@ def test_energy_without_the_code_register_fails():
     logs["tt"]["energy_code_register_pj_per_bit"] = []
     with pytest.raises(IndexError):
         datasheet.energy(logs)
+
+
+def test_rows_give_each_row_its_status(tmp_path):
+    import tomllib
+    header = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    for config, path in datasheet.CONFIGS.items():
+        folder = tmp_path / config / "spec"
+        folder.mkdir(parents=True)
+        (folder / "values.csv").write_text("row,where,value,unit,netlist\nenergy,tt,22.8,pJ/bit,schematic\n")
+        lines = []
+        for spec in tomllib.loads(path.read_text())["spec"]:
+            status = "missed on the schematic" if spec["name"] == "energy" else "met on the layout"
+            lines.append(f"| {spec['about']} | at most 1 | 0 |  | tt | 0 | 0 | {status} |\n")
+        (folder / "table.md").write_text(header + "".join(lines))
+    limits = tomllib.loads(datasheet.CONFIGS["romux"].read_text())
+    text, statuses = datasheet.rows(limits, tmp_path)
+    assert statuses["energy"] == "missed"
+    assert statuses["code_update_skew"] == "met"
+    assert "| energy | at most 1 pJ/bit | 22.8 |" in text

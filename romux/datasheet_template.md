@@ -9,8 +9,6 @@ against one external resistor at bring-up and then tracked in the background. A 
 and an idle mode with the clocks gated and the pads at high impedance are built in. The process is SKY130
 at 1.8 V.
 
-$run
-
 ## Features
 
 - 2.488 Gb/s NRZ from a 32-bit word at 77.76 MHz, word[31] sent first
@@ -29,7 +27,7 @@ $diagram
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk_p, clk_n | in | 2.488 GHz differential clock, AC-coupled, 100 to 800 mVppd differential at the pads. Each pin has pad ESD and is terminated on chip by 50 ohm to a centre tap that an on-chip divider holds at 2/3 of vdd (1.2 V at 1.8 V), which is the input pair's common mode. DC coupling is not characterised. |
+| clk_p, clk_n | in | 2.488 GHz differential clock, AC-coupled (100 nF a side on the board), 100 to 800 mVppd differential at the pads with 60 ps edges. Each pin has pad ESD and is terminated on chip by 50 ohm to a centre tap that an on-chip divider holds at 2/3 of vdd (1.2 V at 1.8 V), which is the input pair's common mode. The tap's bias charges the coupling capacitors with a time constant of 1.1 to 1.4 ms. DC coupling is not characterised. |
 | clk_word | in | 77.76 MHz word clock from the framer |
 | rst_n | in | asynchronous power-on reset, active low |
 | word[31:0] | in | framer word on clk_word |
@@ -39,7 +37,7 @@ $diagram
 | reg_read_data[15:0] | out | register read data, valid the clock after a read request |
 | txp, txn | pad | differential output, 50 ohm a side, high impedance in idle |
 | rext | pad | external 250 ohm, 0.1% resistor to vss for impedance calibration |
-| vdd, vss | supply | 1.8 V core supply and ground |
+| vdd, vss | supply | 1.8 V core supply and ground, fed to each block from an ideal source in every bench |
 
 ## Registers
 
@@ -51,6 +49,23 @@ Every figure below is taken at these five corners. Supply is 1.8 V plus or minus
 range is -40 to 85 C.
 
 $conditions
+
+$run
+
+The figures hold under these conditions of the benches:
+
+- Every bench feeds each block from its own ideal supply and ground, until the slice's top level lands.
+  There is no package, no bumps and no on-die decoupling yet, so no figure includes supply noise.
+- The full-rate stage is extracted from its layout (capacitance only). Every other block is simulated on its
+  schematic with junction areas and estimated wire loads.
+- The bench clock reaches the pads through 50 ohm and 100 nF a side, with the coupling capacitors started
+  at the on-chip bias. A start from uncharged capacitors is not simulated, so the start-up time and the
+  lowest usable common mode are not stated yet.
+- The channel is the project's own model of a package, two connectors and 50 cm of 100 ohm differential
+  backplane, into 100 ohm with 200 fF a side. No compliance with a standard is claimed.
+- The transistor lane compares 127 bits of PRBS7 at each corner, which proves no low error rate. The
+  model's error rate is an estimate at the noise and jitter that it assumes.
+- Local mismatch enters only the rows that name samples.
 
 ## Electrical characteristics
 
@@ -111,6 +126,13 @@ temperature from -40 to 85 C in data mode (RTL in Icarus, stand-ins from schemat
 ![Full-rate stage layout](fullrate_stage_layout.png)
 
 $layout
+
+## Open findings of the design review
+
+These findings of the design review are not repaired yet. Each names the locked rows that will cover it,
+with their status in the run above, and the work still to come.
+
+$findings
 
 ## Open items
 
