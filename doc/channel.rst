@@ -17,7 +17,7 @@ a fit to Ks (1 + j) sqrt(f) has no DC limit and was 0.6 dB off at 10 MHz. The di
 several fixed points and keeps the best, so the netlist is the same on every run. Lumps stay 12 mm apart
 with every branch in each, because a pattern that repeats every 30 to 60 mm puts a stop band between 1.25
 and 5 GHz. T lines replaced LC cells between the lumps, because the cells cost the lane time steps and their
-phase lag smeared its edges (doc/lane.rst). A coarser ladder that still met the frequency bounds had a pulse
+phase lag smeared its edges (doc/lane_step.rst). A coarser ladder that still met the frequency bounds had a pulse
 3.5% of the cursor off the line and moved the lane's eye at tt by 13.5 mV, so the bounds alone do not judge a
 ladder.
 

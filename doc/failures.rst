@@ -72,7 +72,7 @@ Skin fit wrong at low frequency, dielectric pole lost
 Ladder phase lag against the line
    4 mm LC cells lagged 20 degrees at 2.5 GHz, and the model read the eye 7.3 to 13.9% above the lane. 2 mm
    cells brought the agreement to 3.3% at tt and 9.7% at ss_cold, and T lines between the lumps later to
-   0.67% at tt (lane bench on 66d2754, doc/lane.rst).
+   0.67% at tt (lane bench on 66d2754, doc/lane_step.rst).
 
 Coarser ladder moved the eye
    4 mm cells with the loss every third cell met the frequency bounds, but the pulse was 3.5% of the cursor
@@ -345,4 +345,4 @@ LC cells in the channel cost time steps
 
 Dividers free to start in another state
    Only the slave latches are pinned, so the lane's clk_par ran whole UI off the clock path's run at three
-   corners, with 0 errors. Not repaired (CI run on ae6d718, doc/lane.rst).
+   corners, with 0 errors. Not repaired (CI run on ae6d718, doc/lane_step.rst).

@@ -46,5 +46,5 @@ below 1e-12, from a bathtub scan in steps of 1/32 UI. The pad capacitance is the
 sweep, the block runs and the bathtub scan.
 
 The model's eye on the lane's own 127 bits is within 7.17% of the transistor lane at every corner in that run
-(row model_agreement, doc/lane.rst). The edges come through the drawn retime flop because edges from
+(row model_agreement, doc/lane_step.rst). The edges come through the drawn retime flop because edges from
 schematic flops put the model above the extracted lane by more than the row allows (doc/failures.rst).

@@ -27,7 +27,8 @@ Attempts
 2. Five rows on that netlist, with the counter between its shadow flops and each shadow beside its
    first-rank flops. Over 100, 105, 110 and 115% it counted 0, 0, 0, 41 errors at ss and 0, 0, 38, 51 at
    ss_cold. count_b carried 4.2 fF of routing, count_bb 3.4, count_a 2.3 and count_ab 1.8.
-3. The final drawing, with the counter's routing cut to 1.8, 3.0, 1.5 and 1.2 fF: 0, 0, 0, 21 at ss and
+3. The final drawing, with the counter's routing cut to 1.8, 3.0, 1.5 and 1.2 fF and driver_inverter loads on
+   the bench: 0, 0, 0, 21 at ss and
    0, 0, 38, 51 at ss_cold, and 0, 0, 4, 26 and 0, 0, 38, 50 with the bench's loads as kit inverters
    (``make overspeed``). On scratch copies of the extracted ss_cold deck a third inverter on count_bb gave 45
    errors at 110%, and doubling the counter flops' q inverters gave errors at the line rate. Scaling every

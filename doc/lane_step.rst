@@ -30,9 +30,8 @@ PRBS7, and the run stops 175 UI after the enable. From bit 32 on, each far-end b
 one PRBS7 period later by no more than well-settled bits did (at most 2.95 mV, at ss_cold, CI run on ae6d718),
 so the compared bits start on a settled baseline.
 
-The transient runs with KLU and a 12 ps maximum step, where the clock path's own run keeps 9 ps. The deck at
-tt was run again at 2.5 ps on cdebaba, and the far end moved by at most 2.57 mV at the centres of the compared
-bits, against 4 mV allowed (``make lane-step``). Between the channel's loss lumps each lossless stretch is one
+The transient runs with KLU and a 12 ps maximum step, where the clock path's own run keeps 9 ps, and the step
+is checked against a run at 2.5 ps (Accuracy of the time step, below). Between the channel's loss lumps each lossless stretch is one
 T line a conductor (rel = 10). LC cells there rejected one time point in ten on truncation error, and the T
 lines cut the transient's CPU by 18% at the same accuracy.
 
@@ -64,8 +63,7 @@ inside the 59 mW budgeted for these blocks (datasheet, Budgets).
 Where the CPU goes
 ------------------
 
-At tt the run takes about 36 time points a UI at 12 ps with about 4.5 Newton iterations a point
-(cdebaba). Device bypass saved 5% but left the operating point's latches in other states (clk_par 3.4 ns
+Device bypass saved 5% but left the operating point's latches in other states (clk_par 3.4 ns
 earlier), and source stepping at the operating point left 325 nodes more than 10 mV from the clock path's own
 state, so neither is used. Looser tolerances left the iterations near 4.1 a point.
 
@@ -77,3 +75,22 @@ CI run on ae6d718 the lane's clk_par ran whole UI off the clock path's run that 
 ff the first word reached the driver about 2 UI later than the enable allows for, with 0 errors. It is not
 repaired, because pinning the master latches changes the clock path's run too. On a clean clone ``make lane
 CORNER=ss_cold`` stops in its wake run (design review, C10).
+
+Accuracy of the time step
+-------------------------
+
+``make lane-step`` runs the deck of the last ``make lane`` at tt again with the maximum step cut to 2.5 ps,
+compares the two far ends at the sampling instants of the compared bits, and rewrites this section. The
+change must stay within 4 mV. The run below is the lane at tt on 66d2754 (extracted stage, T lines, 9 ps),
+checked by ``romux.step_check``.
+
+=================  ========  ===============  ======================================  ========================  ===============
+Maximum step (ps)  Errors    Eye height (mV)  Largest change at the bit centres (mV)  Change of eye height (%)  Transient CPU s
+=================  ========  ===============  ======================================  ========================  ===============
+9                  0 of 127  354.60           1.28                                    0.21                      516
+2.5                0 of 127  355.33           reference                               reference                 1912
+=================  ========  ===============  ======================================  ========================  ===============
+
+The same deck at a 12 ps maximum step moved the far end by at most 2.57 mV at the bit centres and the eye by
+0.27% (354.37 mV, no errors), with 35.6 time points and 161 iterations a UI against 45.2 and 190 at 9 ps. The
+bench has run at 12 ps since cdebaba.
