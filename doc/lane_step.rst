@@ -60,8 +60,8 @@ the zcal, model and logic benches, which the project has since removed (design r
 with the termination and the code register took 40.8 mW against 34 mW budgeted, and the lane's 56.8 mW is
 inside the 59 mW budgeted for these blocks (datasheet, Budgets).
 
-Where the CPU goes
-------------------
+Solver settings
+---------------
 
 Device bypass saved 5% but left the operating point's latches in other states (clk_par 3.4 ns
 earlier), and source stepping at the operating point left 325 nodes more than 10 mV from the clock path's own
