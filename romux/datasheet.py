@@ -342,12 +342,17 @@ def verdicts(run):
 def recorded_in(path):
     """The commit that last wrote a recorded file, marked when the file has local changes."""
     try:
+        shallow = subprocess.run(["git", "rev-parse", "--is-shallow-repository"], cwd=ROOT, capture_output=True,
+                                 text=True, check=True).stdout.strip()
         commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
         changed = subprocess.run(["git", "status", "--porcelain", "--", str(path)], cwd=ROOT, capture_output=True,
                                  text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git: {error}") from None
+    # a shallow clone's log ends at its graft, which would name the wrong commit
+    if shallow == "true":
+        raise DatasheetError(f"a shallow clone can't tell which commit recorded {path}")
     if not commit:
         raise DatasheetError(f"{path} is not committed")
     return commit + (" with local changes" if changed else "")
