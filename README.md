@@ -11,10 +11,11 @@ in Magic, and the other analog blocks are schematics. The logic is synthesisable
 routed by the kit's stock OpenROAD flow.
 
 Status: not released. In the CI run on 81f73f5 the drawn full-rate stage ended `SIGNOFF PASS` and the slice
-ended `SIGNOFF OPEN`. The drawn stage does not yet hold 115% of the line rate at ss and ss_cold (rows
-fullrate_margin and overspeed_extracted), CI runs longer than its 45-minute aim (ci_budget), and six locked rows have
-no bench yet (code_update_skew, clock_duty_mismatch, logic_bursty_drift, logic_cold_start,
-logic_clock_loss_missed and flow_unconstrained). Each of these stands on `signoff/pending`. Every bench
+ended `SIGNOFF OPEN`. The drawn stage does not yet hold 115% of the line rate at ss and ss_cold (row
+fullrate_margin and item overspeed_extracted), CI runs longer than its 45-minute aim (ci_budget), and six
+locked rows are not measured yet (code_update_skew, clock_duty_mismatch, logic_bursty_drift,
+logic_cold_start, logic_clock_loss_missed and flow_unconstrained). Each of these stands on
+`signoff/pending`. Every bench
 feeds each block from an ideal supply, because the slice's top level with its supply domains, package and
 decoupling is not built yet.
 
@@ -60,7 +61,8 @@ word[31:0] --> logic: regs, sequencer, cal_loop,   |                            
 ```
 
 The clock input has three CML stages (`spice/clock_input.spice`), one more than the specification names,
-because two left the converter's duty cycle following the input swing at 100 mVppd. The slice has no
+because two left the converter's duty cycle following the input swing at 100 mVppd (design review, C6).
+The slice has no
 top-level netlist yet. The lane deck (`romux/lane.py`) joins clock_input, mux16to4, fullrate_stage,
 code_register and driver and carries the top-level wire estimates, while impedance_cal runs in its own
 benches. Each block is described in its design note in `doc/`.
@@ -83,9 +85,9 @@ benches. Each block is described in its design note in `doc/`.
 | deemph_range | at least 6 dB | 12.82 dB | ss_cold | schematic | CI 81f73f5 |
 | deemph_step | at most 1 dB | 0.919 dB | ff_cold | schematic | CI 81f73f5 |
 | code_update_dip | at most 2% | 1.47% | ss | schematic | CI 81f73f5 |
-| code_update_skew | at most 2% | no bench yet, pending | | | |
+| code_update_skew | at most 2% | skew not swept yet, pending | | | |
 | clock_low_swing_duty | 45 to 55% | 47.50% and 53.53% | ss_cold and ss | schematic | CI 81f73f5 |
-| clock_duty_mismatch | 45 to 55% in each of 10 samples | no bench yet, pending | ss | | |
+| clock_duty_mismatch | 45 to 55% in each of 10 samples | samples not run yet, pending | ss | | |
 | z_cal_up | 45 to 55 ohm | 46.93 and 51.06 ohm | ss_cold and tt | schematic | CI 81f73f5 |
 | z_cal_down | 45 to 55 ohm | 49.06 and 50.15 ohm | ss and ff_cold | schematic | CI 81f73f5 |
 | z_raw_up, z_raw_down | reported only | 43.18 to 57.04 ohm, 41.76 to 60.60 ohm | ff_cold to ss | schematic | CI 81f73f5 |
