@@ -4,7 +4,6 @@ import argparse
 import functools
 import math
 import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -14,6 +13,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 from scipy.optimize import least_squares
+
+from romux import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "channel" / "backplane.toml"
@@ -493,13 +494,10 @@ def pulse_response(freq, transfer, ui=UI, rise=40e-12, step=1e-12):
 
 
 def run_ngspice(deck, folder):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return result
+    try:
+        return ngspice.run(folder, "deck", deck, init="set num_threads=1\n")
+    except ngspice.SpiceError as error:
+        raise RuntimeError(f"ngspice failed: {error}") from None
 
 
 def ladder_bench(channel, title, sources, analysis, names=None):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from romux import corners, prbs, receiver, spice_runs, waveform
+from romux import corners, ngspice, prbs, receiver, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -329,16 +329,11 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
 
 
 def run_ngspice(folder, name, text):
-    """Runs a deck in batch mode, or reuses the same deck's run; returns CPU seconds, 0 when reused."""
-    seconds, _, status = spice_runs.batch(folder, name, text, keep_stdout=False)
-    log_path = Path(folder) / f"{name}.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    failed = [line for line in log.splitlines()
-              if line.startswith("Error") or "Timestep too small" in line or "aborted" in line]
-    if status != 0 or failed:
-        reason = failed[0] if failed else f"exit {status}"
-        raise LaneError(f"ngspice failed on {name}.sp ({reason}), see {log_path}")
-    return seconds or 0.0
+    """Runs a deck in batch mode; returns its CPU seconds, raising LaneError on any failure."""
+    try:
+        return ngspice.run(folder, name, text).cpu_s
+    except ngspice.SpiceError as error:
+        raise LaneError(f"{name}.sp: {error}") from None
 
 
 def first_parallel_edge(path, vdd, after):
@@ -531,8 +526,9 @@ def main(argv=None):
         print(f"up_code = {inputs.up_code}")
         print(f"down_code = {inputs.down_code}")
         print(f"lane at {args.corner}: {side_cpu:.0f} CPU s of block runs, model and logic, then {run_ui:.0f} UI "
-              f"in {lane_cpu:.0f} CPU s ({lane_cpu / run_ui:.2f} a UI), latency {result.latency_ui} UI",
+              f"in {lane_cpu:.0f} CPU s, {side_cpu + lane_cpu:.0f} CPU s in all, latency {result.latency_ui} UI",
               file=sys.stderr)
+        print(f"lane at {args.corner}: {lane_cpu / run_ui:.3f} CPU s a UI", file=sys.stderr)
     elif not args.measure:
         print(f"lane at {args.corner}: {run_ui:.0f} UI in {lane_cpu:.0f} CPU s, latency {result.latency_ui} UI",
               file=sys.stderr)

@@ -2,9 +2,7 @@
 
 import argparse
 import hashlib
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from romux import corners, waveform
+from romux import corners, ngspice, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 FRAGMENT = ROOT / "flow" / "mux16to4_timing.sdc"
@@ -209,30 +207,14 @@ def deck(corner, vdd, edges):
 def run(folder, name, text):
     """Runs a deck in batch mode in its folder; returns CPU seconds, raising on any failure."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / f"{name}.sp").write_text(text)
-    waves = folder / "waves.txt"
-    waves.unlink(missing_ok=True)
-    log_path = folder / f"{name}.log"
-    output_path = folder / f"{name}.out"
-
-    # the run's own resource usage, because corners run side by side in threads
-    with open(output_path, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                                   stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + \
-        output_path.read_text(errors="replace")
-    if process.returncode != 0:
-        raise TimingError(f"ngspice exited with {process.returncode}, see {log_path}")
-    for line in log.splitlines():
-        if any(mark in line.lower() for mark in FAILURE_MARKS):
-            raise TimingError(f"ngspice reported '{line.strip()}', see {log_path}")
-    if "latch_timing_done" not in log.split():
-        raise TimingError(f"ngspice stopped before the end of its control block, see {log_path}")
-    return usage.ru_utime + usage.ru_stime
+    (folder / "waves.txt").unlink(missing_ok=True)
+    try:
+        result = ngspice.run(folder, name, text, marks=FAILURE_MARKS)
+    except ngspice.SpiceError as error:
+        raise TimingError(str(error)) from None
+    if "latch_timing_done" not in result.log.split():
+        raise TimingError(f"ngspice stopped before the end of its control block, see {result.log_path}")
+    return result.cpu_s
 
 
 def crossings(time, values, level, rising):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from romux import calibration, corners, spice_runs
+from romux import calibration, corners, ngspice
 from romux.calibration import CODES, CalibrationError, Comparator, ImpedanceCurves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,13 +143,13 @@ def driver_deck(corner, vdd, points):
 
 
 def run_ngspice(folder, name, text, tag):
-    """Runs a deck in batch mode, or reuses the same deck's run; returns its output and CPU seconds, raising on
-    any failure."""
-    seconds, stdout, status = spice_runs.batch(folder, name, text)
-    log_path = Path(folder) / f"{name}.log"
-    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + stdout
-    check_log(log, status, tag, log_path)
-    return log, seconds or 0.0
+    """Runs a deck in batch mode; returns its output and CPU seconds, raising on any failure."""
+    try:
+        run = ngspice.run(folder, name, text, marks=FAILURE_MARKS, skip=tag)
+    except ngspice.SpiceError as error:
+        raise ZcalError(str(error)) from None
+    check_log(run.log, 0, tag, run.log_path)
+    return run.log, run.cpu_s
 
 
 def run_points(folder, name, make_deck, corner, vdd, points, tag):
@@ -252,8 +252,9 @@ def curves_from_points(corner, vdd, corner_temp, temps, replicas, drivers):
     return ImpedanceCurves(corner=corner, vdd=vdd, temperatures_c=temps, reference_ratio=ratio, **tables)
 
 
-def sweep_curves(corner, folder):
-    """Replica and driver resistances at every code, at -40 C, the corner's temperature and 85 C."""
+def sweep(corner, folder):
+    """Replica and driver resistances at every code, at -40 C, the corner's temperature and 85 C, and the
+    CPU seconds of their runs."""
     vdd, corner_temp = corners.conditions(corner)
     temps = sweep_temperatures(corner_temp)
     replica_points = [(temp, code, None) for temp in temps for code in range(CODES)]
@@ -262,9 +263,14 @@ def sweep_curves(corner, folder):
     driver_log, driver_cpu = run_points(folder, "driver", driver_deck, corner, vdd, driver_points, "driver")
     print(f"zcal: sweep at {corner} in {replica_cpu:.1f} CPU s (replicas) and {driver_cpu:.1f} CPU s (driver)",
           file=sys.stderr)
-    return curves_from_points(corner, vdd, corner_temp, temps,
-                              parse_points(replica_log, "replica", REPLICA_VALUES, replica_points),
-                              parse_points(driver_log, "driver", DRIVER_VALUES, driver_points))
+    curves = curves_from_points(corner, vdd, corner_temp, temps,
+                                parse_points(replica_log, "replica", REPLICA_VALUES, replica_points),
+                                parse_points(driver_log, "driver", DRIVER_VALUES, driver_points))
+    return curves, replica_cpu + driver_cpu
+
+
+def sweep_curves(corner, folder):
+    return sweep(corner, folder)[0]
 
 
 def side_resistances(vdd, points, temp, code):
@@ -381,7 +387,7 @@ def main(argv=None):
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "zcal" / args.corner)
     try:
-        curves = sweep_curves(args.corner, folder)
+        curves, sweep_cpu = sweep(args.corner, folder)
         _, corner_temp = corners.conditions(args.corner)
         codes = calibrated_codes(curves, corner_temp)
         impedance, cpu = measure(args.corner, folder, curves, codes)
@@ -399,6 +405,7 @@ def main(argv=None):
         print(f"zcal: {note}", file=sys.stderr)
     print(f"zcal: driver measured at {len(impedance)} code and temperature points in {cpu:.1f} CPU s",
           file=sys.stderr)
+    print(f"zcal at {args.corner}: {sweep_cpu + cpu:.1f} CPU s of ngspice runs", file=sys.stderr)
     print("\n".join(lines))
     return 0
 

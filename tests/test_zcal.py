@@ -194,7 +194,7 @@ def test_largest_step():
 def test_main_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):
     def broken(corner, folder):
         raise ZcalError("ngspice reported 'Error: no such vector'")
-    monkeypatch.setattr(zcal, "sweep_curves", broken)
+    monkeypatch.setattr(zcal, "sweep", broken)
     assert zcal.main(["--corner", "tt", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
 
@@ -232,3 +232,4 @@ def test_a_signoff_bench_serves_its_own_corner_only(monkeypatch):
     assert "header.spice" not in zcal.model_header("ss_cold") and ".temp -40" in zcal.model_header("ss_cold")
     with pytest.raises(SystemExit, match="nokit"):
         corners.conditions("nokit")
+
