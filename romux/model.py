@@ -102,8 +102,13 @@ def calibrated_codes(corner, folder):
 
 
 def bench_codes(corner, folder):
-    """Impedance codes of the model bench: those that calibration reaches at its corner."""
-    _, up, down = calibrated_codes(corner, folder)
+    """Impedance codes of the model bench: those that calibration reaches at its corner, from the replicas
+    at the corner's temperature, the only part of the sweep that the search reads."""
+    replicas, _ = zcal.replica_curves(corner, Path(folder) / "zcal")
+    _, temp_c = corners.conditions(corner)
+    up, down, failed = calibration.calibrate(replicas, calibration.Comparator(), temp_c)
+    if failed:
+        raise ModelError(f"calibration fails on the replica curves at {corner}")
     return up, down
 
 

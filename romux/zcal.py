@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -271,6 +272,45 @@ def sweep(corner, folder):
 
 def sweep_curves(corner, folder):
     return sweep(corner, folder)[0]
+
+
+@dataclass(frozen=True)
+class ReplicaCurves:
+    """Replica resistances at every code at one temperature, which is all that the bring-up search reads."""
+    vdd: float
+    temp_c: float
+    replica_up_ohm: np.ndarray
+    replica_down_ohm: np.ndarray
+    reference_ratio: float
+    r_ext_ohm: float = calibration.R_EXT_OHM
+
+    def resistance(self, table, code, temp_c):
+        if abs(temp_c - self.temp_c) > 1e-9:
+            raise CalibrationError(f"the replicas were swept at {self.temp_c:g} C only, not at {temp_c:g} C")
+        if table not in ("replica_up_ohm", "replica_down_ohm"):
+            raise CalibrationError(f"no table {table} in a replica sweep")
+        if not 0 <= code < CODES or int(code) != code:
+            raise CalibrationError(f"code {code} is outside 0 to {CODES - 1}")
+        return float(getattr(self, table)[int(code)])
+
+    v_rext = ImpedanceCurves.v_rext
+    v_stack = ImpedanceCurves.v_stack
+    v_reference = ImpedanceCurves.v_reference
+
+
+def replica_curves(corner, folder):
+    """Replica resistances at the corner's own temperature alone, and the CPU seconds of their run."""
+    vdd, corner_temp = corners.conditions(corner)
+    points = [(float(corner_temp), code, None) for code in range(CODES)]
+    log, cpu = run_points(folder, "replicas", replica_deck, corner, vdd, points, "replica")
+    print(f"zcal: replicas at {corner_temp:g} C at {corner} in {cpu:.1f} CPU s", file=sys.stderr)
+    parsed = parse_points(log, "replica", REPLICA_VALUES, points)
+    tables = np.array([replica_resistances(vdd, parsed[point]["i_rext"], parsed[point]["i_stack"])
+                       for point in points])
+    ratio = float(np.mean([parsed[point]["v_ref"] for point in points])) / vdd
+    if not 0.0 < ratio < 1.0:
+        raise ZcalError(f"reference ratio {ratio:.4g} is not between 0 and 1")
+    return ReplicaCurves(vdd, float(corner_temp), tables[:, 0], tables[:, 1], ratio), cpu
 
 
 def side_resistances(vdd, points, temp, code):

@@ -330,3 +330,25 @@ def test_prbs31_follows_its_recurrence():
         reference.append(bit)
     assert np.array_equal(bits[:100], reference)
     assert 0.45 < prbs.prbs31(100000).mean() < 0.55
+
+
+def test_bench_codes_run_the_replicas_at_the_corner_temperature_alone(tmp_path, monkeypatch):
+    from romux import zcal
+
+    runs = []
+    lines = []
+    for code in range(64):
+        r_up = 325.0 - 150.0 * code / 63
+        i_up = 0.9 / r_up
+        lines.append(f"replica 27 {code} {i_up:.9g} {i_up - 0.9 / (r_up * 1.02):.9g} 0.9")
+
+    def fake_points(folder, name, deck, corner, vdd, points, tag):
+        runs.append((tag, sorted({point[0] for point in points}), len(points)))
+        return "\n".join(lines), 1.0
+
+    monkeypatch.setattr(zcal, "run_points", fake_points)
+    up, down = model.bench_codes("tt", tmp_path)
+    assert runs == [("replica", [27.0], 64)]
+    # 250 ohm falls between codes 31 (251.2 ohm) and 32 (248.8 ohm); the pull-down is 2% weaker
+    assert up == 31
+    assert down == 33

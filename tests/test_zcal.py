@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from romux import corners, zcal
+from romux import calibration, corners, zcal
 from romux.calibration import CODES
 from romux.zcal import ZcalError
 
@@ -233,3 +233,34 @@ def test_a_signoff_bench_serves_its_own_corner_only(monkeypatch):
     with pytest.raises(SystemExit, match="nokit"):
         corners.conditions("nokit")
 
+
+def test_replica_curves_reach_the_codes_of_the_whole_sweep(monkeypatch, tmp_path):
+    replica_log, driver_log = synthetic_logs((-40.0, 27.0, 85.0), 1e-3)
+    monkeypatch.setattr(zcal, "run_points",
+                        lambda folder, name, deck, corner, vdd, points, tag:
+                        (replica_log if tag == "replica" else driver_log, 0.0))
+    curves = zcal.sweep_curves("tt", tmp_path)
+
+    # the corner's own temperature alone, so the other lines of the log are not expected
+    lines = [line for line in replica_log.splitlines() if line.startswith("replica 27 ")]
+    monkeypatch.setattr(zcal, "run_points", lambda folder, name, deck, corner, vdd, points, tag:
+                        ("\n".join(lines), 2.5))
+    replicas, cpu = zcal.replica_curves("tt", tmp_path)
+    assert cpu == 2.5
+    assert replicas.resistance("replica_up_ohm", 0, 27.0) == pytest.approx(325.0, rel=1e-6)
+    for offset in (0.0, 0.015, -0.015):
+        comparator = calibration.Comparator(offset_v=offset)
+        assert calibration.calibrate(replicas, comparator, 27.0) == calibration.calibrate(curves, comparator, 27.0)
+    with pytest.raises(calibration.CalibrationError):
+        replicas.resistance("replica_up_ohm", 0, 85.0)
+    with pytest.raises(calibration.CalibrationError):
+        replicas.resistance("driver_up_ohm", 0, 27.0)
+
+
+def test_replica_curves_fail_on_a_missing_code(monkeypatch, tmp_path):
+    replica_log, _ = synthetic_logs((27.0,), 0.0)
+    lines = [line for line in replica_log.splitlines() if not line.startswith("replica 27 40 ")]
+    monkeypatch.setattr(zcal, "run_points", lambda folder, name, deck, corner, vdd, points, tag:
+                        ("\n".join(lines), 1.0))
+    with pytest.raises(ZcalError, match="missing"):
+        zcal.replica_curves("tt", tmp_path)
