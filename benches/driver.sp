@@ -184,7 +184,7 @@ else
   echo an update did not move the level, so no update figure is printed
 end
 
-* levels at static codes, the driver's pins taken from the static sources
+* levels at static codes, the register cut from the driver's pins
 alter rfollow_pu5 = 1e12
 alter rfollow_pu4 = 1e12
 alter rfollow_pu3 = 1e12
@@ -208,5 +208,6 @@ alter rfollow_dem0 = 1e12
 alter vregister dc = 0
 .endc
 
+* ngspice runs the control blocks in the order of the deck, so the level points are included after this one
 .include benches/driver_levels.inc
 .end
