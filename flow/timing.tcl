@@ -39,7 +39,15 @@ foreach line [split $annotation "\n"] {
 }
 
 # constraints
-check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks
+# check_setup prints nothing when every endpoint is constrained, so its report is put between markers to
+# show that it ran
+sta::redirect_string_begin
+check_setup -verbose -unconstrained_endpoints -no_input_delay -no_output_delay
+set unconstrained [sta::redirect_string_end]
+figure unconstrained_report begin
+puts -nonewline $unconstrained
+figure unconstrained_report end
+check_setup -verbose -no_clock -multiple_clock -loops -generated_clocks
 foreach port [get_ports *] {
   set direction [get_property $port direction]
   figure port "[get_full_name $port] $direction"

@@ -29,12 +29,13 @@ ROUTE_LOG = ROOT / "build" / "flow" / "logs" / "5_2_route.log"
 CORNERS = ("slow", "fast")
 TIME_LIMIT_S = 600
 
-# ports that take no input delay: the two clocks
-CLOCK_PORTS = {"clk_par", "clk_word"}
 FIGURE = re.compile(r"^flow_timing (\w+) (.*)$")
 UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.$")
 PARTIAL = re.compile(r"^Found (\d+) partially unannotated drivers\.$")
-UNCONSTRAINED = re.compile(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.$")
+UNCONSTRAINED_BEGIN = "flow_timing unconstrained_report begin"
+UNCONSTRAINED_END = "flow_timing unconstrained_report end"
+UNCONSTRAINED_HEADER = re.compile(r"^Warning: There (?:is|are) (\d+) (?:unconstrained endpoints?|"
+                                  r"input ports? missing set_input_delay|output ports? missing set_output_delay)\.$")
 CHECK_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.*)\.$")
 ROUTE_FINAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
@@ -113,29 +114,51 @@ def check_latch_timing(fragment=None, level=latch_timing.LEVEL, cells=latch_timi
                         f"{current[:12]}): run {latch_timing.COMMAND}")
 
 
+def unconstrained_report(corner, text):
+    """Sections of check_setup's report between the timing script's markers: each unconstrained endpoint,
+    input without an input delay and output without an output delay, once each."""
+    lines = text.splitlines()
+    if lines.count(UNCONSTRAINED_BEGIN) != 1 or lines.count(UNCONSTRAINED_END) != 1:
+        raise FlowError(f"{corner}: the timing run gave no single report of unconstrained endpoints")
+    start, stop = lines.index(UNCONSTRAINED_BEGIN), lines.index(UNCONSTRAINED_END)
+    if stop < start:
+        raise FlowError(f"{corner}: the report of unconstrained endpoints ends before it begins")
+
+    names = []
+    sections = []
+    for line in lines[start + 1:stop]:
+        header = UNCONSTRAINED_HEADER.match(line)
+        if header:
+            sections.append([line, int(header.group(1)), 0])
+        elif sections and line.startswith("  ") and line.strip() and " " not in line.strip():
+            names.append(line.strip())
+            sections[-1][2] += 1
+        elif line.strip():
+            raise FlowError(f"{corner}: unread line '{line}' in the report of unconstrained endpoints")
+    for header, count, listed in sections:
+        if count != listed:
+            raise FlowError(f"{corner}: '{header}' is followed by {listed} names")
+    return sorted(set(names))
+
+
 def parse_timing(corner, text):
     """Figures of one timing run from its output; raises on anything missing or unread."""
     timing = Timing(corner)
+    timing.unconstrained = unconstrained_report(corner, text)
     seen = set()
     ports = {}
     lines = text.splitlines()
+    start, stop = lines.index(UNCONSTRAINED_BEGIN), lines.index(UNCONSTRAINED_END)
+    del lines[start:stop + 1]
     in_list = None
     for line in lines:
-        match = UNCONSTRAINED.match(line)
-        if match:
-            in_list = "unconstrained"
-            seen.add("unconstrained")
-            continue
         match = CHECK_WARNING.match(line)
         if match:
             timing.problems.append(line.strip())
             in_list = "problem"
             continue
         if in_list and line.startswith("  ") and line.strip():
-            if in_list == "unconstrained":
-                timing.unconstrained.append(line.strip())
-            else:
-                timing.problems.append(line.strip())
+            timing.problems.append(line.strip())
             continue
         in_list = None
 
@@ -182,8 +205,10 @@ def parse_timing(corner, text):
         value = getattr(timing, name)
         if not math.isfinite(value) or abs(value) > 1e3:
             raise FlowError(f"{corner}: {name} is {value}, so nothing was timed")
+    # data ports without an output delay are already counted as unconstrained
+    data_unconstrained = any(name.startswith("data[") for name in timing.unconstrained)
     for name in ("data_setup_slack", "data_hold_slack"):
-        if name not in seen:
+        if name not in seen and not data_unconstrained:
             timing.problems.append(f"no {name.split('_')[1]} check on data[15:0] at mux16to4")
     outputs = [name for name, direction in ports.items() if direction == "output"]
     if not outputs:
@@ -241,9 +266,9 @@ def size_and_cost():
 
 
 def faults(timing):
-    """What makes a corner's timing run unusable for sign-off, one line each."""
-    lines = [f"{timing.corner}: unconstrained endpoint {name}" for name in timing.unconstrained]
-    lines += [f"{timing.corner}: {problem}" for problem in timing.problems]
+    """What makes a corner's timing run unusable for sign-off, one line each. Unconstrained endpoints are
+    left to their own figure."""
+    lines = [f"{timing.corner}: {problem}" for problem in timing.problems]
     lines += [f"{timing.corner}: crossing into {pin} is timed as a synchronous path"
               for _, pin, kind, _ in timing.crossings if kind != "bounded"]
     return lines
@@ -252,20 +277,19 @@ def faults(timing):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow_bench")))
-    parser.add_argument("--sdc", default=str(SDC))
     args = parser.parse_args(argv)
 
     try:
         check_latch_timing()
         violations = route_violations()
-        timings = [time_corner(corner, args.folder, sdc=Path(args.sdc)) for corner in CORNERS]
+        timings = [time_corner(corner, args.folder) for corner in CORNERS]
         size = size_and_cost()
     except FlowError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
     slow, fast = timings
-    unconstrained = len({name for timing in timings for name in timing.unconstrained})
+    unconstrained = sorted({name for timing in timings for name in timing.unconstrained})
     for timing in timings:
         print(f"{timing.corner}: setup {timing.setup_slack_ns:.3f} ns, hold {timing.hold_slack_ns:.3f} ns, "
               f"data[15:0] to mux16to4 setup {timing.data_setup_slack_ns:.3f} ns and hold "
@@ -278,12 +302,14 @@ def main(argv=None):
     print(f"setup_slack_fast_ns = {fast.setup_slack_ns:.4f}")
     print(f"hold_slack_fast_ns = {fast.hold_slack_ns:.4f}")
     print(f"derate_pct = {min(timing.derate_pct for timing in timings):.2f}")
-    print(f"unconstrained_endpoints = {unconstrained}")
+    print(f"unconstrained_endpoints = {len(unconstrained)}")
     print(f"data_setup_slack_slow_ns = {slow.data_setup_slack_ns:.4f}")
     print(f"data_hold_slack_fast_ns = {fast.data_hold_slack_ns:.4f}")
     for name, value in size.items():
         print(f"{name} = {value:g}")
 
+    for name in unconstrained:
+        print(f"flow bench: unconstrained endpoint {name}", file=sys.stderr)
     problems = [line for timing in timings for line in faults(timing)]
     for line in problems:
         print(f"flow bench: {line}", file=sys.stderr)

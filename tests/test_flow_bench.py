@@ -3,17 +3,30 @@ import pytest
 from romux import flow_bench
 
 
+def check_section(names, what):
+    if not names:
+        return []
+    count = len(names)
+    if what == "endpoint":
+        header = f"unconstrained endpoint{'' if count == 1 else 's'}"
+    else:
+        header = f"{what} port{'' if count == 1 else 's'} missing set_{what}_delay"
+    return [f"Warning: There {'is' if count == 1 else 'are'} {count} {header}."] + [f"  {name}" for name in names]
+
+
+def unconstrained_section(endpoints=(), inputs=(), outputs=()):
+    lines = ["flow_timing unconstrained_report begin"]
+    lines += check_section(inputs, "input") + check_section(outputs, "output") + check_section(endpoints, "endpoint")
+    return lines + ["flow_timing unconstrained_report end"]
+
+
 def timing_output(setup=0.111e-9, hold=0.095e-9, late=(2.94e-9, 2.80e-9), early=(2.85e-9, 3.00e-9),
-                  unconstrained=(), crossing_kind="bounded", skip=()):
+                  unconstrained=(), crossing_kind="bounded", skip=(), section=None):
     lines = ["Found 3 unannotated drivers.", " _2598_/HI", " clkload0/Y", " reg_write_data[9]",
              "Found 0 partially unannotated drivers."]
     lines += ["flow_timing unloaded _2598_/HI", "flow_timing unloaded clkload0/Y",
               "flow_timing unloaded reg_write_data[9]"]
-    if unconstrained:
-        count = len(unconstrained)
-        lines.append(f"Warning: There {'is' if count == 1 else 'are'} {count} unconstrained "
-                     f"endpoint{'' if count == 1 else 's'}.")
-        lines += [f"  {name}" for name in unconstrained]
+    lines += unconstrained_section(unconstrained) if section is None else section
     lines += ["flow_timing port data[15] output", "flow_timing port clk_par input", "flow_timing port VDD power"]
     figures = {
         "setup_slack": f"{setup}",
@@ -63,11 +76,59 @@ def test_no_derate_reads_zero():
     assert timing.derate_pct == pytest.approx(0.0)
 
 
-def test_unconstrained_endpoints_are_listed_and_fault():
-    names = ("data[3]", "data[2]")
-    timing = flow_bench.parse_timing("slow", timing_output(unconstrained=names))
-    assert timing.unconstrained == list(names)
+def test_clean_report_has_no_unconstrained_endpoints():
+    timing = flow_bench.parse_timing("slow", timing_output())
+    assert timing.unconstrained == []
+
+
+def test_unconstrained_endpoints_inputs_and_outputs_are_counted_once():
+    section = unconstrained_section(endpoints=("data[3]", "data[2]", "serial.count[0]$_DFF_PN0_/D"),
+                                    inputs=("cmp_out",), outputs=("data[3]", "data[2]"))
+    timing = flow_bench.parse_timing("slow", timing_output(section=section))
+    assert timing.unconstrained == ["cmp_out", "data[2]", "data[3]", "serial.count[0]$_DFF_PN0_/D"]
+
+
+def test_unconstrained_endpoints_are_left_to_their_figure():
+    timing = flow_bench.parse_timing("slow", timing_output(unconstrained=("data[3]",)))
+    assert timing.unconstrained == ["data[3]"]
+    assert flow_bench.faults(timing) == []
+
+
+def test_other_check_warnings_stay_apart_from_the_count():
+    text = timing_output().replace("flow_timing unconstrained_report end",
+                                   "flow_timing unconstrained_report end\n"
+                                   "Warning: There is 1 clock pin that is not clocked.\n  words.read_q[0]/CLK")
+    timing = flow_bench.parse_timing("slow", text)
+    assert timing.unconstrained == []
     assert len(flow_bench.faults(timing)) == 2
+
+
+def test_missing_data_check_faults_unless_the_data_are_unconstrained():
+    skip = ("data_setup_slack", "data_setup_arrival")
+    timing = flow_bench.parse_timing("slow", timing_output(skip=skip))
+    assert flow_bench.faults(timing) == ["slow: no setup check on data[15:0] at mux16to4"]
+    timing = flow_bench.parse_timing("slow", timing_output(unconstrained=("data[3]",), skip=skip))
+    assert flow_bench.faults(timing) == []
+
+
+def test_missing_unconstrained_report_fails():
+    with pytest.raises(flow_bench.FlowError, match="no single report"):
+        flow_bench.parse_timing("slow", timing_output(section=[]))
+    with pytest.raises(flow_bench.FlowError, match="no single report"):
+        flow_bench.parse_timing("slow", timing_output(section=["flow_timing unconstrained_report begin"]))
+
+
+@pytest.mark.parametrize("section", [
+    ["flow_timing unconstrained_report end", "flow_timing unconstrained_report begin"],
+    unconstrained_section(endpoints=("data[3]", "data[2]"))[:-2] + ["flow_timing unconstrained_report end"],
+    ["flow_timing unconstrained_report begin", "Warning: There are 2 unconstrained endpoint pins.",
+     "  data[3]", "  data[2]", "flow_timing unconstrained_report end"],
+    ["flow_timing unconstrained_report begin", "  data[3]", "flow_timing unconstrained_report end"],
+    ["flow_timing unconstrained_report begin", "Error: no design", "flow_timing unconstrained_report end"],
+])
+def test_garbled_unconstrained_report_fails(section):
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.parse_timing("slow", timing_output(section=section))
 
 
 def test_crossing_timed_as_synchronous_faults():
