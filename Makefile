@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all setup netlist channel synth layout flow latch-timing lane cal model test clean lane-step crossed \
-  replica-mismatch overspeed datasheet idle-slice
+  replica-mismatch overspeed datasheet idle-slice ci-cost
 
 # what the simulations need; the logic's flow is only for its own bench
 SIMULATED := netlist channel synth layout
@@ -164,6 +164,11 @@ overspeed: $(SIMULATED)
 # from the last signoff run in build/signoff, with the commit that `make test` recorded beside it
 datasheet: layout doc/channel_loss.png
 	$(PYTHON) -m romux.datasheet
+
+# CI's cost in lane UI from the last signoff run in build/signoff; CI_TIME names a file with
+# /usr/bin/time's output for .ci/run, which adds CI's total
+ci-cost:
+	$(PYTHON) -m romux.ci_cost build/signoff $(if $(CI_TIME),--ci-time $(CI_TIME))
 
 doc/channel_loss.png: channel/backplane.toml romux/channel.py
 	$(PYTHON) -m romux.channel --plot $@
