@@ -112,7 +112,8 @@ model:
 	@$(MAKE) --no-print-directory netlist layout
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
 
-# signoff empties a configuration's run folder, so the commit taken before the run is moved in after it
+# signoff empties a configuration's run folder, so the commit taken before the run is moved in after it,
+# and its -j is written beside it for make ci-cost
 # the full-rate stage's configuration is short, so it runs on one core beside the slice's, whose planted
 # faults each get a quarter of its cores
 CORES := $(shell nproc)
@@ -121,6 +122,7 @@ SIGNOFF_RUN = name=$$(basename $$config .toml); \
   $(PYTHON) -m romux.datasheet --stamp build/signoff/$$name.commit || exit 1; \
   signoff run $$config -j $(SIGNOFF_CORES); status=$$?; \
   mv build/signoff/$$name.commit build/signoff/$$name/commit.txt || exit 1; \
+  echo $(SIGNOFF_CORES) > build/signoff/$$name/cores.txt || exit 1; \
   [ $$status -eq 0 ] || failed=1
 
 # every configuration runs at once, and the logic's flow is built beside them from the start; the flow

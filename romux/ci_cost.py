@@ -3,6 +3,7 @@ build/signoff: each bench at each corner, each planted fault and each of signoff
 seconds and divided by the lane's CPU seconds a UI at tt from the same run."""
 
 import argparse
+import heapq
 import json
 import re
 import sys
@@ -11,6 +12,8 @@ from pathlib import Path
 
 CONFIGURATIONS = ("romux", "fullrate_stage")
 LANE_LOG = Path("romux") / "spec" / "lane" / "tt" / "command.log"
+FLOW_LOG = Path("spec") / "flow" / "tt" / "command.log"
+CORES_FILE = "cores.txt"
 
 LANE_RATE = (
     re.compile(r"^lane at tt: .*?\bthen [\d.]+ UI in [\d.]+ CPU s \(([\d.]+) a UI\)"),
@@ -25,10 +28,11 @@ OWN_CPU = {
     "flow": re.compile(r"^(?:slow|fast): setup .*, ([\d.]+) CPU s$"),
 }
 OWN_CPU_LINES = {"lane": 1, "model": 1, "flow": 2}
-FLOW_LOG = Path("spec") / "flow" / "tt" / "command.log"
 FLOW_BUILD = re.compile(r"^flow: ([\d.]+) s wall, ([\d.]+) s user, ([\d.]+) s system$")
 FLOW_FIGURE = re.compile(r"^flow_(wall|cpu)_s = ([\d.]+)$")
 
+JOBS = re.compile(r"--jobs[ =](\d+)")
+NESTED_CORES = re.compile(r"\s-j\s*(\d+)")
 GNU_TIME = re.compile(r"([\d.]+)user\s+([\d.]+)system")
 PROJECT_TIME = re.compile(r"[\d.]+ s wall, ([\d.]+) s user, ([\d.]+) s system")
 VERBOSE_USER = re.compile(r"User time \(seconds\): ([\d.]+)")
@@ -40,6 +44,19 @@ class CostError(Exception):
 
 
 @dataclass
+class Run:
+    start: float
+    end: float
+    own_cpu_s: float = None
+    jobs: int = 1
+    busy_s: float = 0.0
+
+    @property
+    def cpu_s(self):
+        return self.busy_s if self.own_cpu_s is None else self.own_cpu_s
+
+
+@dataclass
 class Cost:
     item: str
     corner: str
@@ -47,20 +64,25 @@ class Cost:
     wall_s: float = 0.0
     runs: int = 0
     counted_runs: int = 0
+    jobs: int = 1
 
-    def add(self, other):
-        self.cpu_s += other.cpu_s
-        self.wall_s += other.wall_s
-        self.runs += other.runs
-        self.counted_runs += other.counted_runs
+    def add(self, run):
+        self.cpu_s += run.cpu_s
+        self.runs += 1
+        if run.own_cpu_s is None:
+            self.jobs = max(self.jobs, run.jobs)
+        else:
+            self.counted_runs += 1
 
     @property
     def source(self):
+        runs = f"{self.runs} run{'s' if self.runs > 1 else ''}"
         if self.counted_runs == self.runs:
-            return f"own count, {self.runs} run{'s' if self.runs > 1 else ''}"
+            return f"own count, {runs}"
+        jobs = f", up to {self.jobs} jobs at once" if self.jobs > 1 else ""
         if not self.counted_runs:
-            return f"wall time, {self.runs} run{'s' if self.runs > 1 else ''}"
-        return f"own count of {self.counted_runs} and wall time of {self.runs - self.counted_runs} runs"
+            return f"busy time, {runs}{jobs}"
+        return f"own count of {self.counted_runs} and busy time of {self.runs - self.counted_runs} runs{jobs}"
 
 
 def read(path):
@@ -84,17 +106,6 @@ def lane_cpu_per_ui(folder):
     raise CostError(f"{path} has no line 'lane at tt: ... then N UI in M CPU s (X a UI)'")
 
 
-def run_span(command_file):
-    """Wall seconds of one logged run: from its command file, written at the start, to its log's last write."""
-    log = command_file.with_suffix("")
-    if not log.is_file():
-        raise CostError(f"{command_file} has no log {log.name} beside it")
-    seconds = log.stat().st_mtime - command_file.stat().st_mtime
-    if seconds < 0:
-        raise CostError(f"{log} was last written before its run started")
-    return seconds
-
-
 def own_cpu(bench, log):
     """CPU seconds that a bench printed for itself, or None where it printed none."""
     pattern = OWN_CPU.get(bench)
@@ -109,8 +120,106 @@ def own_cpu(bench, log):
         match = FLOW_BUILD.match(line)
         if bench == "flow" and match:
             built += float(match.group(2)) + float(match.group(3))
-    # a run that ended early printed no count, and is costed at its wall time
+    # a run that ended early printed no count, and is costed as any other run
     return sum(values) + built if len(values) == OWN_CPU_LINES[bench] else None
+
+
+def logged_run(command, bench=None):
+    """One run from its command file, written at the start, and its log, last written at the end."""
+    log = command.with_suffix("")
+    if not log.is_file():
+        raise CostError(f"{command} has no log {log.name} beside it")
+    start, end = command.stat().st_mtime, log.stat().st_mtime
+    if end < start:
+        raise CostError(f"{log} was last written before its run started")
+    measured = own_cpu(bench, log) if command.name == "command.log.cmd" else None
+    jobs = max([1] + [int(count) for count in JOBS.findall(read(command))])
+    return Run(start, end, measured, jobs)
+
+
+def busy_times(runs, cores):
+    """signoff writes a run's command file when it queues the run, and lets no more runs go at once than
+    -j grants, so a run's wall time includes its wait. A run is taken to start when it was queued or when
+    the earliest of the runs ahead of it ended, whichever is later."""
+    free = [float("-inf")] * cores
+    for run in sorted(runs, key=lambda run: run.end):
+        earliest = heapq.heappop(free)
+        run.busy_s = run.end - max(run.start, earliest)
+        heapq.heappush(free, run.end)
+
+
+def cores_of(configuration, overrides):
+    name = Path(configuration).name
+    if name in overrides:
+        return overrides[name]
+    path = Path(configuration) / CORES_FILE
+    text = read(path).strip()
+    if not text.isdigit() or int(text) < 1:
+        raise CostError(f"{path} gives no core count: '{text}'")
+    return int(text)
+
+
+def nested_cores(fault):
+    match = NESTED_CORES.search(read(fault / "run.log.cmd"))
+    if not match:
+        raise CostError(f"{fault / 'run.log.cmd'} gives no -j")
+    return int(match.group(1))
+
+
+def row_of(configuration, parts):
+    """Table row and bench of a run, by its path under the configuration's folder."""
+    if parts[0] == "spec" and len(parts) > 3:
+        return f"{configuration} {parts[1]}", parts[2], parts[1]
+    if parts[0] == "faults" and len(parts) > 2:
+        bench = parts[4] if len(parts) > 6 and parts[2:4] == ("run", "spec") else None
+        return f"{configuration} fault {parts[1]}", "", bench
+    return f"{configuration} signoff {parts[0]}", "", None
+
+
+def configuration_costs(configuration, overrides=None):
+    """Every logged run of one configuration's signoff run, its faults' nested runs included, in rows."""
+    configuration = Path(configuration)
+    if not configuration.is_dir():
+        raise CostError(f"no signoff run folder {configuration}")
+    try:
+        report = json.loads(read(configuration / "report.json"))
+    except ValueError:
+        raise CostError(f"{configuration / 'report.json'} is not JSON") from None
+    spec = configuration / "spec"
+    if not spec.is_dir() or not any(spec.rglob("*.log.cmd")):
+        raise CostError(f"{spec} holds no bench runs")
+
+    # the configuration's own runs take its -j slots, and each fault's nested run has slots of its own
+    pools = {None: (cores_of(configuration, overrides or {}), [])}
+    for item in report.get("checks", {}).get("faults", {}).get("items", []):
+        folder = configuration / "faults" / item["name"]
+        if not (folder / "run.log.cmd").is_file() or not (folder / "run").is_dir():
+            raise CostError(f"the report lists fault {item['name']}, and {folder} holds no nested run")
+        pools[item["name"]] = (nested_cores(folder), [])
+
+    rows = {}
+    for command in sorted(configuration.rglob("*.log.cmd")):
+        parts = command.relative_to(configuration).parts
+        item, corner, bench = row_of(configuration.name, parts)
+        cost = rows.setdefault((item, corner), Cost(item, corner))
+        run = logged_run(command, bench)
+        fault_step = parts[0] == "faults" and len(parts) == 3
+        if parts[0] != "faults" or fault_step:
+            cost.wall_s += run.end - run.start
+        if fault_step and parts[2] == "run.log.cmd":
+            continue
+        pool = parts[1] if parts[0] == "faults" and not fault_step else None
+        if pool not in pools:
+            raise CostError(f"{command} belongs to a fault that the report does not list")
+        pools[pool][1].append((run, cost))
+
+    for cores, members in pools.values():
+        busy_times([run for run, _ in members], cores)
+        for run, cost in members:
+            cost.add(run)
+    order = {" fault ": 1, " signoff ": 2}
+    return sorted(rows.values(), key=lambda cost: (next((rank for word, rank in order.items()
+                                                         if word in cost.item), 0), cost.item, cost.corner))
 
 
 def flow_build_cost(configuration):
@@ -123,74 +232,9 @@ def flow_build_cost(configuration):
     figures = dict(match.groups() for match in map(FLOW_FIGURE.match, text.splitlines()) if match)
     if set(figures) != {"wall", "cpu"}:
         raise CostError(f"{log} gives no flow_cpu_s and flow_wall_s")
-    return [Cost(f"{Path(configuration).name} flow build beside signoff", "", float(figures["cpu"]),
-                 float(figures["wall"]), 1, 1)]
-
-
-def folder_cost(item, corner, folder, bench=None):
-    """Every logged run under a folder. A bench that counts its own CPU gives it, and any other run is
-    costed at its wall time, which is a one-thread run's CPU when no core is shared."""
-    cost = Cost(item, corner)
-    for command in sorted(Path(folder).rglob("*.log.cmd")):
-        seconds = run_span(command)
-        measured = own_cpu(bench, command.with_suffix("")) if command.name == "command.log.cmd" else None
-        cost.add(Cost(item, corner, seconds if measured is None else measured, seconds, 1, int(measured is not None)))
-    if not cost.runs:
-        raise CostError(f"no logged run in {folder}")
-    return cost
-
-
-def bench_costs(configuration):
-    spec = Path(configuration) / "spec"
-    benches = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
-    if not benches:
-        raise CostError(f"{spec} holds no bench runs")
-    return [folder_cost(f"{Path(configuration).name} {bench.name}", corner.name, corner, bench.name)
-            for bench in benches for corner in sorted(path for path in bench.iterdir() if path.is_dir())]
-
-
-def step_costs(configuration):
-    """signoff's own steps outside the benches and faults (extraction, netlists, models)."""
-    return [folder_cost(f"{Path(configuration).name} signoff {folder.name}", "", folder)
-            for folder in sorted(path for path in Path(configuration).iterdir() if path.is_dir())
-            if folder.name not in ("spec", "faults") and any(folder.rglob("*.log.cmd"))]
-
-
-def fault_costs(configuration, report):
-    """Each planted fault that the report lists: its patch and build at wall time, and every run of its
-    nested signoff run as a bench's. Copying the project is in no log, so it is left out."""
-    names = [item["name"] for item in report.get("checks", {}).get("faults", {}).get("items", [])]
-    costs = []
-    for name in names:
-        folder = Path(configuration) / "faults" / name
-        if not (folder / "run.log.cmd").is_file():
-            raise CostError(f"the report lists fault {name}, and {folder} holds no nested run")
-        cost = Cost(f"{Path(configuration).name} fault {name}", "")
-        wall = 0.0
-        for command in sorted(folder.glob("*.log.cmd")):
-            seconds = run_span(command)
-            wall += seconds
-            if command.name != "run.log.cmd":
-                cost.add(Cost(cost.item, "", seconds, seconds, 1, 0))
-        nested = folder / "run"
-        if not nested.is_dir():
-            raise CostError(f"fault {name} left no run folder {nested}")
-        for part in (bench_costs(nested) if (nested / "spec").is_dir() else []) + step_costs(nested):
-            cost.add(part)
-        cost.wall_s = wall
-        costs.append(cost)
-    return costs
-
-
-def configuration_costs(configuration):
-    configuration = Path(configuration)
-    if not configuration.is_dir():
-        raise CostError(f"no signoff run folder {configuration}")
-    try:
-        report = json.loads(read(configuration / "report.json"))
-    except ValueError:
-        raise CostError(f"{configuration / 'report.json'} is not JSON") from None
-    return bench_costs(configuration) + fault_costs(configuration, report) + step_costs(configuration)
+    cost = Cost(f"{Path(configuration).name} flow build beside signoff", "", wall_s=float(figures["wall"]))
+    cost.add(Run(0.0, 0.0, float(figures["cpu"])))
+    return [cost]
 
 
 def ci_cpu(path):
@@ -217,8 +261,9 @@ def table(costs, rate, ci_total=None):
     if ci_total is not None:
         lines.append(f"| rest of CI | | {ci_total - counted:.0f} | {(ci_total - counted) / rate:.0f} | | |")
         lines.append(f"| CI, user and system of .ci/run | | {ci_total:.0f} | {ci_total / rate:.0f} | | |")
-    lines += ["", "Rows costed at wall time are estimates of CPU: a run's span from its command file to its "
-              "log's last write, which counts one thread and includes waits for a shared core."]
+    lines += ["", "Busy time is an estimate of CPU: a run's wall time from its start to its log's last write, "
+              "where it starts once one of its signoff run's -j slots is free. A run of several jobs at once "
+              "can take more, and a machine shared with other work gives less."]
     return "\n".join(lines)
 
 
@@ -226,12 +271,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default="build/signoff", help="signoff's output folder")
     parser.add_argument("--ci-time", help="/usr/bin/time's output for .ci/run")
+    parser.add_argument("--cores", action="append", default=[], metavar="NAME=N",
+                        help=f"signoff's -j for a configuration whose folder has no {CORES_FILE}")
     args = parser.parse_args(argv)
 
     try:
+        overrides = {}
+        for entry in args.cores:
+            name, _, count = entry.partition("=")
+            if not count.isdigit() or int(count) < 1:
+                raise CostError(f"--cores {entry} is not NAME=N")
+            overrides[name] = int(count)
         folder = Path(args.folder)
         rate = lane_cpu_per_ui(folder)
-        costs = [cost for name in CONFIGURATIONS for cost in configuration_costs(folder / name)]
+        costs = [cost for name in CONFIGURATIONS for cost in configuration_costs(folder / name, overrides)]
         costs += flow_build_cost(folder / "romux")
         total = ci_cpu(args.ci_time) if args.ci_time else None
     except CostError as error:

@@ -12,10 +12,10 @@ FLOW_LINES = ("slow: setup 0.212 ns, hold 0.179 ns, derate 5.00% late and 5.00% 
               "fast: setup 2.147 ns, hold 0.151 ns, derate 5.00% late and 5.00% early, 2.9 CPU s\n")
 
 
-def logged_run(folder, name, text, start, seconds):
+def logged_run(folder, name, text, start, seconds, command_line="cd . && true"):
     folder.mkdir(parents=True, exist_ok=True)
     command, log = folder / f"{name}.cmd", folder / name
-    command.write_text("cd . && true\n")
+    command.write_text(command_line + "\n")
     log.write_text(text)
     os.utime(command, (start, start))
     os.utime(log, (start + seconds, start + seconds))
@@ -29,14 +29,16 @@ def signoff_folders(root, lane_text=LANE_LINE + "\n"):
                + FLOW_LINES + "flow_wall_s = 379.46\nflow_cpu_s = 379.16\n", START, 7)
     fault = slice_run / "faults" / "flow_output_constraint"
     logged_run(fault, "patch.log", "patching file flow/romux_logic.sdc\n", START, 1)
-    logged_run(fault, "run.log", "SIGNOFF FAIL\n", START + 1, 20)
+    logged_run(fault, "run.log", "SIGNOFF FAIL\n", START + 1, 20, "cd copy && signoff run --only =spec -j 2")
     logged_run(fault / "run" / "spec" / "flow" / "tt", "command.log", FLOW_LINES, START + 2, 8)
     logged_run(fault / "run" / "cells" / "inv", "extract.log", "done\n", START + 10, 4)
     (slice_run / "report.json").write_text(json.dumps(
         {"checks": {"faults": {"items": [{"name": "flow_output_constraint", "status": "pass"}]}}}))
+    (slice_run / "cores.txt").write_text("8\n")
     stage_run = root / "fullrate_stage"
     logged_run(stage_run / "spec" / "fullrate" / "tt", "run.log", "errors = 0\n", START, 30)
     (stage_run / "report.json").write_text(json.dumps({"checks": {}}))
+    (stage_run / "cores.txt").write_text("1\n")
     return root
 
 
@@ -69,13 +71,13 @@ def test_bench_runs_in_cpu_and_lane_ui(tmp_path, capsys):
     assert lane.source.startswith("own count")
     idle = costs[("romux idle", "ss")]
     assert idle.cpu_s == pytest.approx(60.0)
-    assert idle.source.startswith("wall time")
+    assert idle.source.startswith("busy time")
 
     assert ci_cost.main([str(tmp_path)]) == 0
     table = capsys.readouterr().out
     assert "| romux lane | tt | 825 | 275 | 900 | own count, 1 run |" in table
-    assert "| romux idle | ss | 60 | 20 | 60 | wall time, 1 run |" in table
-    assert "| fullrate_stage fullrate | tt | 30 | 10 | 30 | wall time, 1 run |" in table
+    assert "| romux idle | ss | 60 | 20 | 60 | busy time, 1 run |" in table
+    assert "| fullrate_stage fullrate | tt | 30 | 10 | 30 | busy time, 1 run |" in table
 
 
 def test_flow_build_beside_signoff_from_the_bench_figures(tmp_path, capsys):
@@ -112,12 +114,58 @@ def test_fault_sums_its_patch_and_its_nested_runs(tmp_path):
     assert fault.counted_runs == 1
 
 
-def test_bench_without_its_count_is_costed_at_wall_time(tmp_path):
+def test_bench_without_its_count_is_costed_at_busy_time(tmp_path):
     signoff_folders(tmp_path)
     logged_run(tmp_path / "romux" / "spec" / "lane" / "ss", "command.log", "lane bench: no link\n", START, 50)
     lane = rows(ci_cost.configuration_costs(tmp_path / "romux"))[("romux lane", "ss")]
     assert lane.cpu_s == pytest.approx(50.0)
-    assert lane.source.startswith("wall time")
+    assert lane.source.startswith("busy time")
+
+
+def test_busy_time_of_parallel_jobs_is_marked(tmp_path):
+    signoff_folders(tmp_path)
+    folder = tmp_path / "romux" / "spec" / "logic" / "tt"
+    logged_run(folder, "command.log", "failures = 0\n", START, 600)
+    (folder / "command.log.cmd").write_text("cd . && bash -c 'python3 -m dv.bench --jobs 2'\n")
+    os.utime(folder / "command.log.cmd", (START, START))
+    logic = rows(ci_cost.configuration_costs(tmp_path / "romux"))[("romux logic", "tt")]
+    assert logic.cpu_s == pytest.approx(600.0)
+    assert logic.source == "busy time, 1 run, up to 2 jobs at once"
+
+
+@pytest.mark.parametrize("cores, first, second", [(1, 10.0, 15.0), (2, 10.0, 25.0)])
+def test_queued_runs_wait_for_a_slot(cores, first, second):
+    runs = [ci_cost.Run(0.0, 25.0), ci_cost.Run(0.0, 10.0)]
+    ci_cost.busy_times(runs, cores)
+    assert [run.busy_s for run in runs] == [pytest.approx(second), pytest.approx(first)]
+
+
+def test_run_queued_after_a_free_slot_starts_at_once():
+    runs = [ci_cost.Run(0.0, 10.0), ci_cost.Run(12.0, 20.0)]
+    ci_cost.busy_times(runs, 1)
+    assert [run.busy_s for run in runs] == [pytest.approx(10.0), pytest.approx(8.0)]
+
+
+def test_slots_of_a_configuration_from_its_run(tmp_path):
+    signoff_folders(tmp_path)
+    folder = tmp_path / "fullrate_stage" / "spec" / "fullrate"
+    logged_run(folder / "ss", "run.log", "errors = 0\n", START, 70)
+    costs = rows(ci_cost.configuration_costs(tmp_path / "fullrate_stage"))
+    assert costs[("fullrate_stage fullrate", "tt")].cpu_s == pytest.approx(30.0)
+    assert costs[("fullrate_stage fullrate", "ss")].cpu_s == pytest.approx(40.0)
+    costs = rows(ci_cost.configuration_costs(tmp_path / "fullrate_stage", {"fullrate_stage": 2}))
+    assert costs[("fullrate_stage fullrate", "ss")].cpu_s == pytest.approx(70.0)
+
+
+def test_missing_or_garbled_core_count_fails(tmp_path):
+    signoff_folders(tmp_path)
+    (tmp_path / "fullrate_stage" / "cores.txt").write_text("all\n")
+    with pytest.raises(ci_cost.CostError, match="core count"):
+        ci_cost.configuration_costs(tmp_path / "fullrate_stage")
+    (tmp_path / "fullrate_stage" / "cores.txt").unlink()
+    with pytest.raises(ci_cost.CostError, match="cores.txt"):
+        ci_cost.configuration_costs(tmp_path / "fullrate_stage")
+    assert ci_cost.main([str(tmp_path), "--cores", "fullrate_stage=1"]) == 0
 
 
 def test_ci_total_in_lane_ui(tmp_path, capsys):
