@@ -9,7 +9,8 @@ clock input, cml buffer to gated cmos clock at 2.488 ghz, low and high swing at 
 .param enable_on=13.13n
 
 * bench clock, ac-coupled through the board
-* the waveform starts at its mean and the coupling capacitors at the bias, so nothing settles over microseconds
+* the coupling capacitors take about 1.3 ms to charge through the centre tap, so their state is set: the pads
+* at the on-chip bias (two thirds of vdd) and the board side at the waveform's mean
 * amplitude 0.05 is 200 mvppd of emf, which the terminated pads halve, and the control block reruns at 0.4
 vclk_p source_p 0 pwl(0 0 {edge/2} {amplitude} {period/2-edge/2} {amplitude} {period/2+edge/2} {-amplitude}
 + {period-edge/2} {-amplitude} {period+edge/2} {amplitude}) r={edge/2}
@@ -19,6 +20,7 @@ rsource_p source_p board_p 50
 rsource_n source_n board_n 50
 ccouple_p board_p clk_p 100n
 ccouple_n board_n clk_n 100n
+.ic v(clk_p)={2*vdd/3} v(clk_n)={2*vdd/3} v(board_p)=0 v(board_n)=0
 
 * enable from a kit buffer, asynchronous to the clock
 vbench bench 0 {vdd}
@@ -70,6 +72,8 @@ cload_ck4b ck4b 0 30f
 .options klu
 
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 set num_threads=1
 
 * low swing with the gating, then high swing alone, each from its own operating point

@@ -48,6 +48,8 @@ xsync 0 cmp_out 0 0 vdd vdd cmp_sync sky130_fd_sc_hd__dfxtp_1
 .nodeset v(xcal.xcomparator.q)={vdd} v(xcal.xcomparator.qb)=0
 
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 * threshold of this sample's divider, against which the offset is taken
 op
 let reference = v(xcal.ref)

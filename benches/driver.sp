@@ -162,6 +162,8 @@ cterm_n txn 0 200f
 * failed at 100 and then took about 260 iterations, against 50 to 130 with 300
 .options klu trtol=30 itl1=300
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 set num_threads=1
 let supply = @vbench[dc]
 set supply_text = "$&supply"

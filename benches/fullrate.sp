@@ -108,6 +108,8 @@ cload_setup_b_q setup_b_q 0 5f
 .options klu
 
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 save v(vdd) v(ck) v(main) v(post) v(xdut.timing_1a) v(xdut.timing_1b) v(xdut.decode_1)
 + v(setup_a_d) v(setup_b_d) v(setup_a_q) v(setup_b_q) i(vstage)
 

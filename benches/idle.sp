@@ -114,6 +114,8 @@ cterm_n txn 0 200f
 .option gmin=1e-15
 
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 * the print step of 1 us is the only limit on the time step
 tran 1u 110u
 

@@ -18,13 +18,15 @@ vdriver driver_vdd 0 {vdd}
 vcal cal_vdd 0 {vdd}
 
 * bench clock, 400 mvppd of source emf, 50 ohm a side, ac-coupled through the board
-* the waveform starts at its mean and the coupling capacitors at the on-chip bias
+* the coupling capacitors take about 1.3 ms to charge, so the pads start at the on-chip bias and the board side
+* at the waveform's mean
 vclk_p source_p 0 pwl(0 0 20p 0.1 {ui/2-20p} 0.1 {ui/2+20p} -0.1 {ui-20p} -0.1 {ui+20p} 0.1) r=20p
 vclk_n source_n 0 pwl(0 0 20p -0.1 {ui/2-20p} -0.1 {ui/2+20p} 0.1 {ui-20p} 0.1 {ui+20p} -0.1) r=20p
 rsource_p source_p board_p 50
 rsource_n source_n board_n 50
 ccouple_p board_p clk_p 100n
 ccouple_n board_n clk_n 100n
+.ic v(clk_p)={2*vdd/3} v(clk_n)={2*vdd/3} v(board_p)=0 v(board_n)=0
 
 * clock input with ck_en low, its synchroniser clocked by the running clock
 vck_en ck_en_source 0 0
@@ -172,6 +174,8 @@ ccmp_out cmp_out 0 5f
 .option gmin=1e-15
 .options klu
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 * the clock input settles from its operating point in the first 40 ui, and the mean is taken over the 200 after
 let settle_ui = 40
 let mean_ui = 200

@@ -55,6 +55,8 @@ xcal rep_en cmp_clk sel pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 rext cmp
 xsync 0 cmp_out 0 0 vdd vdd cmp_sync sky130_fd_sc_hd__dfxtp_1
 
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 * loop state, made before the first analysis so that destroy all keeps it
 let vdd_level = 0
 let word = 12.86e-9

@@ -105,6 +105,8 @@ cw_d3 d3 0 10f
 .ic v(xdut.xdivider1.slaveb)=0 v(xdut.xdivider2.slaveb)=0
 
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 set num_threads=1
 tran 25p 36.83n
 

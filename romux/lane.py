@@ -22,6 +22,8 @@ UI = 1.0 / BIT_RATE
 PREAMBLE_BITS = 32
 COMPARED_BITS = 127
 CLOCK_RELEASE = 2e-9
+# the termination's centre tap, three equal poly resistors from vdd to ground
+CLOCK_BIAS_SHARE = 2 / 3
 # tanh of a sine, sharp enough for a 10-90% edge of 41 ps
 CLOCK_SHARPNESS = 3.5
 # the first word reaches the driver about 12 UI after the first clk_par edge, so the preamble is all data
@@ -80,6 +82,11 @@ TOP_WIRES = {"ck": "12f", "ckb": "12f"}
 PRERUN_LOADS = ("cmain main 0 25f\ncmainb mainb 0 25f\ncpost post 0 25f\ncpostb postb 0 25f\n"
                 "cregister_ck ck 0 5f\ncregister_ckb ckb 0 5f\n")
 
+
+# A step of 0 turns off ngspice's transient fallback, so a failed operating point ends the run with an error
+# in place of a state that no DC solution gave. optran also sets noopiter, gminsteps and srcsteps (here to
+# their defaults), so it goes ahead of any option that changes those.
+NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0\n"
 
 # the retime flop is drawn alone for the driver's edge run
 NETLIST_CELLS = list(BLOCKS) + ["output_flop"]
@@ -189,8 +196,7 @@ def extracted_node(block, node, netlist):
 
 
 def bench_clock(vdd):
-    # AC-coupled through the board. The source starts at its mean and the capacitors at the on-chip bias,
-    # so the operating point needs no microseconds of settling.
+    # AC-coupled through the board.
     # A behavioural source rather than a PWL one, because every corner of a PWL sets a breakpoint, after which
     # ngspice restarts at a tenth of the step with first-order integration.
     amplitude = 0.1
@@ -200,8 +206,19 @@ def bench_clock(vdd):
             "rclock_n clock_source_n clock_board_n 50\n"
             "cclock_p clock_board_p clk_p 100n\n"
             "cclock_n clock_board_n clk_n 100n\n"
+            + coupling_state(vdd) +
             f"vclock_enable enable_source 0 pwl(0 0 {CLOCK_RELEASE} 0 {CLOCK_RELEASE + 200e-12} {vdd})\n"
             "rclock_enable enable_source ck_en 1k\n")
+
+
+def coupling_state(vdd):
+    """.ic of the coupling capacitors: the pads at the on-chip bias and the board side at the source's mean.
+
+    The capacitors charge through the centre tap in about 1.3 ms, so their state is given here instead of
+    being left to the operating point, whose transient fallback would start them uncharged with a dead clock.
+    """
+    bias = f"{CLOCK_BIAS_SHARE * vdd:.6g}"
+    return f".ic v(clk_p)={bias} v(clk_n)={bias} v(clock_board_p)=0 v(clock_board_n)=0\n"
 
 
 @dataclass(frozen=True)
@@ -323,7 +340,8 @@ def deck(corner, vdd, standins, words, first_edge, stop, probes, full=True, max_
     else:
         parts.append("\n* driver input load\n" + PRERUN_LOADS)
 
-    parts.append(f"\n.options klu\n.tran {PRINT_STEP:.6g} {stop:.6g} 0 {max_step:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    parts.append(f"\n.options klu\n.tran {PRINT_STEP:.6g} {stop:.6g} 0 {max_step:.6g}\n.control\n{NO_TRANSIENT_OP}"
+                 "set wr_singlescale\nset wr_vecnames\n"
                  f"run\nwrdata waves.txt {' '.join(probes)}\nrusage traniter trantime tranpoints\n.endc\n.end\n")
     return "".join(parts)
 

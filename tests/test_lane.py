@@ -184,18 +184,23 @@ def test_ambiguous_extracted_node_fails():
 
 # bench clock
 
-@pytest.fixture(scope="module")
-def bench_clock_wave(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("clock")
+def run_bench_clock(folder, tran_options=""):
+    """Pads, common mode and board side of the bench clock into 50 ohm a side to the on-chip bias."""
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "clock.sp").write_text(
         "bench clock into a 100 ohm load\n" + lane.bench_clock(1.8)
-        + "rload_p clk_p 0 50\nrload_n clk_n 0 50\nrload_enable ck_en 0 1meg\n"
-        + f".tran 0.25p {3 * lane.UI:.6g} 0 0.25p\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-        + "wrdata clock.txt v(clk_p) v(clk_n)\n.endc\n.end\n")
+        + "rload_p clk_p bias 50\nrload_n clk_n bias 50\nvbias bias 0 1.2\nrload_enable ck_en 0 1meg\n"
+        + f".tran 0.25p {3 * lane.UI:.6g} 0 0.25p {tran_options}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+        + "run\nwrdata clock.txt v(clk_p) v(clk_n) v(clock_board_p)\n.endc\n.end\n")
     subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, check=True, capture_output=True)
     data = np.loadtxt(folder / "clock.txt", skiprows=1)
-    return data[:, 0], data[:, 1] - data[:, 2]
+    return data[:, 0], data[:, 1] - data[:, 2], (data[:, 1] + data[:, 2]) / 2, data[:, 3]
+
+
+@pytest.fixture(scope="module")
+def bench_clock_wave(tmp_path_factory):
+    time, vdiff, _, _ = run_bench_clock(tmp_path_factory.mktemp("clock"))
+    return time, vdiff
 
 
 @ngspice
@@ -217,6 +222,24 @@ def test_bench_clock_edge(bench_clock_wave):
     fall = crossings(time, vdiff, -0.08, falling=True)[0] - crossings(time, vdiff, 0.08, falling=True)[0]
     assert rise == pytest.approx(40.7e-12, abs=1e-12)
     assert fall == pytest.approx(40.7e-12, abs=1e-12)
+
+
+@ngspice
+def test_coupling_starts_charged_without_an_operating_point(tmp_path):
+    # uic skips the operating point as ngspice's transient fallback does, so only the .ic gives the state
+    time, _, common, board = run_bench_clock(tmp_path, "uic")
+    assert common[0] == pytest.approx(1.2, abs=1e-3)
+    assert common.min() == pytest.approx(1.2, abs=5e-3)
+    assert common.max() == pytest.approx(1.2, abs=5e-3)
+    assert abs(board).max() < 0.06
+
+
+def test_coupling_state_is_the_bias_and_the_source_mean():
+    line = lane.coupling_state(1.71)
+    assert line.startswith(".ic ")
+    values = dict(item.split("=") for item in line.split()[1:])
+    assert values == {"v(clk_p)": "1.14", "v(clk_n)": "1.14", "v(clock_board_p)": "0", "v(clock_board_n)": "0"}
+    assert line in lane.bench_clock(1.71)
 
 
 def test_bench_clock_sets_no_breakpoints():
