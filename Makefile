@@ -102,15 +102,25 @@ latch-timing: netlist
 cal:
 	$(PYTHON) -m dv.bench --folder build/logic
 
+# lane and model run as signoff's own benches, on its extraction and model header, so that they give the
+# sign-off run's figures at that corner
+LANE_RUN = build/lane/$(CORNER)/spec/lane/$(CORNER)
+
 lane:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
 	@$(MAKE) --no-print-directory $(SIMULATED)
-	$(PYTHON) -m romux.lane --corner $(CORNER) --eye build/lane/$(CORNER)/eye.png
+	signoff sim signoff/romux.toml lane --corner $(CORNER) --out build/lane/$(CORNER)
+	@$(PYTHON) -m romux.bench_figures build/lane/$(CORNER) lane $(CORNER) bits_sent bits_compared errors \
+	  eye_height_mv eye_width_ui
+	@cp $(LANE_RUN)/eye.png build/lane/$(CORNER)/eye.png
 
 model:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
 	@$(MAKE) --no-print-directory netlist layout
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m romux.model --corner $(CORNER) --bits $(BITS)
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 signoff sim signoff/romux.toml model --corner $(CORNER) \
+	  --out build/model/$(CORNER) -D bits=$(BITS)
+	@$(PYTHON) -m romux.bench_figures build/model/$(CORNER) model $(CORNER) eye_height_mv log10_ber noise_mv_rms \
+	  rj_ps_rms bits
 
 # signoff empties a configuration's run folder, so the commit taken before the run is moved in after it
 # the full-rate stage's configuration is short, so it runs on one core beside the slice's, whose planted
@@ -150,7 +160,7 @@ clean:
 # the lane at tt again at a 2.5 ps maximum step
 lane-step:
 	@$(MAKE) --no-print-directory lane CORNER=tt
-	$(PYTHON) -m romux.step_check --corner tt --run
+	$(PYTHON) -m romux.step_check --corner tt --run --folder build/lane/tt/spec/lane/tt
 
 crossed: $(SIMULATED)
 	$(PYTHON) -m romux.crossed --jobs 4

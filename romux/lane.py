@@ -196,7 +196,7 @@ def extracted_node(block, node, netlist):
 
 
 def bench_clock(vdd):
-    # AC-coupled through the board.
+    # ac-coupled through the board
     # A behavioural source rather than a PWL one, because every corner of a PWL sets a breakpoint, after which
     # ngspice restarts at a tenth of the step with first-order integration.
     amplitude = 0.1
