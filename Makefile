@@ -104,23 +104,23 @@ cal:
 
 # lane and model run as signoff's own benches, on its extraction and model header, so that they give the
 # sign-off run's figures at that corner
+# signoff sim also exits 1 on a missed row, so the bench's log is printed first and its status kept after
 LANE_RUN = build/lane/$(CORNER)/spec/lane/$(CORNER)
 
 lane:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
 	@$(MAKE) --no-print-directory $(SIMULATED)
-	signoff sim signoff/romux.toml lane --corner $(CORNER) --out build/lane/$(CORNER)
-	@$(PYTHON) -m romux.bench_figures build/lane/$(CORNER) lane $(CORNER) bits_sent bits_compared errors \
-	  eye_height_mv eye_width_ui
-	@cp $(LANE_RUN)/eye.png build/lane/$(CORNER)/eye.png
+	signoff sim signoff/romux.toml lane --corner $(CORNER) --out build/lane/$(CORNER); status=$$?; \
+	  $(PYTHON) -m romux.bench_figures build/lane/$(CORNER) lane $(CORNER) bits_sent bits_compared errors \
+	  eye_height_mv eye_width_ui && cp $(LANE_RUN)/eye.png build/lane/$(CORNER)/eye.png && exit $$status
 
 model:
 	@$(PYTHON) -m romux.corners $(CORNER) > /dev/null
 	@$(MAKE) --no-print-directory netlist layout
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 signoff sim signoff/romux.toml model --corner $(CORNER) \
-	  --out build/model/$(CORNER) -D bits=$(BITS)
-	@$(PYTHON) -m romux.bench_figures build/model/$(CORNER) model $(CORNER) eye_height_mv log10_ber noise_mv_rms \
-	  rj_ps_rms bits
+	  --out build/model/$(CORNER) -D bits=$(BITS); status=$$?; \
+	  $(PYTHON) -m romux.bench_figures build/model/$(CORNER) model $(CORNER) eye_height_mv log10_ber \
+	  noise_mv_rms rj_ps_rms bits && exit $$status
 
 # signoff empties a configuration's run folder, so the commit taken before the run is moved in after it
 # the full-rate stage's configuration is short, so it runs on one core beside the slice's, whose planted
