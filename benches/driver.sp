@@ -115,6 +115,8 @@ cterm_n txn 0 200f
 * trtol of 30 saves about a tenth of the update run and moved its figure by 0.004% at tt
 .options klu trtol=30
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 set num_threads=1
 let supply = @vbench[dc]
 set supply_text = "$&supply"
