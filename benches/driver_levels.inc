@@ -54,6 +54,8 @@ vstatic_dem0 static_dem0 0 0
 .options itl1=300
 
 .control
+* a failed operating point ends the run, because ngspice's transient fallback is no operating point
+optran 1 1 1 0 10u 0
 let level_supply = @vbench[dc]
 set supply_text = "$&level_supply"
 

@@ -9,6 +9,7 @@ from romux import lane
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 ANALYSIS = re.compile(r"^(op|tran|ac|dc|noise|run)\b", re.I)
+INCLUDE = re.compile(r"^\.include\s+(benches/\S+\.inc)\s*$", re.I | re.M)
 
 # a current source into a capacitor has no operating point, while a transient from zero runs
 NO_OPERATING_POINT = "no operating point\ni1 0 1 1m\nc1 1 0 1n\n.control\n{control}tran 1n 10n\nprint v(1)[0]\n.endc\n.end\n"
@@ -35,7 +36,9 @@ def test_failed_operating_point_ends_the_run(tmp_path):
 
 @pytest.mark.parametrize("path", BENCHES, ids=[path.name for path in BENCHES])
 def test_bench_refuses_the_fallback_before_its_first_analysis(path):
-    control = path.read_text().lower().split("\n.control\n", 1)[1]
+    # a bench's own included parts are read in place, since their control blocks run in the same session
+    text = INCLUDE.sub(lambda match: (ROOT / match.group(1)).read_text(), path.read_text())
+    control = text.lower().split("\n.control\n", 1)[1]
     commands = [line.strip() for line in control.splitlines() if line.strip() and not line.startswith("*")]
     first_analysis = next(index for index, line in enumerate(commands) if ANALYSIS.match(line))
     assert lane.NO_TRANSIENT_OP.strip() in commands[:first_analysis]
