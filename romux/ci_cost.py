@@ -16,6 +16,7 @@ FLOW_LOG = Path("spec") / "flow" / "tt" / "command.log"
 CORES_FILE = "cores.txt"
 
 LANE_RATE = (
+    re.compile(r"^lane at tt: ([\d.]+) CPU s a UI\s*$"),
     re.compile(r"^lane at tt: .*?\bthen [\d.]+ UI in [\d.]+ CPU s \(([\d.]+) a UI\)"),
     re.compile(r"^lane_cpu_s_per_ui = ([\d.eE+-]+)\s*$"),
 )
@@ -103,7 +104,7 @@ def lane_cpu_per_ui(folder):
                 if rate <= 0:
                     raise CostError(f"{path} gives {rate} CPU s a UI")
                 return rate
-    raise CostError(f"{path} has no line 'lane at tt: ... then N UI in M CPU s (X a UI)'")
+    raise CostError(f"{path} has no line 'lane at tt: X CPU s a UI'")
 
 
 def own_cpu(bench, log):

@@ -50,6 +50,15 @@ def test_lane_rate_from_its_own_line(tmp_path):
     assert ci_cost.lane_cpu_per_ui(signoff_folders(tmp_path)) == pytest.approx(3.0)
 
 
+def test_lane_rate_from_the_lane_closing_line(tmp_path):
+    lines = ("lane at tt: 385 CPU s of block runs, model and logic, then 203 UI in 698 CPU s, 1083 CPU s in all, "
+             "latency 9 UI\nlane at tt: 3.445 CPU s a UI\n")
+    signoff_folders(tmp_path, lane_text=lines)
+    assert ci_cost.lane_cpu_per_ui(tmp_path) == pytest.approx(3.445)
+    costs = rows(ci_cost.configuration_costs(tmp_path / "romux"))
+    assert costs[("romux lane", "tt")].cpu_s == pytest.approx(1083.0)
+
+
 def test_lane_rate_from_a_figure_line(tmp_path):
     signoff_folders(tmp_path, lane_text="lane_cpu_s_per_ui = 2.42\n")
     assert ci_cost.lane_cpu_per_ui(tmp_path) == pytest.approx(2.42)
