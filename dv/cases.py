@@ -4,11 +4,13 @@ import math
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
 
 from dv import standins, stream
-from dv.testbench import (CODES, CODES_AT_RESET, CONTROL, DATA, DEEMPH, OVERRIDE_DOWN, OVERRIDE_UP, PRBS7, PRBS31,
-                          STATUS, Bench, CaseFailure, bundle_codes, case_parameters, write_result)
+from dv.testbench import (BACKGROUND_FAIL, CLOCK_LOST, CLOCK_TIMEOUT, CLOCK_TIMEOUT_CLOCKS, CODES, CODES_AT_RESET,
+                          CONTROL, DATA, DEEMPH, FIFO_ERROR, IDLE, MODE, OVERRIDE_DOWN, OVERRIDE_UP, PRBS7, PRBS31, STATUS,
+                          WORD_PS, Bench, CaseFailure, bundle_codes, case_parameters, write_result)
 from romux import calibration
 from romux.calibration import ImpedanceCurves
 
@@ -125,17 +127,49 @@ async def calibration_fails(tb):
     await run(tb, "calibration_fails", body)
 
 
+def drive_temperature(bench, start_c, end_c, ramp):
+    """Moves the die temperature linearly over ramp word clocks from now, then holds it."""
+    begin = bench.word_clock
+
+    def follow():
+        step = min(max(bench.word_clock - begin, 0), ramp)
+        bench.temp_c = start_c + (end_c - start_c) * step / ramp
+
+    bench.word_hooks.append(follow)
+    return follow
+
+
+async def after_bracket(bench, bracket):
+    """Waits until the loop's bracket counter turns to the given value."""
+    counter = bench.logic.calibration.bracket
+    while True:
+        await ValueChange(counter)
+        if bench.value(counter) == bracket:
+            return
+
+
 @cocotb.test()
 async def background_fault(tb):
-    """A fault in data mode: the loop must flag it, freeze inside the limit and leave the data running."""
+    """A fault in data mode: the loop must flag it, restore the last good codes and leave the data running."""
     async def body(bench):
         bench.figures["background_caught"] = 0
         fault = bench.parameters["fault"]
         up, down, failed = await bench.bring_up()
         await check_calibration(bench, up, down, failed)
+        drift = bench.parameters.get("drift_to_c")
+        if drift is not None:
+            ramp = int(bench.parameters["ramp_clocks"])
+            drive_temperature(bench, bench.temp_c, float(drift), ramp)
+            await bench.clocks(ramp)
         await bench.clocks(int(bench.parameters["settle_clocks"]))
         good = bench.curves
+        expected = calibration.resting_codes(good, bench.comparator, bench.temp_c)
+        before = bench.driver_codes()
+        bench.check(before[1:] == expected, f"codes {before[1:]} at rest before the fault, against the "
+                    f"neighbours that disagree at {bench.temp_c} C, {expected}")
 
+        # the fault comes just after the pull-up bracket, so that the loop walks longest before it fails
+        await after_bracket(bench, 2)
         if fault == "rext_open":
             bench.curves = good.with_rext(math.inf)
         elif fault == "rext_shorted":
@@ -145,15 +179,16 @@ async def background_fault(tb):
         else:
             raise CaseFailure(f"unknown fault {fault!r}")
         begin = bench.word_clock
-        seen = {"flagged_at": None, "driver_off": 0, "farthest": 0}
+        seen = {"flagged_at": None, "driver_off": 0, "walked": 0}
 
         def look():
             if seen["flagged_at"] is None and bench.value(bench.logic.background_fail):
                 seen["flagged_at"] = bench.word_clock - begin
             if not bench.value(bench.tb.drv_en):
                 seen["driver_off"] += 1
-            _, pu, pd = bench.driver_codes()
-            seen["farthest"] = max(seen["farthest"], abs(pu - up), abs(pd - down))
+            if seen["flagged_at"] is None:
+                _, pu, pd = bench.driver_codes()
+                seen["walked"] = max(seen["walked"], abs(pu - expected[0]), abs(pd - expected[1]))
 
         bench.word_hooks.append(look)
         await bench.clocks(int(bench.parameters["fault_clocks"]))
@@ -163,20 +198,24 @@ async def background_fault(tb):
         bench.word_hooks.remove(look)
 
         status = await bench.read(STATUS)
-        flagged = bool(status >> 8 & 1)
+        flagged = bool(status >> BACKGROUND_FAIL & 1)
         frozen = bench.driver_codes() == frozen_at and bench.comparisons == comparisons
-        error = stream.impedance_error(good, frozen_at[1], frozen_at[2], bench.temp_c)
+        restored = frozen_at[1:] == expected
+        walked = seen["walked"] <= int(bench.parameters["walk_limit"])
         running = seen["driver_off"] == 0 and bench.state() == "data"
-        bench.figures.update(flagged_after=seen["flagged_at"], farthest_steps=seen["farthest"],
-                             frozen_up=frozen_at[1], frozen_down=frozen_at[2],
-                             frozen_error_pct=round(100 * error, 2))
+        bench.figures.update(flagged_after=seen["flagged_at"], steps_walked=seen["walked"],
+                             good_up=expected[0], good_down=expected[1], brought_up=f"{up}/{down}",
+                             frozen_up=frozen_at[1], frozen_down=frozen_at[2])
         bench.check(flagged, f"status {status:#06x} does not flag the background failure")
         bench.check(frozen, "codes or comparisons still moving after the failure")
-        bench.check(error <= 0.10, f"codes frozen at {frozen_at[1:]}, {100 * error:.1f}% from 50 ohm")
+        bench.check(restored, f"codes frozen at {frozen_at[1:]}, not at the last good pair {expected}")
+        bench.check(walked, f"codes walked {seen['walked']} steps from the good pair before the freeze")
         bench.check(running, f"driver off on {seen['driver_off']} word clocks, sequencer in {bench.state()}")
+        if drift is not None:
+            bench.check(expected != (up, down), f"drift left the good codes at the bring-up codes {expected}")
         running = bench.check_data() == 0 and running
         check_stream_integrity(bench)
-        bench.figures["background_caught"] = int(flagged and frozen and error <= 0.10 and running)
+        bench.figures["background_caught"] = int(flagged and frozen and restored and walked and running)
     await run(tb, "background_fault", body)
 
 
@@ -224,6 +263,176 @@ async def temperature_drift(tb):
         bench.check_data()
         check_stream_integrity(bench)
     await run(tb, "temperature_drift", body)
+
+
+@cocotb.test()
+async def bursty_drift(tb):
+    """Bring-up cold, then the die heats while data comes in bursts between short idles."""
+    async def body(bench):
+        ramp = int(bench.parameters["ramp_clocks"])
+        settle = int(bench.parameters["settle_clocks"])
+        burst = int(bench.parameters["burst_clocks"])
+        idle = int(bench.parameters["idle_clocks"])
+        start_c, end_c = bench.parameters["temperatures_c"]
+        bench.temp_c = start_c
+        up, down, failed = await bench.bring_up()
+        await check_calibration(bench, up, down, failed)
+        worst = [0.0]
+        checked = [0]
+        moves = [0]
+        last = [bench.driver_codes()]
+        begin = bench.word_clock
+        drive_temperature(bench, start_c, end_c, ramp)
+
+        def follow():
+            codes = bench.driver_codes()
+            if codes != last[0]:
+                moves[0] += 1
+                last[0] = codes
+            if bench.value(bench.tb.drv_en):
+                error = stream.impedance_error(bench.curves, codes[1], codes[2], bench.temp_c)
+                worst[0] = max(worst[0], error)
+                checked[0] += 1
+
+        bench.word_hooks.append(follow)
+        bursts, changed = 0, 0
+        while bench.word_clock - begin < ramp + settle:
+            await bench.clocks(burst)
+            requested = bench.word_clock
+            await bench.write(MODE, IDLE)
+            await bench.until(lambda: bench.state() == "idle", 8, "idle")
+            before = bench.code_registers()
+            await bench.clocks(max(idle - (bench.word_clock - requested), 0))
+            await bench.wake_from_idle(DATA)
+
+            # a step taken just before idle entry may reach the driver during wake, never a new one
+            after = bench.code_registers()
+            changed += int(after["loop"] != before["loop"] or after["driver"][1:] != before["loop"]
+                           or after["driver"][0] != before["driver"][0])
+            bursts += 1
+        bench.word_hooks.remove(follow)
+        bench.figures.update(bursts=bursts, code_moves=moves[0], final_up=last[0][1], final_down=last[0][2],
+                             codes_changed=changed)
+        if bench.check(checked[0] >= ramp, f"impedance checked on {checked[0]} word clocks with the driver on"):
+            bench.figures["worst_impedance_error_pct"] = round(100 * worst[0], 2)
+        bench.check(worst[0] <= 0.10, f"driver impedance {100 * worst[0]:.1f}% from 50 ohm during the drift")
+        bench.check(changed == 0, f"codes moved across {changed} of {bursts} idles and wakes")
+        expected = calibration.calibrate(bench.curves, bench.comparator, end_c)
+        bench.check(last[0][1:] == expected[:2], f"codes {last[0][1:]} at {end_c} C against {expected[:2]} "
+                    "from a fresh calibration there")
+        status = await bench.read(STATUS)
+        bench.check(status >> BACKGROUND_FAIL & 1 == 0, "drift flagged as a background failure")
+        bench.check(status >> CLOCK_LOST & 1 == 0, "an idle read as a lost clock")
+        bench.check_data()
+        check_stream_integrity(bench)
+    await run(tb, "bursty_drift", body)
+
+
+async def start_serial_clock(tb, delay_ps):
+    await Timer(delay_ps, unit="ps")
+    tb.serial_running.value = 1
+
+
+@cocotb.test()
+async def cold_start(tb):
+    """Bring-up with the serial clock starting late, or never, after reset release."""
+    async def body(bench):
+        delay_us = bench.parameters["clock_delay_us"]
+        bench.figures["cold_start_ok"] = 0
+        bench.tb.serial_running.value = 0
+        await bench.start()
+        released = get_sim_time("ps")
+        bench.pause()
+        if delay_us is not None:
+            cocotb.start_soon(start_serial_clock(bench.tb, round(delay_us * 1e6)))
+        await bench.leave(("reset", "bias"), CLOCK_TIMEOUT_CLOCKS + 64, "the end of BIAS")
+        bench.figures["bias_word_clocks"] = round((get_sim_time("ps") - released) / WORD_PS)
+        bench.resume()
+
+        if delay_us is None:
+            await bench.clocks(16)
+            status = await bench.read(STATUS)
+            in_fail = bench.state() == "fail"
+            quiet = not any(bench.value(getattr(bench.tb, name)) for name in ("drv_en", "ck_en", "rep_en"))
+            bench.check(in_fail, f"sequencer in {bench.state()} with no serial clock")
+            bench.check(status >> CLOCK_TIMEOUT & 1 == 1, f"status {status:#06x} does not flag the missing clock")
+            bench.check(quiet, "driver, clocks or replicas enabled with no serial clock")
+            bench.check(bench.driver_codes() == CODES_AT_RESET, f"driver codes {bench.driver_codes()} moved")
+            bench.figures["cold_start_ok"] = int(in_fail and status >> CLOCK_TIMEOUT & 1 == 1 and quiet)
+            return
+
+        bench.check(bench.figures["bias_word_clocks"] >= round(delay_us * 1e6 / WORD_PS),
+                    "BIAS ended before the serial clock started")
+        await bench.until(lambda: bench.state() in ("data", "idle", "fail"), 1200, "end of bring-up")
+        status = await bench.read(STATUS)
+        codes = await bench.read(CODES)
+        up, down, failed = codes & 0x3F, codes >> 8 & 0x3F, bool(status >> 5 & 1)
+        expected = calibration.calibrate(bench.curves, bench.comparator, bench.temp_c)
+        await bench.clocks(96)
+        in_data = bench.state() == "data" and bench.value(bench.tb.drv_en) == 1
+        calibrated = (up, down, failed) == expected and bench.driver_codes()[1:] == (up, down)
+        flags = status >> CLOCK_TIMEOUT & 1 == 0 and status >> CLOCK_LOST & 1 == 0
+        bench.figures.update(code_up=up, code_down=down)
+        bench.check(in_data, f"sequencer in {bench.state()} after a late clock")
+        bench.check(calibrated, f"codes {up}, {down}, fail {failed} against the reference {expected}")
+        bench.check(flags, f"status {status:#06x} flags a clock fault after a late clock")
+        clean = bench.check_data() == 0
+        check_stream_integrity(bench)
+        bench.figures["cold_start_ok"] = int(in_data and calibrated and flags and clean)
+    await run(tb, "cold_start", body)
+
+
+@cocotb.test()
+async def clock_loss(tb):
+    """The serial clock stops in data or PRBS mode and returns."""
+    async def body(bench):
+        bench.figures["clock_loss_caught"] = 0
+        mode = {"data": DATA, "prbs7": PRBS7}[bench.parameters["mode"]]
+        stop = int(bench.parameters["stop_clocks"])
+        up, down, failed = await bench.bring_up(mode=mode)
+        await check_calibration(bench, up, down, failed)
+        await bench.clocks(200)
+        before = bench.code_registers()
+        visited = []
+
+        def look():
+            state = bench.state()
+            if not visited or visited[-1][1] != state:
+                visited.append((bench.word_clock, state))
+
+        bench.word_hooks.append(look)
+        await Timer(bench.random.randrange(WORD_PS), unit="ps")
+        bench.tb.serial_running.value = 0
+        stopped = bench.word_clock
+        await bench.clocks(stop)
+        bench.tb.serial_running.value = 1
+        returned = bench.word_clock
+        await bench.clocks(200)
+        bench.word_hooks.remove(look)
+
+        status = await bench.read(STATUS)
+        left = [clock for clock, state in visited if state != "data" and clock >= stopped]
+        back = [clock for clock, state in visited if state == "data" and clock >= returned]
+        flagged = status >> CLOCK_LOST & 1 == 1
+        in_data = bench.state() == "data" and bench.value(bench.tb.drv_en) == 1
+        held = bench.code_registers() == before
+        segments = bench.segments()
+        if mode == DATA:
+            errors = bench.check_data()
+        else:
+            errors = sum(stream.prbs7_errors(stream.bits_of(segment.halves, 16)) for segment in segments)
+            bench.check(errors == 0, f"{errors} bits off PRBS7")
+        occupancy = bool(bench.occupancy) and min(bench.occupancy) >= 2 and max(bench.occupancy) <= 3
+        bench.figures.update(detected_after=left[0] - stopped if left else None,
+                             data_after_return=back[0] - returned if back else None, segments=len(segments))
+        bench.check(flagged, f"status {status:#06x} does not flag the lost clock")
+        bench.check(in_data, f"sequencer in {bench.state()} after the clock returned")
+        bench.check(held, "codes moved across the lost clock")
+        bench.check(len(segments) == 2, f"{len(segments)} stretches of data where two were expected")
+        check_stream_integrity(bench)
+        bench.figures["clock_loss_caught"] = int(flagged and in_data and held and errors == 0 and occupancy
+                                                 and len(segments) == 2 and bench.unsettled_reads == 0)
+    await run(tb, "clock_loss", body)
 
 
 @cocotb.test()
@@ -323,7 +532,9 @@ async def idle_write_pointer(tb):
         bench.check(max(wakes) <= 16, f"wake took {max(wakes)} word clocks")
         bench.check_data()
         check_stream_integrity(bench)
-        bench.check((await bench.read(STATUS)) >> 7 & 1 == 0, "the FIFO flagged an overflow or underflow")
+        status = await bench.read(STATUS)
+        bench.check(status >> FIFO_ERROR & 1 == 0, "the FIFO flagged an overflow or underflow")
+        bench.check(status >> CLOCK_LOST & 1 == 0, "an idle read as a lost clock")
     await run(tb, "idle_write_pointer", body)
 
 
@@ -363,7 +574,9 @@ async def phase_sweep(tb):
         bench.check(max(wakes) <= 16, f"wake took {max(wakes)} word clocks")
         bench.check_data()
         check_stream_integrity(bench)
-        bench.check((await bench.read(STATUS)) >> 7 & 1 == 0, "the FIFO flagged an overflow or underflow")
+        status = await bench.read(STATUS)
+        bench.check(status >> FIFO_ERROR & 1 == 0, "the FIFO flagged an overflow or underflow")
+        bench.check(status >> CLOCK_LOST & 1 == 0, "an idle read as a lost clock")
     await run(tb, "phase_sweep", body)
 
 
@@ -390,6 +603,7 @@ async def wake_patterns(tb):
         prbs_errors += stream.prbs7_errors(stream.bits_of(first.halves, 16))
         bench.figures.update(wake_word_clocks=max(wakes), codes_changed=changed, prbs_errors=prbs_errors)
         bench.check(prbs_errors == 0, f"{prbs_errors} bits off the PRBS reference")
+        bench.check((await bench.read(STATUS)) >> CLOCK_LOST & 1 == 0, "an idle read as a lost clock")
         bench.check(changed == 0, f"{changed} codes changed across idle and wake")
     await run(tb, "wake_patterns", body)
 
@@ -407,6 +621,7 @@ async def reset_outputs(tb):
                 if character not in "01":
                     unknown.add((name, position))
 
+    tb.serial_running.value = 0
     tb.rst_n.value = 0
     await Timer(1, unit="ns")
     look()
@@ -418,13 +633,13 @@ async def reset_outputs(tb):
     for _ in range(40):
         await RisingEdge(tb.clk_word)
         look()
-    par_edges = str(tb.clk_par.value) != "0" or bench.value(tb.ck_en) != 0
-    bench.check(not par_edges, "clk_par ran during the reset test")
+    bench.check(str(tb.clk_par.value) == "0", "clk_par ran during the reset test")
     bench.check(not unknown, f"{len(unknown)} output bits X or Z after reset")
     if not unknown:
         bench.check((bench.value(tb.dem), bench.value(tb.pu), bench.value(tb.pd)) == CODES_AT_RESET,
                     "driver codes are not the reset codes")
         bench.check(bench.value(tb.data) == 0 and bench.value(tb.drv_en) == 0, "data or drv_en not reset")
+        bench.check(bench.state() == "bias", f"sequencer in {bench.state()} with no serial clock")
     bench.figures["reset_unknown_outputs"] = len(unknown)
     bench.finish("reset_outputs")
     assert not bench.failures, "; ".join(bench.failures)

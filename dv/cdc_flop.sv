@@ -1,7 +1,10 @@
 `timescale 1ps / 1ps
 
 // capture flop of a clock crossing: a bit that changes within tb.capture_window of the clock edge,
-// previous or after it, resolves to its old or its new value at random
+// previous or after it, resolves to its old or its new value at random. Flops on the same edge change
+// after their clock-to-output time in silicon, so a change at the edge's own instant, or one made by
+// another flop's late capture, is never taken early; otherwise the second flop of a synchroniser could
+// pass the first one's capture at once, and one resolution could swallow a whole pulse.
 module cdc_flop #(
   parameter int WIDTH = 1,
   parameter logic [WIDTH-1:0] RESET_VALUE = '0
@@ -26,8 +29,11 @@ module cdc_flop #(
       if (d[i] !== last_d[i]) begin
         previous[i]     = last_d[i];
         changed_at[i] = $time;
-        if (loaded && rst_n && $time - edge_at < tb.capture_window)
-          if (tb.resolve()) q[i] <= d[i];
+        if (loaded && rst_n && $time > edge_at && $time - edge_at < tb.capture_window && tb.late_capture_at != $time)
+          if (tb.resolve()) begin
+            q[i] <= d[i];
+            tb.late_capture_at = $time;
+          end
       end
     last_d = d;
   end

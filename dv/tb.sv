@@ -3,12 +3,15 @@
 module tb;
 
   // clocks: clk_word always runs, clk_par (exactly twice its rate) runs from wake_latency after ck_en rises
+  // while the serial clock runs
   integer word_period    = 12860;
   integer wake_latency   = 4500;
   integer capture_window = 100;
   integer cdc_seed       = 1;
   integer random_captures = 0;
+  longint late_capture_at = -1;
   logic   word_running   = 1'b1;
+  logic   serial_running = 1'b1;
 
   logic        rst_n;
   logic        clk_word = 1'b0;
@@ -37,9 +40,9 @@ module tb;
   end
 
   always begin : parallel_clock
-    wait (ck_en === 1'b1);
+    wait (ck_en === 1'b1 && serial_running === 1'b1);
     #(wake_latency);
-    while (ck_en === 1'b1) begin
+    while (ck_en === 1'b1 && serial_running === 1'b1) begin
       clk_par = 1'b1;
       #(word_period / 4);
       clk_par = 1'b0;

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cocotb import start_soon
-from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, Edge, Event, FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from dv import stream
@@ -21,6 +21,12 @@ MODE, DEEMPH, OVERRIDE_UP, OVERRIDE_DOWN, CONTROL, STATUS, CODES = range(7)
 DATA, PRBS7, PRBS31, IDLE = range(4)
 STATES = ("reset", "bias", "cal_up", "cal_down", "data", "idle", "wake", "fail")
 CODES_AT_RESET = (0, 32, 32)
+
+# status bits
+CAL_FAIL, FIFO_ERROR, BACKGROUND_FAIL, CLOCK_LOST, CLOCK_TIMEOUT = 5, 7, 8, 9, 10
+
+# word clocks that the sequencer waits in BIAS for the serial clock before it fails
+CLOCK_TIMEOUT_CLOCKS = 786432
 
 
 class CaseFailure(Exception):
@@ -89,6 +95,8 @@ class Bench:
         self.writes = []
         self.occupancy = set()
         self.unsettled_reads = 0
+        self.paused = False
+        self.resumed = Event()
 
     # checks
     def check(self, condition, message):
@@ -129,6 +137,26 @@ class Bench:
     async def clocks(self, count):
         for _ in range(count):
             await RisingEdge(self.tb.clk_word)
+
+    def pause(self):
+        """Stops the per-clock monitors, so that a wait of milliseconds costs Icarus time only."""
+        self.paused = True
+        self.resumed.clear()
+
+    def resume(self):
+        # the word count follows the clock: rising edges of clk_word fall at WORD_PS / 2 + n WORD_PS
+        self.word_clock = (get_sim_time("ps") - WORD_PS // 2) // WORD_PS + 1
+        self.paused = False
+        self.resumed.set()
+
+    async def leave(self, states, limit, what):
+        """Waits on the state register alone until the sequencer is in none of states."""
+        deadline = get_sim_time("ps") + limit * WORD_PS
+        while self.state() in states:
+            remaining = deadline - get_sim_time("ps")
+            if remaining <= 0:
+                raise CaseFailure(f"{what} not reached within {limit} word clocks")
+            await First(Edge(self.logic.state), Timer(remaining, unit="ps"))
 
     async def until(self, condition, limit, what):
         for _ in range(limit):
@@ -181,6 +209,9 @@ class Bench:
         tb, logic = self.tb, self.logic
         while True:
             await RisingEdge(tb.clk_word)
+            if self.paused:
+                await self.resumed.wait()
+                continue
             self.word_clock += 1
             word = self.random.getrandbits(32)
             while word in self.sent_set:
@@ -207,6 +238,9 @@ class Bench:
         window = int(tb.capture_window.value)
         while True:
             await FallingEdge(tb.clk_par)
+            if self.paused:
+                await self.resumed.wait()
+                continue
             if self.value(logic.serial.second_half):
                 # words held just before the read at the last rising edge, a write at that same instant
                 # counted as after it; the word read must have been written outside the capture window

@@ -225,6 +225,10 @@ module cal_loop #(
           end
         end
       end else if (background_fail) begin
+        agree        <= '0;
+        bracket_turn <= 1'b0;
+        bracket      <= '0;
+
         // walk back to the good codes one step a slot, only in data mode so that idle holds every code
         if (background && tick == 4'd15) begin
           if (code_up < good_up) code_up <= code_up + 6'd1;
@@ -232,16 +236,15 @@ module cal_loop #(
           if (code_down < good_down) code_down <= code_down + 6'd1;
           else if (code_down > good_down) code_down <= code_down - 6'd1;
         end
-      end else if (job == TRACK && !tracking) begin
-        agree      <= '0;
-        bracket[0] <= 1'b0;
-      end else if (decide && job == TRACK && bracket_turn) begin
+      end else if (decide && tracking && job == TRACK && bracket_turn) begin
         // replica at code 0 and at code 63: the two answers must differ
         bracket_turn <= 1'b0;
         bracket      <= bracket + 2'd1;
         if (!bracket[0]) bracket_answer <= cmp_seen;
         else if (cmp_seen == bracket_answer) background_fail <= 1'b1;
-      end else if (decide && job == TRACK) begin
+      end else if (decide && tracking && job == TRACK) begin
+        // agreements and the bracket phase are kept while tracking pauses, because data in bursts
+        // between short idles would otherwise never collect four answers in a row
         test <= test + 2'd1;
         if (test == 2'd3) bracket_turn <= 1'b1;
 

@@ -15,7 +15,8 @@ module gearbox (
   output logic [5:0]  pd,
 
   input  logic        ck_en,
-  output logic        running
+  output logic        running,
+  output logic        beat
 );
 
   localparam logic [16:0] CODES_AT_RESET = {5'd0, 6'd32, 6'd32};
@@ -68,5 +69,15 @@ module gearbox (
   always_ff @(posedge clk_par or negedge count_n)
     if (!count_n) count <= '0;
     else if (!count[1]) count <= count + 2'd1;
+
+  // free-running count for the clock detector; its top bit changes every two word clocks, while
+  // clk_par itself would read constant on clk_word
+  logic [2:0] beats;
+
+  assign beat = beats[2];
+
+  always_ff @(posedge clk_par or negedge rst_n)
+    if (!rst_n) beats <= '0;
+    else beats <= beats + 3'd1;
 
 endmodule

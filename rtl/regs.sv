@@ -22,6 +22,8 @@ module regs (
   input  logic        wake_timeout,
   input  logic        fifo_error,
   input  logic        background_fail,
+  input  logic        clock_lost,
+  input  logic        clock_timeout,
   input  logic [5:0]  code_up,
   input  logic [5:0]  code_down
 );
@@ -64,7 +66,7 @@ module regs (
         DEEMPH:        read_data <= {11'd0, deemph};
         OVERRIDE_UP:   read_data <= {9'd0, override_up, override_up_code};
         OVERRIDE_DOWN: read_data <= {9'd0, override_down, override_down_code};
-        STATUS:        read_data <= {7'd0, background_fail, fifo_error, wake_timeout, cal_fail, cal_done, 1'b0, state};
+        STATUS:        read_data <= {5'd0, clock_timeout, clock_lost, background_fail, fifo_error, wake_timeout, cal_fail, cal_done, 1'b0, state};
         CODES:         read_data <= {2'd0, code_down, 2'd0, code_up};
         default:       read_data <= '0;
       endcase

@@ -39,11 +39,11 @@ module romux_logic (
   logic        override_up, override_down, recalibrate;
   logic [5:0]  override_up_code, override_down_code;
   logic [2:0]  state;
-  logic        cal_done, cal_fail, wake_timeout, fifo_error;
+  logic        cal_done, cal_fail, wake_timeout, fifo_error, clock_lost, clock_timeout;
   logic [5:0]  code_up, code_down;
   logic        mode_clocks, mode_driver, long_pattern;
   logic        start_up, start_down, step_done, step_failed, background, background_fail;
-  logic        par_running, reading, codes_pending, fifo_hold;
+  logic        par_running, par_beat, reading, codes_pending, fifo_hold;
 
   regs registers (
     .clk(clk_word), .rst_n(rst_word_n),
@@ -51,13 +51,14 @@ module romux_logic (
     .write_data(reg_write_data), .read_data(reg_read_data),
     .mode, .deemph, .override_up, .override_up_code, .override_down, .override_down_code,
     .recalibrate, .state, .cal_done, .cal_fail, .wake_timeout, .fifo_error, .background_fail,
+    .clock_lost, .clock_timeout,
     .code_up, .code_down);
 
   sequencer control (
     .clk(clk_word), .rst_n(rst_word_n), .recalibrate, .mode_clocks, .mode_driver,
     .start_up, .start_down, .step_done, .step_failed, .background,
-    .par_running, .reading, .codes_pending,
-    .ck_en, .drv_en, .fifo_hold, .state, .cal_done, .cal_fail, .wake_timeout);
+    .par_running, .par_beat, .reading, .codes_pending,
+    .ck_en, .drv_en, .fifo_hold, .state, .cal_done, .cal_fail, .wake_timeout, .clock_lost, .clock_timeout);
 
   cal_loop calibration (
     .clk(clk_word), .rst_n(rst_word_n), .start_up, .start_down, .background, .cmp_out,
@@ -104,6 +105,6 @@ module romux_logic (
   gearbox serial (
     .clk_par, .rst_n, .read_reset_n, .ready, .read_data, .read, .data,
     .bundle_held, .load_toggle, .load_done, .dem, .pu, .pd,
-    .ck_en, .running(par_running));
+    .ck_en, .running(par_running), .beat(par_beat));
 
 endmodule

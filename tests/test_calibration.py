@@ -88,3 +88,16 @@ def test_round_trip_and_garbled_input(tmp_path):
         ImpedanceCurves(corner="x", vdd=1.8, temperatures_c=(27,), replica_up_ohm=[[250.0] * 63],
                         replica_down_ohm=[[250.0] * 64], driver_up_ohm=[[50.0] * 64],
                         driver_down_ohm=[[50.0] * 64], reference_ratio=0.5)
+
+
+def test_resting_codes_are_the_neighbours_that_disagree():
+    assert calibration.resting_codes(curves(), Comparator(), 27) == (31, 30)
+    # 10% weaker pull-down replicas at 85 C and a stronger pull-down: both codes move, in opposite senses
+    hot = calibration.resting_codes(curves(hot_rise=0.1), Comparator(), 85)
+    assert hot[0] > 31 and hot[1] > hot[0] - 2
+    assert calibration.resting_codes(curves(down_scale=0.9), Comparator(), 27)[1] < 30
+
+
+def test_resting_codes_of_an_open_rext_are_none():
+    assert calibration.resting_codes(curves().with_rext(math.inf), Comparator(), 27) == (None, None)
+    assert calibration.resting_codes(curves().with_rext(0.0), Comparator(), 27) == (None, None)

@@ -120,7 +120,8 @@ def test_summary_counts_failures_and_takes_the_slowest_wake():
                result("reset", reset_unknown_outputs=0), result("idle_write_pointer", wake_word_clocks=11, codes_changed=0),
                result("phase_sweep", wake_word_clocks=13), result("wake_patterns", wake_word_clocks=10, codes_changed=2),
                result("temperature_drift", worst_impedance_error_pct=2.0), result("steady", code_changes=0),
-               result("steady_offset", code_changes=1), result("phase_sweep", wake_word_clocks=13, random_captures=5)]
+               result("steady_offset", code_changes=1), result("phase_sweep", wake_word_clocks=13, random_captures=5),
+               result("bursty_drift", codes_changed=0)]
     summary = summarise(results)
     assert summary["failures"] == 1 and summary["cal_fail_flagged"] == 1
     assert summary["wake_word_clocks"] == 13 and summary["codes_changed"] == 2
@@ -137,9 +138,30 @@ def test_summary_counts_the_missed_failure_cases():
     held = [result(name, flagged_codes_held=value) for name, value in
             (("rext_open", 1), ("rext_shorted", 0), ("pull_down_weak", 1), ("pull_down_strong", 0))]
     caught = [result(f"background_{name}", background_caught=value) for name, value in
-              (("rext_open", 0), ("rext_shorted", 1), ("stuck_low", 1), ("stuck_high", 1))]
+              (("rext_open", 0), ("rext_shorted", 1), ("stuck_low", 1), ("stuck_high", 1), ("after_drift", 1))]
     summary = summarise(held + caught)
     assert summary["cal_fail_missed"] == 2 and summary["cal_fail_flagged"] == 1
     assert summary["background_fail_missed"] == 1
     assert summarise(held[:3] + caught[1:])["cal_fail_missed"] is None
     assert summarise(held[:3] + caught[1:])["background_fail_missed"] is None
+
+
+def test_summary_counts_the_cold_start_and_clock_loss_misses():
+    cold = [result(name, cold_start_ok=value) for name, value in
+            (("cold_start_0.5ms", 1), ("cold_start_1.5ms", 0), ("cold_start_3ms", 1), ("cold_start_never", 1))]
+    losses = [result(f"clock_loss_{mode}_{stop}", clock_loss_caught=int(stop == 100))
+              for mode in ("data", "prbs7") for stop in (8, 100)]
+    bursty = [result("bursty_drift", worst_impedance_error_pct=3.5, codes_changed=0)]
+    summary = summarise(cold + losses + bursty)
+    assert summary["cold_start_failed"] == 1 and summary["clock_loss_missed"] == 2
+    assert summary["bursty_drift_error_pct"] == 3.5
+    assert summarise(cold[1:] + losses[:3])["cold_start_failed"] is None
+    assert summarise(cold[1:] + losses[:3])["clock_loss_missed"] is None
+    assert summarise(cold)["bursty_drift_error_pct"] is None
+
+
+def test_summary_counts_the_background_case_after_drift():
+    caught = [result(f"background_{name}", background_caught=1)
+              for name in ("rext_open", "rext_shorted", "stuck_low", "stuck_high")]
+    assert summarise(caught)["background_fail_missed"] is None
+    assert summarise(caught + [result("background_after_drift", background_caught=0)])["background_fail_missed"] == 1
