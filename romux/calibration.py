@@ -183,3 +183,21 @@ def calibrate(curves, comparator, temp_c, bits=6):
     down, down_failed = successive_approximation(
         lambda code: bool(comparator.decide(curves.v_stack(up, code, temp_c), reference)), bits)
     return up, down, up_failed or down_failed
+
+
+def resting_codes(curves, comparator, temp_c, bits=6):
+    """Pull-up code whose answer differs from that of the next code up, and the pull-down code that does
+    the same on that pull-up code: where a tracking loop rests. None for a side with no such pair."""
+    reference = curves.v_reference()
+    top = (1 << bits) - 1
+
+    def pair(go_higher):
+        answers = [go_higher(code) for code in range(top + 1)]
+        found = [code for code in range(top) if answers[code] and not answers[code + 1]]
+        return found[-1] if found else None
+
+    up = pair(lambda code: not comparator.decide(curves.v_rext(code, temp_c), reference))
+    if up is None:
+        return None, None
+    down = pair(lambda code: bool(comparator.decide(curves.v_stack(up, code, temp_c), reference)))
+    return up, down
