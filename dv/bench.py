@@ -217,7 +217,7 @@ def main(argv=None):
         plan = [case for case in plan if case[0] in wanted]
 
     # the longest cases first, so that the last to finish are short
-    plan.sort(key=lambda case: case[0] not in LONG_CASES)
+    plan.sort(key=lambda case: LONG_CASES.index(case[0]) if case[0] in LONG_CASES else len(LONG_CASES))
     results, errors = simulate.run_cases(build, plan, folder / "cases", jobs=args.jobs)
 
     for result in sorted(results, key=lambda result: result["case"]):
