@@ -70,8 +70,8 @@ module gearbox (
     if (!count_n) count <= '0;
     else if (!count[1]) count <= count + 2'd1;
 
-  // free-running count for the clock detector; its top bit changes every two word clocks, while
-  // clk_par itself would read constant on clk_word
+  // free-running count for the clock detector. Its top bit changes every two word clocks, where
+  // clk_par itself would read constant on clk_word.
   logic [2:0] beats;
 
   assign beat = beats[2];

@@ -51,7 +51,8 @@ module sequencer #(
   logic [1:0]  par_first, par_seen;
   logic        running_seen, beat_seen;
 
-  // clk_par's wake count and a bit of its free-running counter, into clk_word
+  // clk_par's wake count and the clock detector's beat share one synchroniser pair, so that the
+  // crossing keeps the instance name that the flow's constraints list
   cdc_flop #(.WIDTH(2)) running_sync1 (
     .clk(clk), .rst_n(rst_n), .clear(!ck_en), .enable(1'b1), .d({par_beat, par_running}), .q(par_first));
   cdc_flop #(.WIDTH(2)) running_sync2 (
