@@ -237,7 +237,8 @@ def main(argv=None):
         for result in results:
             codes = result["figures"]
             if "code_up" in codes:
-                summary[f"{result['case']}_codes"] = f"{codes['code_up']}/{codes['code_down']}"
+                summary[f"{result['case']}_code_up"] = codes["code_up"]
+                summary[f"{result['case']}_code_down"] = codes["code_down"]
     else:
         if not plot_trace(results, folder / "calibration_trace.png"):
             print("logic: no calibration trace to plot, because a case broke off", file=sys.stderr)
