@@ -87,7 +87,7 @@ FLOW_MAKE := env -u MAKEFLAGS -u MFLAGS make -f $(FLOW_HOME)/Makefile DESIGN_CON
 flow: build/flow/results/6_final.odb
 
 build/flow/results/6_final.odb: $(RTL) flow/config.mk flow/romux_logic.sdc flow/mux16to4_timing.sdc flow/post_cts.tcl \
-  flow/pre_global_route.tcl
+  flow/pre_global_route.tcl flow/pre_detail_route.tcl
 	rm -rf build/flow
 	@mkdir -p build/flow
 	/usr/bin/time -f "%e s wall, %U s user, %S s system" -o build/flow/time.txt $(FLOW_MAKE) finish > build/flow/flow.log 2>&1 || \

@@ -41,6 +41,7 @@ export ROMUX_SDC = $(SDC_FILE)
 
 # pin access runs once, in global routing, and detailed routing takes its access points from the database
 export PRE_GLOBAL_ROUTE_TCL = $(ROMUX_ROOT)/flow/pre_global_route.tcl
+export PRE_DETAIL_ROUTE_TCL = $(ROMUX_ROOT)/flow/pre_detail_route.tcl
 export OR_SEED = 7
 export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -no_pin_access -verbose 1 -drc_report_iter_step 5
 
