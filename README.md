@@ -12,12 +12,10 @@ routed by the kit's stock OpenROAD flow.
 
 Status: not released. In the CI run on 81f73f5 the drawn full-rate stage ended `SIGNOFF PASS` and the slice
 ended `SIGNOFF OPEN`. The drawn stage does not yet hold 115% of the line rate at ss and ss_cold (row
-fullrate_margin and item overspeed_extracted), CI runs longer than its 45-minute aim (ci_budget), and six
-locked rows are not measured yet (code_update_skew, clock_duty_mismatch, logic_bursty_drift,
-logic_cold_start, logic_clock_loss_missed and flow_unconstrained). Each of these stands on
-`signoff/pending`. Every bench
-feeds each block from an ideal supply, because the slice's top level with its supply domains, package and
-decoupling is not built yet.
+fullrate_margin and item overspeed_extracted), CI runs longer than its 45-minute aim (ci_budget), and two
+locked rows are not measured yet (code_update_skew and clock_duty_mismatch). Each of these stands on
+`signoff/pending`. Every bench feeds each block from an ideal supply, because the slice's top level with its
+supply domains, package and decoupling is not built yet.
 
 | Parameter | Min | Typ | Max | Unit | Conditions |
 |---|---|---|---|---|---|
@@ -100,10 +98,11 @@ benches. Each block is described in its design note in `doc/`.
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL | CI 81f73f5 |
 | logic_cal_fail_case, logic_cal_fail_missed | at least 1 flagged, 0 missed | 2, 0 | | RTL | CI 81f73f5 |
 | logic_background_fail | 0 missed | 0 | | RTL | CI 81f73f5 |
-| logic_bursty_drift, logic_cold_start, logic_clock_loss_missed | at most 10%, 0, 0 | no cases yet, pending | | | |
+| logic_bursty_drift, logic_cold_start, logic_clock_loss_missed | at most 10%, 0, 0 | 2.67%, 0, 0 | tt stand-ins | RTL | logic bench, recorded in ec48541 |
+| logic_corners | 0 failures | 0 | calibration at every corner | RTL | logic_corners bench, recorded in ec48541 |
 | wake, wake_codes | at most 16 word clocks, 0 codes changed | 13, 0 | | RTL | CI 81f73f5 |
 | flow_routing | 0 violations | 0 | | routed logic | CI 81f73f5 |
-| flow_unconstrained | 0 endpoints | not printed by the bench, pending | | | |
+| flow_unconstrained | 0 endpoints | 0 | both libraries | routed logic | flow bench on ace239a |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.212 ns, 0.179 ns | slow library | routed logic | CI 81f73f5 |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 2.147 ns, 0.151 ns | fast library | routed logic | CI 81f73f5 |
 | flow_derate | at least 5% | 5% | | routed logic | CI 81f73f5 |
@@ -116,10 +115,27 @@ model built on block runs of the same corner, and RTL figures from the logic in 
 The lane compares 127 bits at each corner, which proves no low error rate. The model's error rate is an
 estimate at 2 mV rms of noise and 4 ps rms of random jitter. The overspeed figure is taken from the recorded
 sweep, whose extracted stage is error-free to 105% at ss and ss_cold (doc/overspeed.rst, attempts in
-doc/overspeed_attempts.rst). The planted faults post_not_inverted (deemph_range), pull_down_sense
-(logic_bench), pull_down_fail_ignored (logic_cal_fail_missed), main_predriver_one_unit (model_eye_height)
-and selector_node_detour (fullrate in the stage's configuration) were each caught in CI 81f73f5. The
-datasheet (`doc/datasheet.md`) gives every row at every corner.
+doc/overspeed_attempts.rst). The datasheet (`doc/datasheet.md`) gives every row at every corner.
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy and that must fail its row.
+The faults aim at short benches or at project rows of one corner in `signoff/romux.toml`, so that a fault
+does not rerun a long bench at five corners.
+
+| Fault | Change | Row that must fail | Bench |
+|---|---|---|---|
+| post_not_inverted | post-tap predriver inputs take post in place of its inverse | deemph_range_levels (tt) | driver_levels |
+| main_predriver_one_unit | the main slices' predrivers keep the one-unit size | model_eye_height_typical (tt) | model |
+| pull_down_sense | the pull-down step reads the comparator with the pull-up sense | logic_bench | logic |
+| pull_down_fail_ignored | a failed pull-down step goes on to wake | logic_cal_fail_missed | logic |
+| background_no_walk_back | a background failure freezes the codes where it finds them | logic_background_fail | logic |
+| flow_output_constraint | the output delays of data[15:0] are left out | flow_unconstrained | flow |
+| selector_node_detour | the selector's shared node takes a detour to the block's end | fullrate (stage's configuration) | fullrate |
+
+CI 81f73f5 caught post_not_inverted and main_predriver_one_unit on the rows deemph_range and
+model_eye_height that they then aimed at, and caught pull_down_sense, pull_down_fail_ignored and
+selector_node_detour on their present rows. background_no_walk_back and flow_output_constraint are newer and
+have been caught only in runs by hand (logic bench with the patch, recorded in a353533, 3 missed against 0,
+and flow bench with the patch on ace239a, 16 unconstrained endpoints).
 
 ## Pins
 
@@ -135,12 +151,17 @@ datasheet (`doc/datasheet.md`) gives every row at every corner.
 | rext | pad | near vdd/2 during a comparison | DC | 250 ohm, 0.1%, to vss |
 | vdd, vss | supply | 1.8 V +- 5% | | every bench feeds each block from an ideal supply, with no package, bumps or on-die decoupling yet |
 
-After rst_n rises the sequencer waits 256 word clocks (3.3 us) for the bias, calibrates the pull-up and then
-the pull-down code, and wakes the clocks into data, PRBS or idle. A clock whose coupling capacitors start
-uncharged needs about 1.2 ms at ss_cold before ck runs (design review, C4), which is longer than that wait.
-Wake then times out after 63 word clocks into fail with the driver off (status bit 6), and a write of 1 to
-the control register restarts bring-up once the clock runs. The sequencer's clock detector that removes this
-step is not built yet (row logic_cold_start).
+After rst_n rises the sequencer raises ck_en and stays in bias for at least 256 word clocks (3.3 us) and
+until its clock detector has seen clk_par run. It then calibrates the pull-up and then the pull-down code,
+and wakes the clocks into data, PRBS or idle. A clock whose coupling capacitors start uncharged needs about
+1.2 ms at ss_cold before ck runs (design review, C4), and bring-up waits for it with no write from the host.
+If no clock arrives within 786,432 word clocks (10.1 ms) the sequencer goes to fail with the driver off and
+status bit 10 set. The start-up time and the lowest usable common mode of the clock input are not stated by
+a deck yet (C4).
+
+In data and PRBS modes a clock that stops for 4 word clocks takes the idle path with the driver off and sets
+the sticky status bit 9. The sequencer then waits in wake for up to 10.1 ms and resumes data when the clock
+returns, or goes to fail with bit 10. A stop shorter than about 7 word clocks is not detected (doc/logic.rst).
 
 ### Logic ports
 
@@ -159,7 +180,7 @@ The logic's own ports, including those that stay inside the slice:
 | data | out | 16 | clk_par rising | half-word to mux16to4, which captures it on the falling edge |
 | dem | out | 5 | clk_par | de-emphasis code to the code register |
 | pu, pd | out | 6 each | clk_par | driver impedance codes to the code register |
-| ck_en | out | 1 | clk_word | clock gate enable |
+| ck_en | out | 1 | clk_word | clock gate enable, high in bias, wake and data |
 | drv_en | out | 1 | clk_word | driver enable (0 is high impedance) |
 | rep_en | out | 1 | clk_word | replica power |
 | cmp_clk | out | 1 | clk_word | comparator clock, clk_word/8 inside a comparison window |
@@ -178,7 +199,7 @@ The driver codes reset to de-emphasis 0 and impedance 32 and 32.
 | 0x2 | override_up | read/write | [6] enable, [5:0] pull-up code to the driver | 0x20 |
 | 0x3 | override_down | read/write | [6] enable, [5:0] pull-down code to the driver | 0x20 |
 | 0x4 | control | write | [0] writing 1 recalibrates; reads as 0 | |
-| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error, [8] background calibration failed, codes frozen | |
+| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error, [8] background calibration failed, codes frozen, [9] clock lost (sticky), [10] clock time-out | |
 | 0x6 | codes | read | [5:0] loop pull-up code, [13:8] loop pull-down code | 0x2020 |
 
 ## Running it
@@ -197,13 +218,13 @@ make setup lane CORNER=ss
 make setup test
 ```
 
-`make lane` draws and extracts the full-rate stage, runs the lane bench at the corner, and prints the bits
-sent and compared, the errors, the far-end eye, the model's agreement, the codes and the netlist of every
-block. It writes the far-end eye to `build/lane/CORNER/eye.png`. CORNER is one of tt, ss, ss_cold, ff and
-ff_cold. Note that on a clean clone `make lane CORNER=ss_cold` stops with "clk_par never toggled" in its
-wake run, because the deck's operating point fails on `make layout`'s extraction and ngspice's transient
-fallback leaves the clock's coupling capacitors uncharged (design review, C10). `make lane` at every corner
-on a clean clone covers the repair.
+`make lane` builds what the lane needs, draws and extracts the full-rate stage, and runs signoff's own lane
+bench at the corner (`signoff sim signoff/romux.toml lane --corner CORNER --out build/lane/CORNER`), so its
+figures are signoff's. `romux/bench_figures.py` then prints the bench's log with the bits sent and compared,
+the errors and the far-end eye, and fails when one of these is missing. The far-end eye is copied to
+`build/lane/CORNER/eye.png`. CORNER is one of tt, ss, ss_cold, ff and ff_cold. The figures of `make lane`
+at each corner on a clean clone are given in Results. `make model` runs signoff's model bench in the same way,
+with its compared bits from BITS.
 
 `make test` is what CI runs (`.ci/run` installs the Debian packages that the build calls and then runs
 `make setup` and `make test`). It runs `signoff run` on every configuration in `signoff/` at once while the
@@ -214,11 +235,12 @@ leaves a figure out fails there. Each configuration's run folder records the com
 |---|---|
 | `make netlist`, `make channel`, `make synth`, `make layout` | what the benches need: xschem netlists, the channel ladder, Yosys synthesis, the full-rate stage drawn, extracted and matched in netgen (seconds) |
 | `make flow` | the logic through the stock sky130hd OpenROAD flow into `build/flow` |
-| `make lane CORNER=c` | the transistor lane at one corner |
-| `make model BITS=1000000 CORNER=c` | the link model's eye, error-rate estimate and bathtub at one corner |
+| `make lane CORNER=c` | signoff's lane bench at one corner, into `build/lane/c` |
+| `make model BITS=1000000 CORNER=c` | signoff's model bench at one corner (eye, error-rate estimate and bathtub), into `build/model/c` |
 | `make cal` | the logic's cocotb bench in Icarus |
 | `make test` | every signoff configuration, pytest and the datasheet |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last signoff run in `build/signoff` |
+| `make ci-cost [CI_TIME=file]` | CI's cost table from the last signoff run in `build/signoff` |
 | `make overspeed`, `make replica-mismatch`, `make lane-step`, `make crossed`, `make latch-timing`, `make idle-slice` | recorded runs outside CI, each written into its note in `doc/` |
 | `make clean` | removes `build/` |
 
@@ -228,6 +250,13 @@ CI's cost is a measurement and gates nothing. It is counted in lane UI, the tota
 the lane's own CPU seconds a UI at tt in the same run, because CPU seconds do not carry between machines.
 The ceiling is 5,000 lane UI once the repairs, the top level and the loopback are in, with a wall time under
 60 minutes on 8 cores. The figures below are those of the last recorded runs.
+
+`make ci-cost` (`romux/ci_cost.py`) tables every bench run, planted fault and signoff step of a finished run
+in `build/signoff`, in CPU s and in lane UI, against the lane's CPU s a UI at tt from the same run. The lane
+ends its log with `lane at CORNER: X CPU s a UI`, and zcal, model and logic print their own CPU, taken from
+the rusage of each ngspice child. signoff records no CPU, so a run whose bench prints none is costed by its
+busy time in signoff's -j slots and marked as an estimate. With CI_TIME naming a file that holds
+`/usr/bin/time`'s output for `.ci/run`, the table adds the rest of CI and the whole run in lane UI.
 
 | Run (`.ci/run` under `/usr/bin/time`, clean clone, empty HOME, 8 cores) | Wall time | CPU s (user and system) | Lane at tt (CPU s a UI) | Lane UI |
 |---|---|---|---|---|
@@ -251,7 +280,7 @@ store that the project has since removed, so its CPU understates what every benc
 | `rtl/` | the logic, one module a file |
 | `flow/` | the logic's OpenROAD configuration, constraints and timing script |
 | `dv/` | the logic's cocotb testbench and the logic run that feeds the lane |
-| `romux/` | the lane and model benches, block runs, the replica sweep, the bench receiver, the channel model, the PRBS sources, the flow bench and the datasheet generator |
+| `romux/` | the ngspice runner, the lane and model benches, block runs, the replica sweep, the bench receiver, the channel model, the PRBS sources, the flow bench, CI's cost table and the datasheet generator |
 | `tests/` | pytest, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list and the configurations of recorded runs |
 | `doc/` | the datasheet, design notes, the design review, design failures, recorded sweeps and plots |
