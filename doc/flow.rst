@@ -19,6 +19,7 @@ CORE_MARGIN                                  4 um                               
 cell padding, global and detailed placement  2 sites each                            keeps neighbouring pins' met1 apart
 PRE_GLOBAL_ROUTE_TCL                         flow/pre_global_route.tcl               pin access once, with one access point a pin
 DETAILED_ROUTE_ARGS                          the stock arguments and -no_pin_access  detailed routing reuses those access points
+PRE_DETAIL_ROUTE_TCL                         flow/pre_detail_route.tcl               pin access again after an antenna repair
 NUM_CORES, OR_SEED                           1, 7                                    the flow runs beside the simulations in CI
 SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN        0.05 ns, 0.15 ns                        the flow's two-library session against the timing bench
 ===========================================  ======================================  ==================================================================
@@ -26,6 +27,11 @@ SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN        0.05 ns, 0.15 ns                   
 Padding and single pin access brought detailed routing from eight iterations to four, and the flow's CPU
 from 1690.6 s (CI run on ae6d718, three threads) to 309.5 s (ddc9348, one thread), most of it in detailed
 routing and the two pin-access runs.
+
+Because detailed routing takes no access points of its own, a diode inserted by the post-route antenna
+repair has none, and the repair's reroute stopped at such a diode on mode[1] with DRT-0218.
+``flow/pre_detail_route.tcl`` wraps repair_antennas and runs ``pin_access -min_access_points 1`` again
+whenever the repair inserted a diode.
 
 Clocks
 ------
@@ -116,11 +122,15 @@ Flow bench
 
 The flow bench (``python3 -m romux.flow_bench``, bench flow) builds nothing. It reads the routed database,
 its OpenRCX parasitics and the detailed router's last report, and runs ``flow/timing.tcl`` in OpenROAD once
-with each library alone. It fails when a report or tool run is missing, when an endpoint or output is
-unconstrained, when a loaded net has no parasitics, or when a path between the clocks is timed as
-synchronous. The derate is read back from the timer as the ratio of a derated arrival to the same arrival
-without derate. The planted case ``tests/faults/flow_output_constraint.patch`` leaves data[15:0]
-unconstrained, and ``tests/test_flow_fault.py`` checks that the bench then fails.
+with each library alone. The script prints the report of ``check_setup -verbose -unconstrained_endpoints
+-no_input_delay -no_output_delay`` between two marker lines, because check_setup prints nothing when every
+path is constrained. The bench counts every name in that section once over both libraries, whether an
+unconstrained endpoint, an input without an input delay or an output without an output delay, and gives the
+count as unconstrained_endpoints (row flow_unconstrained). A missing or repeated marker, a count that
+disagrees with its list, or any other line in the section ends the bench with no figure. The bench also
+fails when a report or tool run is missing, when a loaded net has no parasitics, or when a path between the
+clocks is timed as synchronous. The derate is read back from the timer as the ratio of a derated arrival to
+the same arrival without derate.
 
 ===================================================  ===========================================  ===================================================
 Figure                                               Value                                        Run
@@ -134,8 +144,11 @@ die                                                  266.4 by 266.4 um          
 flow time                                            753 s of wall time, 514 CPU s on one thread  ``make flow`` beside the benches of the same CI run
 ===================================================  ===========================================  ===================================================
 
-Open
-----
+These figures are of the logic before its clock detector was added.
 
-The bench does not print its unconstrained endpoints as a figure yet (row flow_unconstrained, design review
-C9), so the planted case is a test and no fault of the configuration.
+The planted fault flow_output_constraint (``tests/faults/flow_output_constraint.patch``) leaves out the
+output delays of data[15:0]. Its build only touches the routed database, so that make keeps the route, and
+the bench's timing runs read the patched constraints. On ace239a, by hand at tt, the clean tree gave 0
+unconstrained endpoints and the patched copy 16 (data[0] to data[15]), which fails flow_unconstrained.
+``tests/test_flow_fault.py`` times the slow library against a patched copy of the constraints and expects
+exactly data[15:0].
