@@ -272,6 +272,17 @@ Bring-up failures the bench could not see
    Both failure cases failed the pull-up step, and the held check read a register that cannot load. Cases now
    fail the pull-down step at both ends, checked every word clock (logic bench, design review B5).
 
+Bursty calibration stopped tracking
+   cal_loop cleared its agreement counters on every idle, so with data in bursts between idles only 3 of 16
+   steps were taken and the pull-down ended 10.25% off after heating, unflagged. The counters and the bracket
+   phase are kept across idle (design review's run, C2, then the logic bench's bursty_drift case).
+
+Lost clock faked by the crossing model
+   The bench's crossing model let a synchroniser's second flop take the first flop's new value at the same
+   edge, so one random resolution could swallow a beat and fake a lost clock in phase_sweep. This was a
+   fault of the bench, not of the logic. ``dv/cdc_flop.sv`` no longer takes a change made at the edge's own
+   instant or by another flop's late capture, as no flop in silicon would (logic bench phase_sweep).
+
 Link model
 ----------
 
@@ -318,6 +329,12 @@ Flop setup of 1.43 ns at ff, and no reference edge
 Timing run stopped by a segmentation fault
    A list of timing paths was read after a later search freed it. Each list is read first (flow bench).
 
+Reroute stopped at an antenna diode
+   On the logic with the clock detector, ``make flow`` failed in the post-route antenna repair. The repair
+   inserted a diode on mode[1], which had no access points because detailed routing runs with
+   -no_pin_access, and its reroute stopped with DRT-0218. ``flow/pre_detail_route.tcl`` finds access points
+   again after a repair that inserted diodes (``make flow`` on 6a30bce, recorded in ec48541).
+
 Idle
 ----
 
@@ -342,6 +359,15 @@ Customer's commands ran the schematic stage
 LC cells in the channel cost time steps
    One time point in ten was rejected on truncation error. Each lossless stretch is one T line, and the
    transient's CPU fell by 18% (lane deck at tt on 66d2754).
+
+Lane stopped at ss_cold on a clean clone
+   On ``make layout``'s extraction the wake deck's operating point failed at ss_cold, and ngspice's transient
+   fallback left the clock's coupling capacitors uncharged, so clk_par never toggled. The lane, wake,
+   clock_input and idle_slice decks set the capacitors' state by .ic (pads at 2/3 vdd, board side at the
+   source's mean), and every deck runs ``optran 1 1 1 0 10u 0`` so that a failed operating point ends the
+   run. The wake deck then converged by true gmin stepping (wake latency 3.707 ns), and ``make lane
+   CORNER=ss_cold`` gave 0 errors of 127, 301.41 mV and 0.719 UI (design review C10, on 3a99b50's decks,
+   extracted stage).
 
 Dividers free to start in another state
    Only the slave latches are pinned, so the lane's clk_par ran whole UI off the clock path's run at three
