@@ -386,7 +386,7 @@ corners and skews, and with cases its benches never saw.
      - serious
      - logic_background_fail cannot see whether the freeze restores the right code, and no fault targets it.
      - Compare the frozen codes with the last good pair, include a failure after drift.
-     - row logic_background_fail with a planted fault that deletes the walk-back
+     - row logic_background_fail with the planted fault background_no_walk_back
    * - C4
      - serious
      - The clock input cannot start from a cold reference. The coupling settles in 1.1 to 1.4 ms and ck runs
@@ -422,13 +422,13 @@ corners and skews, and with cases its benches never saw.
      - minor
      - The flow bench's --sdc switch served only a test, and its patch moved no row.
      - A row on unconstrained endpoints with the patch as its fault.
-     - row flow_unconstrained with its planted fault
+     - row flow_unconstrained with the planted fault flow_output_constraint
    * - C10
      - serious
      - `make lane CORNER=ss_cold` fails on a clean clone, because the operating point fails on `make layout`'s
        extraction and the transient fallback leaves the coupling capacitors uncharged.
      - Set the coupling state explicitly and fail on a transient fallback.
-     - `make lane CORNER=c` on a clean clone at every corner (README, Running it)
+     - `make lane CORNER=c` on a clean clone at every corner (README, Results)
    * - C11
      - minor
      - The README was 698 lines of record, with figures that disagreed, and the datasheet did not state its
@@ -445,6 +445,10 @@ corners and skews, and with cases its benches never saw.
      - idle_current reads 90.81 uA at ff against 30.9 uA before the code chains, whose last stages leak.
      - Longer-channel or higher-threshold last stages, or stages held off in idle.
      - row idle_current at ff, later work on the driver's code chains
+
+C1, C2, C3, C9, C10 and C12 are repaired, and so is the logic half of C4. The circuit half of C4 (a start-up
+deck and the lowest usable common mode), C5, C6, C7, C8 and C13 are open. C11 is answered by the README and
+the datasheet.
 
 Review of the plan for the second repairs
 -----------------------------------------
@@ -487,3 +491,5 @@ The plan's fixes for C1 to C12 were read against the specification by reading an
      - The CI table did not add up, with faults rerunning whole benches at five corners.
      - Faults on short benches or one-corner rows, a start-up deck without the clock.
      - CI in lane UI (README, Benchmark), planted faults on short benches
+
+Q4 and Q5 are repaired, and Q1 needs no repair. Q2 and Q3 are open.
