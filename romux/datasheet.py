@@ -361,9 +361,9 @@ def recorded_in(path):
 # open findings of the design review: finding, what is still open, the locked rows that will cover it
 OPEN_FINDINGS = (
     ("C4", "Start-up from uncharged coupling capacitors. The clock input needs about 1.2 ms at ss_cold before "
-           "ck runs, while the sequencer leaves its bias wait after 256 word clocks and ends in fail. The "
+           "ck runs, and the sequencer waits up to 10.1 ms for it, but no deck simulates the start, so the "
            "start-up time and the lowest usable pad common mode are not stated yet.",
-     ("logic_cold_start",), "a start-up deck of the clock input at every corner"),
+     (), "a start-up deck of the clock input at every corner"),
     ("C5, Q2", "A code update is tested at one landing instant. Skewing the data path 0.1 UI early against "
                "the code register's clock dips the level by 2.8% at ss.",
      ("code_update_skew",), "the code register loaded from a branch of the retime clock"),

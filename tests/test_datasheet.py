@@ -91,6 +91,13 @@ def test_findings_show_the_status_of_each_row():
     assert "no locked row yet" in supply
 
 
+def test_repaired_findings_are_not_listed():
+    listed = {name.strip() for finding, _, _, _ in datasheet.OPEN_FINDINGS for name in finding.split(",")}
+    assert listed.isdisjoint({"C1", "C2", "C3", "C9", "C10", "C12", "Q4", "Q5"})
+    start_up = next(rows for finding, _, rows, _ in datasheet.OPEN_FINDINGS if finding == "C4")
+    assert "logic_cold_start" not in start_up
+
+
 def test_finding_with_an_unknown_row_fails():
     statuses = {row: "met" for _, _, rows, _ in datasheet.OPEN_FINDINGS for row in rows}
     del statuses["code_update_skew"]

@@ -18,6 +18,7 @@ at 1.8 V.
 - post-cursor de-emphasis in 32 codes, from 0 dB to at least $deemph_range dB at every corner
 - PRBS7 and PRBS31 generator, register port on the word clock
 - idle with ck gated after the clock buffer, the driver at high impedance and every code held; wake to error-free data in $wake word clocks
+- clock detector that holds bring-up until the clock runs and takes the idle path when it stops in data mode, with status bits for a lost clock and a clock time-out
 
 ## Block diagram
 
@@ -58,9 +59,11 @@ The figures hold under these conditions of the benches:
   There is no package, no bumps and no on-die decoupling yet, so no figure includes supply noise.
 - The full-rate stage is extracted from its layout (capacitance only). Every other block is simulated on its
   schematic with junction areas and estimated wire loads.
-- The bench clock reaches the pads through 50 ohm and 100 nF a side, with the coupling capacitors started
-  at the on-chip bias. A start from uncharged capacitors is not simulated, so the start-up time and the
-  lowest usable common mode are not stated yet.
+- The bench clock reaches the pads through 50 ohm and 100 nF a side. The coupling capacitors start from
+  initial conditions at the on-chip bias (pads at 2/3 of vdd, board side at the source's mean), and a deck
+  whose operating point fails ends without a figure. A start from uncharged capacitors is not simulated, so
+  the start-up time and the lowest usable common mode are not stated yet. The logic waits up to 10.1 ms for
+  the clock at bring-up.
 - The channel is the project's own model of a package, two connectors and 50 cm of 100 ohm differential
   backplane, into 100 ohm with 200 fF a side. No compliance with a standard is claimed.
 - The transistor lane compares 127 bits of PRBS7 at each corner, which proves no low error rate. The
