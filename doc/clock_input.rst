@@ -23,7 +23,9 @@ Bench
 -----
 
 The clock_input deck (``benches/clock_input.sp``) drives the pads from an AC-coupled source (100 nF a side,
-50 ohm, 60 ps edges) of 200 and 1600 mVppd, each swing from its own operating point. It loads ck and ckb with
+50 ohm, 60 ps edges) of 200 and 1600 mVppd, each swing from its own operating point. The coupling
+capacitors are given their state by .ic (pads at 2/3 vdd, board side at 0 V), because an operating point
+that falls back to a transient leaves them uncharged. It loads ck and ckb with
 the drawn full-rate stage, the 12 fF route estimates and 5 fF for the code register's pins, and measures
 after 6 ns with KLU and a 10 ps maximum step. The pads see less at the fast corners, whose pad capacitance
 and termination are lower. Swing, edges, power and gate errors are taken at the low swing.
@@ -48,4 +50,5 @@ The duty cycle is set open loop. Ten local-mismatch samples at ss and 100 mVppd 
 design review's run (C8), and a corrector that holds its trim through clock gating is planned (Q3, rows
 clock_duty_mismatch and clock_low_swing_duty), which would also allow two stages again. The gates have no
 secondary clamp behind the series resistors (C7). A start from uncharged coupling capacitors takes about
-1.2 ms at ss_cold before ck runs (C4), and no deck runs it yet.
+1.2 ms at ss_cold before ck runs (C4). The sequencer waits for the clock, but no deck runs the start, so the
+start-up time and the lowest usable common mode are not stated yet.

@@ -45,7 +45,9 @@ deemph_step. It then steps the pull-up code 31 to 32 and back and the pull-down 
 data running (0110 on main, de-emphasis code 27), one update a clk_par period, at eight instants an eighth of
 a UI apart, and reads the level at every bit centre against the band between the settled levels of the old
 and new codes (row code_update_dip). clk_par runs at 8 UI a period, which the register does not see, and the
-update run takes a 40 ps maximum step. At tt the zcal bench reads 50.0 ohm pull-up and 50.4 ohm pull-down at
+update run takes a 40 ps maximum step. The level part is ``benches/driver_levels.inc``, which the driver
+bench includes and which ``benches/driver_levels.sp`` runs alone as bench driver_levels. Its project row
+deemph_range_levels is judged at tt only, and the planted fault post_not_inverted must fail it. At tt the zcal bench reads 50.0 ohm pull-up and 50.4 ohm pull-down at
 mid code and 73.8 to 38.1 ohm over the trim range, and the driver gives 12.86 dB at code 31 (CI run on
 81f73f5, schematic).
 

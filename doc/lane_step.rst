@@ -20,7 +20,10 @@ logic's gearbox. clk_par keeps the 29 fF of the sixteen flop clock pins. The kit
 
 The bench clock is v = A tanh(k sin(2 pi t / UI)) / tanh(k) on each side with A = 0.1 V and k = 3.5, which
 gives 400 mVppd at the source with 41 ps edges (10 to 90%) and sets no breakpoints. It reaches the pads
-through 50 ohm and 100 nF a side and starts at its mean with the capacitors at the on-chip bias. Against two
+through 50 ohm and 100 nF a side and starts at its mean. The capacitors' state is set by .ic, with the pads
+at 2/3 vdd and the board side at the source's mean (0 V), and the deck runs ``optran 1 1 1 0 10u 0`` before
+its first analysis, so a failed operating point ends the run instead of falling back to ngspice's transient
+operating point. Against two
 PWL sources it took 21% fewer time points a UI in the lane at tt (PWL on 05df3e2, clipped sine on 10f3eca),
 with the far ends within 0.72 mV at the compared bits.
 
@@ -39,7 +42,8 @@ The bench receiver (``romux/receiver.py``) finds the latency by correlation and 
 fewest errors and then the largest eye. It rejects a record with a time step of more than twice the maximum
 step or one that ends within a UI of the compared bits, and counts a sample within 1 mV of the threshold as an
 error. Energy per bit is the supply power of clock_input, mux16to4, fullrate_stage, code_register and driver
-over the compared bits, termination included, and each block's share is printed as well.
+over the compared bits, termination included, and each block's share is printed as well. The bench ends
+its log with ``lane at CORNER: X CPU s a UI``, from the lane transient's own CPU.
 
 Figures
 -------
@@ -73,8 +77,7 @@ Open
 The lane's .ic lines pin only the dividers' slave latches, and gmin stepping picks the master latches. In the
 CI run on ae6d718 the lane's clk_par ran whole UI off the clock path's run that times the data source, and at
 ff the first word reached the driver about 2 UI later than the enable allows for, with 0 errors. It is not
-repaired, because pinning the master latches changes the clock path's run too. On a clean clone ``make lane
-CORNER=ss_cold`` stops in its wake run (design review, C10).
+repaired, because pinning the master latches changes the clock path's run too.
 
 Accuracy of the time step
 -------------------------

@@ -18,12 +18,13 @@ probabilities of all bits. The model picks the code with the largest eye over co
 Block runs
 ----------
 
-The block runs (``romux/blocks.py``) are short ngspice runs that each bench makes again at its own corner:
+The block runs (``romux/blocks.py``) are short ngspice runs that each bench makes for itself at its own corner:
 the driver's levels at every code from one transient that holds each state for 3 ns, its impedances with the
 pads forced to 0.75 and 0.25 of the supply, the pad capacitance from a differential probe at 1.244 GHz, the
 edges through the drawn output_flop behind the stage's retime clock inverters, and the clock path's wake
-latency. The model bench calibrates first, on the replica curves of its corner, so the model runs at the
-codes that the logic would reach. A level that moves by more than 0.5 mV in the last 0.5 ns of its hold fails
+latency. The model bench makes only the runs that the model reads. It first runs 64 replica points at the
+corner's own temperature and calibrates on them, so the model runs at the codes that the logic would reach,
+and then runs the driver's level and edge runs. A level that moves by more than 0.5 mV in the last 0.5 ns of its hold fails
 the run, because code 16 had not settled within 1.5 ns at ss.
 
 Figures
@@ -43,7 +44,8 @@ These are the model bench of the CI run on 81f73f5, over 1,000,000 bits of PRBS3
 built on block runs of each corner. The opening is the phase range over which the estimate stays at or
 below 1e-12, from a bathtub scan in steps of 1/32 UI. The pad capacitance is the effective value at
 1.244 GHz, with the driver's own units and trim legs as well as pad_esd. The CPU column includes the replica
-sweep, the block runs and the bathtub scan.
+sweep, the block runs and the bathtub scan. In that run the bench still read a whole replica sweep and took
+part of its block runs from a store shared with the other benches, which the project has since removed.
 
 The model's eye on the lane's own 127 bits is within 7.17% of the transistor lane at every corner in that run
 (row model_agreement, doc/lane_step.rst). The edges come through the drawn retime flop because edges from
