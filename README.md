@@ -155,13 +155,12 @@ After rst_n rises the sequencer raises ck_en and stays in bias for at least 256 
 until its clock detector has seen clk_par run. It then calibrates the pull-up and then the pull-down code,
 and wakes the clocks into data, PRBS or idle. A clock whose coupling capacitors start uncharged needs about
 1.2 ms at ss_cold before ck runs (design review, C4), and bring-up waits for it with no write from the host.
-If no clock arrives within 786,432 word clocks (10.1 ms) the sequencer goes to fail with the driver off and
-status bit 10 set. The start-up time and the lowest usable common mode of the clock input are not stated by
+If no clock arrives within 10.1 ms the sequencer goes to fail with the driver off and status bit 10 set. The start-up time and the lowest usable common mode of the clock input are not stated by
 a deck yet (C4).
 
 In data and PRBS modes a clock that stops for 4 word clocks takes the idle path with the driver off and sets
 the sticky status bit 9. The sequencer then waits in wake for up to 10.1 ms and resumes data when the clock
-returns, or goes to fail with bit 10. A stop shorter than about 7 word clocks is not detected (doc/logic.rst).
+returns, or goes to fail with bit 10. The detector's limits are given in doc/logic.rst.
 
 ### Logic ports
 
