@@ -29,7 +29,19 @@ The sequencer raises ck_en in bias and leaves bias after 256 word clocks once it
 3 edges. It then runs the pull-up and pull-down steps and wakes into data or PRBS, or goes to idle. A step
 times out after 255 word clocks and wake after 63, into fail. Wake raises ck_en, waits until a two-edge
 clk_par count has been seen through two flops, releases the FIFO, waits until reading has started and no
-bundle is pending, and raises drv_en. Idle lasts at least 3 word clocks before wake.
+bundle is pending, and raises drv_en. Idle lasts at least 3 word clocks before wake. Each comparison takes a
+slot of 16 word clocks (rep_en high for 8, the comparator clock 4 after rep_en, cmp_out through two flops).
+A failed step keeps every code register and the driver's bundle at their values from before it.
+
+In data mode the background loop runs one comparison in every four slots, cycling through the pull-up and
+pull-down each at its code and one above, and brackets each replica at codes 0 and 63 once every 20
+comparisons (1280 word clocks). A code moves one step only after four agreeing answers, at a word boundary.
+A working replica and comparator answer differently at codes 0 and 63, while an open or shorted rext or a
+stuck comparator gives one answer at both, and no step count can tell such a fault from drift. On a failed
+bracket, or four answers that ask past a rail, the loop raises status bit 8, stops comparing and walks both
+codes back one step a slot to the last codes where a code and the next one disagreed. The data keeps running.
+The agreement counters and the bracket phase are kept across idle and cleared only on a code step, a
+recalibration or a failure, so data sent in bursts between idles still moves the codes.
 
 Clock detector
 --------------
@@ -49,22 +61,10 @@ clock stops in data or PRBS      LOST_CLOCKS = 4 word clocks without a    idle p
 no clock back in wake            CLOCK_TIMEOUT                            fail, status bit 10
 ===============================  =======================================  ======================================================
 
-Bit 9 is cleared only by a recalibration. beat toggles every second word clock and crosses through two flops,
-so a stop is seen 7 to 9 word clocks after it begins, and a stop shorter than about 7 word clocks is not
+Bit 9 is cleared only by a recalibration. A stop is seen 7 to 9 word clocks after it begins, because beat
+toggles every second word clock and crosses through two flops. A stop shorter than about 7 word clocks is not
 detected. Idle entry resets the FIFO pointers, so reading restarts from an empty FIFO when the clock
-returns. Each comparison takes a slot of 16 word
-clocks (rep_en high for 8, the comparator clock 4 after rep_en, cmp_out through two flops). A failed step
-keeps every code register and the driver's bundle at their values from before it.
-
-In data mode the background loop runs one comparison in every four slots, cycling through the pull-up and
-pull-down each at its code and one above, and brackets each replica at codes 0 and 63 once every 20
-comparisons (1280 word clocks). A code moves one step only after four agreeing answers, at a word boundary.
-A working replica and comparator answer differently at codes 0 and 63, while an open or shorted rext or a
-stuck comparator gives one answer at both, and no step count can tell such a fault from drift. On a failed
-bracket, or four answers that ask past a rail, the loop raises status bit 8, stops comparing and walks both
-codes back one step a slot to the last codes where a code and the next one disagreed. The data keeps running.
-The agreement counters and the bracket phase are kept across idle and cleared only on a code step, a
-recalibration or a failure, so data sent in bursts between idles still moves the codes.
+returns.
 
 Bit order
 ---------
