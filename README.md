@@ -155,8 +155,8 @@ After rst_n rises the sequencer raises ck_en and stays in bias for at least 256 
 until its clock detector has seen clk_par run. It then calibrates the pull-up and then the pull-down code,
 and wakes the clocks into data, PRBS or idle. A clock whose coupling capacitors start uncharged needs about
 1.2 ms at ss_cold before ck runs (design review, C4), and bring-up waits for it with no write from the host.
-If no clock arrives within 10.1 ms the sequencer goes to fail with the driver off and status bit 10 set. The start-up time and the lowest usable common mode of the clock input are not stated by
-a deck yet (C4).
+If no clock arrives within 10.1 ms the sequencer goes to fail with the driver off and status bit 10 set.
+The start-up time and the lowest usable common mode of the clock input are not stated by a deck yet (C4).
 
 In data and PRBS modes a clock that stops for 4 word clocks takes the idle path with the driver off and sets
 the sticky status bit 9. The sequencer then waits in wake for up to 10.1 ms and resumes data when the clock
@@ -253,7 +253,7 @@ The ceiling is 5,000 lane UI once the repairs, the top level and the loopback ar
 `make ci-cost` (`romux/ci_cost.py`) tables every bench run, planted fault and signoff step of a finished run
 in `build/signoff`, in CPU s and in lane UI, against the lane's CPU s a UI at tt from the same run. The lane
 ends its log with `lane at CORNER: X CPU s a UI`, and zcal, model and logic print their own CPU, taken from
-the rusage of each ngspice child. signoff records no CPU, so a run whose bench prints none is costed by its
+the rusage of their own ngspice runs. signoff records no CPU, so a run whose bench prints none is costed by its
 busy time in signoff's -j slots and marked as an estimate. With CI_TIME naming a file that holds
 `/usr/bin/time`'s output for `.ci/run`, the table adds the rest of CI and the whole run in lane UI.
 
