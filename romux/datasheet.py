@@ -350,11 +350,11 @@ def recorded_in(path):
                                  text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git: {error}") from None
-    # a shallow clone's log ends at its graft, which would name the wrong commit
-    if shallow == "true":
-        raise DatasheetError(f"a shallow clone can't tell which commit recorded {path}")
     if not commit:
         raise DatasheetError(f"{path} is not committed")
+    # a shallow clone's log ends at its graft, which would name the wrong commit
+    if shallow == "true":
+        return "a commit that this shallow clone does not hold" + (", with local changes" if changed else "")
     return commit + (" with local changes" if changed else "")
 
 

@@ -64,10 +64,26 @@ def test_template_names_every_field_once():
 
 # recorded runs outside signoff
 
+def git(*arguments, folder=datasheet.ROOT):
+    return subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True, check=True).stdout.strip()
+
+
 def test_recorded_file_names_its_commit():
-    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "doc/idle_slice.rst"], cwd=datasheet.ROOT,
-                            capture_output=True, text=True, check=True).stdout.strip()
-    assert datasheet.recorded_in(datasheet.IDLE_SLICE).split()[0] == commit
+    commit = git("log", "-1", "--format=%h", "--", "doc/idle_slice.rst")
+    recorded = datasheet.recorded_in(datasheet.IDLE_SLICE)
+    if git("rev-parse", "--is-shallow-repository") == "true":
+        assert recorded.startswith("a commit that this shallow clone does not hold")
+    else:
+        assert recorded.split()[0] == commit
+
+
+def test_shallow_clone_names_no_commit(tmp_path, monkeypatch):
+    shallow = tmp_path / "shallow"
+    subprocess.run(["git", "clone", "-q", "--depth", "1", f"file://{datasheet.ROOT}", str(shallow)], check=True)
+    monkeypatch.setattr(datasheet, "ROOT", shallow)
+    recorded = datasheet.recorded_in(shallow / "doc" / "idle_slice.rst")
+    assert recorded == "a commit that this shallow clone does not hold"
+    assert git("log", "-1", "--format=%h", folder=shallow) not in recorded
 
 
 def test_unrecorded_file_fails(tmp_path):
