@@ -221,9 +221,21 @@ make setup test
 bench at the corner (`signoff sim signoff/romux.toml lane --corner CORNER --out build/lane/CORNER`), so its
 figures are signoff's. `romux/bench_figures.py` then prints the bench's log with the bits sent and compared,
 the errors and the far-end eye, and fails when one of these is missing. The far-end eye is copied to
-`build/lane/CORNER/eye.png`. CORNER is one of tt, ss, ss_cold, ff and ff_cold. The figures of `make lane`
-at each corner on a clean clone are given in Results. `make model` runs signoff's model bench in the same way,
-with its compared bits from BITS.
+`build/lane/CORNER/eye.png`. CORNER is one of tt, ss, ss_cold, ff and ff_cold. `make model` runs signoff's
+model bench in the same way, with its compared bits from BITS.
+
+`make setup lane CORNER=c` was run once at each corner, each on its own clean clone of 611b892 with an empty
+HOME, the five side by side on 8 cores. Every run ended with exit status 0 and every lane row met. The figures
+come from the schematic with the full-rate stage extracted by signoff, and the codes from the logic run
+against the model at that corner.
+
+| Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model error | Codes (de-emphasis, up, down) | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 127 | 352.49 mV | 0.844 UI | 23.19 pJ/bit | 1.14% | 27, 33, 33 | 1019 s |
+| ss | 0 | 127 | 313.72 mV | 0.797 UI | 20.99 pJ/bit | 2.10% | 28, 48, 55 | 897 s |
+| ss_cold | 0 | 127 | 303.11 mV | 0.734 UI | 20.07 pJ/bit | 6.63% | 28, 45, 39 | 1094 s |
+| ff | 0 | 127 | 378.58 mV | 0.875 UI | 27.47 pJ/bit | 1.16% | 27, 24, 26 | 1045 s |
+| ff_cold | 0 | 127 | 381.48 mV | 0.859 UI | 25.80 pJ/bit | 0.88% | 27, 20, 16 | 1159 s |
 
 `make test` is what CI runs (`.ci/run` installs the Debian packages that the build calls and then runs
 `make setup` and `make test`). It runs `signoff run` on every configuration in `signoff/` at once while the
