@@ -369,6 +369,13 @@ Lane stopped at ss_cold on a clean clone
    CORNER=ss_cold`` gave 0 errors of 127, 301.41 mV and 0.719 UI (design review C10, on 3a99b50's decks,
    extracted stage).
 
+Logic bench hung under a planted fault
+   With pull_down_sense planted, bring-up failed and the loop never bracketed, and the background cases
+   waited for the bracket counter with no bound, so the fault's run of the logic bench only ended at signoff's
+   time-out and CI was stopped after 53 minutes (CI run on 4b97df9). Every wait of a case is now bounded in
+   word clocks (the bracket counter within 16,384, fifo_hold within 64 of an idle request), and with the fault
+   planted four cases failed within 256 s of the bench's own run.
+
 Dividers free to start in another state
    Only the slave latches are pinned, so the lane's clk_par ran whole UI off the clock path's run at three
    corners, with 0 errors. Not repaired (CI run on ae6d718, doc/lane_step.rst).

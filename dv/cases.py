@@ -4,7 +4,7 @@ import math
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from dv import standins, stream
@@ -139,13 +139,11 @@ def drive_temperature(bench, start_c, end_c, ramp):
     return follow
 
 
-async def after_bracket(bench, bracket):
-    """Waits until the loop's bracket counter turns to the given value."""
+async def after_bracket(bench, bracket, limit=16384):
+    """Waits until the loop's bracket counter turns to the given value, within limit word clocks."""
     counter = bench.logic.calibration.bracket
-    while True:
-        await ValueChange(counter)
-        if bench.value(counter) == bracket:
-            return
+    await bench.until(lambda: bench.value(counter) != bracket, limit, f"bracket counter off {bracket}")
+    await bench.until(lambda: bench.value(counter) == bracket, limit, f"bracket counter at {bracket}")
 
 
 @cocotb.test()
@@ -543,8 +541,10 @@ def flatten(codes):
     return (*driver, loop & 0x3F, loop >> 8 & 0x3F, deemph)
 
 
-async def pointer_at_hold(bench):
-    await RisingEdge(bench.logic.fifo_hold)
+async def pointer_at_hold(bench, limit=64):
+    held = RisingEdge(bench.logic.fifo_hold)
+    if await First(held, ClockCycles(bench.tb.clk_word, limit)) is not held:
+        raise CaseFailure(f"fifo_hold not raised within {limit} word clocks of the idle request")
     await ReadOnly()
     return bench.value(bench.logic.words.write_pointer)
 
