@@ -371,8 +371,8 @@ Lane stopped at ss_cold on a clean clone
 
 Logic bench hung under a planted fault
    With pull_down_sense planted, bring-up failed and the loop never bracketed, and the background cases
-   waited for the bracket counter with no bound, so the fault's run of the logic bench only ended at signoff's
-   time-out and CI was stopped after 53 minutes (CI run on 4b97df9). Every wait of a case is now bounded in
+   waited for the bracket counter with no bound, so the fault's run of the logic bench could only end at
+   signoff's time-out, and the CI run on 4b97df9 was stopped after 53 minutes. Every wait of a case is now bounded in
    word clocks (the bracket counter within 16,384, fifo_hold within 64 of an idle request), and with the fault
    planted four cases failed within 256 s of the bench's own run.
 
