@@ -26,9 +26,10 @@ OWN_CPU = {
     "lane": re.compile(r"^lane at \S+: ([\d.]+) CPU s of block runs, model and logic, then [\d.]+ UI in "
                        r"([\d.]+) CPU s\b"),
     "model": re.compile(r"^model at \S+: .*, ([\d.]+) CPU s$"),
+    "zcal": re.compile(r"^zcal at \S+: ([\d.]+) CPU s of ngspice runs$"),
     "flow": re.compile(r"^(?:slow|fast): setup .*, ([\d.]+) CPU s$"),
 }
-OWN_CPU_LINES = {"lane": 1, "model": 1, "flow": 2}
+OWN_CPU_LINES = {"lane": 1, "model": 1, "zcal": 1, "flow": 2}
 FLOW_BUILD = re.compile(r"^flow: ([\d.]+) s wall, ([\d.]+) s user, ([\d.]+) s system$")
 FLOW_FIGURE = re.compile(r"^flow_(wall|cpu)_s = ([\d.]+)$")
 

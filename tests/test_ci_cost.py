@@ -59,6 +59,15 @@ def test_lane_rate_from_the_lane_closing_line(tmp_path):
     assert costs[("romux lane", "tt")].cpu_s == pytest.approx(1083.0)
 
 
+def test_zcal_counts_its_own_runs(tmp_path):
+    signoff_folders(tmp_path)
+    logged_run(tmp_path / "romux" / "spec" / "zcal" / "ss", "command.log",
+               "zcal: sweep at ss in 7.3 CPU s (replicas) and 87.9 CPU s (driver)\n"
+               "zcal at ss: 138.8 CPU s of ngspice runs\nr_up_ohm = 49.1\n", START, 150)
+    costs = rows(ci_cost.configuration_costs(tmp_path / "romux"))
+    assert costs[("romux zcal", "ss")].cpu_s == pytest.approx(138.8)
+
+
 def test_lane_rate_from_a_figure_line(tmp_path):
     signoff_folders(tmp_path, lane_text="lane_cpu_s_per_ui = 2.42\n")
     assert ci_cost.lane_cpu_per_ui(tmp_path) == pytest.approx(2.42)

@@ -10,10 +10,11 @@ with its pass-transistor nodes sized for the junction capacitance of bulk CMOS. 
 in Magic, and the other analog blocks are schematics. The logic is synthesisable SystemVerilog, placed and
 routed by the kit's stock OpenROAD flow.
 
-Status: not released. In the CI run on 81f73f5 the drawn full-rate stage ended `SIGNOFF PASS` and the slice
+Status: not released. In the CI run on 2afe6d0 the drawn full-rate stage ended `SIGNOFF PASS` and the slice
 ended `SIGNOFF OPEN`. The drawn stage does not yet hold 115% of the line rate at ss and ss_cold (row
-fullrate_margin and item overspeed_extracted), CI runs longer than its 45-minute aim (ci_budget), and two
-locked rows are not measured yet (code_update_skew and clock_duty_mismatch). Each of these stands on
+fullrate_margin and item overspeed_extracted), the driver bench does not sweep the code register's skew yet
+(code_update_skew), the clock's duty leaves 45 to 55% in 3 of 10 local-mismatch samples at ss
+(clock_duty_mismatch), and CI costs more lane UI than its ceiling (ci_budget). Each of these stands on
 `signoff/pending`. Every bench feeds each block from an ideal supply, because the slice's top level with its
 supply domains, package and decoupling is not built yet.
 
@@ -69,53 +70,55 @@ benches. Each block is described in its design note in `doc/`.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| prbs_typical, prbs_bits_typical | 0 errors, at least 127 bits | 0 of 127 | tt | extracted | CI 81f73f5 |
-| prbs_corners, prbs_bits_corners | 0 errors, at least 127 bits | 0 of 127 | every corner | extracted | CI 81f73f5 |
-| eye_height, eye_height_stretch | at least 150 mV, stretch 200 mV | 301.41 mV | ss_cold | extracted | CI 81f73f5 |
-| eye_width_stretch | at least 0.6 UI (stretch) | 0.719 UI | ss_cold | extracted | CI 81f73f5 |
-| energy | at most 28 pJ/bit | 22.82 pJ/bit | tt | extracted | CI 81f73f5 |
-| model_agreement | at most 15% | 7.17% | ss_cold | extracted against model | CI 81f73f5 |
-| fullrate | 0 errors | 0 | every corner | extracted | CI 81f73f5 |
-| fullrate_mismatch | 0 errors in each of 10 samples | 0 | ss_cold | extracted | CI 81f73f5 |
-| fullrate_overspeed | 0 errors at 110% (stretch) | 38 errors, missed | ss_cold | extracted | `make overspeed`, recorded in de527d9 |
+| prbs_typical, prbs_bits_typical | 0 errors, at least 127 bits | 0 of 127 | tt | extracted | CI 2afe6d0 |
+| prbs_corners, prbs_bits_corners | 0 errors, at least 127 bits | 0 of 127 | every corner | extracted | CI 2afe6d0 |
+| eye_height, eye_height_stretch | at least 150 mV, stretch 200 mV | 303.11 mV | ss_cold | extracted | CI 2afe6d0 |
+| eye_width_stretch | at least 0.6 UI (stretch) | 0.734 UI | ss_cold | extracted | CI 2afe6d0 |
+| energy | at most 28 pJ/bit | 23.19 pJ/bit | tt | extracted | CI 2afe6d0 |
+| model_agreement | at most 15% | 6.63% | ss_cold | extracted against model | CI 2afe6d0 |
+| fullrate | 0 errors | 0 | every corner | extracted | CI 2afe6d0 |
+| fullrate_mismatch | 0 errors in each of 10 samples | 0 | ss_cold | extracted | CI 2afe6d0 |
+| fullrate_overspeed | 0 errors at 110% (stretch) | 23 errors, missed | ss_cold | extracted | CI 2afe6d0 |
 | fullrate_margin | 0 errors at 115% | not printed by the bench, pending | ss, ss_cold | extracted | |
-| deemph_zero | at most 0.1 dB | 0.00 dB | every corner | schematic | CI 81f73f5 |
-| deemph_range | at least 6 dB | 12.82 dB | ss_cold | schematic | CI 81f73f5 |
-| deemph_step | at most 1 dB | 0.919 dB | ff_cold | schematic | CI 81f73f5 |
-| code_update_dip | at most 2% | 1.47% | ss | schematic | CI 81f73f5 |
+| deemph_zero | at most 0.1 dB | 0.00 dB | every corner | schematic | CI 2afe6d0 |
+| deemph_range | at least 6 dB | 12.82 dB | ss_cold | schematic | CI 2afe6d0 |
+| deemph_step | at most 1 dB | 0.919 dB | ff_cold | schematic | CI 2afe6d0 |
+| code_update_dip | at most 2% | 1.47% | ss | schematic | CI 2afe6d0 |
 | code_update_skew | at most 2% | skew not swept yet, pending | | | |
-| clock_low_swing_duty | 45 to 55% | 47.50% and 53.53% | ss_cold and ss | schematic | CI 81f73f5 |
-| clock_duty_mismatch | 45 to 55% in each of 10 samples | samples not run yet, pending | ss | | |
-| z_cal_up | 45 to 55 ohm | 46.93 and 51.06 ohm | ss_cold and tt | schematic | CI 81f73f5 |
-| z_cal_down | 45 to 55 ohm | 49.06 and 50.15 ohm | ss and ff_cold | schematic | CI 81f73f5 |
-| z_raw_up, z_raw_down | reported only | 43.18 to 57.04 ohm, 41.76 to 60.60 ohm | ff_cold to ss | schematic | CI 81f73f5 |
-| comparator_offset | -15 to 15 mV, 3 sigma of 30 samples | -9.23 and 4.45 mV | ff and ss | schematic | CI 81f73f5 |
-| cal_closed_loop | at most 1 step | 1 step | ss, ff, ff_cold | schematic | CI 81f73f5 |
-| idle_current | at most 150 uA | 90.81 uA | ff | extracted stage, schematic driver | CI 81f73f5 |
-| model_eye_height | at least 150 mV | 285.51 mV | ss_cold | model | CI 81f73f5 |
-| model_ber | log10 at most -12 | -400.8 | ss_cold | model | CI 81f73f5 |
-| model_noise, model_jitter, model_bits | at least 2 mV, 4 ps, 1,000,000 bits | 2 mV rms, 4 ps rms, 1,000,000 bits | every corner | model | CI 81f73f5 |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL | CI 81f73f5 |
-| logic_cal_fail_case, logic_cal_fail_missed | at least 1 flagged, 0 missed | 2, 0 | | RTL | CI 81f73f5 |
-| logic_background_fail | 0 missed | 0 | | RTL | CI 81f73f5 |
-| logic_bursty_drift, logic_cold_start, logic_clock_loss_missed | at most 10%, 0, 0 | 2.67%, 0, 0 | tt stand-ins | RTL | logic bench, recorded in ec48541 |
-| logic_corners | 0 failures | 0 | calibration at every corner | RTL | logic_corners bench, recorded in ec48541 |
-| wake, wake_codes | at most 16 word clocks, 0 codes changed | 13, 0 | | RTL | CI 81f73f5 |
-| flow_routing | 0 violations | 0 | | routed logic | CI 81f73f5 |
-| flow_unconstrained | 0 endpoints | 0 | both libraries | routed logic | flow bench on ace239a |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.212 ns, 0.179 ns | slow library | routed logic | CI 81f73f5 |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 2.147 ns, 0.151 ns | fast library | routed logic | CI 81f73f5 |
-| flow_derate | at least 5% | 5% | | routed logic | CI 81f73f5 |
-| fullrate, stage's own configuration | 0 errors | 0 | every corner | extracted, bench flops drawn | CI 81f73f5 |
+| clock_low_swing_duty | 45 to 55% | 47.50% and 53.53% | ss_cold and ss | schematic | CI 2afe6d0 |
+| clock_duty_mismatch | 45 to 55% in each of 10 samples | 48.59 to 58.27%, 3 of 10 outside, pending | ss | schematic | CI 2afe6d0 |
+| z_cal_up | 45 to 55 ohm | 46.93 and 51.06 ohm | ss_cold and tt | schematic | CI 2afe6d0 |
+| z_cal_down | 45 to 55 ohm | 49.06 and 50.15 ohm | ss and ff_cold | schematic | CI 2afe6d0 |
+| z_raw_up, z_raw_down | reported only | 43.18 to 57.04 ohm, 41.76 to 60.60 ohm | ff_cold to ss | schematic | CI 2afe6d0 |
+| comparator_offset | -15 to 15 mV, 3 sigma of 30 samples | -9.23 and 4.45 mV | ff and ss | schematic | CI 2afe6d0 |
+| cal_closed_loop | at most 1 step | 1 step | ss, ff, ff_cold | schematic | CI 2afe6d0 |
+| idle_current | at most 150 uA | 90.81 uA | ff | extracted stage, schematic driver | CI 2afe6d0 |
+| model_eye_height | at least 150 mV | 285.51 mV | ss_cold | model | CI 2afe6d0 |
+| model_ber | log10 at most -12 | -400.8 | ss_cold | model | CI 2afe6d0 |
+| model_noise, model_jitter, model_bits | at least 2 mV, 4 ps, 1,000,000 bits | 2 mV rms, 4 ps rms, 1,000,000 bits | every corner | model | CI 2afe6d0 |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL | CI 2afe6d0 |
+| logic_cal_fail_case, logic_cal_fail_missed | at least 1 flagged, 0 missed | 2, 0 | | RTL | CI 2afe6d0 |
+| logic_background_fail | 0 missed | 0 | | RTL | CI 2afe6d0 |
+| logic_bursty_drift, logic_cold_start, logic_clock_loss_missed | at most 10%, 0, 0 | 2.67%, 0, 0 | tt stand-ins | RTL | CI 2afe6d0 |
+| logic_corners (project row) | 0 failures | 0 | calibration at every corner | RTL | CI 2afe6d0 |
+| deemph_range_levels (project row) | at least 6 dB | 12.86 dB | tt | schematic | CI 2afe6d0 |
+| model_eye_height_typical (project row) | at least 150 mV | 318.28 mV | tt | model | CI 2afe6d0 |
+| wake, wake_codes | at most 16 word clocks, 0 codes changed | 14, 0 | | RTL | CI 2afe6d0 |
+| flow_routing | 0 violations | 0 | | routed logic | CI 2afe6d0 |
+| flow_unconstrained | 0 endpoints | 0 | both libraries | routed logic | CI 2afe6d0 |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.155 ns, 0.226 ns | slow library | routed logic | CI 2afe6d0 |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 2.172 ns, 0.139 ns | fast library | routed logic | CI 2afe6d0 |
+| flow_derate | at least 5% | 5% | | routed logic | CI 2afe6d0 |
+| fullrate, stage's own configuration | 0 errors | 0 | every corner | extracted, bench flops drawn | CI 2afe6d0 |
 
-CI 81f73f5 is one run of `.ci/run` on a clean clone of commit 81f73f5 (empty HOME, 8 cores), which exited 0.
+CI 2afe6d0 is one run of `.ci/run` on a clean clone of commit 2afe6d0 (empty HOME, 8 cores, a copy of the
+shared documents beside it), which exited 0 after 2845 s with 380 tests passed.
 "Extracted" means the full-rate stage extracted by Magic (capacitance only) with every other block on its
 schematic, which is why signoff labels these rows "on the schematic". Model figures come from the link
 model built on block runs of the same corner, and RTL figures from the logic in Icarus against the model.
 The lane compares 127 bits at each corner, which proves no low error rate. The model's error rate is an
-estimate at 2 mV rms of noise and 4 ps rms of random jitter. The overspeed figure is taken from the recorded
-sweep, whose extracted stage is error-free to 105% at ss and ss_cold (doc/overspeed.rst, attempts in
-doc/overspeed_attempts.rst). The datasheet (`doc/datasheet.md`) gives every row at every corner.
+estimate at 2 mV rms of noise and 4 ps rms of random jitter. The recorded overspeed sweep finds the extracted stage
+error-free to 105% at ss and ss_cold (doc/overspeed.rst, attempts in doc/overspeed_attempts.rst). The datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy and that must fail its row.
 The faults aim at short benches or at project rows of one corner in `signoff/romux.toml`, so that a fault
@@ -131,11 +134,7 @@ does not rerun a long bench at five corners.
 | flow_output_constraint | the output delays of data[15:0] are left out | flow_unconstrained | flow |
 | selector_node_detour | the selector's shared node takes a detour to the block's end | fullrate (stage's configuration) | fullrate |
 
-CI 81f73f5 caught post_not_inverted and main_predriver_one_unit on the rows deemph_range and
-model_eye_height that they then aimed at, and caught pull_down_sense, pull_down_fail_ignored and
-selector_node_detour on their present rows. background_no_walk_back and flow_output_constraint are newer and
-have been caught only in runs by hand (logic bench with the patch, recorded in a353533, 3 missed against 0,
-and flow bench with the patch on ace239a, 16 unconstrained endpoints).
+CI 2afe6d0 caught every one of the seven on the row named here.
 
 ## Pins
 
@@ -260,24 +259,44 @@ leaves a figure out fails there. Each configuration's run folder records the com
 CI's cost is a measurement and gates nothing. It is counted in lane UI, the total CPU of `.ci/run` divided by
 the lane's own CPU seconds a UI at tt in the same run, because CPU seconds do not carry between machines.
 The ceiling is 5,000 lane UI once the repairs, the top level and the loopback are in, with a wall time under
-60 minutes on 8 cores. The figures below are those of the last recorded runs.
-
-`make ci-cost` (`romux/ci_cost.py`) tables every bench run, planted fault and signoff step of a finished run
-in `build/signoff`, in CPU s and in lane UI, against the lane's CPU s a UI at tt from the same run. The lane
-ends its log with `lane at CORNER: X CPU s a UI`, and zcal, model and logic print their own CPU, taken from
-the rusage of their own ngspice runs. signoff records no CPU, so a run whose bench prints none is costed by its
-busy time in signoff's -j slots and marked as an estimate. With CI_TIME naming a file that holds
-`/usr/bin/time`'s output for `.ci/run`, the table adds the rest of CI and the whole run in lane UI.
+60 minutes on 8 cores.
 
 | Run (`.ci/run` under `/usr/bin/time`, clean clone, empty HOME, 8 cores) | Wall time | CPU s (user and system) | Lane at tt (CPU s a UI) | Lane UI |
 |---|---|---|---|---|
-| 81f73f5: the slice's configuration on 8 cores, the stage's on one | 2973 s | 18,103 | 3.91 | 4630 |
-| 432708c: the slice's configuration on 6 cores, the stage's on 2 | 3244 s | 15,227 | not recorded | |
-| ae6d718, before the benches were cut | 4050 s | 26,318 | not recorded | |
-| 73acf87, on another machine of the same kind, with the store of runs that benches then shared | 1614 s | 9,827 | 2.42 | 4061 |
+| 2afe6d0, every bench on its own runs | 2845 s | 17,402 (17,084 and 318) | 3.32 | 5242 |
+| 81f73f5, with a store of runs shared between benches | 2973 s | 18,103 | 3.91 | 4630 |
+| 73acf87, on another machine of the same kind, with the same store | 1614 s | 9,827 | 2.42 | 4061 |
 
-The run on 73acf87 is the clean-clone run of the design review (C1), whose benches still took runs from a
-store that the project has since removed, so its CPU understates what every bench now makes for itself.
+The run on 2afe6d0 is over the ceiling before the top level and the loopback are in, which stands on
+`signoff/pending` as ci_budget. Its cost by bench and fault, from `make ci-cost` on that run's folders:
+
+| Part of the run on 2afe6d0 | Runs | CPU s | Lane UI | CPU from |
+|---|---|---|---|---|
+| lane, 5 corners, with its own block runs, model and logic | 5 | 5,119 | 1,542 | own count |
+| model, 5 corners | 5 | 790 | 238 | own count |
+| zcal, 5 corners | 5 | 532 | 160 | own count |
+| logic, every case on the tt stand-ins | 1 | 624 | 188 | estimate, 2 jobs at once |
+| logic_corners, calibration on every corner's stand-ins | 1 | 621 | 187 | estimate, 2 jobs at once |
+| fullrate, slice's configuration, 5 corners and 10 mismatch samples | 15 | 1,406 | 423 | estimate |
+| fullrate, stage's configuration, 5 corners | 5 | 617 | 186 | estimate |
+| driver, 5 corners with the update runs | 5 | 1,231 | 371 | estimate |
+| clock_input, 5 corners and 10 mismatch samples | 15 | 1,539 | 464 | estimate |
+| comparator, 5 corners of 30 samples | 150 | 397 | 120 | estimate |
+| impedance_cal, idle, driver_levels | 11 | 352 | 106 | estimate |
+| faults pull_down_sense, pull_down_fail_ignored, background_no_walk_back (logic bench each) | 3 | 1,792 | 540 | estimate |
+| fault selector_node_detour (stage's configuration) | 1 | 632 | 190 | estimate |
+| faults main_predriver_one_unit, post_not_inverted, flow_output_constraint | 3 | 238 | 72 | own count and estimate |
+| flow, built beside signoff, and its bench | 2 | 514 | 155 | own count |
+| signoff's own steps (cells, DRC) | | 26 | 8 | estimate |
+| rest of CI (netlists, layout, synthesis, pytest, datasheet) | | 968 | 292 | remainder of the total |
+| total | | 17,402 | 5,242 | `/usr/bin/time` |
+
+`make ci-cost` (`romux/ci_cost.py`) makes such a table from a finished run in `build/signoff`, in CPU s and in
+lane UI against the lane's CPU s a UI at tt from the same run. The lane ends its log with `lane at CORNER: X
+CPU s a UI`, and zcal and model print the CPU of their own ngspice runs. signoff records no CPU, so a run
+whose bench prints none is costed by its busy time in signoff's -j slots and marked as an estimate; the logic
+benches run two Icarus cases at once, so their estimates can be low by up to half. With CI_TIME naming a file
+that holds `/usr/bin/time`'s output for `.ci/run`, the table adds the rest of CI and the whole run.
 
 ## Repository layout
 

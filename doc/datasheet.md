@@ -9,8 +9,6 @@ against one external resistor at bring-up and then tracked in the background. A 
 and an idle mode with the clocks gated and the pads at high impedance are built in. The process is SKY130
 at 1.8 V.
 
-Every figure comes from the signoff run of commit 81f73f5 on this project, whose results are in build/signoff/: `signoff run signoff/romux.toml` ended SIGNOFF OPEN; `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS.
-
 ## Features
 
 - 2.488 Gb/s NRZ from a 32-bit word at 77.76 MHz, word[31] sent first
@@ -19,29 +17,41 @@ Every figure comes from the signoff run of commit 81f73f5 on this project, whose
 - trim and de-emphasis updates retimed at the driver, so a background update lands at a data transition with the level held within 1.472% of its band
 - post-cursor de-emphasis in 32 codes, from 0 dB to at least 12.82 dB at every corner
 - PRBS7 and PRBS31 generator, register port on the word clock
-- idle with ck gated after the clock buffer, the driver at high impedance and every code held; wake to error-free data in 13 word clocks
+- idle with ck gated after the clock buffer, the driver at high impedance and every code held; wake to error-free data in 14 word clocks
+- clock detector that holds bring-up until the clock runs and takes the idle path when it stops in data mode, with status bits for a lost clock and a clock time-out
 
 ## Block diagram
 
 ```
-clk_p/n 2.488 GHz --> clock_input: 100 ohm term, cml_stage x2, cml_to_cmos, clock_gate --> ck, ckb
-                                                                                        |
-word[31:0] 77.76 MHz --> logic --> data[15:0] 155.52 MHz --> mux16to4 --> d[3:0] 622 Mb/s
-                          ^          ^ clk_par (ck/16)          ^ ck4 (ck/4)     |
-                          |          |                          |                v
-                          |          +------------------- fullrate_stage: divide4, pipeline flops,
-                          |                                NOR timing, selector4, retime 1 and 2
-                          | cmp_out                                  | main, post (1 UI later)
-                          |                                          v
-                    impedance_cal: 3 replicas, divider,   driver: predrivers, 80 SST units a side,
-                    select, StrongARM; pad rext           pad_esd --> txp/txn --> channel --> far end
+clk_p, clk_n --> clock_input: pad_esd, 200 ohm, 2 x 50 ohm to a 2/3 vdd tap,
+2.48832 GHz      cml_bias, cml_stage x3, cml_to_cmos, clock_gate ----------> ck, ckb
+                                                   ^ ck_en                      |
+word[31:0] --> logic: regs, sequencer, cal_loop,   |                            |
+77.76 MHz      prbs, mode_table, FIFO, gearbox ----+                            |
+                 |                       ^                                      |
+                 | data[15:0]            | clk_par (ck/16)                      v
+                 v                       |                                      |
+               mux16to4: divider, NOR and NAND timing, latches and     <-- ck4 (ck/4)
+                         flops, four 4:1 selectors                              |
+                 | d[3:0], 622 Mb/s                                             |
+                 v                                                              v
+               fullrate_stage: divide4 and shadow flops, first-rank flops, nor2,
+                               second-rank flops, selector4, retime main and post
+                                                                   | main, post
+                                                                   v
+  logic pu, pd, dem --> code_register (on ck) --> driver: predrivers, six slices of SST
+                                                          units a side, trim cells,
+                                                          pad_esd --> txp, txn
+  logic rep_en, cmp_clk, cmp_sel, rep_pu, rep_pd --> impedance_cal: two pull-up replicas
+                                                     and one pull-down, divider, select,
+  logic <-- cmp_out ------------------------------------ StrongARM, pad rext
 ```
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk_p, clk_n | in | 2.488 GHz differential clock, AC-coupled, 100 to 800 mVppd differential at the pads. Each pin has pad ESD and is terminated on chip by 50 ohm to a centre tap that an on-chip divider holds at 2/3 of vdd (1.2 V at 1.8 V), which is the input pair's common mode. DC coupling is not characterised. |
+| clk_p, clk_n | in | 2.488 GHz differential clock, AC-coupled (100 nF a side on the board), 100 to 800 mVppd differential at the pads with 60 ps edges. Each pin has pad ESD and is terminated on chip by 50 ohm to a centre tap that an on-chip divider holds at 2/3 of vdd (1.2 V at 1.8 V), which is the input pair's common mode. The tap's bias charges the coupling capacitors with a time constant of 1.1 to 1.4 ms. DC coupling is not characterised. |
 | clk_word | in | 77.76 MHz word clock from the framer |
 | rst_n | in | asynchronous power-on reset, active low |
 | word[31:0] | in | framer word on clk_word |
@@ -51,7 +61,7 @@ word[31:0] 77.76 MHz --> logic --> data[15:0] 155.52 MHz --> mux16to4 --> d[3:0]
 | reg_read_data[15:0] | out | register read data, valid the clock after a read request |
 | txp, txn | pad | differential output, 50 ohm a side, high impedance in idle |
 | rext | pad | external 250 ohm, 0.1% resistor to vss for impedance calibration |
-| vdd, vss | supply | 1.8 V core supply and ground |
+| vdd, vss | supply | 1.8 V core supply and ground, fed to each block from an ideal source in every bench |
 
 ## Registers
 
@@ -62,7 +72,7 @@ word[31:0] 77.76 MHz --> logic --> data[15:0] 155.52 MHz --> mux16to4 --> d[3:0]
 | 0x2 | override_up | read/write | [6] enable, [5:0] pull-up code to the driver | 0x20 |
 | 0x3 | override_down | read/write | [6] enable, [5:0] pull-down code to the driver | 0x20 |
 | 0x4 | control | write | [0] writing 1 recalibrates; reads as 0 | |
-| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error, [8] background calibration failed, codes frozen | |
+| 0x5 | status | read | [2:0] state (0 reset, 1 bias, 2 cal_up, 3 cal_down, 4 data, 5 idle, 6 wake, 7 fail), [4] calibration done, [5] calibration failed, [6] wake time-out, [7] FIFO error, [8] background calibration failed, codes frozen, [9] clock lost (sticky), [10] clock time-out | |
 | 0x6 | codes | read | [5:0] loop pull-up code, [13:8] loop pull-down code | 0x2020 |
 
 ## Operating conditions
@@ -78,6 +88,25 @@ range is -40 to 85 C.
 | ff | ff | 1.89 | 85 | low R, low C |
 | ff_cold | ff | 1.89 | -40 | low R, low C |
 
+Every figure in the tables below comes from the signoff run of commit 2afe6d0, whose results are in build/signoff/ (`signoff run signoff/romux.toml` ended SIGNOFF OPEN and `signoff run signoff/fullrate_stage.toml` ended SIGNOFF PASS). Two tables come from recorded runs instead: the whole slice's idle current from `make idle-slice`, recorded in doc/idle_slice.rst at ed77b15, and the replica mismatch lines of the impedance budget from `make replica-mismatch`, recorded in doc/replica_mismatch.rst at a04939e.
+
+The figures hold under these conditions of the benches:
+
+- Every bench feeds each block from its own ideal supply and ground, until the slice's top level lands.
+  There is no package, no bumps and no on-die decoupling yet, so no figure includes supply noise.
+- The full-rate stage is extracted from its layout (capacitance only). Every other block is simulated on its
+  schematic with junction areas and estimated wire loads.
+- The bench clock reaches the pads through 50 ohm and 100 nF a side. The coupling capacitors start from
+  initial conditions at the on-chip bias (pads at 2/3 of vdd, board side at the source's mean), and a deck
+  whose operating point fails ends without a figure. A start from uncharged capacitors is not simulated, so
+  the start-up time and the lowest usable common mode are not stated yet. The logic waits up to 10.1 ms for
+  the clock at bring-up.
+- The channel is the project's own model of a package, two connectors and 50 cm of 100 ohm differential
+  backplane, into 100 ohm with 200 fF a side. No compliance with a standard is claimed.
+- The transistor lane compares 127 bits of PRBS7 at each corner, which proves no low error rate. The
+  model's error rate is an estimate at the noise and jitter that it assumes.
+- Local mismatch enters only the rows that name samples.
+
 ## Electrical characteristics
 
 Every row of the specification is listed with its limit and its figure at each corner. The source column
@@ -91,11 +120,11 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | prbs_bits_typical | at least 127 | 127 |  |  |  |  | extracted stage, schematic blocks | met |
 | prbs_corners | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage, schematic blocks | met |
 | prbs_bits_corners | at least 127 | 127 | 127 | 127 | 127 | 127 | extracted stage, schematic blocks | met |
-| eye_height | at least 150 mV | 354.37 | 313.9 | 301.41 | 378.58 | 381.48 | extracted stage, schematic blocks | met |
-| eye_height_stretch | at least 200 mV | 354.37 | 313.9 | 301.41 | 378.58 | 381.48 | extracted stage, schematic blocks | met (stretch) |
-| eye_width_stretch | at least 0.6 UI | 0.844 | 0.781 | 0.719 | 0.875 | 0.859 | extracted stage, schematic blocks | met (stretch) |
-| energy | at most 28 pJ/bit | 22.82 |  |  |  |  | extracted stage, schematic blocks | met |
-| model_agreement | at most 15 % | 0.73 | 1.86 | 7.17 | 1.16 | 0.88 | extracted stage, schematic blocks | met |
+| eye_height | at least 150 mV | 352.49 | 313.72 | 303.11 | 378.58 | 381.48 | extracted stage, schematic blocks | met |
+| eye_height_stretch | at least 200 mV | 352.49 | 313.72 | 303.11 | 378.58 | 381.48 | extracted stage, schematic blocks | met (stretch) |
+| eye_width_stretch | at least 0.6 UI | 0.844 | 0.797 | 0.734 | 0.875 | 0.859 | extracted stage, schematic blocks | met (stretch) |
+| energy | at most 28 pJ/bit | 23.19 |  |  |  |  | extracted stage, schematic blocks | met |
+| model_agreement | at most 15 % | 1.14 | 2.1 | 6.63 | 1.16 | 0.88 | extracted stage, schematic blocks | met |
 | fullrate | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage | met |
 | fullrate_overspeed | at most 0 | 0 | 0 | 23 | 0 | 0 | extracted stage | missed (stretch) |
 | fullrate_margin | at most 0 |  |  |  |  |  | extracted stage | not measured |
@@ -104,7 +133,9 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | deemph_range | at least 6 dB | 12.86 | 12.83 | 12.82 | 12.87 | 12.88 | schematic | met |
 | deemph_step | at most 1 dB | 0.9134 | 0.9034 | 0.9083 | 0.9171 | 0.9193 | schematic | met |
 | code_update_dip | at most 2 % | 1.089 | 1.472 | 0.8875 | 1.206 | 0.7691 | schematic | met |
+| code_update_skew | at most 2 % |  |  |  |  |  | schematic | not measured |
 | clock_low_swing_duty | at least 45, at most 55 % | 49.91 | 53.53 | 47.5 | 50.61 | 47.74 | schematic | met |
+| clock_duty_mismatch | at least 45, at most 55 % |  |  |  |  |  | schematic | missed |
 | z_cal_up | at least 45, at most 55 ohm | 47.62 to 51.06 | 47.42 to 50.85 | 46.93 to 50.45 | 47.58 to 50.85 | 47.51 to 50.92 | schematic | met |
 | z_cal_down | at least 45, at most 55 ohm | 49.36 | 49.06 | 49.21 | 49.13 to 49.67 | 49.64 to 50.15 | schematic | met |
 | z_raw_up | no limit | 50.03 | 57.04 | 55.08 | 45.18 | 43.18 | schematic | measured (stretch) |
@@ -121,14 +152,18 @@ Icarus, or the logic's routed layout in OpenROAD. Rows marked stretch gate nothi
 | logic_cal_fail_case | at least 1 | 2 |  |  |  |  | RTL | met |
 | logic_cal_fail_missed | at most 0 | 0 |  |  |  |  | RTL | met |
 | logic_background_fail | at most 0 | 0 |  |  |  |  | RTL | met |
+| logic_bursty_drift | at most 10 % | 2.67 |  |  |  |  | RTL | met |
+| logic_cold_start | at most 0 | 0 |  |  |  |  | RTL | met |
+| logic_clock_loss_missed | at most 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL | met |
-| wake | at most 16 | 13 |  |  |  |  | RTL | met |
+| wake | at most 16 | 14 |  |  |  |  | RTL | met |
 | wake_codes | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_routing | at most 0 | 0 |  |  |  |  | routed layout | met |
-| flow_setup_slow | at least 0 ns | 0.2124 |  |  |  |  | routed layout | met |
-| flow_hold_slow | at least 0 ns | 0.1786 |  |  |  |  | routed layout | met |
-| flow_setup_fast | at least 0 ns | 2.147 |  |  |  |  | routed layout | met |
-| flow_hold_fast | at least 0 ns | 0.1514 |  |  |  |  | routed layout | met |
+| flow_unconstrained | at most 0 | 0 |  |  |  |  | routed layout | met |
+| flow_setup_slow | at least 0 ns | 0.1552 |  |  |  |  | routed layout | met |
+| flow_hold_slow | at least 0 ns | 0.226 |  |  |  |  | routed layout | met |
+| flow_setup_fast | at least 0 ns | 2.172 |  |  |  |  | routed layout | met |
+| flow_hold_fast | at least 0 ns | 0.1392 |  |  |  |  | routed layout | met |
 | flow_derate | at least 5 % | 5 |  |  |  |  | routed layout | met |
 | fullrate (fullrate_stage) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted stage alone | met |
 
@@ -139,8 +174,8 @@ The lane's codes and energy at each corner:
 | de-emphasis code | 27 | 28 | 28 | 27 | 27 |
 | pull-up code | 33 | 48 | 45 | 24 | 20 |
 | pull-down code | 33 | 55 | 39 | 26 | 16 |
-| eye width (UI) | 0.844 | 0.781 | 0.719 | 0.875 | 0.859 |
-| energy (pJ/bit) | 22.82 | 20.67 | 19.85 | 27.47 | 25.8 |
+| eye width (UI) | 0.844 | 0.797 | 0.734 | 0.875 | 0.859 |
+| energy (pJ/bit) | 23.19 | 20.99 | 20.07 | 27.47 | 25.8 |
 
 ## Budgets
 
@@ -151,9 +186,9 @@ design. The budget's replica line is left out, because impedance_cal is not in t
 |---|---|---|
 | clock input with bias, cml_to_cmos, clock_gate and the full-rate clock | 16 | 12.89 |
 | mux16to4 | 3 | 0.35 |
-| full-rate stage | 6 | 2.74 |
-| code register, predrivers, SST units and far-end termination | 34 | 40.81 |
-| total | 59 (23.71 pJ/bit) | 56.78 (22.82 pJ/bit) |
+| full-rate stage | 6 | 2.76 |
+| code register, predrivers, SST units and far-end termination | 34 | 41.7 |
+| total | 59 (23.71 pJ/bit) | 57.7 (23.19 pJ/bit) |
 
 Impedance error of each side after calibration, against the 10% of the specification:
 
@@ -180,7 +215,7 @@ In idle the logic lowers ck_en and drv_en and holds every code. clock_gate stops
 | full-rate stage | 0.02376 | 0.0636 | 5.94e-05 | 4.231 | 0.004344 |
 | clock_gate, not counted | 0.008228 | 0.01718 | 1.89e-05 | 2.427 | 0.002004 |
 
-With the input clock running, clock_input and the gate's synchroniser draw the slice's idle current. These figures come from `make idle-slice`, recorded in doc/idle_slice.rst (240 UI at each corner, extracted stage, other blocks on their schematics), and leave out the logic's own power.
+With the input clock running, clock_input and the gate's synchroniser draw the slice's idle current. These figures come from `make idle-slice`, recorded in doc/idle_slice.rst at ed77b15, not from the signoff run (240 UI at each corner, extracted stage, other blocks on their schematics), and leave out the logic's own power.
 
 | Whole slice, clock running (uA) | tt | ss | ss_cold | ff | ff_cold |
 |---|---|---|---|---|---|
@@ -192,7 +227,7 @@ With the input clock running, clock_input and the gate's synchroniser draw the s
 
 ## Logic
 
-The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 2236 cells of 27191 um2 without tap cells, 483 of them flops, on a die of 70974 um2, in 753 s of wall time and 514 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.4011 ns of setup slack at the slow library and 3.881 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
+The logic runs on clk_word (77.76 MHz) and clk_par (155.52 MHz). It was placed and routed by the stock sky130hd OpenROAD flow (`make flow`) into 2422 cells of 28316 um2 without tap cells, 508 of them flops, on a die of 73832 um2, in 684 s of wall time and 510 CPU s. data[15:0] are timed against the falling edge of clk_par at mux16to4, with the clk_par wire, the tree's insertion delay, the data wire and mux16to4's simulated setup and hold, and have 0.4961 ns of setup slack at the slow library and 3.881 ns of hold slack at the fast one (flow bench of the run above, routed layout, 5% derate). The clocks, budgets and crossings are in doc/flow.rst.
 
 ## Plots
 
@@ -222,6 +257,24 @@ temperature from -40 to 85 C in data mode (RTL in Icarus, stand-ins from schemat
 
 The full-rate stage drawn in Magic, 68.5 by 38.2 um (2616.5 um2), clean in DRC and LVS in the run above.
 
+## Open findings of the design review
+
+These findings of the design review are not repaired yet. Each names the locked rows that will cover it,
+with their status in the run above, and the work still to come.
+
+| Finding | Open | Rows (status in this run) | Later work |
+|---|---|---|---|
+| C4 | Start-up from uncharged coupling capacitors. The clock input needs about 1.2 ms at ss_cold before ck runs, and the sequencer waits up to 10.1 ms for it, but no deck simulates the start, so the start-up time and the lowest usable pad common mode are not stated yet. | no locked row yet | a start-up deck of the clock input at every corner |
+| C5, Q2 | A code update is tested at one landing instant. Skewing the data path 0.1 UI early against the code register's clock dips the level by 2.8% at ss. | code_update_skew (not measured) | the code register loaded from a branch of the retime clock |
+| C6 | The clock input has three CML stages where the specification names two. | clock_low_swing_duty (met), clock_duty_mismatch (missed) | two stages with a duty-cycle corrector |
+| C7 | The clock pads' series resistors reach the input pair's gates with no secondary clamp, and the slice has no rail clamp. | no locked row yet | the clock input's netlist and the top level |
+| C8 | The clock's duty cycle is set open loop and moves with local mismatch (48.59 to 58.61% over 10 samples at ss and 100 mVppd in the review's run). | clock_duty_mismatch (missed) | a duty-cycle corrector or larger converter devices |
+| Q3 | An analog duty-cycle corrector would start at its rail after every idle and settle in about 250 UI. | clock_duty_mismatch (missed), clock_low_swing_duty (met) | a trim held through clock gating |
+| C13 | The last stages of the driver's code chains and their spare inverters leak in idle, which takes the row at ff to about three times its value before them. | idle_current (met) | longer-channel or higher-threshold last stages, or stages held off in idle |
+| B6, B8 | The drawn full-rate stage holds 105% of the line rate at ss and ss_cold, against 115%. | fullrate_margin (not measured), fullrate_mismatch (met) | the stage's redraw |
+| B9, P6, P7 | Every bench feeds each block from an ideal supply, with no supply domains, package or on-die decoupling. | no locked row yet | the top level with its domains, package and decoupling, and a ripple figure per domain |
+| m5, P8 | The slice has no top-level netlist, and each block's supply sense point is still the bench's own. | idle_current (met), energy (met) | spice/romux_tx.spice in the lane, idle and whole-slice decks |
+
 ## Open items
 
 These items of `signoff/pending` still stand:
@@ -230,3 +283,6 @@ These items of `signoff/pending` still stand:
 |---|---|
 | `overspeed_extracted` | the extracted stage is error-free to 105% of the line rate at ss and ss_cold, against 115%; three attempts in doc/overspeed_attempts.rst |
 | `romux:spec:fullrate_margin` | the fullrate bench prints no errors at 115% yet; the drawn stage holds 105% at ss and ss_cold |
+| `ci_budget` | CI on 2afe6d0 took 17,402 CPU s, 5,242 lane UI at 3.32 CPU s a UI of the lane at tt, against a ceiling of 5,000 lane UI that must also hold the top level and the loopback; the lane takes 1,542 and the logic bench with its three planted faults 728 |
+| `romux:spec:code_update_skew` | the driver bench sweeps no skew between the data path and the code register's clock yet, and the register still takes its own tap of ck |
+| `romux:spec:clock_duty_mismatch` | the clock input has no duty-cycle corrector yet, and 3 of 10 local-mismatch samples at ss leave 45 to 55% (48.59 to 58.27% on 2afe6d0) |
