@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -438,9 +439,10 @@ def wake_latency(corner, folder):
     stop = float(f"{lane.CLOCK_RELEASE + WAKE_STOP_UI * lane.UI:.6g}")
     text = lane.deck(corner, vdd, set(), words, 0.0, stop, ["v(clk_par)", "v(ck_en)"], full=False)
     try:
-        lane.run_ngspice(folder, "wake", text)
+        seconds = lane.run_ngspice(folder, "wake", text)
     except lane.LaneError as error:
         raise BlockError(f"wake run: {error}") from None
+    print(f"wake run at {corner} in {seconds:.1f} CPU s", file=sys.stderr)
     return read_wake(folder / "waves.txt", vdd, stop, corner)
 
 
