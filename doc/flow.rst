@@ -135,16 +135,16 @@ the same arrival without derate.
 ===================================================  ===========================================  ===================================================
 Figure                                               Value                                        Run
 ===================================================  ===========================================  ===================================================
-setup slack, slow and fast library                   0.212 and 2.147 ns                           flow bench, CI run on 81f73f5
-hold slack, slow and fast library                    0.179 and 0.151 ns                           same
-setup slack of data[15:0] at mux16to4, slow library  0.401 ns                                     same
+setup slack, slow and fast library                   0.155 and 2.172 ns                           flow bench, CI run on 2afe6d0
+hold slack, slow and fast library                    0.226 and 0.139 ns                           same
+setup slack of data[15:0] at mux16to4, slow library  0.496 ns                                     same
 hold slack of data[15:0], fast library               3.881 ns                                     same
-cells without tap cells, flops, area                 2236, 483, 27191 um2                         same
-die                                                  266.4 by 266.4 um                            same
-flow time                                            753 s of wall time, 514 CPU s on one thread  ``make flow`` beside the benches of the same CI run
+cells without tap cells, flops, area                 2422, 508, 28316 um2                         same
+die                                                  271.7 by 271.7 um                            same
+flow time                                            684 s of wall time, 510 CPU s on one thread  ``make flow`` beside the benches of the same CI run
 ===================================================  ===========================================  ===================================================
 
-These figures are of the logic before its clock detector was added.
+The logic of this run has the clock detector, and its route needed one antenna diode (on mode[1]).
 
 The planted fault flow_output_constraint (``tests/faults/flow_output_constraint.patch``) leaves out the
 output delays of data[15:0]. Its build only touches the routed database, so that make keeps the route, and
