@@ -34,9 +34,9 @@ def check(log, status, log_path, marks=(), skip=None):
         raise SpiceError(f"ngspice exited with {status}, see {log_path}")
     searched = [mark.lower() for mark in MARKS + tuple(marks)]
     for line in log.splitlines():
-        stripped = line.strip()
-        if skip and stripped.startswith(skip):
+        if skip and line.startswith(skip):
             continue
+        stripped = line.strip()
         lower = stripped.lower()
         if FALLBACK in lower:
             raise SpiceError(f"the operating point failed and ngspice fell back to a transient operating point "

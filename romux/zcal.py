@@ -167,13 +167,10 @@ def run_points(folder, name, make_deck, corner, vdd, points, tag):
 
 
 def check_log(log, returncode, tag, where):
-    if returncode != 0:
-        raise ZcalError(f"ngspice exited with {returncode}, see {where}")
-    for line in log.splitlines():
-        if line.startswith(tag):
-            continue
-        if any(mark in line.lower() for mark in FAILURE_MARKS):
-            raise ZcalError(f"ngspice reported '{line.strip()}', see {where}")
+    try:
+        ngspice.check(log, returncode, where, marks=FAILURE_MARKS, skip=tag)
+    except ngspice.SpiceError as error:
+        raise ZcalError(str(error)) from None
     if f"{tag}_done" not in log.split():
         raise ZcalError(f"ngspice stopped before the end of its control block, see {where}")
 
