@@ -139,6 +139,39 @@ def drive_temperature(bench, start_c, end_c, ramp):
     return follow
 
 
+class DriftWatch:
+    """Code moves and the worst impedance error with the driver on, at every word clock from now."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.worst, self.checked, self.moves = 0.0, 0, 0
+        self.last = bench.driver_codes()
+        bench.word_hooks.append(self.follow)
+
+    def follow(self):
+        bench = self.bench
+        codes = bench.driver_codes()
+        if codes != self.last:
+            self.moves += 1
+            self.last = codes
+        if bench.value(bench.tb.drv_en):
+            error = stream.impedance_error(bench.curves, codes[1], codes[2], bench.temp_c)
+            self.worst = max(self.worst, error)
+            self.checked += 1
+
+    def finish(self, ramp, end_c):
+        """Stops watching, then checks the drift's figures and the codes against a fresh calibration at end_c."""
+        bench = self.bench
+        bench.word_hooks.remove(self.follow)
+        bench.figures.update(code_moves=self.moves, final_up=self.last[1], final_down=self.last[2])
+        if bench.check(self.checked >= ramp, f"impedance checked on {self.checked} word clocks with the driver on"):
+            bench.figures["worst_impedance_error_pct"] = round(100 * self.worst, 2)
+        bench.check(self.worst <= 0.10, f"driver impedance {100 * self.worst:.1f}% from 50 ohm during the drift")
+        expected = calibration.calibrate(bench.curves, bench.comparator, end_c)
+        bench.check(self.last[1:] == expected[:2], f"codes {self.last[1:]} at {end_c} C against {expected[:2]} "
+                    "from a fresh calibration there")
+
+
 async def after_bracket(bench, bracket, limit=16384):
     """Waits until the loop's bracket counter turns to the given value, within limit word clocks."""
     counter = bench.logic.calibration.bracket
@@ -227,34 +260,11 @@ async def temperature_drift(tb):
         bench.temp_c = start_c
         up, down, failed = await bench.bring_up()
         await check_calibration(bench, up, down, failed)
-        worst = [0.0]
-        checked = [0]
-        moves = [0]
-        last = [bench.driver_codes()]
-        begin = bench.word_clock
-
-        def follow():
-            step = min(max(bench.word_clock - begin, 0), ramp)
-            bench.temp_c = start_c + (end_c - start_c) * step / ramp
-            codes = bench.driver_codes()
-            if codes != last[0]:
-                moves[0] += 1
-                last[0] = codes
-            if bench.value(bench.tb.drv_en):
-                error = stream.impedance_error(bench.curves, codes[1], codes[2], bench.temp_c)
-                worst[0] = max(worst[0], error)
-                checked[0] += 1
-
-        bench.word_hooks.append(follow)
+        heating = drive_temperature(bench, start_c, end_c, ramp)
+        watch = DriftWatch(bench)
         await bench.clocks(ramp + settle)
-        bench.word_hooks.remove(follow)
-        bench.figures.update(code_moves=moves[0], final_up=last[0][1], final_down=last[0][2])
-        if bench.check(checked[0] >= ramp, f"impedance checked on {checked[0]} word clocks with the driver on"):
-            bench.figures["worst_impedance_error_pct"] = round(100 * worst[0], 2)
-        bench.check(worst[0] <= 0.10, f"driver impedance {100 * worst[0]:.1f}% from 50 ohm during the drift")
-        expected = calibration.calibrate(bench.curves, bench.comparator, end_c)
-        bench.check(last[0][1:] == expected[:2], f"codes {last[0][1:]} at {end_c} C against {expected[:2]} "
-                    "from a fresh calibration there")
+        bench.word_hooks.remove(heating)
+        watch.finish(ramp, end_c)
         status = await bench.read(STATUS)
         bench.figures["background_fail"] = status >> 8 & 1
         bench.check(status >> 8 & 1 == 0, "drift flagged as a background failure")
@@ -275,24 +285,9 @@ async def bursty_drift(tb):
         bench.temp_c = start_c
         up, down, failed = await bench.bring_up()
         await check_calibration(bench, up, down, failed)
-        worst = [0.0]
-        checked = [0]
-        moves = [0]
-        last = [bench.driver_codes()]
         begin = bench.word_clock
         drive_temperature(bench, start_c, end_c, ramp)
-
-        def follow():
-            codes = bench.driver_codes()
-            if codes != last[0]:
-                moves[0] += 1
-                last[0] = codes
-            if bench.value(bench.tb.drv_en):
-                error = stream.impedance_error(bench.curves, codes[1], codes[2], bench.temp_c)
-                worst[0] = max(worst[0], error)
-                checked[0] += 1
-
-        bench.word_hooks.append(follow)
+        watch = DriftWatch(bench)
         bursts, changed = 0, 0
         while bench.word_clock - begin < ramp + settle:
             await bench.clocks(burst)
@@ -308,16 +303,10 @@ async def bursty_drift(tb):
             changed += int(after["loop"] != before["loop"] or after["driver"][1:] != before["loop"]
                            or after["driver"][0] != before["driver"][0])
             bursts += 1
-        bench.word_hooks.remove(follow)
-        bench.figures.update(bursts=bursts, code_moves=moves[0], final_up=last[0][1], final_down=last[0][2],
-                             codes_changed=changed)
-        if bench.check(checked[0] >= ramp, f"impedance checked on {checked[0]} word clocks with the driver on"):
-            bench.figures["worst_impedance_error_pct"] = round(100 * worst[0], 2)
-        bench.check(worst[0] <= 0.10, f"driver impedance {100 * worst[0]:.1f}% from 50 ohm during the drift")
+        bench.figures["bursts"] = bursts
+        watch.finish(ramp, end_c)
+        bench.figures["codes_changed"] = changed
         bench.check(changed == 0, f"codes moved across {changed} of {bursts} idles and wakes")
-        expected = calibration.calibrate(bench.curves, bench.comparator, end_c)
-        bench.check(last[0][1:] == expected[:2], f"codes {last[0][1:]} at {end_c} C against {expected[:2]} "
-                    "from a fresh calibration there")
         status = await bench.read(STATUS)
         bench.check(status >> BACKGROUND_FAIL & 1 == 0, "drift flagged as a background failure")
         bench.check(status >> CLOCK_LOST & 1 == 0, "an idle read as a lost clock")
