@@ -267,7 +267,8 @@ The ceiling is 5,000 lane UI once the repairs, the top level and the loopback ar
 | 81f73f5, with a store of runs shared between benches | 2973 s | 18,103 | 3.91 | 4630 |
 | 73acf87, on another machine of the same kind, with the same store | 1614 s | 9,827 | 2.42 | 4061 |
 
-The run on 2afe6d0 is over the ceiling before the top level and the loopback are in, which stands on
+The lane's transient in that run took 3.320 CPU s a UI at tt, 2.889 at ss, 3.575 at ss_cold, 3.617 at ff
+and 4.024 at ff_cold. The run on 2afe6d0 is over the ceiling before the top level and the loopback are in, which stands on
 `signoff/pending` as ci_budget. Its cost by bench and fault, from `make ci-cost` on that run's folders:
 
 | Part of the run on 2afe6d0 | Runs | CPU s | Lane UI | CPU from |

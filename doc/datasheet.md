@@ -286,3 +286,4 @@ These items of `signoff/pending` still stand:
 | `ci_budget` | CI on 2afe6d0 took 17,402 CPU s, 5,242 lane UI at 3.32 CPU s a UI of the lane at tt, against a ceiling of 5,000 lane UI that must also hold the top level and the loopback; the lane takes 1,542 and the logic bench with its three planted faults 728 |
 | `romux:spec:code_update_skew` | the driver bench sweeps no skew between the data path and the code register's clock yet, and the register still takes its own tap of ck |
 | `romux:spec:clock_duty_mismatch` | the clock input has no duty-cycle corrector yet, and 3 of 10 local-mismatch samples at ss leave 45 to 55% (48.59 to 58.27% on 2afe6d0) |
+| `loopback` | the CDR-less retimed loopback path for built-in testing, the later work that the specification names, is not built yet |
